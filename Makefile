@@ -1,0 +1,47 @@
+# Fukrel build
+
+PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+.PHONY: all netlist layout signoff test study clean
+
+all: signoff
+
+# schematic netlists
+netlist: build/netlist/fukrel_core.spice
+
+build/netlist/fukrel_core.spice: xschem/fukrel_core.sch
+	rm -f $@
+	mkdir -p build/netlist build/xschem_home/.xschem
+	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist -N fukrel_core.spice $<
+	test -s $@
+	grep -q '^\.subckt fukrel_core VDD VSS PG NG$$' $@
+
+# layout
+layout: build/gds/fukrel_core.gds
+
+build/gds/fukrel_core.gds: layout/devices.tcl layout/fukrel_core.py sizing/fukrel_core.toml
+	mkdir -p build/gds build/devices
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null
+	$(KLAYOUT_PYTHON) layout/fukrel_core.py
+
+# sign-off of every cell
+signoff: netlist layout
+	signoff run signoff/fukrel_iref.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# core study, outside CI
+study: netlist
+	$(PYTHON) study/core_study.py
+
+clean:
+	rm -rf build

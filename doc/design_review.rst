@@ -1,0 +1,156 @@
+Design review table
+===================
+
+Every finding of the design review of the Fukrel plan is listed here with its failing case, its severity, the fix that was taken and the test or run that covers it. Where that test is not built yet, the row of ``signoff/pending`` that holds it is named, so the finding stays visible in every CI log until its test exists. The cases of the second review of the plan and the spec are listed after them.
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The loop of the beta multiplier amplifies the noise of the diode on PG by about 1 + 1/ln K, so the first noise bound (31000 um2 of gate) was wrong.
+     - high
+     - The block model derives every noise gain from the small-signal circuit of the chosen core. The DAC is PMOS, the output mirror is degenerated and K is an optimiser variable.
+     - Not built yet: ``fukrel:model:block`` and ``fukrel_iref:spec:noise_prediction`` (whole-chain .noise against the model within 1 dB).
+   * - B2
+     - The thermal noise of the core is a large part of the noise limit at 5 uA and was left out.
+     - high
+     - The block model includes the thermal noise of every device and resistor, and the core current is chosen from it.
+     - Not built yet: ``fukrel:model:block`` and ``fukrel_iref:spec:noise_100hz``.
+   * - B3
+     - The step from code 31 to 32 switches 63 units, and units sized by noise alone fail the carry step.
+     - high
+     - The switched units are sized for the carry step, B = 112, and the worst step over every code is an optimiser constraint.
+     - Not built yet: ``block:trim:dac`` and ``fukrel_iref:spec:trim_lsb_mc``.
+   * - B4
+     - Run time grows with the extracted instance count, and a block of a few thousand instances misses 60 minutes on 2 cores.
+     - medium
+     - The extracted block is budgeted at about 800 instances, parasitics stay "c", and units are drawn with several fingers where that helps.
+     - The CI log prints the time of the sign-off run of ``fukrel_core``. The whole-block printout waits for ``block:layout:whole_block``.
+
+Limits, errors and mode changes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The drains of MN2 and MP1 follow VDD in the plain core, which gave 22 %/V at sf and -40 C.
+     - high
+     - The core holds the drain of MN1 at the voltage of NG (the replica on the degenerated diode, chosen by the core study), the DAC is PMOS on PG, and the outputs sink through a degenerated mirror.
+     - The core study (``doc/core_study.md``) over the whole grid, and the rows ``core_line`` and ``core_line_mc`` on the extracted core. The block row waits in ``fukrel_iref:spec:line_sensitivity``.
+   * - L2
+     - An nfet_03v3_nvt at L = 0.5 um leaks 46 nA to 107 nA when cut off.
+     - high
+     - The start-up device is drawn at L = 0.9 um, and its current is held below 0.1 % of the core current.
+     - The core study, and the row ``core_startup_leak`` at 85 C and 1.3 V on the extracted core.
+   * - L3
+     - With no extension in the block, a tool that ignores the extension still matches Magic.
+     - high
+     - A second cell, ``fukrel_geometry``, holds devices with extensions of 0, 0.25 and 0.5 um.
+     - Not built yet: ``fukrel:geometry:test_cells`` and ``block:fault:adas_ignores_extension``.
+   * - L4
+     - The high-resistance corner needs codes near the top of the range, where the large legs also mismatch.
+     - medium
+     - B = 112 and a range that covers every corner by hand calculation. The bench prints ``trim_code``.
+     - Not built yet: ``block:trim:dac``, ``fukrel_iref:spec:trim_error`` and ``fukrel_iref:spec:trim_error_mc``.
+   * - L5
+     - A core that never starts settles at zero at once and passed the first start-up rule.
+     - medium
+     - The start-up bench compares OUT0 at 60 us with the DC operating point of the intended state and reports 60 us when they differ by more than 2 %.
+     - On the core, ``core_restart`` takes the DC value of the intended state as one of the values it spreads over, so a core that stays at zero fails it. The block rows wait in ``fukrel_iref:spec:startup_time`` and ``block:fault:startup_removed``.
+
+Ordinary operation
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - The replica core of the plan has a second state at 30 uA to 45 uA, and a ramp into it passed the start-up row.
+     - high
+     - The core study looks for every operating point, and the chosen core has one non-zero state. The start-up bench checks the settled value against the intended state.
+     - The core study and ``core_restart`` on the extracted core, at every corner and temperature. The block rows wait in ``fukrel_iref:spec:startup_time``.
+   * - O2
+     - The core current falls to about 0.78 of its 27 C value at -40 C, where the noise row binds hardest.
+     - medium
+     - The noise constraint is evaluated at every corner and temperature.
+     - Not built yet: ``fukrel:model:block`` and ``fukrel_iref:spec:noise_100hz``.
+   * - O3
+     - The largest nominal trim step is from code 0 to 1, not at the MSB carry.
+     - medium
+     - B = 112 and the worst step over every code is constrained and measured.
+     - Not built yet: ``fukrel_iref:spec:trim_lsb`` and ``fukrel_iref:spec:trim_lsb_mc``.
+   * - O4
+     - The DAC drain sits below the PMOS switch threshold at sf and -40 C, so the DAC units keep far less source-drain voltage than MP1.
+     - medium
+     - Every PMOS on PG that the output is compared with has an identical series device. In ``fukrel_core`` these are MS1 and MS2, always on.
+     - ``core_line`` and ``core_headroom`` on the extracted core. The DAC part waits in ``block:trim:dac``.
+   * - O5
+     - A quarter-area output mirror adds only about 0.3 dB of noise at a least-area optimum.
+     - medium
+     - The block model predicts each faulted design, and a fault predicted to pass is listed as a miss.
+     - Not built yet: ``block:fault:output_mirror_quarter``.
+   * - O6
+     - The gains of MN1 and MP2 were swapped in the first noise estimate.
+     - low
+     - The gains are derived per device and per topology.
+     - Not built yet: ``fukrel:model:block``.
+   * - O7
+     - With MNX at the size of an MNO the DAC alone draws 10 uA and the quiescent-current stretch row fails.
+     - low
+     - MNX may carry a fraction of 10 uA, as an optimiser variable.
+     - Not built yet: ``block:legs:four_outputs`` and the stretch row ``quiescent_current``.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Status
+     - Rule or fix
+     - Covered by
+   * - S1
+     - A bench that searches the trim code at its own temperature tests a code that no part holds, and reads the noise, the quiescent current and the TC at the wrong code.
+     - not built yet
+     - Every bench finds the code at 27 C and 1.2 V for its corner and sample, then sets the run's temperature and supply with that code held.
+     - ``fukrel_iref:spec:trim_error``, whose reason holds the rule.
+   * - S2
+     - The 0.4 V output compliance is never simulated, and an MNO keeps only about 0.12 V at the high-resistance corner at 85 C.
+     - not built yet
+     - Every MNO keeps 50 mV of VDS - VDSAT at a 0.4 V output at every corner and temperature, and the dc bench sweeps every leg from 0.4 V to VDD.
+     - ``block:legs:four_outputs``, whose reason holds the rule.
+   * - S3
+     - Uniqueness and phase margin are proven only on the core before the optimiser resizes it and the DAC loads PG.
+     - not built yet
+     - The optimiser constrains the phase margin, and the core study is repeated on the final extracted block over the same grid.
+     - ``fukrel:optimise:least_area`` and ``block:study:crossings``, whose reasons hold the rule.
+   * - S4
+     - A near-PTAT core with fixed copy ratios misses the 1500 ppm/C stretch row.
+     - still open
+     - The core study records the box TC of the copy current at every corner.
+     - The core study, and the stretch row ``tc`` of the block.

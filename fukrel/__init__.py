@@ -1,0 +1,1 @@
+"""Fukrel sizing tool."""

@@ -1,0 +1,345 @@
+#!/usr/bin/env python3
+# Core schematic generator
+
+import argparse
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+DEFAULT_SIZING = REPOSITORY / "sizing" / "fukrel_core.toml"
+DEFAULT_OUTPUT = REPOSITORY / "xschem" / "fukrel_core.sch"
+KIT_LIBRARY = "sky130_fd_pr"
+KIT_PREFIX = "sky130_fd_pr__"
+XSCHEM_VERSION = "3.4.7"
+
+PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("PG", "opin"), ("NG", "opin")]
+
+# drawing grid
+DEVICE_PITCH = 280
+ROW_PITCH = 220
+SECTION_GAP = 120
+STUB = 20
+BODY_STUB = 90
+
+
+class SizingError(Exception):
+    pass
+
+
+def display(path):
+    try:
+        return str(Path(path).resolve().relative_to(REPOSITORY))
+    except ValueError:
+        return str(path)
+
+
+class Sizing:
+    def __init__(self, path):
+        self.name = display(path)
+        try:
+            with open(path, "rb") as handle:
+                self.data = tomllib.load(handle)
+        except OSError as error:
+            raise SizingError(f"{self.name}: cannot read ({error.strerror})") from None
+        except tomllib.TOMLDecodeError as error:
+            raise SizingError(f"{self.name}: {error}") from None
+
+    def value(self, section, key, kind):
+        table = self.data.get(section)
+        if not isinstance(table, dict):
+            raise SizingError(f"{self.name}: missing table [{section}]")
+        if key not in table:
+            raise SizingError(f"{self.name}: missing key '{key}' in [{section}]")
+        value = table[key]
+        if kind is float and type(value) is int:
+            value = float(value)
+        if type(value) is not kind:
+            raise SizingError(
+                f"{self.name}: [{section}] {key} must be a {kind.__name__}, not {value!r}")
+        if kind is float and value <= 0:
+            raise SizingError(f"{self.name}: [{section}] {key} must be positive, not {value}")
+        return value
+
+    def count(self, section, key, minimum=1):
+        value = self.value(section, key, int)
+        if value < minimum:
+            raise SizingError(
+                f"{self.name}: [{section}] {key} must be at least {minimum}, not {value}")
+        return value
+
+    def device(self, section):
+        return (self.value(section, "model", str),
+                self.value(section, "w", float),
+                self.value(section, "l", float))
+
+
+class Symbol:
+    def __init__(self, reference, pins):
+        self.reference = reference
+        self.pins = pins
+        self.is_mos = set(pins) == {"D", "G", "S", "B"}
+
+
+class Device:
+    def __init__(self, name, symbol, nets, parameters):
+        self.name = name
+        self.symbol = symbol
+        self.nets = nets
+        self.parameters = parameters
+
+
+def number(value):
+    return f"{value:g}"
+
+
+def unit_names(stem, count):
+    if count == 1:
+        return [stem]
+    return [f"{stem}_{index}" for index in range(count)]
+
+
+class Kit:
+    def __init__(self):
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise SizingError("PDK_ROOT is not set, so the kit symbols cannot be read")
+        pdk = os.environ.get("PDK", "sky130A")
+        self.directory = Path(root) / pdk / "libs.tech" / "xschem" / KIT_LIBRARY
+        if not self.directory.is_dir():
+            raise SizingError(f"kit symbol library not found: {self.directory}")
+        self.symbols = {}
+
+    def symbol(self, model):
+        if not model.startswith(KIT_PREFIX):
+            raise SizingError(f"model {model} is not a {KIT_LIBRARY} device")
+        name = model[len(KIT_PREFIX):]
+        if name not in self.symbols:
+            path = self.directory / f"{name}.sym"
+            if not path.is_file():
+                raise SizingError(f"no kit symbol for model {model} ({path})")
+            self.symbols[name] = Symbol(f"{KIT_LIBRARY}/{name}.sym", read_pins(path))
+        return self.symbols[name]
+
+    def mos(self, name, device, drain, gate, source, bulk, fingers=1):
+        model, width, length = device
+        parameters = {
+            "L": number(length),
+            "W": number(width),
+            "nf": str(fingers),
+            "mult": "1",
+            "model": model[len(KIT_PREFIX):],
+            "spiceprefix": "X",
+        }
+        nets = {"D": drain, "G": gate, "S": source, "B": bulk}
+        return Device(name, self.symbol(model), nets, parameters)
+
+    def resistor(self, name, model, length, top, bottom):
+        parameters = {
+            "L": number(length),
+            "model": model[len(KIT_PREFIX):],
+            "spiceprefix": "X",
+            "mult": "1",
+        }
+        # The kit symbol lists M ahead of P, so M carries the first net of the netlist line.
+        nets = {"M": top, "P": bottom, "B": "VSS"}
+        return Device(name, self.symbol(model), nets, parameters)
+
+
+def read_pins(path):
+    pins = {}
+    pattern = r"^B 5 (\S+) (\S+) (\S+) (\S+) \{([^}]*)\}"
+    for match in re.finditer(pattern, path.read_text(), re.MULTILINE):
+        name = re.search(r"\bname=(\S+)", match.group(5))
+        if name is None:
+            continue
+        x1, y1, x2, y2 = (float(match.group(index)) for index in range(1, 5))
+        pins[name.group(1)] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    if not pins:
+        raise SizingError(f"no pins found in {path}")
+    return pins
+
+
+def build_sections(sizing, kit):
+    # read the unit devices and counts
+    nmos = sizing.device("nmos_unit")
+    pmos = sizing.device("pmos_unit")
+    series = sizing.device("series_unit")
+    counts = {key: sizing.count("units", key) for key in ("mn1", "mn2", "ma", "mp1", "mp2", "mp3")}
+    for key in ("nmos_dummies", "pmos_dummies", "series_dummies"):
+        counts[key] = sizing.count("units", key, minimum=0)
+
+    def units(stem, device, count, drain, gate, source, bulk):
+        return [kit.mos(name, device, drain, gate, source, bulk)
+                for name in unit_names(stem, counts[count])]
+
+    # build the PMOS mirror and its series devices
+    pmos_rows = [
+        units("MP1", pmos, "mp1", "ps1", "PG", "VDD", "VDD")
+        + units("MP2", pmos, "mp2", "ps2", "PG", "VDD", "VDD")
+        + units("MP3", pmos, "mp3", "PG", "PG", "VDD", "VDD"),
+        units("MDP", pmos, "pmos_dummies", "VDD", "VDD", "VDD", "VDD"),
+    ]
+    series_rows = [
+        units("MS1", series, "mp1", "xd", "VSS", "ps1", "VDD")
+        + units("MS2", series, "mp2", "NG", "VSS", "ps2", "VDD")
+        + units("MDS", series, "series_dummies", "VDD", "VDD", "VDD", "VDD"),
+    ]
+
+    # build the NMOS core and amplifier
+    nmos_rows = [
+        units("MN1", nmos, "mn1", "xd", "NG", "VSS", "VSS")
+        + units("MN2", nmos, "mn2", "NG", "NG", "ns", "VSS"),
+        units("MA", nmos, "ma", "PG", "xd", "VSS", "VSS")
+        + units("MDN", nmos, "nmos_dummies", "VSS", "VSS", "VSS", "VSS"),
+    ]
+
+    # check the resistor against its fixed-width model
+    # The chain has a single named midpoint (rm), so exactly two segments are drawn.
+    model, width, length = sizing.device("resistor")
+    segments = sizing.count("resistor", "segments")
+    dummies = sizing.count("resistor", "dummies", minimum=0)
+    if segments != 2:
+        raise SizingError(f"{sizing.name}: [resistor] segments must be 2 (nets ns, rm), not {segments}")
+    fixed = re.search(r"_(\d+)p(\d+)$", model)
+    if fixed is None or float(f"{fixed.group(1)}.{fixed.group(2)}") != width:
+        raise SizingError(
+            f"{sizing.name}: [resistor] w = {number(width)} does not match the fixed width of {model}")
+    resistor_rows = [
+        [kit.resistor("R1", model, length, "ns", "rm"), kit.resistor("R2", model, length, "rm", "VSS")]
+        + [kit.resistor(name, model, length, "VSS", "VSS") for name in unit_names("RD", dummies)],
+    ]
+
+    # build the compensation capacitors on xd
+    compensation = sizing.device("compensation")
+    compensation_rows = [[
+        kit.mos(name, compensation, "VSS", "xd", "VSS", "VSS")
+        for name in unit_names("MC", sizing.count("compensation", "devices"))
+    ]]
+
+    # build the start-up device, pull-up stack and cut-off
+    pullups = sizing.count("startup_pullup", "devices")
+    if pullups != 2:
+        raise SizingError(
+            f"{sizing.name}: [startup_pullup] devices must be 2 (nets su, pu), not {pullups}")
+    pullup = sizing.device("startup_pullup")
+    startup_rows = [[
+        kit.mos("MSU", sizing.device("startup"), "VDD", "su", "xd", "VSS"),
+        kit.mos("MPU1", pullup, "su", "VSS", "pu", "VDD"),
+        kit.mos("MPU2", pullup, "pu", "VSS", "VDD", "VDD"),
+        kit.mos("MNC", sizing.device("startup_cutoff"), "su", "NG", "VSS", "VSS",
+                sizing.count("startup_cutoff", "nf")),
+    ]]
+
+    return [
+        ("PMOS mirror MP1, MP2, diode MP3 and dummies", pmos_rows, 0),
+        ("Series devices, gates on VSS", series_rows, 0),
+        ("NMOS core MN1, MN2, amplifier MA and dummies", nmos_rows, 0),
+        ("Degeneration resistor R1, R2 in the source of MN2, and dummies", resistor_rows, 2),
+        ("Compensation capacitors on xd", compensation_rows, 0),
+        ("Start-up device MSU, pull-up MPU1, MPU2 and cut-off MNC", startup_rows, 0),
+    ]
+
+
+def rotate(x, y, rotation):
+    return [(x, y), (-y, x), (-x, -y), (y, -x)][rotation]
+
+
+class Writer:
+    def __init__(self):
+        self.lines = []
+        self.labels = 0
+
+    def text(self, text, x, y, size):
+        self.lines.append(f"T {{{text}}} {number(x)} {number(y)} 0 0 {size} {size} {{}}")
+
+    def instance(self, symbol, x, y, rotation, flip, properties):
+        self.lines.append(
+            f"C {{{symbol}}} {number(x)} {number(y)} {rotation} {flip} {{{properties}}}")
+
+    def wire(self, x1, y1, x2, y2, net):
+        self.lines.append(f"N {number(x1)} {number(y1)} {number(x2)} {number(y2)} {{lab={net}}}")
+
+    def label(self, x, y, net, rightward):
+        self.labels += 1
+        self.instance("lab_pin.sym", x, y, 0, 1 if rightward else 0,
+                      f"name=l{self.labels} sig_type=std_logic lab={net}")
+
+    def device(self, device, x, y, rotation):
+        properties = " ".join([f"name={device.name}"]
+                              + [f"{key}={value}" for key, value in device.parameters.items()])
+        self.instance(device.symbol.reference, x, y, rotation, 0, properties)
+
+        # tie every terminal to its net through a stub and a label
+        # The body stub runs past the model and size text of the kit's MOS symbols.
+        for pin, net in device.nets.items():
+            pin_x, pin_y = rotate(*device.symbol.pins[pin], rotation)
+            length = BODY_STUB if device.symbol.is_mos and pin == "B" else STUB
+            if abs(pin_x) >= abs(pin_y):
+                step_x, step_y = (length if pin_x > 0 else -length), 0
+            else:
+                step_x, step_y = 0, (length if pin_y > 0 else -length)
+            start_x, start_y = x + pin_x, y + pin_y
+            self.wire(start_x, start_y, start_x + step_x, start_y + step_y, net)
+            self.label(start_x + step_x, start_y + step_y, net, step_x >= 0)
+
+
+def render(sizing, sections):
+    writer = Writer()
+    source = f"scripts/emit_core_schematic.py from {sizing.name}"
+    writer.lines += [
+        f"# Generated by {source}, do not edit",
+        f"v {{xschem version={XSCHEM_VERSION} file_version=1.2}}",
+        "G {}",
+        "K {}",
+        "V {}",
+        "S {}",
+        "E {}",
+    ]
+    writer.text(f"fukrel_core, generated by {source}", -400, -360, 0.6)
+
+    # place the ports in symbol order
+    writer.text("Ports", -400, -260, 0.5)
+    for index, (net, kind) in enumerate(PORTS):
+        writer.instance(f"{kind}.sym", -360, -200 + 40 * index, 0, 0,
+                        f"name=p{index + 1} lab={net} sim_pinnumber={index + 1}")
+
+    # place the device groups top to bottom
+    count = 0
+    top = -200
+    for heading, rows, rotation in sections:
+        writer.text(heading, 0, top - 100, 0.5)
+        for row_index, row in enumerate(rows):
+            for column, device in enumerate(row):
+                writer.device(device, DEVICE_PITCH * column, top + ROW_PITCH * row_index, rotation)
+                count += 1
+        top += ROW_PITCH * len(rows) + SECTION_GAP
+    return "\n".join(writer.lines) + "\n", count
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the fukrel_core xschem schematic.")
+    parser.add_argument("--sizing", type=Path, default=DEFAULT_SIZING)
+    parser.add_argument("--output", type=Path, default=DEFAULT_OUTPUT)
+    arguments = parser.parse_args(argv)
+
+    # read the sizing and the kit symbols
+    try:
+        sizing = Sizing(arguments.sizing)
+        sections = build_sections(sizing, Kit())
+    except SizingError as error:
+        print(f"emit_core_schematic: error: {error}", file=sys.stderr)
+        return 1
+
+    # write the schematic
+    text, count = render(sizing, sections)
+    arguments.output.parent.mkdir(parents=True, exist_ok=True)
+    arguments.output.write_text(text)
+    print(f"emit_core_schematic: wrote {display(arguments.output)} ({count} devices)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

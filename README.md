@@ -1,0 +1,61 @@
+# Fukrel
+
+Fukrel sizes low-1/f, well-matched mirror devices on sky130A for a 1.2 V supply. It is proven on `fukrel_iref`, a trimmed bias current reference with four 10 uA outputs, which is shipped as IP. This repository holds the sizing tool, the schematics, the layout generators, the testbenches and the sign-off configuration of the block.
+
+The first cell that is built and signed off is `fukrel_core`, the beta-multiplier core of the reference with its start-up circuit. The rest of the block (trim DAC, output legs, views) is listed as open in `signoff/pending`.
+
+## Getting started
+
+You need a machine with the sky130A PDK under `$PDK_ROOT` and the open analog tools on `PATH`: ngspice, xschem, Magic, Netgen and KLayout (with the `klayout` Python module in `$PYTHON_EXE`). You also need `signoff`, the sign-off command of this workplace. It runs the kit's DRC, LVS, extraction and the testbenches on the extracted netlists, and it is the only judge of the design: a run is signed off only when its last line is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Two commands do all the set-up and work on a fresh machine:
+
+```
+make          # builds every netlist and layout from source, then runs signoff
+make test     # runs the tests
+```
+
+`make` first installs nothing. Install the Python package once with `python3 -m pip install -e '.[test]'` (CI does this in a virtual environment under `build/`). Everything that `make` writes goes under `build/`, which is never committed.
+
+| Target | What it does |
+|---|---|
+| `make netlist` | netlists `xschem/fukrel_core.sch` with xschem into `build/netlist/` |
+| `make layout` | generates the devices with Magic, then places, rings and wires them with KLayout into `build/gds/` |
+| `make signoff` | runs `signoff run signoff/fukrel_iref.toml` on what was just built |
+| `make test` | runs the pytest suite in `tests/` |
+| `make study` | runs the core study of `doc/core_study.md` (outside CI, about half an hour on 4 cores) |
+
+## The core
+
+`fukrel_core` is a beta multiplier whose degenerated device is the diode. MN2 (16 units, with the res_xhigh_po resistor R in its source) is diode-connected on NG, MN1 (1 unit) copies it into the node xd, and MA (4 units), with its gate on xd, loads the PMOS diode MP3 on PG. MA therefore holds xd at the voltage of NG, so that both NMOS devices and both PMOS mirrors see equal drain voltages at every supply. MP1 and MP2 feed xd and NG through always-on series devices MS1 and MS2, which match the switches of the later trim DAC. Four MOS capacitors on xd set the dominant pole of the loop. The start-up device MSU (nfet_03v3_nvt, L = 0.9 um) injects current into xd while the core is off, and the cut-off MNC, which carries a copy of the core current, turns it off once the core runs. The choice of this core over the other variants is explained in `doc/core_study.md`.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.1 V to 1.3 V, 1.2 V nominal |
+| VSS | ground | substrate, sources and guard rings |
+| PG | output | common PMOS gate, shared with the trim DAC |
+| NG | output | gate of MN1 and MN2 |
+
+The sizes are in `sizing/fukrel_core.toml`. `scripts/emit_core_schematic.py` writes them into `xschem/fukrel_core.sch`, and the layout generators in `layout/` read the same file.
+
+## Sign-off
+
+`signoff/fukrel_iref.toml` includes the locked specification `signoff/fukrel_iref.limits.toml` and adds the rows of the core's own budget, which the testbench `benches/core_op.sp` measures on the extracted core at every corner of the specification:
+
+| Row | Figure | Limit | At |
+|---|---|---|---|
+| core_line | core_op.line_pct_per_v | within ±2.5 %/V | -40, 27 and 85 C |
+| core_headroom | core_op.vds_margin_mv | at least 50 mV | -40, 27 and 85 C at 1.1 V |
+| core_startup_leak | core_op.startup_leak_pct | at most 0.1 % | 85 C at 1.3 V |
+| core_restart | core_op.restart_spread_pct | at most 0.5 % | -40, 27 and 85 C |
+| core_line_mc | core_op.line_pct_per_v | within ±2.5 %/V | 27 C, 40 samples |
+
+Every open item of the block and of the tool is a row of `signoff/pending`, which CI prints. The rows are drawn from the locked list in the shared lock folder. A row is removed once its item is built and met. When the locked limits change, copy them with `rsync -rl --exclude pending ../shared/lock/ .`.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| `doc/core_study.md` | the topology study of the core over every corner, temperature and supply |
+| `doc/core_report.md` | the extracted core's figures from a sign-off run |
+| `doc/design_review.rst` | every finding of the design review with the test that covers it |
