@@ -36,7 +36,7 @@ build/gds/fukrel_core.gds: layout/devices.tcl layout/fukrel_core.py sizing/fukre
 signoff: netlist layout
 	signoff run signoff/fukrel_iref.toml
 
-test:
+test: netlist
 	$(PYTHON) -m pytest -q tests
 
 # core study, outside CI

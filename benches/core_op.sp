@@ -62,7 +62,18 @@ let margins[3] = abs(@m.xrep_mp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xre
 let margins[4] = abs(@m.xrep_mp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrep_mp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margins[5] = abs(@m.xrep_mp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrep_mp3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margins_mv = margins*1000
-print margins_mv
+let margin_mn1_mv = margins_mv[0]
+let margin_mn2_mv = margins_mv[1]
+let margin_ma_mv = margins_mv[2]
+let margin_mp1_mv = margins_mv[3]
+let margin_mp2_mv = margins_mv[4]
+let margin_mp3_mv = margins_mv[5]
+echo "margin_mn1_mv = $&margin_mn1_mv"
+echo "margin_mn2_mv = $&margin_mn2_mv"
+echo "margin_ma_mv = $&margin_ma_mv"
+echo "margin_mp1_mv = $&margin_mp1_mv"
+echo "margin_mp2_mv = $&margin_mp2_mv"
+echo "margin_mp3_mv = $&margin_mp3_mv"
 let vds_margin_mv = minimum(margins_mv)
 echo "vds_margin_mv = $&vds_margin_mv"
 

@@ -1,0 +1,90 @@
+# Core operating-point testbench
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+BENCH = REPOSITORY / "benches" / "core_op.sp"
+NETLIST = REPOSITORY / "build" / "netlist" / "fukrel_core.spice"
+SIZING = REPOSITORY / "sizing" / "fukrel_core.toml"
+VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def bench_devices():
+    devices = {}
+    for line in BENCH.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and "sky130_fd_pr" in line:
+            sizes = dict(field.split("=") for field in fields if "=" in field)
+            devices[fields[0].lower()] = (fields[5], float(sizes["w"]), float(sizes["l"]))
+    return devices
+
+
+def run_bench(tmp_path, netlist_text):
+    if not NETLIST.exists():
+        pytest.fail("build/netlist/fukrel_core.spice is missing: make test builds it")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or shutil.which("ngspice") is None:
+        pytest.fail("the bench test needs ngspice and PDK_ROOT")
+    deck = tmp_path / "run.sp"
+    body = BENCH.read_text().split("\n", 1)[1]
+    deck.write_text(
+        "* core_op at tt, 1.2 V, 27 C\n"
+        f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+        ".param vdd=1.2\n.temp 27\n" + netlist_text + body)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    values = {}
+    for line in (result.stdout + result.stderr).splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                pass
+    return result.stdout + result.stderr, values
+
+
+def test_bench_devices_match_the_sizing():
+    # check the copy load and replicas against the committed units
+    sizing = tomllib.loads(SIZING.read_text())
+    devices = bench_devices()
+    nmos = (sizing["nmos_unit"]["model"], sizing["nmos_unit"]["w"], sizing["nmos_unit"]["l"])
+    pmos = (sizing["pmos_unit"]["model"], sizing["pmos_unit"]["w"], sizing["pmos_unit"]["l"])
+    series = (sizing["series_unit"]["model"], sizing["series_unit"]["w"], sizing["series_unit"]["l"])
+    startup = (sizing["startup"]["model"], sizing["startup"]["w"], sizing["startup"]["l"])
+    for name in ("xcopy_n", "xrep_mn1", "xrep_mn2", "xrep_ma"):
+        assert devices[name] == nmos, name
+    for name in ("xcopy_p", "xrep_mp1", "xrep_mp2", "xrep_mp3"):
+        assert devices[name] == pmos, name
+    assert devices["xcopy_s"] == series
+    assert devices["xrep_su"] == startup
+    assert f"(4*i_nominal)" in BENCH.read_text()
+    assert sizing["units"]["mp2"] == 4 * sizing["units"]["mp1"]
+
+
+def test_bench_figures_follow_from_its_own_values(tmp_path):
+    # run the bench on the schematic and recompute its picks
+    log, values = run_bench(tmp_path, NETLIST.read_text())
+    margins = [values[f"margin_{device}_mv"] for device in ("mn1", "mn2", "ma", "mp1", "mp2", "mp3")]
+    assert values["vds_margin_mv"] == pytest.approx(min(margins), rel=1e-5)
+    assert len(set(round(margin, 3) for margin in margins)) > 1
+    settled = [values["copy_current_ua"] * 1e-6] + [values[f"settled_{state}"] for state in range(1, 6)]
+    spread = (max(settled) - min(settled)) / (values["copy_current_ua"] * 1e-6) * 100
+    assert values["restart_spread_pct"] == pytest.approx(spread, abs=1e-3)
+    assert 0.5 < values["line_hand_pct_per_v"] / values["line_pct_per_v"] < 2.0
+
+
+def test_bench_fails_on_a_cell_without_its_inner_nets(tmp_path):
+    # rename the net that the replicas read, which must void the run
+    garbled = re.sub(r"\bns\b", "nsource", NETLIST.read_text() if NETLIST.exists() else "")
+    log, values = run_bench(tmp_path, garbled)
+    assert re.search(r"^Error: The operating point could not be simulated", log, re.MULTILINE)
+    assert "copy_current_ua" not in values and "line_pct_per_v" not in values
