@@ -84,7 +84,13 @@ let drop = v(xdut.ns)
 let core_gain = n1/(n2 + drop - n1)
 let shift = @m.xrep_ma.msky130_fd_pr__nfet_01v8_lvt[gds]/@m.xrep_ma.msky130_fd_pr__nfet_01v8_lvt[gm]
 let shift = shift + @m.xrep_ma.msky130_fd_pr__nfet_01v8_lvt[id]/@m.xrep_ma.msky130_fd_pr__nfet_01v8_lvt[gm]*abs(@m.xrep_mp2.msky130_fd_pr__pfet_01v8_lvt[gds]/@m.xrep_mp2.msky130_fd_pr__pfet_01v8_lvt[id])
-let line_hand_pct_per_v = @m.xrep_mn1.msky130_fd_pr__nfet_01v8_lvt[gds]/@m.xrep_mn1.msky130_fd_pr__nfet_01v8_lvt[id]*shift*core_gain*100
+let mn1_gds_per_id = @m.xrep_mn1.msky130_fd_pr__nfet_01v8_lvt[gds]/@m.xrep_mn1.msky130_fd_pr__nfet_01v8_lvt[id]
+let line_hand_pct_per_v = mn1_gds_per_id*shift*core_gain*100
+echo "mn1_id_per_gm = $&n1"
+echo "mn2_id_per_gm = $&n2"
+echo "resistor_drop = $&drop"
+echo "mn1_gds_per_id = $&mn1_gds_per_id"
+echo "drain_shift_per_v = $&shift"
 echo "core_gain = $&core_gain"
 echo "line_hand_pct_per_v = $&line_hand_pct_per_v"
 
@@ -188,6 +194,30 @@ let settled[4] = $settled_4
 let settled[5] = $settled_5
 let restart_spread_pct = (maximum(settled) - minimum(settled))/$i_nominal*100
 echo "restart_spread_pct = $&restart_spread_pct"
+
+* box TC of the copy current from -40 C to 85 C at the run's supply, last because it moves the temperature
+alterparam force_pg=0
+alterparam force_ng=0
+alterparam force_xd=0
+reset
+option temp=-40
+op
+let i_cold = i(vcopy)
+set i_cold = "$&i_cold"
+option temp=27
+op
+let i_room = i(vcopy)
+set i_room = "$&i_room"
+option temp=85
+op
+let i_hot = i(vcopy)
+set i_hot = "$&i_hot"
+let box = vector(3)
+let box[0] = $i_cold
+let box[1] = $i_room
+let box[2] = $i_hot
+let tc_ppm_per_c = (maximum(box) - minimum(box))/$i_room/125*1e6
+echo "tc_ppm_per_c = $&tc_ppm_per_c"
 .endc
 
 .end

@@ -1,25 +1,12 @@
 #!/usr/bin/env python3
-"""Places, rings, wires and labels fukrel_core and writes build/gds/fukrel_core.gds.
-
-Run from the repository's root after layout/devices.tcl has written the unit
-devices into build/devices/ (`make layout` does both). Every size, unit count
-and dummy count comes from sizing/fukrel_core.toml, through the generated units
-and through [units]; the arrangement follows the architecture (layout/README.md).
-
-Wiring: the device terminals are met1 (the generators' source/drain stripes and
-gate pads); every horizontal connection is a met2 track, every vertical one a
-met1 line. The nets that join the blocks run on a bus of met1 lines at the left
-edge; VSS reaches the right-hand column through a met1 line beside the n-well.
-"""
+# fukrel_core placement and wiring
 
 import pathlib
 import tomllib
 
 import klayout.db as db
 
-# ============================================================================================
-# Layers, rules and drawing helpers (all in um, snapped to the 5 nm grid)
-
+# Layers (GDS layer, datatype)
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
@@ -31,13 +18,14 @@ LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
 
 GRID = 0.005
-# wiring rules used here (sky130, with some margin)
+
+# Wiring rules in um, with margin
 TRACK_W = 0.32      # met2 track width (via1 enclosure 0.085 across it)
 LINE_W = 0.32       # met1 vertical line width
 VIA1 = 0.15
 MCON = 0.17
 LICON = 0.17
-TAP_W = 0.41        # tap ring width: licon 0.17 + 2 x 0.12 (licon.7)
+TAP_W = 0.41        # licon 0.17 plus 2 x 0.12 (licon.7)
 IMPLANT = 0.125     # psdm/nsdm enclosure of tap or diff
 NWELL_TAP = 0.18    # nwell enclosure of n-tap
 NWELL_PDIFF = 0.18  # nwell enclosure of p-diffusion
@@ -51,9 +39,8 @@ def dbu(v):
     return int(round(snap(v) * 1000))
 
 
+# Rectangle in um
 class Box:
-    """A rectangle in um."""
-
     def __init__(self, left, bottom, right, top):
         self.left, self.bottom, self.right, self.top = (min(left, right), min(bottom, top), max(left, right), max(bottom, top))
 
@@ -90,7 +77,6 @@ class Box:
         return Box(min(self.left, other.left), min(self.bottom, other.bottom), max(self.right, other.right), max(self.top, other.top))
 
     def transformed(self, trans):
-        """trans: a db.DCplxTrans (um)."""
         a = trans * db.DPoint(self.left, self.bottom)
         b = trans * db.DPoint(self.right, self.top)
         return Box(a.x, a.y, b.x, b.y)
@@ -106,9 +92,8 @@ def union_all(boxes):
     return out
 
 
+# Shapes, vias and rings of one cell
 class Drawing:
-    """The top cell being drawn, with helpers for shapes, vias and rings."""
-
     def __init__(self, layout, cell):
         self.layout, self.cell = layout, cell
         self.index = {name: layout.layer(*ld) for name, ld in LAYERS.items()}
@@ -135,11 +120,10 @@ class Drawing:
         pi = self.layout.layer(*PINS[layer])
         self.cell.shapes(pi).insert(db.Box(dbu(x) - 70, dbu(y) - 70, dbu(x) + 70, dbu(y) + 70))
 
-    # --- wiring -------------------------------------------------------------
+    # Via1 with pads
+    # The pad codes are 'v' (0.26 wide, 0.32 tall), 'h' (turned) and 's' (0.32 square).
+    # No met2 pad is drawn by default because the via is expected on a 0.32 track.
     def via1(self, x, y, m1="v", m2=None):
-        """A via1 at (x, y) with a met1 pad: 'v' for a vertical met1 wire (0.26 wide, 0.32 tall),
-        'h' for a horizontal one, 's' for a square 0.32 pad; m2 likewise (default: none, the
-        met2 wire is assumed to be a 0.32 track)."""
         self.centred("via1", x, y, VIA1, VIA1)
         pads = {"v": (0.26, 0.32), "h": (0.32, 0.26), "s": (0.32, 0.32)}
         if m1:
@@ -147,21 +131,21 @@ class Drawing:
         if m2:
             self.centred("met2", x, y, *pads[m2])
 
+    # Horizontal met2 track
     def track(self, y, x0, x1):
-        """A horizontal met2 track."""
         return self.rect("met2", min(x0, x1), y - TRACK_W / 2, max(x0, x1), y + TRACK_W / 2)
 
     def vline(self, x, y0, y1, layer="met1", width=LINE_W):
         return self.rect(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
 
+    # Mcon with met1 pad
+    # The li under it is not drawn here and must already exist.
     def mcon_pad(self, x, y):
-        """An mcon on li (which must already be there) with its met1 pad."""
         self.centred("mcon", x, y, MCON, MCON)
         self.centred("met1", x, y, 0.32, 0.32)
 
-    # --- contact rows -------------------------------------------------------
+    # Centred row of cuts
     def cuts_along(self, layer, size, pitch, x0, y0, x1, y1):
-        """Cuts of `size` centred on the segment (x0,y0)-(x1,y1) (horizontal or vertical), as many as fit."""
         length = abs(x1 - x0) + abs(y1 - y0)
         count = max(1, int((length - size) // pitch) + 1)
         span = (count - 1) * pitch
@@ -172,11 +156,8 @@ class Drawing:
             else:
                 self.centred(layer, min(x0, x1) + t, y0, size, size)
 
-    # --- guard rings --------------------------------------------------------
+    # Closed tap ring around inner
     def ring(self, inner, kind, metal=True, gaps=()):
-        """A closed tap ring around `inner` (Box, the free space inside): p-tap for kind 'p', n-tap
-        for 'n'. Tap, licons, li, and (metal=True) mcons and met1 all round. Returns the outer Box
-        of the tap and the centre lines {side: coordinate}."""
         w = TAP_W
         outer = inner.grown(w)
         sides = {
@@ -197,7 +178,7 @@ class Drawing:
             self.box(implant, b)
         centre = {"bottom": inner.bottom - w / 2, "top": inner.top + w / 2, "left": inner.left - w / 2, "right": inner.right + w / 2}
         m = 0.35  # keep cuts off the corners
-        # licons (pitch 0.5) and mcons (pitch 0.5)
+        # licon and mcon rows
         for layer, size in (("licon", LICON),) + ((("mcon", MCON),) if metal else ()):
             self.cuts_along(layer, size, 0.5, outer.left + m, centre["bottom"], outer.right - m, centre["bottom"])
             self.cuts_along(layer, size, 0.5, outer.left + m, centre["top"], outer.right - m, centre["top"])
@@ -205,9 +186,9 @@ class Drawing:
             self.cuts_along(layer, size, 0.5, centre["right"], inner.bottom + 0.2, centre["right"], inner.top - 0.2)
         return outer, centre
 
+    # Straight tap strip
+    # It has no metal of its own and must overlap a ring to be tied.
     def tap_strip(self, b, kind):
-        """A straight tap strip (Box b, 0.41 wide) with licons and li, and its implant; to be
-        joined to a ring by overlapping it."""
         self.box("tap", b)
         self.box("li", b)
         self.box("psdm" if kind == "p" else "nsdm", b.grown(IMPLANT))
@@ -217,9 +198,7 @@ class Drawing:
             self.cuts_along("licon", LICON, 0.5, b.cx, b.bottom + 0.3, b.cx, b.top - 0.3)
 
 
-# ============================================================================================
 # Generated unit devices
-
 class Unit:
     def __init__(self, layout, path, name):
         layout.read(str(path))
@@ -243,7 +222,7 @@ class Unit:
             self.diff = d = diffs[0]
             self.stripes = sorted((b for b in metal if b.bottom < d.top and b.top > d.bottom and b.height > b.width), key=lambda b: b.cx)
             self.pads = sorted((b for b in metal if b.bottom >= d.top), key=lambda b: b.cx)
-        elif not diffs:  # a resistor: its terminals are the met1 pads over its end contacts
+        elif not diffs:  # resistor, terminals on the end pads
             self.diff, self.stripes, self.pads = None, [], sorted(metal, key=lambda b: (b.cx, b.cy))
         else:
             raise SystemExit(f"{name}: expected one diffusion, found {len(diffs)}")
@@ -251,7 +230,7 @@ class Unit:
         self.poly = boxes("poly")
         self.taps = boxes("tap")
         self.li = boxes("li")
-        # the li of a generated guard ring: (outer box, hole box)
+        # Find a generated li ring
         self.li_ring = None
         index = layout.find_layer(*LAYERS["li"])
         for poly in db.Region(self.cell.begin_shapes_rec(index)).merged().each():
@@ -260,9 +239,8 @@ class Unit:
                 self.li_ring = (Box.of(poly.bbox()), Box.of(hole))
 
 
+# Unit placed, turned and mirrored
 class Placed:
-    """A unit placed at (x, y) with rotation `rot` (degrees, multiple of 90) and optional mirror in x."""
-
     def __init__(self, unit, x, y, rot=0, mirror=False, name=""):
         self.unit, self.name = unit, name
         self.trans = db.DCplxTrans(1.0, rot, mirror, x, y)
@@ -276,7 +254,7 @@ class Placed:
         self.taps = [b.transformed(self.trans) for b in unit.taps]
         if unit.li_ring:
             outer, hole = (b.transformed(self.trans) for b in unit.li_ring)
-            # centre lines of the ring's left and right sides
+            # Ring side centre lines
             self.ring_x = ((outer.left + hole.left) / 2, (outer.right + hole.right) / 2)
         else:
             self.ring_x = None
@@ -286,32 +264,29 @@ class Placed:
         cell.insert(db.CellInstArray(self.unit.cell.cell_index(), db.ICplxTrans(1.0, t.angle, t.is_mirror(), dbu(t.disp.x), dbu(t.disp.y))))
 
 
-# ============================================================================================
-# The layout
-
+# Paths
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 SIZING = ROOT / "sizing" / "fukrel_core.toml"
 DEVICES = ROOT / "build" / "devices"
 OUT = ROOT / "build" / "gds" / "fukrel_core.gds"
 
+# Spacings
 TP = 0.5          # pitch of met2 tracks (0.32 wide, 0.18 apart)
 SD_PITCH = 0.6    # pitch of source/drain tracks over a row's diffusion
 RING_CLEAR = 0.35  # free space between a ring and what it encloses
 DIFF_SPACE = 0.27
 
 
+# Round up to step
 def up(v, step=0.01):
-    """Round up to a multiple of step."""
     return round(-(-round(v / step, 6) // 1) * step, 3)
 
 
-# --------------------------------------------------------------------------------------------
-# Arrangements, from the counts in the sizing file
-
+# NMOS rows, top first
+# MN1 is placed in the middle and MA in point-symmetric quads around it, which
+# puts the centroid of each device at the centre of the array.
 def matched_nmos(units, rows=3):
-    """Rows (top first) of the NMOS matched array: MN1 in the middle, MA at point-symmetric places
-    about it, MN2 elsewhere; the common centroid of each is the array's centre."""
     n1, n2, na = units["mn1"], units["mn2"], units["ma"]
     total = n1 + n2 + na
     if total % rows or n1 != 1 or na % 4:
@@ -330,23 +305,22 @@ def matched_nmos(units, rows=3):
     return grid
 
 
+# PMOS 3x3 common centroid
 def matched_pmos(units, rows=3):
-    """Rows of the PMOS matched array: MP1 in the middle, MP2 at the corners, MP3 at the edges."""
     p1, p2, p3 = units["mp1"], units["mp2"], units["mp3"]
     if (p1, p2, p3) != (1, 4, 4) or rows != 3:
         raise SystemExit(f"PMOS array: the 3x3 common centroid needs mp1=1, mp2=4, mp3=4, not {p1}, {p2}, {p3}")
     return [["P2", "P3", "P2"], ["P3", "P1", "P3"], ["P2", "P3", "P2"]]
 
 
+# MS1 between the MS2 units
 def series_row(units):
-    """MS1 in the middle of the MS2 units (one series unit per MP1/MP2 unit)."""
     s1, s2 = units["mp1"], units["mp2"]
     return ["S2"] * (s2 // 2) + ["S1"] * s1 + ["S2"] * (s2 - s2 // 2)
 
 
-# --------------------------------------------------------------------------------------------
-# Terminals of each kind of unit: (drain = left stripe, gate, source = right stripe)
-
+# Nets of drain, gate and source
+# The drain is the left stripe of a unit and the source the right one.
 NETS = {
     "N1": ("xd", "NG", "VSS"), "N2": ("NG", "NG", "ns"), "MA": ("PG", "xd", "VSS"), "DN": ("VSS", "VSS", "VSS"),
     "P1": ("ps1", "PG", "VDD"), "P2": ("ps2", "PG", "VDD"), "P3": ("PG", "PG", "VDD"), "DP": ("VDD", "VDD", "VDD"),
@@ -356,9 +330,8 @@ NETS = {
 DUMMIES = {"DN", "DP", "DS"}
 
 
+# Met2 tracks of one cell
 class Tracks:
-    """Bookkeeping of the met2 tracks of one cell, to keep nets apart."""
-
     def __init__(self):
         self.items = []   # (net, y, x0, x1)
 
@@ -376,8 +349,8 @@ class Tracks:
         self.items.append((net, y, x0, x1))
         drawing.track(y, x0, x1)
 
+    # Nearest free track to want
     def free_y(self, net, want, x0, x1, lo, hi):
-        """The free track position nearest to `want` within [lo, hi] (on the 5 nm grid)."""
         best = None
         for k in range(0, 400):
             for y in (want + k * 0.05, want - k * 0.05):
@@ -387,9 +360,9 @@ class Tracks:
         return best
 
 
+# Row of one unit kind
+# The row is centred at y and x0 is the left diffusion edge of its first unit.
 class Row:
-    """Units of one kind placed side by side, centred at y, from x0 (left diffusion edge of the first)."""
-
     def __init__(self, unit, kinds, x0, y, pitch, rot=0):
         self.unit, self.kinds, self.y, self.pitch = unit, kinds, y, pitch
         self.placed = []
@@ -409,8 +382,9 @@ def draw_units(cell, rows):
             p.insert(cell)
 
 
+# Draw one rectangle of each implant over a whole row, because the implants of
+# the units would otherwise sit too close together.
 def merge_implants(d, rows):
-    """One rectangle of each implant per row, over all its units' own (they would sit too close apart)."""
     for row in rows:
         for layer in ("nsdm", "psdm", "lvtn"):
             boxes = [b for p in row.placed for b in p.implants[layer]]
@@ -418,13 +392,15 @@ def merge_implants(d, rows):
                 d.box(layer, union_all(boxes))
 
 
+# Tracks and vias of one row
+# A track runs from x_left to its last via, or to x_right for the nets in full,
+# which meet the ring there. The x positions in extra are vias drawn elsewhere
+# on the same tracks. The result maps each net, or ("gate", net), to its ys.
 def wire_row(d, tracks, row, sd_nets, gate_nets, x_left, x_right, full=(), extra=None):
-    """Source/drain tracks over the row's diffusion and gate tracks above its gate pads, with vias to
-    each unit's terminals. Dummies have their gate bridged to both stripes in met1. Every track runs
-    from x_left to its last via (to x_right for the nets in `full`, which meet the ring there);
-    extra {net: [x]} are vias that others draw on the same tracks. Returns {net or ("gate", net): [y]}."""
     u = row.unit
     ys = {}
+
+    # Assign track positions
     sd_top = row.y + u.diff.top - 0.45
     for k, net in enumerate(sd_nets):
         y = snap(sd_top - k * SD_PITCH)
@@ -438,9 +414,11 @@ def wire_row(d, tracks, row, sd_nets, gate_nets, x_left, x_right, full=(), extra
     for net, xs in (extra or {}).items():
         if net in reach:
             reach[net] += xs
+
+    # Connect terminals
     for p in row.placed:
         drain, gate, source = NETS[p.name]
-        if p.name in DUMMIES:
+        if p.name in DUMMIES:  # bridge dummy gate to both stripes
             left, right = p.stripes[0], p.stripes[-1]
             d.rect("met1", left.left, left.top - 0.3, right.right, p.pads[0].top)
         for stripe, net in zip((p.stripes[0], p.stripes[-1]), (drain, source)):
@@ -458,6 +436,8 @@ def wire_row(d, tracks, row, sd_nets, gate_nets, x_left, x_right, full=(), extra
         else:
             d.rect("met1", g.cx - 0.13, g.bottom, g.cx + 0.13, y + 0.16)
             d.via1(g.cx, y, None)
+
+    # Draw the tracks
     for key, values in ys.items():
         net = key[1] if isinstance(key, tuple) else key
         right = x_right if net in full else max(reach[key]) + 0.3
@@ -466,21 +446,18 @@ def wire_row(d, tracks, row, sd_nets, gate_nets, x_left, x_right, full=(), extra
     return ys
 
 
-# --------------------------------------------------------------------------------------------
-
+# Block in its own cell
 class Block:
-    """A part of the layout drawn in a cell of its own, in local coordinates."""
-
     def __init__(self, layout, name):
         self.cell = layout.create_cell(name)
         self.d = Drawing(layout, self.cell)
         self.tracks = Tracks()
-        self.exits = []      # (net, y): met2 tracks that leave the block's left edge for the bus
-        self.lines = []      # (net, x, y0, y1): met1 lines, in local coordinates
+        self.exits = []      # (net, y) of met2 tracks to the bus
+        self.lines = []      # (net, x, y0, y1) of met1 lines
 
 
+# NMOS array and capacitors
 def nmos_block(layout, units, S):
-    """The NMOS matched array and the compensation capacitors, in one p-tap ring tied to VSS."""
     b = Block(layout, "nmos_block")
     d = b.d
     nu, mc = units["nunit"], units["mcunit"]
@@ -496,7 +473,8 @@ def nmos_block(layout, units, S):
     ntr = max(len(g) for g in gate_sets)
     stub_top = nu.pads[0].cy + (ntr - 1) * TP + 0.16
     row_pitch = up(stub_top - nu.diff.bottom + 0.25)
-    # capacitors: one row of units turned by 90 degrees, below the array
+
+    # Capacitor row, turned 90 degrees
     mcs = S["compensation"]["devices"]
     mc_probe = Placed(mc, 0, 0, 90)
     mc_poly = union_all([b.transformed(mc_probe.trans) for b in mc.poly])
@@ -504,17 +482,19 @@ def nmos_block(layout, units, S):
     mc_y = 0.0
     nrows = len(kinds)
     mc_row = Row(mc, ["MC"] * mcs, 0.0, mc_y, mc_pitch, rot=90)
-    # a p-tap strip between the capacitors and the array keeps every n-diffusion within the
-    # latch-up distance of a tap (LU.2)
+
+    # A p-tap strip is placed between the capacitors and the array to keep all
+    # n-diffusion within the latch-up distance of a tap (LU.2).
     y_strip = mc_row.bbox.top + RING_CLEAR + TAP_W / 2
     y_bottom_row = y_strip + TAP_W / 2 + RING_CLEAR - nu.bbox.bottom
     rows = [Row(nu, kinds[r], 0.0, snap(y_bottom_row + (nrows - 1 - r) * row_pitch), pitch) for r in range(nrows)]
-    # centre the capacitor row under the array
+    # Centre capacitors under the array
     shift = (rows[0].bbox.cx - mc_row.bbox.cx)
     mc_row = Row(mc, ["MC"] * mcs, snap(shift + mc_row.placed[0].diff.left), mc_y, mc_pitch, rot=90)
     draw_units(b.cell, rows + [mc_row])
     merge_implants(d, rows + [mc_row])
 
+    # p-tap ring and strip
     content = union_all([r.bbox for r in rows] + [mc_row.bbox])
     content = Box(content.left, content.bottom, content.right, max(content.top, rows[0].y + stub_top))
     inner = content.grown(RING_CLEAR)
@@ -522,6 +502,7 @@ def nmos_block(layout, units, S):
     d.tap_strip(Box(inner.left, y_strip - TAP_W / 2, inner.right, y_strip + TAP_W / 2), "p")
     x_left, x_right = outer.left, outer.right
 
+    # Array rows
     for r, row in enumerate(rows):
         sd = list(dict.fromkeys([n for k in row.kinds if k not in DUMMIES for n in (NETS[k][0], NETS[k][2])] + ["VSS"]))
         sd.sort(key=lambda n: n == "VSS")
@@ -534,7 +515,9 @@ def nmos_block(layout, units, S):
                     d.via1(centre["right"], y, "s")
                 else:
                     b.exits.append((net, y))
-    # capacitors: gates (left pad of each turned unit) on an xd track, stripes on VSS tracks
+
+    # Wire capacitor gates to xd and stripes to VSS
+    # The gate is the left pad of each turned unit.
     p0 = mc_row.placed[0]
     y_gate = snap(mc_row.y)
     for p in mc_row.placed:
@@ -555,9 +538,8 @@ def nmos_block(layout, units, S):
     return b
 
 
+# PMOS array, series row and pull-ups
 def nwell_block(layout, units, S):
-    """The PMOS matched array, the series row and the two start-up pull-ups, in one n-well with an
-    n-tap ring tied to VDD."""
     b = Block(layout, "pmos_block")
     d = b.d
     pu, su, mpu = units["punit"], units["sunit"], units["mpu"]
@@ -576,12 +558,15 @@ def nwell_block(layout, units, S):
     row_pitch = up(max(pu.pads[0].top, su.pads[0].top) + 0.16 - min(pu.diff.bottom, su.diff.bottom) + 0.25)
     nrows = len(kinds)
     rows = [Row(pu, kinds[r], 0.0, snap((nrows - 1 - r) * row_pitch), pitch) for r in range(nrows)]
-    # two met1 lines (ps1, ps2) between the array and the series row
+
+    # ps1 and ps2 lines, then series row
     gap_lines = ["ps1", "ps2"]
     x_lines = [snap(rows[0].placed[-1].stripes[-1].right + 0.14 + 0.16 + 0.2 + k * 0.6) for k in range(len(gap_lines))]
     x_series = x_lines[-1] + 0.16 + 0.14 + 0.2 - (su.stripes[0].left - su.diff.left)
     srow = Row(su, skinds, snap(x_series), rows[0].y, spitch)
-    # the pull-ups, turned by 90 degrees, right of rows 1 and 2 (MPU2 mirrored: pads face out)
+
+    # Place the pull-ups right of rows 1 and 2
+    # MPU2 is turned by 270 degrees rather than 90 so that its pads face out.
     m1p = Placed(mpu, 0, 0, 90)
     m2p = Placed(mpu, 0, 0, 270)
     y_mid = (rows[1].y + rows[-1].y) / 2
@@ -598,18 +583,21 @@ def nwell_block(layout, units, S):
             for bx in p.implants[layer]:
                 d.box(layer, bx)
 
+    # n-tap ring
     content = union_all([r.bbox for r in rows] + [srow.bbox, mp1.bbox, mp2.bbox])
     content = Box(content.left, content.bottom, content.right, max(content.top, rows[0].y + pu.pads[0].top + 0.2))
     inner = content.grown(RING_CLEAR)
     outer, centre = d.ring(inner, "n")
-    # an n-tap strip between the array and the series row keeps every p-diffusion within the
-    # latch-up distance of a tap (LU.3)
+
+    # An n-tap strip is placed between the array and the series row to keep all
+    # p-diffusion within the latch-up distance of a tap (LU.3).
     x_strip = rows[0].placed[-1].diff.right + 0.4 + TAP_W / 2
     d.tap_strip(Box(x_strip - TAP_W / 2, inner.bottom, x_strip + TAP_W / 2, inner.top), "n")
     d.box("nwell", outer.grown(0.18 + 0.02))
     x_left = outer.left
 
-    # band 0: the top PMOS row and the series row share their source/drain tracks
+    # Array rows
+    # The top PMOS row (band 0) shares its source/drain tracks with the series row.
     sd0 = ["xd", "ps1", "PG", "ps2", "VDD", "NG"]
     top_nets = {}
     for r, row in enumerate(rows):
@@ -619,7 +607,7 @@ def nwell_block(layout, units, S):
             sd = list(dict.fromkeys([n for k in row.kinds if k not in DUMMIES for n in (NETS[k][0], NETS[k][2])] + ["VDD"]))
         gates = ["PG"]
         extra = {net: [x] for net, x in zip(gap_lines, x_lines)}
-        if r == 0:   # the series row shares band 0's tracks
+        if r == 0:   # series row stripes
             for p in srow.placed:
                 for stripe, net in zip((p.stripes[0], p.stripes[-1]), (NETS[p.name][0], NETS[p.name][2])):
                     extra.setdefault(net, []).append(stripe.cx)
@@ -637,8 +625,10 @@ def nwell_block(layout, units, S):
                     b.lines.append((net, x, y))
                 else:
                     b.exits.append((net, y))
-    # the series row: its source/drain on the band-0 tracks, its gates on a VSS track (right part of
-    # the channel above band 0)
+
+    # Wire the series row
+    # Its sources and drains use the band 0 tracks. Its gates go to a VSS track in the
+    # right part of the channel above band 0.
     for p in srow.placed:
         drain, _, source = NETS[p.name]
         if p.name in DUMMIES:
@@ -656,11 +646,15 @@ def nwell_block(layout, units, S):
     b.vss_exits = [y_sg]
     b.tracks.add(d, "VDD", top_nets["VDD"][0], srow.placed[-1].stripes[-1].cx, centre["right"] + 0.3)
     d.via1(centre["right"], top_nets["VDD"][0], "s")
-    # vertical lines ps1/ps2 in the gap
+
+    # Draw ps1 and ps2
     for net, x in zip(gap_lines, x_lines):
         ys = [y for n, _, y in b.lines if n == net]
         d.vline(x, min(ys) - 0.16, max(ys) + 0.16)
-    # pull-ups: tops joined (pu), MPU1 bottom -> su, MPU2 bottom -> VDD ring, gates -> VSS
+
+    # Wire the pull-ups
+    # Their tops are joined as net pu. The bottom of MPU1 goes to su, the bottom of
+    # MPU2 to the VDD ring, and both gates to VSS.
     t1, t2 = max(mp1.stripes, key=lambda s: s.cy), max(mp2.stripes, key=lambda s: s.cy)
     d.rect("met1", t1.left, t1.bottom, t2.right, t1.top)
     b1, b2 = min(mp1.stripes, key=lambda s: s.cy), min(mp2.stripes, key=lambda s: s.cy)
@@ -679,17 +673,18 @@ def nwell_block(layout, units, S):
     return b
 
 
+# MNC, MSU and resistor
+# They are placed right of the n-well and above the NMOS ring, each in the ring
+# of its generator. The result holds the met2 exits that must reach the bus.
 def right_column(layout, top, d, tracks, units, S, nb, n_off, pb, p_off, x_bus):
-    """MNC (own p-tap ring), MSU (thick oxide, own ring) and the resistor (own ring), right of the
-    n-well and above the NMOS ring, with a met1 VSS line down to the NMOS ring. Returns the met2
-    exits {net: [y]} that must reach the bus."""
     mnc, msu, res = units["mnc"], units["msu"], units["res"]
     ox, oy = p_off
     pr = pb.ring_outer.moved(ox, oy)
     nr = nb.ring_outer.moved(*n_off)
     nwell_right = pr.right + 0.2
     exits = {}
-    # the VSS line, from the NMOS ring's top side up to the highest VSS track of the n-well
+
+    # VSS line beside the n-well
     xv = snap(nwell_right + 0.45)
     vss_ys = [y + oy for y in pb.vss_exits]
     for y in vss_ys:
@@ -697,14 +692,14 @@ def right_column(layout, top, d, tracks, units, S, nb, n_off, pb, p_off, x_bus):
         d.via1(xv, y, "s")
     x_dev = xv + 0.16 + 0.3
 
+    # Tie to a generated ring
     def ring_tie(x, y):
-        """An mcon, with li and met1 pads and a via1, on a generated ring's li at (x, y)."""
         d.centred("li", x, y, 0.33, 0.33)
         d.mcon_pad(x, y)
         d.via1(x, y, None)
 
-    # MNC, mirrored so that its gate pads face down, low enough to clear the NMOS ring and with its
-    # drain stripes across the su track of MPU1
+    # Mirror MNC so that its gate pads face down
+    # It must clear the NMOS ring while its drain stripes still cross the su track of MPU1.
     y_su = pb.su_exit + oy
     probe = Placed(mnc, 0, 0, 0, True)
     s_low, s_high = min(st.bottom for st in probe.stripes), max(st.top for st in probe.stripes)
@@ -725,17 +720,21 @@ def right_column(layout, top, d, tracks, units, S, nb, n_off, pb, p_off, x_bus):
         ring_tie(x, y_ms)
     tracks.add(d, "VSS", y_ms, xv - 0.2, m.ring_x[1] + 0.25)
     d.via1(xv, y_ms, "s")
+
+    # Bar the MNC gate pads
     gate_pads = sorted([b for b in m.metal if b.top <= min(st.bottom for st in stripes)], key=lambda b: b.cx)
     bar = Box(gate_pads[0].left, gate_pads[0].bottom, gate_pads[-1].right, gate_pads[0].top)
     d.box("met1", bar)
     y_ng = snap(bar.cy)
     d.via1(gate_pads[0].cx, y_ng, "h")
     exits.setdefault("NG", []).append((y_ng, gate_pads[0].cx + 0.25))
-    # MSU above MNC, centred on MNC's last drain stripe; a met1 line from that stripe to MSU's lower gate pad
+
+    # MSU above the last MNC drain
     ys = snap(m.bbox.top + 0.6 + msu.bbox.top)
     xs = snap(drains[-1].cx)
     u = Placed(msu, xs, ys, 0, name="MSU")
     u.insert(top)
+    # Join that drain to the lower MSU gate pad
     low_pad = min((b for b in u.metal if b.width > b.height and abs(b.cx - xs) < 0.05), key=lambda b: b.cy)
     d.rect("met1", xs - 0.13, drains[-1].top - 0.3, xs + 0.13, low_pad.top)
     left, right = u.stripes[0], u.stripes[-1]
@@ -750,7 +749,9 @@ def right_column(layout, top, d, tracks, units, S, nb, n_off, pb, p_off, x_bus):
     ring_tie(lx, y_us)
     tracks.add(d, "VSS", y_us, xv - 0.2, lx + 0.25)
     d.via1(xv, y_us, "s")
-    # resistor above MSU: segments chained R1 (ns-rm), R2 (rm-VSS), dummies at both ends on VSS
+
+    # Resistor above MSU
+    # R1 runs from ns to rm and R2 from rm to VSS. Both ends of each dummy go to VSS.
     yr = snap(u.bbox.top + 0.8 - res.bbox.bottom)
     xr = snap(x_dev - res.bbox.left)
     r = Placed(res, xr, yr, 0, name="R")
@@ -759,13 +760,15 @@ def right_column(layout, top, d, tracks, units, S, nb, n_off, pb, p_off, x_bus):
     ends = sorted(r.metal, key=lambda b: b.cx)
     if len(ends) != 2 * nseg:
         raise SystemExit(f"resistor: {len(ends)} end pads for {nseg} segments")
-    segs = [sorted(ends[2 * k: 2 * k + 2], key=lambda b: b.cy) for k in range(nseg)]   # [bottom, top]
+    segs = [sorted(ends[2 * k: 2 * k + 2], key=lambda b: b.cy) for k in range(nseg)]   # bottom, top
     nd = S["resistor"]["dummies"] // 2
     live = segs[nd: nseg - nd]
     dummies = segs[:nd] + segs[nseg - nd:]
     if len(live) != 2:
         raise SystemExit("resistor: the layout chains two segments, R1 and R2")
     r1, r2 = live
+
+    # Chain R1 and R2, tie the rest
     d.rect("met1", r1[0].left, r1[0].bottom, r2[0].right, r1[0].top)      # rm
     top_pad = r1[1]
     y_ns = snap(top_pad.bottom + 0.4)
@@ -783,6 +786,8 @@ def right_column(layout, top, d, tracks, units, S, nb, n_off, pb, p_off, x_bus):
             ring_tie(x, y)
         tracks.add(d, "VSS", y, xv - 0.2, rx + 0.25)
         d.via1(xv, y, "s")
+
+    # VSS line down to the NMOS ring
     all_vss = vss_ys + [y_ms, y_us, y_rv, y_rb]
     d.vline(xv, nr.top - TAP_W, max(all_vss) + 0.16)
     return exits
@@ -798,22 +803,27 @@ def main():
     nb = nmos_block(layout, units, S)
     pb = nwell_block(layout, units, S)
 
+    # Bus lines, outermost first
     bus = ["ns", "xd", "NG", "PG"]
     x_bus = {net: 0.3 + k * 0.6 for k, net in enumerate(bus)}
     x0 = x_bus[bus[-1]] + 0.16 + 0.5
-    # NMOS block at the bottom left, n-well block above it
+    # NMOS block below the n-well block
     nbox = Box.of(nb.cell.bbox())
     pbox = Box.of(pb.cell.bbox())
     n_off = (snap(x0 - nbox.left), snap(-nbox.bottom))
     p_off = (snap(x0 - pbox.left), snap(n_off[1] + nbox.top + 0.3 - pbox.bottom))
     for blk, off in ((nb, n_off), (pb, p_off)):
         top.insert(db.CellInstArray(blk.cell.cell_index(), db.Trans(int(round(off[0] * 1000)), int(round(off[1] * 1000)))))
+
+    # Collect tracks in top coordinates
     d = Drawing(layout, top)
     tracks = Tracks()
     for blk, off in ((nb, n_off), (pb, p_off)):
         for net, y, a, b in blk.tracks.items:
             tracks.items.append((net, y + off[1], a + off[0], b + off[0]))
     exits = right_column(layout, top, d, tracks, units, S, nb, n_off, pb, p_off, x_bus)
+
+    # Route exits to the bus
     ends = {net: [] for net in bus}
     for blk, off in ((nb, n_off), (pb, p_off)):
         left = Box.of(blk.cell.bbox()).left + off[0]
@@ -828,7 +838,7 @@ def main():
         if ys:
             d.vline(x_bus[net], min(ys) - 0.16, max(ys) + 0.16)
 
-    # labels
+    # Port labels
     d.label("met1", "PG", x_bus["PG"], max(ends["PG"]))
     d.label("met1", "NG", x_bus["NG"], max(ends["NG"]))
     nr = nb.ring_outer.moved(*n_off)
@@ -836,11 +846,14 @@ def main():
     pr = pb.ring_outer.moved(*p_off)
     d.label("met1", "VDD", pr.cx, pr.top - TAP_W / 2)
 
+    # Flatten the blocks, keep the units
     for inst in list(top.each_inst()):
         if inst.cell.name in ("nmos_block", "pmos_block"):
             inst.flatten(1)
     for name in ("nmos_block", "pmos_block"):
         layout.delete_cell(layout.cell(name).cell_index())
+
+    # Write and report
     OUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUT))
     bb = Box.of(top.bbox())

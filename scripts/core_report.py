@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import math
 import re
 import subprocess
 import sys
@@ -18,6 +19,7 @@ FIGURES = [
     ("startup_leak_pct", "Start-up share (%)"),
     ("restart_spread_pct", "Restart spread (%)"),
 ]
+HAND_TERMS = ["mn1_gds_per_id", "drain_shift_per_v", "mn1_id_per_gm", "mn2_id_per_gm", "resistor_drop", "core_gain"]
 CORNER_ORDER = ["tt", "ss", "ff", "sf", "fs", "tt_rhigh", "tt_rlow"]
 FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_temp_(?P<temp>-?\d+)(?:_vdd_(?P<vdd>[\d.]+))?(?:_sample_(?P<sample>\d+))?$")
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -40,12 +42,12 @@ def parse_log(path):
     values = {}
     for line in Path(path).read_text().splitlines():
         match = VALUE.match(line.strip())
-        if match and match[1] in dict(FIGURES):
+        if match and match[1] in dict(FIGURES) | dict.fromkeys(HAND_TERMS):
             try:
                 values[match[1]] = float(match[2])
             except ValueError as error:
                 raise ReportError(f"{path}: {match[1]} is not a number: {match[2]!r}") from error
-    missing = [name for name, _ in FIGURES if name not in values]
+    missing = [name for name in [name for name, _ in FIGURES] + HAND_TERMS if name not in values]
     if missing:
         raise ReportError(f"{path}: missing {', '.join(missing)}")
     return values
@@ -71,6 +73,34 @@ def format_value(value):
     return f"{value:.3g}" if abs(value) >= 1e-3 or value == 0 else f"{value:.2e}"
 
 
+def hand_calculation(values):
+    gain_ln = 1 / math.log(4)
+    by_ln = values["mn1_gds_per_id"] * values["drain_shift_per_v"] * gain_ln * 100
+    return [
+        "",
+        "## Line sensitivity by hand at tt, 27 C and 1.2 V",
+        "",
+        "With the drains equalised, the core current moves with the supply only through the small shift of xd "
+        "against NG. MA's drain is PG, which follows VDD, and MP3's source-drain voltage is fixed while MP1's "
+        "follows VDD, so xd falls against NG by (gds/gm of MA) + (ID/gm of MA)(gds/ID of MP2) per volt. "
+        "MN1 then loses gds/ID times that shift, and the beta multiplier turns a relative error of MN1 into a "
+        "relative change of its current with the gain a/(b + IR - a), where a and b are ID/gm of MN1 and MN2. "
+        "In weak inversion that gain tends to 1/ln K.",
+        "",
+        "| Term | Value |",
+        "|---|---|",
+        f"| gds/ID of MN1 | {values['mn1_gds_per_id']:.4g} /V |",
+        f"| shift of xd against NG | {values['drain_shift_per_v']:.4g} V/V |",
+        f"| ID/gm of MN1 (a) | {values['mn1_id_per_gm'] * 1000:.4g} mV |",
+        f"| ID/gm of an MN2 unit (b) | {values['mn2_id_per_gm'] * 1000:.4g} mV |",
+        f"| IR across R | {values['resistor_drop'] * 1000:.4g} mV |",
+        f"| core gain a/(b + IR - a) | {values['core_gain']:.3g} (1/ln K = {gain_ln:.3g}) |",
+        f"| line by hand, core gain | {values['line_hand_pct_per_v']:.3g} %/V |",
+        f"| line by hand, 1/ln K | {by_ln:.3g} %/V |",
+        f"| line swept by the testbench | {values['line_pct_per_v']:.3g} %/V |",
+    ]
+
+
 def render(rows, verdict, stamp, commit):
     corners = sorted((row for row in rows if row[3] is None), key=order)
     samples = [row for row in rows if row[3] is not None]
@@ -89,6 +119,9 @@ def render(rows, verdict, stamp, commit):
     for corner, temp, vdd, _, values in corners:
         cells = " | ".join(format_value(values[name]) for name, _ in FIGURES)
         lines.append(f"| {corner} | {temp} | {vdd:g} | {cells} |")
+    nominal = [row for row in corners if row[:3] == ("tt", 27, 1.2)]
+    if nominal:
+        lines += hand_calculation(nominal[0][4])
     if samples:
         lines += [
             "",
