@@ -41,6 +41,10 @@ test: netlist
 
 # core study, outside CI
 study: netlist
+	mkdir -p build/study/checks
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > build/study/checks/.spiceinit
+	cd build/study/checks && ngspice -b $(CURDIR)/study/checks/resistor_tc.sp > resistor_tc.log 2>&1
+	grep '^temp ' build/study/checks/resistor_tc.log
 	$(PYTHON) study/core_study.py
 
 clean:

@@ -14,11 +14,20 @@ RTOL = 0.02
 VFLOOR = 1e-3
 IZERO = 1e-8
 
+# A state with any net further than PHYSICAL_MARGIN outside the supplies is
+# a solution of the model equations that no circuit of these devices reaches.
+PHYSICAL_MARGIN = 0.3
+
 END_MARKER = "study_end"
 
+# A singular matrix during the first Newton iterations is only a warning,
+# because ngspice recovers through gmin stepping or prints an error. When
+# source stepping fails, ngspice ends a short transient and prints its last
+# point as the operating point, which is not a DC solution.
 ERROR_LINE = re.compile(
     r"\berror\b|failed!|aborted|timestep too small|no such vector"
-    r"|not available or has zero length|singular matrix|fatal|segmentation",
+    r"|not available or has zero length|fatal|segmentation"
+    r"|source stepping failed|transient op started",
     re.IGNORECASE,
 )
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)(?:\s+at\s*=\s*\S+)?\s*$")
@@ -34,6 +43,7 @@ class State:
     source: str
     current: float
     nodes: dict[str, float] = field(default_factory=dict)
+    span: tuple[float, float] | None = None
 
 
 def _read_text(path):
@@ -129,18 +139,31 @@ def read_table(path, columns, rows=None):
     return {name: data[:, header.index(name)] for name in columns}
 
 
-def state_from_values(values, prefix, nodes, source=None):
-    """Build a state from `<prefix>_i` and `<prefix>_<node>` values."""
+def net_span(values, names, where="state"):
+    """Lowest and highest of the named net voltages."""
+    if not names:
+        raise OutputError(f"{where}: no net voltages to check the state against the supplies")
+    voltages = [float(values[name]) for name in names]
+    return min(voltages), max(voltages)
+
+
+def state_from_values(values, prefix, nodes, source=None, nets=()):
+    """Build a state from `<prefix>_i` and `<prefix>_<node>` values.
+
+    With `nets`, the span of the `<prefix>_net_<net>` values is kept too.
+    """
     current = values[f"{prefix}_i"]
     voltages = {node: values[f"{prefix}_{node}"] for node in nodes}
-    return State(source or prefix, current, voltages)
+    span = net_span(values, [f"{prefix}_net_{net}" for net in nets], source or prefix) if nets else None
+    return State(source or prefix, current, voltages, span)
 
 
-def sweep_states(table, supply, nodes, path="sweep"):
+def sweep_states(table, supply, nodes, path="sweep", nets=()):
     """Return the up and down states of a there-and-back sweep at `supply`.
 
     The table holds the supply `vdd`, the copy current `i` and the nodes,
-    in sweep order, rising to the top supply and falling back to 0 V.
+    in sweep order, rising to the top supply and falling back to 0 V. With
+    `nets`, the span of the `net_<net>` columns is kept too.
     """
     vdd = table["vdd"]
     top = int(np.argmax(vdd))
@@ -154,8 +177,18 @@ def sweep_states(table, supply, nodes, path="sweep"):
         if abs(vdd[index] - supply) > 1e-6:
             raise OutputError(f"{path}: no sweep row at {supply} V going {direction}")
         voltages = {node: float(table[node][index]) for node in nodes}
-        states.append(State(f"sweep_{direction}", float(table["i"][index]), voltages))
+        row = {f"net_{net}": table[f"net_{net}"][index] for net in nets}
+        extent = net_span(row, list(row), path) if nets else None
+        states.append(State(f"sweep_{direction}", float(table["i"][index]), voltages, extent))
     return states[0], states[1]
+
+
+def is_physical(state, supply, margin=PHYSICAL_MARGIN):
+    """True when every net of the state lies within the supplies and a margin."""
+    if state.span is None:
+        raise OutputError(f"{state.source}: no net voltages to check the state against the supplies")
+    low, high = state.span
+    return low >= -margin and high <= supply + margin
 
 
 def is_zero(state, izero=IZERO):

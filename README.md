@@ -8,14 +8,14 @@ The first cell that is built and signed off is `fukrel_core`, the beta-multiplie
 
 You need a machine with the sky130A PDK under `$PDK_ROOT` and the open analog tools on `PATH`: ngspice, xschem, Magic, Netgen and KLayout (with the `klayout` Python module in `$PYTHON_EXE`). You also need `signoff`, the sign-off command of this workplace. It runs the kit's DRC, LVS, extraction and the testbenches on the extracted netlists, and it is the only judge of the design: a run is signed off only when its last line is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Two commands do all the set-up and work on a fresh machine:
+Install the Python package and its test tools once with `python3 -m pip install -e '.[test]'` (CI does this in a virtual environment under `build/`). Then two commands do all the work on a fresh machine:
 
 ```
 make          # builds every netlist and layout from source, then runs signoff
 make test     # runs the tests
 ```
 
-`make` first installs nothing. Install the Python package once with `python3 -m pip install -e '.[test]'` (CI does this in a virtual environment under `build/`). Everything that `make` writes goes under `build/`, which is never committed.
+Everything that `make` writes goes under `build/`, which is never committed. `.ci/run` is the CI entry point. It checks the tools, installs the package, runs `make test` and then `make`, and prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|
@@ -49,6 +49,9 @@ The sizes are in `sizing/fukrel_core.toml`. `scripts/emit_core_schematic.py` wri
 | core_startup_leak | core_op.startup_leak_pct | at most 0.1 % | 85 C at 1.3 V |
 | core_restart | core_op.restart_spread_pct | at most 0.5 % | -40, 27 and 85 C |
 | core_line_mc | core_op.line_pct_per_v | within ±2.5 %/V | 27 C, 40 samples |
+| core_tc (stretch) | core_op.tc_ppm_per_c | at most 1500 ppm/C | 27 C, box from -40 C to 85 C |
+
+The testbench loads PG with a copy of one PMOS unit and its series unit into one NMOS unit diode, as the trim DAC will. It reads the headroom and the start-up device current from replicas of the core devices that are biased from the core's own nets, because the extracted devices cannot be probed by name. The restart figure spreads over the DC value of the intended state and the value at 60 us after five starts: a 10 us supply ramp from zero, every node at VSS, PG at VSS, NG pulled to VDD, and the node voltages of the second state of the plain replica core. The forced nodes are held through 1 kohm until 1 us and released by 1.5 us.
 
 Every open item of the block and of the tool is a row of `signoff/pending`, which CI prints. The rows are drawn from the locked list in the shared lock folder. A row is removed once its item is built and met. When the locked limits change, copy them with `rsync -rl --exclude pending ../shared/lock/ .`.
 
