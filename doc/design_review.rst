@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding of the design review of the Fukrel plan is listed here with its failing case, its severity, the fix that was taken and the test or run that covers it. Where that test is not built yet, the row of ``signoff/pending`` that holds it is named, so the finding stays visible in every CI log until its test exists. The cases of the second review of the plan and the spec are listed after them.
+Every finding of the design review of the Fukrel plan is listed here with its failing case, its severity, the fix that was taken and the test or run that covers it. Where that test is not built yet, the row of ``signoff/pending`` that holds it is named, so the finding stays visible in every CI log until its test exists. The cases of the second review of the plan and the spec, and the findings of the project's own runs, are listed after them.
 
 Budgets
 -------
@@ -52,7 +52,7 @@ Limits, errors and mode changes
      - The drains of MN2 and MP1 follow VDD in the plain core, which gave 22 %/V at sf and -40 C.
      - high
      - The core holds the drain of MN1 at the voltage of NG (the replica on the degenerated diode, chosen by the core study), the DAC is PMOS on PG, and the outputs sink through a degenerated mirror.
-     - The core study (``doc/core_study.md``) over the whole grid, and the rows ``core_line`` and ``core_line_mc`` on the extracted core. The block row waits in ``fukrel_iref:spec:line_sensitivity``.
+     - The Core study over its whole grid (+0.09 %/V to +0.14 %/V), and the rows ``core_line`` and ``core_line_mc`` on the extracted core. The block row waits in ``fukrel_iref:spec:line_sensitivity``.
    * - L2
      - An nfet_03v3_nvt at L = 0.5 um leaks 46 nA to 107 nA when cut off.
      - high
@@ -152,5 +152,28 @@ Second review of the plan
    * - S4
      - A near-PTAT core with fixed copy ratios misses the 1500 ppm/C stretch row.
      - still open
-     - The core study records the box TC of the copy current at every corner.
-     - The core study, and the stretch row ``tc`` of the block.
+     - The core study reports the box TC of the copy current at every corner. The chosen core simulates at 2333 ppm/C to 2539 ppm/C, and about 3840 ppm/C at tt once the resistor's temperature coefficient is applied by hand (P1). A variant with CTAT resistors from NG and xd to VSS meets every rule of the core study and simulates at 1279 ppm/C to 1491 ppm/C, but about 2800 ppm/C with the card's resistor coefficients, and its line sensitivity is about nine times higher, so it was not taken. The optimiser is to take the TC as a constraint.
+     - The Core study, section Temperature coefficient, the stretch row ``core_tc`` on the extracted core, and the block's stretch row ``tc``. The optimiser constraint waits in ``fukrel:optimise:least_area``.
+
+Findings of the project's own runs
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - ngspice keeps res_xhigh_po flat over temperature (6249, 6252 and 6242 ohm at -40, 27 and 85 C for W/L = 1.41/4.2), because it does not apply the tc1 and tc2 of a resistor whose r is an expression. The model card's body coefficients give 6944 and 5776 ohm. Every simulated temperature figure of a current set by R is therefore too flat, by about 1400 ppm/C on the box TC of the core.
+     - high
+     - None in the design, since signoff runs the kit as it is. The core study prints the comparison on every run and gives the TC with the card's coefficients applied by hand. The trim range and the noise at the temperature corners must allow for the real resistor when the block is sized.
+     - ``study/checks/resistor_tc.sp``, run by ``make study``. The sizing of the block waits in ``fukrel:model:block``.
+   * - P2
+     - The supply sweep and far nodesets can converge to solutions with the internal node of R at several GV, where the kit's voltage coefficient makes the body resistance negative, and ngspice's fallback to a short transient when source stepping fails prints an operating point that is not a DC solution.
+     - medium
+     - The study switches gmin stepping off, lists every state with a net more than 0.3 V outside the supplies apart from the operating points, and runs an operating point or loop gain deck again with more Newton iterations, then from gmin stepping, while its log shows an overflow or the transient fallback. The reader rejects such a log if it still shows either. The supply sweep, which only proposes states, keeps such points.
+     - ``tests/test_oppoints.py`` and ``tests/test_core_study.py``.

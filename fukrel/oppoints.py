@@ -62,9 +62,9 @@ def _read_text(path):
     return text
 
 
-def _check_errors(path, text):
+def _check_errors(path, text, tolerated=None):
     for number, line in enumerate(text.splitlines(), 1):
-        if ERROR_LINE.search(line):
+        if ERROR_LINE.search(line) and not (tolerated and tolerated.search(line)):
             raise OutputError(f"{path}: line {number}: ngspice reported '{line.strip()}'")
 
 
@@ -78,13 +78,14 @@ def _to_float(path, name, token):
     return value
 
 
-def read_values(path, names=()):
+def read_values(path, names=(), tolerated=None):
     """Return the `name = value` lines of an ngspice log as floats.
 
-    Every name in `names` and the end marker must be present.
+    Every name in `names` and the end marker must be present. A line that
+    `tolerated` matches is not taken as an error.
     """
     text = _read_text(path)
-    _check_errors(path, text)
+    _check_errors(path, text, tolerated)
 
     # collect name = value lines
     names = list(names)

@@ -37,8 +37,9 @@ STARTUP_POINT = (85, 1.3)
 # nodeset for every variant.
 SECOND_STATE = {"pg": 0.118, "ng": 0.809, "xd": 1.138}
 
-# Wiring estimate per net for the loop gain, on top of the device capacitances.
-WIRE_CAPACITANCE = {"pg": 10e-15, "ng": 20e-15, "xd": 10e-15}
+# Wiring capacitance per net for the loop gain, lumped to VSS. The values
+# are the totals of the extracted fukrel_core layout, rounded up.
+WIRE_CAPACITANCE = {"pg": 75e-15, "ng": 105e-15, "xd": 80e-15, "ns": 60e-15, "ps1": 20e-15, "ps2": 40e-15}
 WIRE_CAPACITANCE_OTHER = 5e-15
 
 # Drain and source length for devices drawn without ad and as.
@@ -63,6 +64,12 @@ TOKEN = re.compile(r"""[^\s=]+=(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S+)|\S+""")
 GROUP = re.compile(r"^x(.+?)(?:_\d+|\[\d+\])?$", re.IGNORECASE)
 UNRELIABLE = re.compile(r"^Error: \S+, \S+ out of range for \^|source stepping failed|Transient op started", re.MULTILINE)
 RESCUES = ("itl1=1000 itl2=2000", "noopiter gminsteps=1 itl2=2000")
+
+# The supply sweep only proposes states, so it may pass through points that
+# overflowed or ended a transient op. Its transient op runs 2 ms, which
+# settles the core, and every row is checked against the supplies.
+SWEEP_TOLERATED = re.compile(r"out of range for \^|source stepping failed|Transient op started")
+SWEEP_OPTRAN = "optran 1 0 1 1u 2m 0"
 
 
 class StudyError(Exception):
@@ -426,7 +433,7 @@ def sweep_job(variant, corner, temperature):
     lines += ["Vsw sw 0 0", *copy]
     vectors = {"vdd": "v(vdd1)", **state_vectors(1)}
     vectors.update({f"net_{net}": node_vector(1, net) for net in all_nets(netlist)})
-    control = ["set numdgt=10", "set wr_singlescale", "set wr_vecnames",
+    control = ["set numdgt=10", "set wr_singlescale", "set wr_vecnames", SWEEP_OPTRAN,
                f"dc vsw 0 {2 * SWEEP_TOP} {SWEEP_STEP}"]
     control += [f"let sw_{key} = {vector}" for key, vector in vectors.items()]
     control += [f"wrdata {name}.dat {' '.join(f'sw_{key}' for key in vectors)}",
@@ -630,7 +637,7 @@ def read_sweep(variant, job):
     within the supplies, else the falling sweep's, else a generic guess.
     """
     path = job.data_path(job.data[0])
-    oppoints.read_values(job.log)
+    oppoints.read_values(job.log, tolerated=SWEEP_TOLERATED)
     nets = all_nets(variant.netlist)
     columns = [f"sw_{key}" for key in ("vdd", "i", *STATE_NODES)] + [f"sw_net_{net}" for net in nets]
     rows = round(2 * SWEEP_TOP / SWEEP_STEP) + 1
@@ -797,7 +804,6 @@ def run_batch(variant, batch, workers):
     # supply sweeps first, since their states seed the op decks
     sweeps = {group: {"sweep": (sweep_job(variant, *group),)} for group in batch}
     run_jobs([stage["sweep"][0] for stage in sweeps.values()], workers)
-    rerun_unreliable(sweeps, workers)
     tables = {group: read_sweep(variant, sweeps[group]["sweep"][0]) for group in batch}
 
     # operating points and loop gain

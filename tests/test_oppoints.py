@@ -1,5 +1,6 @@
 # Operating point count
 
+import re
 from pathlib import Path
 
 import pytest
@@ -152,3 +153,11 @@ def test_the_span_takes_the_lowest_and_highest_net(order):
               "o1_net_pg": 0.5, "o1_net_ns": -0.944, "o1_net_rm": 3.7e9}
     found = oppoints.state_from_values(values, "o1", NODES, "op", nets)
     assert found.span == (-0.944, 3.7e9)
+
+
+def test_a_tolerated_line_passes_and_others_still_fail():
+    tolerated = re.compile(r"source stepping failed|Transient op started")
+    values = oppoints.read_values(CASES / "op_transient_fallback.out", ["o1_i"], tolerated)
+    assert values["o1_i"] == pytest.approx(1.7544e-6, rel=1e-4)
+    with pytest.raises(oppoints.OutputError, match="no such vector"):
+        oppoints.read_values(CASES / "op_error.out", ["o1_i"], tolerated)

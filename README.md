@@ -23,7 +23,7 @@ Everything that `make` writes goes under `build/`, which is never committed. `.c
 | `make layout` | generates the devices with Magic, then places, rings and wires them with KLayout into `build/gds/` |
 | `make signoff` | runs `signoff run signoff/fukrel_iref.toml` on what was just built |
 | `make test` | runs the pytest suite in `tests/` |
-| `make study` | runs the core study of `doc/core_study.md` (outside CI, about half an hour on 4 cores) |
+| `make study` | runs the core study into `study/results/` (outside CI, 15 minutes with four ngspice runs at a time) |
 
 ## The core
 
