@@ -236,10 +236,6 @@ def distinct_states(states, rtol=RTOL, vfloor=VFLOOR, izero=IZERO):
     return sorted(groups.values(), key=lambda group: group[0].current)
 
 
-def count_states(states, rtol=RTOL, vfloor=VFLOOR, izero=IZERO):
-    return len(distinct_states(states, rtol, vfloor, izero))
-
-
 def transient_outcome(earlier, settled, intended, rtol=RTOL, vfloor=VFLOOR, izero=IZERO):
     """Classify a transient from two late samples against the intended state.
 

@@ -704,15 +704,15 @@ def evaluate_point(variant, corner, temperature, supply, stage, tran, data):
     point.restart_spread = (max(settled) - min(settled)) / intended.current * 100
 
     # distinct states over sweeps, nodesets and settled transients
-    outside = [state for state in found if not oppoints.is_physical(state, supply)]
+    outside = {id(state) for state in found if not oppoints.is_physical(state, supply)}
     point.nonphysical = len(outside)
     groups = oppoints.distinct_states([state for state in found
-                                       if outcomes.get(id(state)) != "unsettled" and not any(state is s for s in outside)])
+                                       if outcomes.get(id(state)) != "unsettled" and id(state) not in outside])
     point.states = len(groups)
     states = []
     for state in found:
         index = next((n for n, group in enumerate(groups, 1) if any(s is state for s in group)), "")
-        if any(state is s for s in outside):
+        if id(state) in outside:
             index = "outside supplies"
         elif not index:
             index = "zero" if oppoints.is_zero(state) else "none"

@@ -21,22 +21,22 @@ def test_states_just_together_are_one():
     first = state("a", 1.000e-6)
     second = state("b", 1.019e-6)
     assert oppoints.same_state(first, second)
-    assert oppoints.count_states([first, second]) == 1
+    assert len(oppoints.distinct_states([first, second])) == 1
 
 
 def test_states_just_apart_are_two():
     first = state("a", 1.000e-6)
     second = state("b", 1.021e-6)
     assert not oppoints.same_state(first, second)
-    assert oppoints.count_states([first, second]) == 2
+    assert len(oppoints.distinct_states([first, second])) == 2
 
 
 def test_a_node_just_apart_splits_a_state():
     first = state("a", 1.0e-6)
     second = state("b", 1.0e-6, pg=0.0108)
     third = state("c", 1.0e-6, pg=0.0100)
-    assert oppoints.count_states([first, second]) == 2
-    assert oppoints.count_states([first, third]) == 1
+    assert len(oppoints.distinct_states([first, second])) == 2
+    assert len(oppoints.distinct_states([first, third])) == 1
 
 
 def test_a_node_near_zero_keeps_the_millivolt_floor():
@@ -61,7 +61,7 @@ def test_grouping_does_not_depend_on_order(order):
 
 def test_only_zero_states_count_none():
     zero = State("zero", 5e-9, dict.fromkeys(NODES, 0.0))
-    assert oppoints.count_states([zero, zero]) == 0
+    assert len(oppoints.distinct_states([zero, zero])) == 0
 
 
 def test_states_with_different_nodes_fail():
