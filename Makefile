@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist layout signoff test study clean
+.PHONY: all netlist layout signoff test study sasb characterise papers benchmark clean
 
 all: signoff
 
@@ -46,6 +46,19 @@ study: netlist
 	cd build/study/checks && ngspice -b $(CURDIR)/study/checks/resistor_tc.sp > resistor_tc.log 2>&1
 	grep '^temp ' build/study/checks/resistor_tc.log
 	$(PYTHON) study/core_study.py
+
+# sizing tool records, outside CI
+sasb:
+	$(PYTHON) -m fukrel.cli sasb
+
+characterise:
+	$(PYTHON) -m fukrel.cli characterise
+
+papers:
+	$(PYTHON) -m fukrel.cli papers
+
+benchmark:
+	$(PYTHON) scripts/benchmark_characterise.py
 
 clean:
 	rm -rf build

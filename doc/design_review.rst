@@ -177,3 +177,28 @@ Findings of the project's own runs
      - medium
      - The study switches gmin stepping off, lists every state with a net more than 0.3 V outside the supplies apart from the operating points, and runs an operating point or loop gain deck again with more Newton iterations, then from gmin stepping, while its log shows an overflow or the transient fallback. The reader rejects such a log if it still shows either. The supply sweep, which only proposes states, keeps such points.
      - ``tests/test_oppoints.py`` and ``tests/test_core_study.py``.
+   * - P3
+     - The kit's channel thermal noise (the BSIM4 holistic model, tnoimod = 1) is 1.8 times 2qID for nfet_01v8_lvt at L = W = 6 um and 10 nA, as ``tests/test_device_checks.py`` prints. The thermal noise of the core in B2 and O6 (0.36e-12 /Hz at 5 uA) assumed 2qID, so it is low by about that factor.
+     - high
+     - The device tables take the white noise from the kit's models, and the block model must read it from them.
+     - ``tests/test_device_checks.py`` compares the table with 4kT gamma gm, gamma from the model's own expression. The block's use waits in ``fukrel:model:block``.
+   * - P4
+     - The drain current mismatch of pfet_01v8_lvt is 0.70 times gm/ID times the kit's threshold sigma (0.61 % against 0.87 % at L = W = 6 um and 5 uA, as ``tests/test_device_checks.py`` prints), because the kit's delvto also moves the mobility. For nfet_01v8_lvt the two agree within a few percent.
+     - medium
+     - The tables give the mismatch sigma of the drain current from the simulated response to delvto, times Pelgrom's law with the kit's coefficient.
+     - ``tests/test_device_checks.py`` against 200 samples in the mismatch corner.
+   * - P5
+     - Magic's extraction writes no sa or sb, so the extracted netlists simulate the stress model off. With the drawn sa = sb = 0.29 um, nfet_01v8_lvt carries 3.7 % less current than with the stress model off and pfet_01v8_lvt 6.5 % more at L = 4 um and W = 5 um, and 30 % less and 33 % more at L = 0.5 um (27 C, ``doc/sa_sb_response.md``).
+     - medium
+     - None yet. The record of the response is ``doc/sa_sb_response.md``.
+     - ``block:study:sa_sb_extraction``.
+   * - P6
+     - The kit's threshold expressions use the instance width, so one instance with nf fingers and the nf fingers that Magic extracts carry different currents at the process corners, as ``tests/test_characterise.py`` prints for nfet_01v8_lvt (L = 1 um, W = 1 um, nf = 4) at ss.
+     - medium
+     - The tool netlists one nf = 1 instance a finger, as Magic extracts, with the sa and sb of each finger reaching the ends of its diffusion.
+     - ``tests/test_geometry.py`` (instances) and ``tests/test_characterise.py`` (the fingers of one device against one instance with nf at tt).
+   * - P7
+     - The layout of fukrel_core wires the inner diffusions of MNC (nf = 4) as drains, while the geometry model follows the generator, whose outer diffusions are drains at an even nf. The AD and AS of that device as computed differ from the extracted ones, although LVS passes.
+     - low
+     - Not fixed yet. Either the model takes the drain side of each device from the layout, or the layout follows the generator.
+     - ``fukrel:geometry:test_cells`` and ``fukrel_iref:spec:adas_match``.

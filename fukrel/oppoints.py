@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from fukrel import finite
+
 # Two states whose copy currents and node voltages agree within RTOL are one
 # state. VFLOOR keeps millivolt-level differences on nodes near 0 V from
 # splitting a state, and a copy current below IZERO is the zero state.
@@ -69,13 +71,7 @@ def _check_errors(path, text, tolerated=None):
 
 
 def _to_float(path, name, token):
-    try:
-        value = float(token)
-    except ValueError:
-        raise OutputError(f"{path}: garbled value '{token}' for {name}") from None
-    if not math.isfinite(value):
-        raise OutputError(f"{path}: non-finite value '{token}' for {name}")
-    return value
+    return finite(token, f"{path}: {name}", OutputError)
 
 
 def read_values(path, names=(), tolerated=None):

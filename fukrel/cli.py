@@ -1,0 +1,38 @@
+# fukrel command line
+
+import argparse
+import importlib
+import sys
+
+from fukrel import FukrelError
+
+# subcommand, module, help
+COMMANDS = (
+    ("sasb", "fukrel.sasb", "record the drain current and threshold of the lvt devices against sa = sb"),
+    ("characterise", "fukrel.characterise", "build the device tables of a candidate grid, one ngspice process a corner"),
+    ("papers", "fukrel.papers", "recompute the Table I ratios and list the finger-width trade of every candidate"),
+)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="fukrel", description="Sizing of low-1/f mirror devices on sky130A")
+    sub = top.add_subparsers(dest="command", required=True, metavar="command")
+    for name, module_name, text in COMMANDS:
+        module = importlib.import_module(module_name)
+        command_parser = sub.add_parser(name, help=text, description=text)
+        module.add_arguments(command_parser)
+        command_parser.set_defaults(run=module.command)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        return args.run(args) or 0
+    except FukrelError as exc:
+        print(f"fukrel {args.command}: {exc}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

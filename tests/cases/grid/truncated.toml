@@ -1,0 +1,8 @@
+# two groups, one repeated candidate
+[[group]]
+device = "nfet_01v8_lvt"
+l = [0.5, 4.0]
+finger_width = 5.0
+nf = [1, 2]
+
+[
