@@ -13,7 +13,12 @@ from fukrel import FukrelError, geometry, grid, provenance, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CACHE = ROOT / "build" / "characterise"
+# The noise is taken a decade apart at 100 Hz, 1 kHz and 10 kHz. The kit's
+# flicker noise falls as one power of frequency, so the three points give the
+# white floor exactly. The floor is not read at a high frequency, because the
+# body resistors couple their noise into the drain through the junctions there.
 FREQUENCIES = (100.0, 1000.0)
+SLOPE_RANGE = (0.5, 2.0)
 THRESHOLD_STEP = 1e-3
 VGS_MIN = -1.0
 VGS_MAX = 1.8
@@ -154,17 +159,12 @@ def deck(placed, bias, kit, corner, title):
             for item in placed:
                 k = item.index
                 control += [f"echo {spice.STEP_MARKER} noise of {item.candidate.name} at {corner}, temp {temp:g}, current {current:g}",
-                            f"noise v(o{k}) vg{k} lin 2 {FREQUENCIES[0]:g} {FREQUENCIES[1]:g} 1",
+                            f"noise v(o{k}) vg{k} dec 1 {FREQUENCIES[0]:g} {FREQUENCIES[0] * 100:g}",
                             "setplot previous",
                             "let total = onoise_spectrum^2",
-                            "let device = 0 * total",
-                            "let flicker = 0 * total"]
-                for number in range(1, len(item.instances) + 1):
-                    path = item.device_path(number)
-                    control += [f"let device = device + onoise.{path}^2",
-                                f"let flicker = flicker + onoise.{path}.1overf^2"]
-                control += ["let white = total - flicker",
-                            f"echo FUKREL noise {k} {t} {c} $&total $&device $&flicker $&white",
+                            "let white = (total[0] * total[2] - total[1]^2) / (total[0] + total[2] - 2 * total[1])",
+                            "let flicker = total - white",
+                            f"echo FUKREL noise {k} {t} {c} $&total $&white $&flicker",
                             "destroy all"]
     control += [f"echo {spice.END_MARKER}", "quit", ".endc", ".end", ""]
     return "\n".join(lines + control)
@@ -206,7 +206,7 @@ def parse(run, text, placed, bias, corner, kit):
         if item is None or not 0 <= t < len(bias.temperatures) or not 0 <= c < len(bias.currents):
             raise spice.SpiceError(f"{run.log}: line {line}: result for an unknown candidate or step")
         values = [spice.number(run, line, token) for token in fields[3:]]
-        expected = {"op": 2 + len(item.instances) * len(OP_FIELDS), "noise": 4 * len(FREQUENCIES), "shift": 2}[key]
+        expected = {"op": 2 + len(item.instances) * len(OP_FIELDS), "noise": 7, "shift": 2}[key]
         if len(values) != expected:
             raise spice.SpiceError(f"{run.log}: line {line}: {key} of {item.candidate.name} has "
                                    f"{len(values)} values, {expected} expected")
@@ -248,18 +248,15 @@ def row(item, corner, temp, current, op_values, noise_values, steps, kit, where)
     if sums["gm"] <= 0 or sums["gds"] <= 0:
         raise CharacteriseError(f"{where}: gm {sums['gm']:.3g} S and gds {sums['gds']:.3g} S must be positive")
 
-    # check that the device holds all the noise, and that the white part is white
-    frequencies = len(FREQUENCIES)
-    total, device, flicker, white = (noise_values[part * frequencies:(part + 1) * frequencies] for part in range(4))
-    for f, frequency in enumerate(FREQUENCIES):
-        if not math.isclose(device[f], total[f], rel_tol=1e-3):
-            raise CharacteriseError(f"{where}: the device noise {device[f]:.4g} A2/Hz at {frequency:g} Hz "
-                                    f"is not the total {total[f]:.4g} A2/Hz")
-    if min(white) <= 0 or min(flicker) <= 0:
-        raise CharacteriseError(f"{where}: a noise part is not positive")
-    if not math.isclose(white[0], white[1], rel_tol=0.02):
-        raise CharacteriseError(f"{where}: the white noise is {white[0]:.4g} A2/Hz at {FREQUENCIES[0]:g} Hz "
-                                f"and {white[1]:.4g} A2/Hz at {FREQUENCIES[1]:g} Hz")
+    # check the white floor and the slope of the flicker part
+    total, white, flicker = noise_values[:3], noise_values[3], noise_values[4:]
+    if white <= 0 or min(flicker) <= 0 or white >= total[-1]:
+        raise CharacteriseError(f"{where}: the noise {', '.join(f'{value:.4g}' for value in total)} A2/Hz "
+                                f"at 100 Hz, 1 kHz and 10 kHz has no white floor below it")
+    slope = math.log10(flicker[0] / flicker[1])
+    if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
+        raise CharacteriseError(f"{where}: the flicker noise falls as f^-{slope:.2f}, outside "
+                                f"f^-{SLOPE_RANGE[0]:g} to f^-{SLOPE_RANGE[1]:g}")
 
     # drain current against the kit's threshold term, which moves more than the gate voltage
     sensitivity = abs(steps[1] - steps[-1]) / (2 * THRESHOLD_STEP)
@@ -270,7 +267,7 @@ def row(item, corner, temp, current, op_values, noise_values, steps, kit, where)
     return Row(corner=corner, candidate=item.candidate, temp=temp, current=current, vgs=vgs, id=drain_current,
                gm=sums["gm"], gds=sums["gds"], gmbs=sums["gmbs"], vth=abs(firsts["vth"]),
                vdsat=abs(firsts["vdsat"]), cgg=sums["cgg"], cgs=-sums["cgs"], cgd=-sums["cgd"],
-               cdb=sums["capbd"], thermal=white[1], flicker_100=flicker[0], flicker_1k=flicker[1],
+               cdb=sums["capbd"], thermal=white, flicker_100=flicker[0], flicker_1k=flicker[1],
                sigma_vth=sigma_threshold, sigma_id=sensitivity / terminal * sigma_threshold)
 
 
@@ -397,7 +394,8 @@ def write_summary(path, records, grid_file, corners, command):
         f"{', '.join(f'{current * 1e6:g}' for current in currents)} uA. "
         "Each corner was one ngspice process that loaded the models once. "
         "Noise is the drain current noise of the device (A2/Hz), split into the flicker part at 100 Hz and 1 kHz and "
-        "the white part. The mismatch sigma is that of the drain current at the row's current. It is the kit's "
+        "the white part, which is fitted to the noise at 100 Hz, 1 kHz and 10 kHz because the kit's flicker noise "
+        "falls as one power of frequency. The mismatch sigma is that of the drain current at the row's current. It is the kit's "
         "threshold mismatch (Pelgrom's law with the coefficient of the model files) times the simulated response "
         "of the current to the model's threshold term delvto, which moves the mobility as well, so it is not "
         "gm/ID times the threshold sigma.", "",

@@ -39,7 +39,6 @@ class Run:
     deck: str
     folder: Path
     seconds: float = 0.0
-    init: str = SPICEINIT
 
     @property
     def log(self):
@@ -81,7 +80,7 @@ def check_log(run, text):
 def execute(run):
     """Run one deck in its own folder on one thread and return its checked log."""
     run.folder.mkdir(parents=True, exist_ok=True)
-    (run.folder / ".spiceinit").write_text(run.init)
+    (run.folder / ".spiceinit").write_text(SPICEINIT)
     run.log.unlink(missing_ok=True)
     deck = run.folder / f"{run.name}.sp"
     deck.write_text(run.deck)

@@ -15,6 +15,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
 SAMPLES = 200
+SEED = 17
 
 
 @pytest.fixture(scope="module")
@@ -114,7 +115,7 @@ def test_mismatch_sigma_matches_a_monte_carlo_run(table, tmp_path, device):
     sign = 1 if facts.polarity == "n" else -1
 
     # copies of the device at the table's gate voltage in the mismatch corner
-    lines = [f"* {SAMPLES} copies of {device} with mismatch", spice.lib_line(KIT, "tt_mm"),
+    lines = [f"* {SAMPLES} copies of {device} with mismatch", spice.lib_line(KIT, "tt_mm"), f".option seed={SEED}",
              f"Vgate gate 0 {sign * row['vgs']:.9g}", f"Vdrain drain 0 {sign * 0.6:g}"]
     for index in range(SAMPLES):
         lines.append(f"Vs{index} drain d{index} 0")
@@ -122,7 +123,7 @@ def test_mismatch_sigma_matches_a_monte_carlo_run(table, tmp_path, device):
     lines += [".control", "option temp=27", "op"]
     lines += [f"echo FUKREL sample {index} $&i(vs{index}) $&@m.xm{index}.m{facts.model}[vth]" for index in range(SAMPLES)]
     lines += [f"echo {spice.END_MARKER}", "quit", ".endc", ".end", ""]
-    run = spice.Run("mismatch", "\n".join(lines), tmp_path, init=spice.SPICEINIT + "set rndseed=17\n")
+    run = spice.Run("mismatch", "\n".join(lines), tmp_path)
     text = spice.execute(run)
     samples = [(abs(spice.number(run, line, fields[1])), spice.number(run, line, fields[2]))
                for _, fields, line in spice.results(run, text)]
