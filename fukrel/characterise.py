@@ -414,6 +414,29 @@ def write_summary(path, records, grid_file, corners, command):
                 f"| {record[at['vgs']]:.3f} | {record[at['gm_id']]:.1f} | {record[at['gm_gds']]:.0f} "
                 f"| {record[at['cgg']] * 1e15:.2f} | {record[at['thermal']]:.3g} | {record[at['flicker_100']]:.3g} "
                 f"| {record[at['sigma_id']] * 100:.2f} |")
+
+    # spread over corners and temperatures of the longest 5-um single finger of each device
+    lines += ["", "## Corners and temperatures", "",
+              f"The rows below follow the longest single-finger candidate of each device with 5-um fingers (or the "
+              f"widest, where none is 5 um) at {reference_current * 1e6:g} uA, over every corner at "
+              f"{reference_temp:g} C and every temperature at {corner}.", "",
+              "| Device | L (um) | Corner | Temp (C) | VGS (V) | gm/ID (1/V) | white (A2/Hz) | 1/f at 100 Hz (A2/Hz) | sigma ID (%) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    singles = [record for record in records if record[at["nf"]] == 1 and record[at["extension"]] == 0
+               and record[at["drains"]] == "shared" and record[at["current"]] == reference_current]
+    for device in dict.fromkeys(record[at["device"]] for record in singles):
+        own = [record for record in singles if record[at["device"]] == device]
+        widths = {record[at["finger_width"]] for record in own}
+        width = 5.0 if 5.0 in widths else max(widths)
+        length = max(record[at["l"]] for record in own if record[at["finger_width"]] == width)
+        for record in own:
+            if record[at["finger_width"]] != width or record[at["l"]] != length:
+                continue
+            if (record[at["temp"]] == reference_temp) or (record[at["corner"]] == corner):
+                lines.append(
+                    f"| {device} | {length:g} | {record[at['corner']]} | {record[at['temp']]:g} "
+                    f"| {record[at['vgs']]:.3f} | {record[at['gm_id']]:.1f} | {record[at['thermal']]:.3g} "
+                    f"| {record[at['flicker_100']]:.3g} | {record[at['sigma_id']] * 100:.2f} |")
     Path(path).write_text("\n".join(lines) + "\n")
 
 

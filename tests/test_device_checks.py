@@ -85,24 +85,27 @@ def test_thermal_noise_is_four_kt_gamma_gm(table):
     assert row["thermal"] == pytest.approx(expected, rel=0.05)
 
 
-def test_flicker_noise_matches_a_single_device_run(table, tmp_path):
-    row = table["nfet_01v8_lvt", 5e-6]
-    candidate = grid.load(CASES / "hand.toml").candidates[0]
+@pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
+def test_flicker_noise_matches_a_single_device_run(table, tmp_path, device):
+    row = table[device, 5e-6]
+    candidate = [item for item in grid.load(CASES / "hand.toml").candidates if item.device == device][0]
     (params,) = characterise.place([candidate], KIT)[0].instances
-    model = KIT.device("nfet_01v8_lvt").model
+    facts = KIT.device(device)
+    sign = 1 if facts.polarity == "n" else -1
     deck = "\n".join([
-        "* one device, flicker noise at 100 Hz", spice.lib_line(KIT, "tt"),
-        f"Vgate gate 0 dc {row['vgs']:.9g} ac 1", "Vdrain supply 0 0.6", "Vsense supply drain 0",
+        f"* one {device}, flicker noise at 100 Hz", spice.lib_line(KIT, "tt"),
+        f"Vgate gate 0 dc {sign * row['vgs']:.9g} ac 1", f"Vdrain supply 0 {sign * 0.6:g}", "Vsense supply drain 0",
         "Hout out 0 Vsense 1",
-        spice.instance("dut", ("drain", "gate", "0", "0"), model, params),
+        spice.instance("dut", ("drain", "gate", "0", "0"), facts.model, params),
         ".control", "option temp=27", "noise v(out) vgate lin 2 100 1000 1", "setplot previous",
-        f"let flicker = onoise.m.xdut.m{model}.1overf^2",
+        f"let flicker = onoise.m.xdut.m{facts.model}.1overf^2",
         "echo FUKREL flicker $&flicker", f"echo {spice.END_MARKER}", "quit", ".endc", ".end", ""])
     run = spice.Run("single", deck, tmp_path)
     text = spice.execute(run)
     ((_, fields, line),) = spice.results(run, text)
     single = spice.number(run, line, fields[0].strip('"'))
-    print(f"check flicker at 100 Hz: table {row['flicker_100']:.4g} A2/Hz, single-device run {single:.4g} A2/Hz")
+    print(f"check flicker of {device} at 100 Hz: table {row['flicker_100']:.4g} A2/Hz, "
+          f"single-device run {single:.4g} A2/Hz")
     assert row["flicker_100"] == pytest.approx(single, rel=0.01)
 
 
