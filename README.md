@@ -24,6 +24,8 @@ Everything that `make` writes goes under `build/`, which is never committed. `.c
 | `make signoff` | runs `signoff run signoff/fukrel_iref.toml` on what was just built |
 | `make test` | runs the pytest suite in `tests/` |
 | `make study` | runs the core study into `study/results/` (outside CI, 15 minutes with four ngspice runs at a time) |
+| `make sasb`, `make characterise`, `make papers` | run the sizing tool's records into `doc/` (outside CI) |
+| `make benchmark` | times the batched device tables against one ngspice process a candidate (outside CI) |
 
 ## The core
 
@@ -37,6 +39,44 @@ Everything that `make` writes goes under `build/`, which is never committed. `.c
 | NG | output | gate of MN1 and MN2 |
 
 The sizes are in `sizing/fukrel_core.toml`. `scripts/emit_core_schematic.py` writes them into `xschem/fukrel_core.sch`, and the layout generators in `layout/` read the same file.
+
+## The sizing tool
+
+The Python package `fukrel` holds the sizing tool. Its command line has one subcommand for each record that it makes, and each record names the command and commit that made it.
+
+| Command | What it does | Output |
+|---|---|---|
+| `fukrel sasb` | simulates the drain current and threshold of nfet_01v8_lvt and pfet_01v8_lvt against sa = sb at tt and -40, 27 and 85 C | `doc/sa_sb_response.md` and `.csv` |
+| `fukrel characterise` | builds the device tables of every candidate of `sizing/candidates.toml` at every corner | `doc/device_tables.md`, `doc/device_tables.csv` (tt) and `build/characterise/` |
+| `fukrel papers` | recomputes the Table I ratios of the first reference paper and lists the gate resistance against gate-contact capacitance of every candidate | `doc/paper_checks.md` and `.csv` |
+
+A candidate is a device, L, finger width, nf, diffusion extension and shared or split drains. `fukrel/kit.py` reads the facts that the geometry needs from the kit's files under `$PDK_ROOT` (model names and bins, generator rules, contact and poly rules, matching coefficients) and refuses any kit but sky130A. `fukrel/geometry.py` gives AD, AS, PD, PS, nrd, nrs, sa, sb and sd of a candidate as Magic's generator draws it and Magic extracts it, and netlists it as Magic does, one nf = 1 instance a finger. Its rule for shared diffusions was learned from devices that the test generates and extracts with Magic, and every one of them matches within 0.01 %.
+
+The device tables hold, for every candidate, corner, temperature and drain current of the grid, the gate voltage, gm/ID, ID/W, gm/gds, gm, gds, gmbs, threshold, VDSAT, cgg, cgs, cgd, the drain junction capacitance, the white and 1/f drain current noise at 100 Hz and 1 kHz, and the mismatch sigma of the threshold and of the drain current. Each corner is one ngspice process on one thread that loads `sky130.lib.spice` once. A DC sweep of a gate source that every candidate shares finds the gate voltage of each at each current, then an operating point, two steps of the kit's threshold term and a `.noise` analysis for each candidate run in the same process, and the temperatures change without a reload. The white noise is fitted to the noise at 100 Hz, 1 kHz and 10 kHz, because the kit's flicker noise falls as one power of frequency, and the flicker part is the rest. Corners run side by side. A table is cached under `build/characterise/` by a hash of the candidates, the bias, the corner, the model files and the tool's own code, so a second run with the same inputs reads the cache. A failed run, a measurement that finds no gate voltage, a missing or garbled value, or noise without a white floor or with a flicker slope outside f^-0.5 to f^-2 is an error that names the candidate and the corner.
+
+Every kind of figure in the tables is compared with a hand calculation or a second simulation by `tests/test_device_checks.py`:
+
+| Figure | Compared with |
+|---|---|
+| gm/ID in weak inversion | 1/(n UT) with n from the kit's BSIM4 parameters of the device's bin |
+| white noise | 4kT gamma gm with gamma of the kit's holistic noise model (tnoimod = 1) |
+| 1/f noise at 100 Hz | a separate single-device `.noise` run |
+| mismatch sigma | Pelgrom's law with the kit's coefficient, and 200 samples in the kit's mismatch corner |
+| AD, AS, PD and PS | devices generated and extracted by Magic (`tests/test_geometry.py`) |
+
+Note that the kit's white noise is about 1.8 times 2qID in weak inversion, and that the drain current mismatch of pfet_01v8_lvt is about 0.7 times gm/ID times the threshold sigma, because the kit's threshold term moves the mobility as well. The tables take both from the kit's models.
+
+### Performance
+
+One ngspice process a corner is much faster than one a candidate, because the model load dominates a small run. `scripts/benchmark_characterise.py` (`make benchmark`) runs the same 108 candidates of `sizing/candidates.toml` at tt, with three temperatures and three currents each, both ways and checks that the two tables agree. Its run at commit a429890b72ac on an 8-core machine gave:
+
+| Run | ngspice time |
+|---|---|
+| one process for 108 candidates | 41.1 s |
+| one process a candidate, four at once | 470.0 s in all, 4.35 s a candidate |
+| ratio | 11.4 |
+
+The run of `fukrel characterise` that made `doc/device_tables.md` (commit 1b68eafc17bb, five corners side by side) took 38 s.
 
 ## Sign-off
 
@@ -62,3 +102,6 @@ Every open item of the block and of the tool is a row of `signoff/pending`, whic
 | `doc/core_study.md` | the topology study of the core over every corner, temperature and supply |
 | `doc/core_report.md` | the extracted core's figures from a sign-off run |
 | `doc/design_review.rst` | every finding of the design review with the test that covers it |
+| `doc/sa_sb_response.md` | the response of the lvt models to sa and sb |
+| `doc/device_tables.md` | the device tables of the candidate grid |
+| `doc/paper_checks.md` | the Table I ratios and the finger-width trade of every candidate |
