@@ -76,7 +76,7 @@ One ngspice process a corner is much faster than one a candidate, because the mo
 | one process a candidate, four at once | 470.0 s in all, 4.35 s a candidate |
 | ratio | 11.4 |
 
-The run of `fukrel characterise` that made `doc/device_tables.md` (commit 1b68eafc17bb, five corners side by side) took 38 s.
+A run of `fukrel characterise` over the whole grid at commit a429890b72ac, with the five corners side by side, took 38 s.
 
 ## Sign-off
 
