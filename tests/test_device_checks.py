@@ -6,6 +6,7 @@ import statistics
 from pathlib import Path
 
 import pytest
+from scipy import stats
 
 from fukrel import characterise, grid, kit as kit_module, spice
 
@@ -16,6 +17,7 @@ CHARGE = 1.602176634e-19
 KELVIN = 273.15
 SAMPLES = 200
 SEED = 17
+CONFIDENCE = 0.999
 
 
 @pytest.fixture(scope="module")
@@ -142,6 +144,10 @@ def test_mismatch_sigma_matches_a_monte_carlo_run(table, tmp_path, device):
           f"Pelgrom {pelgrom * 1e3:.3f} mV, table {row['sigma_vth'] * 1e3:.3f} mV")
     print(f"check mismatch of {device}: current sigma {spread * 100:.3f} % in {SAMPLES} samples, "
           f"table {row['sigma_id'] * 100:.3f} %, gm/ID times the threshold sigma {row['gm_id'] * pelgrom * 100:.3f} %")
+    # a sample sigma of SAMPLES values stays within these ratios of the true one at CONFIDENCE
+    freedom = SAMPLES - 1
+    low, high = (math.sqrt(stats.chi2.ppf(tail, freedom) / freedom) for tail in ((1 - CONFIDENCE) / 2, (1 + CONFIDENCE) / 2))
+    print(f"check mismatch of {device}: sample sigma within {low:.3f} to {high:.3f} of the true one")
     assert row["sigma_vth"] == pytest.approx(pelgrom, rel=1e-9)
-    assert threshold_spread == pytest.approx(pelgrom, rel=0.15)
-    assert row["sigma_id"] == pytest.approx(spread, rel=0.15)
+    assert low <= threshold_spread / pelgrom <= high
+    assert low <= spread / row["sigma_id"] <= high
