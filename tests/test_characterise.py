@@ -131,3 +131,16 @@ def test_fingers_against_one_instance_with_nf(tmp_path, corner):
         assert split == pytest.approx(one, rel=1e-3)
     else:
         assert abs(split / one - 1) > 0.01
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_summary_follows_the_longest_candidate_in_either_order(two, tmp_path, order):
+    _, _, records = two
+    at = {name: index for index, name in enumerate(characterise.COLUMNS)}
+    nmos = [record for record in records if record[at["device"]] == "nfet_01v8_lvt"]
+    shorter = [tuple(2.0 if index == at["l"] else value for index, value in enumerate(record)) for record in nmos]
+    path = tmp_path / "summary.md"
+    characterise.write_summary(path, (shorter + nmos)[::order], "two.toml", ("tt",), "fukrel characterise")
+    rows = [line for line in path.read_text().splitlines() if line.startswith("| nfet_01v8_lvt | ") and "| tt |" in line]
+    print(f"characterise: summary rows {rows}")
+    assert rows and all(line.startswith("| nfet_01v8_lvt | 4 | tt |") for line in rows)
