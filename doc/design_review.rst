@@ -152,7 +152,7 @@ Second review of the plan
    * - S4
      - A near-PTAT core with fixed copy ratios misses the 1500 ppm/C stretch row.
      - still open
-     - The core study reports the box TC of the copy current at every corner. The chosen core simulates at 2333 ppm/C to 2539 ppm/C, and about 3840 ppm/C at tt once the resistor's temperature coefficient is applied by hand (P1). A variant with CTAT resistors from NG and xd to VSS meets every rule of the core study and simulates at 1279 ppm/C to 1491 ppm/C, but about 2800 ppm/C with the card's resistor coefficients, and its line sensitivity is about nine times higher, so it was not taken. The optimiser is to take the TC as a constraint.
+     - The core study reports the box TC of the copy current at every corner. The chosen core simulates at 2333 ppm/C to 2539 ppm/C, and about 4840 ppm/C at tt once the resistor's temperature coefficient is applied by hand (P1). A variant with CTAT resistors from NG and xd to VSS meets every rule of the core study and simulates at 1279 ppm/C to 1491 ppm/C, but about 3800 ppm/C with the card's resistor coefficients, and its line sensitivity is about nine times higher, so it was not taken. The optimiser is to take the TC as a constraint.
      - The Core study, section Temperature coefficient, the stretch row ``core_tc`` on the extracted core, and the block's stretch row ``tc``. The optimiser constraint waits in ``fukrel:optimise:least_area``.
 
 Findings of the project's own runs
@@ -168,7 +168,7 @@ Findings of the project's own runs
      - Fix
      - Covered by
    * - P1
-     - ngspice keeps res_xhigh_po flat over temperature (6249, 6252 and 6242 ohm at -40, 27 and 85 C for W/L = 1.41/4.2), because it does not apply the tc1 and tc2 of a resistor whose r is an expression. The model card's body coefficients give 6944 and 5776 ohm. Every simulated temperature figure of a current set by R is therefore too flat, by about 1400 ppm/C on the box TC of the core.
+     - ngspice keeps res_xhigh_po flat over temperature (6249, 6252 and 6242 ohm at -40, 27 and 85 C for W/L = 1.41/4.2), because it does not apply the tc1 and tc2 of a resistor whose r is an expression. The model card's body coefficients (tc1 = -1.47e-3 - 5e-7 rs, which is -2.47e-3 /K at tt, and tc2 = 2.7e-6 /K2) give 7362 and 5413 ohm. Every simulated temperature figure of a current set by R is therefore too flat, by about 2400 ppm/C on the box TC of the core. The first version of this finding left out the rs term of tc1 and gave 6944 and 5776 ohm.
      - high
      - None in the design, since signoff runs the kit as it is. The core study prints the comparison on every run and gives the TC with the card's coefficients applied by hand. The trim range and the noise at the temperature corners must allow for the real resistor when the block is sized.
      - ``study/checks/resistor_tc.sp``, run by ``make study``. The sizing of the block waits in ``fukrel:model:block``.

@@ -5,7 +5,8 @@ XR a 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=4.2
 
 .control
 * take tc1 and tc2 from the body resistor of the model card
-set tc1 = -1.47e-3
+* The card gives tc1 = -1.47e-3 - 5e-7 rs, with rs = 2000 ohm/sq at tt.
+set tc1 = -2.47e-3
 set tc2 = 2.7e-6
 
 * find the resistance at 27 C

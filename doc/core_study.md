@@ -46,7 +46,7 @@ The tables below were made by `make study` on 2026-12-24 (14.7 minutes on four n
 
 The replica on the degenerated diode meets every rule at all 63 points: one non-zero state, reached by every transient, a line sensitivity of +0.09 %/V to +0.14 %/V, a phase margin of 69.0 to 72.6 degrees with a DC loop gain of 106 to 150, at least 213 mV of VDS - VDSAT at sf and -40 C and 264 mV at ss and -40 C (199 mV at fs, 85 C is the least anywhere), and a start-up current of at most 3.4e-4 % of the branch at 85 C and 1.3 V. It is the core of `fukrel_core`.
 
-The replica branch of the plan and the amplifier both fail at their first point. The CTAT variant also meets every rule at all 63 points and simulates within the 1500 ppm/C stretch row, but its line sensitivity is about nine times higher (up to +1.26 %/V), it draws 45 % more copy current at the same R, and most of its TC gain comes from a resistor that ngspice keeps flat over temperature (see Temperature coefficient). With the model card's coefficients applied by hand it would reach about 2800 ppm/C and still miss the stretch row. TC is a stretch row and line sensitivity is a limit of the specification, so the study keeps the replica on the degenerated diode and records the CTAT variant as the starting point for the TC constraint of the optimiser.
+The replica branch of the plan and the amplifier both fail at their first point. The CTAT variant also meets every rule at all 63 points and simulates within the 1500 ppm/C stretch row, but its line sensitivity is about nine times higher (up to +1.26 %/V), it draws 45 % more copy current at the same R, and most of its TC gain comes from a resistor that ngspice keeps flat over temperature (see Temperature coefficient). With the model card's coefficients applied by hand it would reach about 3800 ppm/C and still miss the stretch row. TC is a stretch row and line sensitivity is a limit of the specification, so the study keeps the replica on the degenerated diode and records the CTAT variant as the starting point for the TC constraint of the optimiser.
 
 ## Replica on the degenerated diode (chosen)
 
@@ -210,21 +210,21 @@ The copy current of the chosen core rises by about 36 % from -40 C to 85 C. ngsp
 
 | Temp (C) | Simulated (ohm) | Model card tc1 and tc2 (ohm) |
 |---|---|---|
-| -40 | 6249 | 6944 |
+| -40 | 6249 | 7362 |
 | 27 | 6252 | 6252 |
-| 85 | 6242 | 5776 |
+| 85 | 6242 | 5413 |
 
-Every current of both cores is set by res_xhigh_po, so to first order each scales as 1/R. The columns headed card R divide the simulated currents at -40 C and 85 C by the model card's R(T)/R(27 C) before taking the box TC. It is a hand estimate from the study's currents, not a simulation.
+The card's body coefficient is tc1 = -1.47e-3 - 5e-7 rs, where rs is the sheet resistance of the corner (2000 ohm/sq, 2300 at tt_rhigh and 1700 at tt_rlow), so tc1 is -2.47e-3 /K at tt, and tc2 is 2.7e-6 /K2. An earlier version of this study left out the rs term and gave card figures about 1000 ppm/C lower. Every current of both cores is set by res_xhigh_po, so to first order each scales as 1/R. The columns headed card R divide the simulated currents at -40 C and 85 C by the model card's R(T)/R(27 C) before taking the box TC. It is a hand estimate from the study's currents in `study/results/*_tc.csv`, not a simulation.
 
 | Corner | Chosen, simulated (ppm/C) | Chosen, card R (ppm/C) | CTAT, simulated (ppm/C) | CTAT, card R (ppm/C) |
 |---|---|---|---|---|
-| tt | 2421 | 3840 | 1370 | 2808 |
-| ss | 2436 | 3855 | 1371 | 2809 |
-| ff | 2405 | 3824 | 1373 | 2811 |
-| sf | 2413 | 3832 | 1399 | 2836 |
-| fs | 2427 | 3847 | 1358 | 2797 |
-| tt_rhigh | 2333 | 3755 | 1279 | 2720 |
-| tt_rlow | 2539 | 3955 | 1491 | 2927 |
+| tt | 2421 | 4844 | 1370 | 3808 |
+| ss | 2436 | 4859 | 1371 | 3810 |
+| ff | 2405 | 4828 | 1373 | 3812 |
+| sf | 2413 | 4836 | 1399 | 3836 |
+| fs | 2427 | 4851 | 1358 | 3798 |
+| tt_rhigh | 2333 | 4915 | 1279 | 3874 |
+| tt_rlow | 2539 | 4805 | 1491 | 3774 |
 
 The chosen core misses the 1500 ppm/C stretch row at every corner, in simulation and by hand. The sign-off row `core_tc` prints the same miss on the extracted core.
 
