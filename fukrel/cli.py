@@ -11,6 +11,7 @@ COMMANDS = (
     ("sasb", "fukrel.sasb", "record the drain current and threshold of the lvt devices against sa = sb"),
     ("characterise", "fukrel.characterise", "build the device tables of a candidate grid, one ngspice process a corner"),
     ("papers", "fukrel.papers", "recompute the Table I ratios and list the finger-width trade of every candidate"),
+    ("noise", "fukrel.reference", "predict the relative noise of OUT0 from the device tables, or run .noise on the chain"),
 )
 
 

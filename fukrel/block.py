@@ -1,0 +1,352 @@
+# Block sizing and its device list
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from fukrel import FukrelError
+
+PREFIX = "sky130_fd_pr__"
+
+# Every table and key a sizing file may hold, and whether it must
+SECTIONS = {
+    "core": ({"variant", "k"}, True),
+    "nmos_unit": ({"model", "w", "l"}, True),
+    "pmos_unit": ({"model", "w", "l"}, True),
+    "series_unit": ({"model", "w", "l"}, True),
+    "units": ({"mn1", "mn2", "ma", "mp1", "mp2", "mp3", "nmos_dummies", "pmos_dummies", "series_dummies"}, True),
+    "resistor": ({"model", "w", "l", "segments", "dummies"}, True),
+    "compensation": ({"model", "w", "l", "devices"}, True),
+    "startup": ({"model", "w", "l"}, True),
+    "startup_pullup": ({"model", "w", "l", "devices"}, True),
+    "startup_cutoff": ({"model", "w", "l", "nf"}, True),
+    "dac": ({"base", "code"}, False),
+    "mirror_unit": ({"model", "w", "l"}, False),
+    "mirror": ({"mnx", "mno", "mnx_segments", "mno_segments"}, False),
+    "mirror_resistor": ({"model", "w", "l"}, False),
+    "tool": ({"made_by"}, False),
+}
+VARIANT = "replica_degenerated_diode"
+CODE_BITS = 6
+
+
+class SizingError(FukrelError):
+    """A sizing file that cannot be read."""
+
+
+@dataclass(frozen=True)
+class Unit:
+    device: str
+    w: float
+    l: float
+    nf: int = 1
+
+
+@dataclass(frozen=True)
+class Element:
+    """A group of identical devices in parallel, or a resistor chain."""
+    name: str
+    group: str
+    kind: str
+    unit: Unit
+    nodes: tuple
+    count: int = 1
+
+
+@dataclass
+class Sizing:
+    source: str
+    data: dict
+    units: dict = field(default_factory=dict)
+    counts: dict = field(default_factory=dict)
+
+    @property
+    def full(self):
+        return "dac" in self.data
+
+    @property
+    def k(self):
+        return self.counts["mn2"] * self.counts["mp1"] / (self.counts["mn1"] * self.counts["mp2"])
+
+    def dac_units(self, code=None):
+        code = self.counts["code"] if code is None else code
+        return self.counts["base"] + code
+
+
+def _number(path, section, key, value, kind):
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise SizingError(f"{path}: [{section}] {key} must be a whole number, not {value!r}")
+        return value
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise SizingError(f"{path}: [{section}] {key} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def _unit(path, data, section):
+    table = data[section]
+    model = table["model"]
+    if not isinstance(model, str) or not model.startswith(PREFIX):
+        raise SizingError(f"{path}: [{section}] model {model!r} is not a {PREFIX} device")
+    nf = _number(path, section, "nf", table.get("nf", 1), int)
+    return Unit(model[len(PREFIX):], _number(path, section, "w", table["w"], float),
+                _number(path, section, "l", table["l"], float), nf)
+
+
+def load(path):
+    """Read a sizing file, refusing unknown or missing tables and keys."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: sizing file missing") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
+        raise SizingError(f"{path}: not a TOML file ({exc})") from None
+
+    # check every table and key
+    for section, table in data.items():
+        if section not in SECTIONS:
+            raise SizingError(f"{path}: unknown table [{section}]")
+        if not isinstance(table, dict):
+            raise SizingError(f"{path}: [{section}] is not a table")
+        unknown = sorted(set(table) - SECTIONS[section][0] - {"nf"})
+        if unknown:
+            raise SizingError(f"{path}: [{section}] has unknown key(s) {', '.join(unknown)}")
+    for section, (keys, required) in SECTIONS.items():
+        if section not in data:
+            if required:
+                raise SizingError(f"{path}: missing table [{section}]")
+            continue
+        missing = sorted(keys - set(data[section]))
+        if missing:
+            raise SizingError(f"{path}: [{section}] lacks {', '.join(missing)}")
+    block = [section for section in ("dac", "mirror_unit", "mirror", "mirror_resistor") if section in data]
+    if block and len(block) != 4:
+        raise SizingError(f"{path}: a block sizing needs [dac], [mirror_unit], [mirror] and [mirror_resistor], "
+                          f"this one has only {', '.join(block)}")
+
+    sizing = Sizing(str(path), data)
+    if data["core"]["variant"] != VARIANT:
+        raise SizingError(f"{path}: [core] variant {data['core']['variant']!r} is not {VARIANT}")
+    for section in ("nmos_unit", "pmos_unit", "series_unit", "compensation", "startup", "startup_pullup",
+                    "startup_cutoff", "mirror_unit"):
+        if section in data:
+            sizing.units[section] = _unit(path, data, section)
+    for key in SECTIONS["units"][0]:
+        sizing.counts[key] = _number(path, "units", key, data["units"][key], int)
+    for section, keys in (("resistor", ("segments", "dummies")), ("compensation", ("devices",)),
+                          ("startup_pullup", ("devices",)), ("dac", ("base", "code")),
+                          ("mirror", ("mnx", "mno", "mnx_segments", "mno_segments"))):
+        for key in keys if section in data else ():
+            sizing.counts[key] = _number(path, section, key, data[section][key], int)
+    resistor = data["resistor"]
+    sizing.units["resistor"] = Unit(resistor["model"][len(PREFIX):], _number(path, "resistor", "w", resistor["w"], float),
+                                    _number(path, "resistor", "l", resistor["l"], float))
+    if "mirror_resistor" in data:
+        mirror = data["mirror_resistor"]
+        sizing.units["mirror_resistor"] = Unit(mirror["model"][len(PREFIX):],
+                                               _number(path, "mirror_resistor", "w", mirror["w"], float),
+                                               _number(path, "mirror_resistor", "l", mirror["l"], float))
+
+    # check the counts that the topology needs
+    for key in ("mn1", "mn2", "ma", "mp1", "mp2", "mp3"):
+        if sizing.counts[key] < 1:
+            raise SizingError(f"{path}: [units] {key} must be at least 1")
+    if abs(sizing.k - data["core"]["k"]) > 1e-9:
+        raise SizingError(f"{path}: [core] k = {data['core']['k']} but the units give "
+                          f"mn2 mp1 / (mn1 mp2) = {sizing.k:g}")
+    if sizing.counts["segments"] < 1:
+        raise SizingError(f"{path}: [resistor] segments must be at least 1")
+    if sizing.full:
+        if not 0 <= sizing.counts["code"] < 2 ** CODE_BITS:
+            raise SizingError(f"{path}: [dac] code must be 0 to {2 ** CODE_BITS - 1}")
+        for key in ("base", "mnx", "mno", "mnx_segments", "mno_segments"):
+            if sizing.counts[key] < 1:
+                raise SizingError(f"{path}: {key} must be at least 1")
+    return sizing
+
+
+def elements(sizing, code=None):
+    """Return the devices of the chain from the core to OUT0, grouped by function.
+
+    Nodes are named as in the core schematic. A sizing that holds the core alone
+    ends in one PMOS unit and its series unit copying PG into OUT0.
+    """
+    units, counts = sizing.units, sizing.counts
+    nmos, pmos, series = units["nmos_unit"], units["pmos_unit"], units["series_unit"]
+    found = [
+        Element("MP1", "MP1", "mos", pmos, ("ps1", "PG", "VDD", "VDD"), counts["mp1"]),
+        Element("MP2", "MP2", "mos", pmos, ("ps2", "PG", "VDD", "VDD"), counts["mp2"]),
+        Element("MP3", "MP3", "mos", pmos, ("PG", "PG", "VDD", "VDD"), counts["mp3"]),
+        Element("MS1", "MS1", "series", series, ("xd", "VSS", "ps1", "VDD"), counts["mp1"]),
+        Element("MS2", "MS2", "series", series, ("NG", "VSS", "ps2", "VDD"), counts["mp2"]),
+        Element("MN1", "MN1", "mos", nmos, ("xd", "NG", "VSS", "VSS"), counts["mn1"]),
+        Element("MN2", "MN2", "mos", nmos, ("NG", "NG", "ns", "VSS"), counts["mn2"]),
+        Element("MA", "MA", "mos", nmos, ("PG", "xd", "VSS", "VSS"), counts["ma"]),
+        Element("R", "R", "resistor", units["resistor"], ("ns", "VSS"), counts["segments"]),
+        Element("MC", "MC", "capacitor", units["compensation"], ("VSS", "xd", "VSS", "VSS"), counts["devices"]),
+        Element("MSU", "startup", "mos", units["startup"], ("VDD", "su", "xd", "VSS")),
+        Element("MPU1", "startup", "mos", units["startup_pullup"], ("su", "VSS", "pu", "VDD")),
+        Element("MPU2", "startup", "mos", units["startup_pullup"], ("pu", "VSS", "VDD", "VDD")),
+        Element("MNC", "startup", "mos", units["startup_cutoff"], ("su", "NG", "VSS", "VSS")),
+    ]
+    if not sizing.full:
+        found += [
+            Element("MPO", "copy", "mos", pmos, ("cs", "PG", "VDD", "VDD")),
+            Element("MSO", "copy", "series", series, ("OUT0", "VSS", "cs", "VDD")),
+        ]
+        return found
+
+    # trim DAC at the code, its series switches on, then MNX and MNO0
+    mirror = units["mirror_unit"]
+    dac = sizing.dac_units(code)
+    found += [
+        Element("MD", "DAC", "mos", pmos, ("ds", "PG", "VDD", "VDD"), dac),
+        Element("MSD", "DAC series", "series", series, ("dx", "VSS", "ds", "VDD"), dac),
+        Element("MNX", "MNX", "mos", mirror, ("dx", "dx", "xs", "VSS"), counts["mnx"]),
+        Element("RX", "RX", "resistor", units["mirror_resistor"], ("xs", "VSS"), counts["mnx_segments"]),
+        Element("MNO", "MNO0", "mos", mirror, ("OUT0", "dx", "os", "VSS"), counts["mno"]),
+        Element("RO", "RO", "resistor", units["mirror_resistor"], ("os", "VSS"), counts["mno_segments"]),
+    ]
+    return found
+
+
+# Chain netlist
+
+
+def instance_name(element, unit, finger):
+    return f"{element.name}_{unit}_{finger}".lower()
+
+
+def chain_netlist(sizing, kit, library, temp, vdd, code=None, out_voltage=None):
+    """Type out the chain as an ngspice deck whose .noise output is the current of OUT0."""
+    from fukrel import geometry, spice
+
+    out_voltage = (0.6 if sizing.full else 0.5) if out_voltage is None else out_voltage
+    lines = [f"* fukrel chain of {Path(sizing.source).name} at {library}, {temp:g} C, {vdd:g} V",
+             f".lib {kit.model_lib} {library}", "",
+             f"Vdd VDD 0 dc {vdd:g} ac 1", "Vss VSS 0 0", f"Vout OUT0_held 0 {out_voltage:g}",
+             "Vsense OUT0_held OUT0 0", "Hout nout 0 Vsense 1", ""]
+    for element in elements(sizing, code):
+        lines.append(f"* {element.name}, {element.count} unit(s), group {element.group}")
+        unit = element.unit
+        if element.kind == "resistor":
+            nodes = [element.nodes[0]] + [f"{element.name.lower()}_{index}" for index in range(1, element.count)] + [element.nodes[1]]
+            for index in range(element.count):
+                lines.append(f"X{element.name.lower()}_{index} {nodes[index]} {nodes[index + 1]} VSS "
+                             f"{PREFIX}{unit.device} l={unit.l:g}")
+            continue
+        candidate = geometry.Candidate(unit.device, unit.l, round(unit.w / unit.nf, 4), unit.nf)
+        fingers = geometry.instances(candidate, kit)
+        model = kit.device(unit.device).model
+        for number in range(element.count):
+            for finger, params in enumerate(fingers):
+                lines.append(spice.instance(instance_name(element, number, finger), element.nodes, model, params))
+    lines.append("")
+    lines += [".nodeset v(PG)=0.6 v(NG)=0.5 v(xd)=0.5 v(su)=0", "",
+              ".control", f"option temp={temp:g}", "op",
+              "echo FUKREL out_current $&i(vsense)",
+              "echo FUKREL nodes $&v(PG) $&v(NG) $&v(xd) $&v(ns)",
+              "noise v(nout) vdd lin 2 100 1000 1", "setplot previous", "set filetype=ascii",
+              "write chain_noise.raw", f"echo {spice.END_MARKER}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Chain .noise
+
+
+def read_raw(path):
+    """Read an ASCII raw file of real vectors into a dict of lists."""
+    from fukrel import spice
+
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SpiceError(f"{path}: noise output missing")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:")
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise spice.SpiceError(f"{path}: not an ASCII raw file") from None
+    names = [line.split()[1] for line in lines[start + 1:values_at]]
+    if len(names) != count:
+        raise spice.SpiceError(f"{path}: {len(names)} variables listed, {count} announced")
+    tokens = " ".join(lines[values_at + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise spice.SpiceError(f"{path}: {len(tokens)} values for {points} points of {count} variables")
+    data = {name: [] for name in names}
+    for point in range(points):
+        row = tokens[point * (count + 1):(point + 1) * (count + 1)]
+        for name, token in zip(names, row[1:]):
+            data[name].append(spice.number(spice.Run(path.stem, "", path.parent), point, token))
+    return data
+
+
+def noise_shares(sizing, data, code=None):
+    """Return each group's flicker and thermal noise (A2/Hz at 100 Hz and 1 kHz) from the chain's vectors."""
+    from fukrel import spice
+
+    shares = {}
+    total = [value ** 2 for value in data["onoise_spectrum"]]
+    for element in elements(sizing, code):
+        flicker = [0.0, 0.0]
+        device = [0.0, 0.0]
+        if element.kind == "resistor":
+            keys = [f"onoise_r.x{element.name.lower()}_{index}.x0.{part}"
+                    for index in range(element.count) for part in ("rend1", "rend2", "rbody")]
+            found = [key for key in keys if key in data]
+            if not found:
+                raise spice.SpiceError(f"the noise output has no contribution of {element.name}")
+            for key in found:
+                device = [a + b ** 2 for a, b in zip(device, data[key])]
+                flicker = [a + b ** 2 for a, b in zip(flicker, data.get(f"{key}_1overf", [0.0, 0.0]))]
+        else:
+            names = [key for key in data if key.startswith(f"onoise.m.x{element.name.lower()}_")
+                     and key.count(".") == 3]
+            expected = element.count * (element.unit.nf if element.unit.nf > 1 else 1)
+            if len(names) != expected:
+                raise spice.SpiceError(f"the noise output holds {len(names)} contributions of {element.name}, "
+                                       f"{expected} expected")
+            for key in names:
+                if f"{key}.1overf" not in data:
+                    raise spice.SpiceError(f"the noise output lacks the flicker part of {key}")
+                device = [a + b ** 2 for a, b in zip(device, data[key])]
+                flicker = [a + b ** 2 for a, b in zip(flicker, data[f"{key}.1overf"])]
+        share = shares.setdefault(element.group, {"flicker": [0.0, 0.0], "thermal": [0.0, 0.0]})
+        share["flicker"] = [a + b for a, b in zip(share["flicker"], flicker)]
+        share["thermal"] = [a + b - c for a, b, c in zip(share["thermal"], device, flicker)]
+    summed = [sum(share["flicker"][f] + share["thermal"][f] for share in shares.values()) for f in range(2)]
+    for f in range(2):
+        if abs(summed[f] - total[f]) > 1e-3 * total[f]:
+            raise spice.SpiceError(f"the groups hold {summed[f]:.4g} A2/Hz of the {total[f]:.4g} A2/Hz total")
+    return total, shares
+
+
+@dataclass
+class ChainNoise:
+    out_current: float
+    rel_noise: tuple
+    rel_flicker: tuple
+    rel_thermal: tuple
+    shares: dict
+
+
+def run_chain(sizing, kit, library, temp, vdd, folder, code=None):
+    """Run .noise on the chain and return the relative noise of OUT0 with each group's part."""
+    from fukrel import spice
+
+    run = spice.Run("chain", chain_netlist(sizing, kit, library, temp, vdd, code), Path(folder))
+    (Path(folder) / "chain_noise.raw").unlink(missing_ok=True)
+    text = spice.execute(run)
+    values = {key: fields for key, fields, _ in spice.results(run, text)}
+    if "out_current" not in values:
+        raise spice.SpiceError(f"{run.log}: no output current")
+    current = abs(spice.number(run, 0, values["out_current"][0]))
+    total, shares = noise_shares(sizing, read_raw(Path(folder) / "chain_noise.raw"), code)
+    relative = {group: {part: [value / current ** 2 for value in parts[part]] for part in parts}
+                for group, parts in shares.items()}
+    flicker = tuple(sum(parts["flicker"][f] for parts in relative.values()) for f in range(2))
+    thermal = tuple(sum(parts["thermal"][f] for parts in relative.values()) for f in range(2))
+    return ChainNoise(current, tuple(value / current ** 2 for value in total), flicker, thermal, relative)

@@ -1,0 +1,530 @@
+# Block model of bias and noise
+
+import hashlib
+import json
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from fukrel import FukrelError, block, characterise, geometry, grid, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CACHE = ROOT / "build" / "reference"
+LIMITS = ROOT / "signoff" / "fukrel_iref.limits.toml"
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+FREQUENCIES = (100.0, 1000.0)
+TEMPERATURES = (-40.0, 27.0, 85.0)
+NOISE_LIMIT = 1e-12
+TABLE_VDS = 0.6
+TABLE_CURRENTS = tuple(float(f"{value:.3g}") for value in np.geomspace(2e-8, 2e-5, 25))
+RESISTOR_LIBRARY = {"low": "ll", "high": "hh"}
+RESISTOR_SHEET = {"nom": "parameters_res_nom.spice", "low": "parameters_res_low.spice",
+                  "high": "parameters_res_high.spice"}
+MODES = ("simulated", "card")
+
+# Series devices sit in the drains of the PMOS units with their gates on VSS,
+# so they act as cascodes whose own noise and drop the model leaves out. The
+# start-up branch is off and the compensation only loads xd, so neither
+# enters the model. The chain .noise run keeps all of them.
+LEFT_OUT = {"startup", "MC"}
+
+
+class ModelError(FukrelError):
+    """A block model that cannot be evaluated."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    resistor: str
+
+
+def spec_corners(path=LIMITS):
+    """Return the corners of the specification."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise ModelError(f"{path}: cannot read the specification ({exc})") from None
+    found = []
+    for entry in data.get("corner", []):
+        process = entry.get("process")
+        if process not in ("tt", "ss", "ff", "sf", "fs"):
+            raise ModelError(f"{path}: corner {entry.get('name')} has process {process!r}")
+        found.append(Corner(entry["name"], process, entry.get("res", "nom")))
+    if not found:
+        raise ModelError(f"{path}: no [[corner]] entries")
+    return found
+
+
+def corner_by_name(name, path=LIMITS):
+    for corner in spec_corners(path):
+        if corner.name == name:
+            return corner
+    raise ModelError(f"corner '{name}' is not one of {', '.join(c.name for c in spec_corners(path))}")
+
+
+# Device tables
+
+
+def table_candidate(unit):
+    return geometry.Candidate(unit.device, unit.l, round(unit.w / unit.nf, 4), unit.nf)
+
+
+class Tables:
+    """Device tables of the unit devices, interpolated in the log of the current."""
+
+    FIELDS = ("vgs", "gm", "gmbs", "gds", "vdsat", "cgs", "cgd", "cdb", "thermal", "flicker_100", "flicker_1k")
+
+    def __init__(self, records):
+        at = {name: index for index, name in enumerate(characterise.COLUMNS)}
+        rows = {}
+        for record in records:
+            key = (record[at["device"]], record[at["l"]], record[at["finger_width"]], record[at["nf"]],
+                   record[at["corner"]], record[at["temp"]])
+            rows.setdefault(key, []).append(record)
+        self.curves = {}
+        for key, found in rows.items():
+            found.sort(key=lambda record: record[at["current"]])
+            currents = np.array([record[at["id"]] for record in found])
+            self.curves[key] = (np.log(currents),
+                                {name: np.array([record[at[name]] for record in found]) for name in self.FIELDS})
+
+    def at(self, unit, corner, temp, current):
+        candidate = table_candidate(unit)
+        key = (candidate.device, candidate.l, candidate.finger_width, candidate.nf, corner, float(temp))
+        if key not in self.curves:
+            raise ModelError(f"no device table for {candidate.name} at {corner}, {temp:g} C")
+        logs, values = self.curves[key]
+        if not np.isfinite(current) or current <= 0 or not logs[0] <= math.log(current) <= logs[-1]:
+            raise ModelError(f"{candidate.name} at {corner}, {temp:g} C: {current:.3g} A per unit is outside "
+                             f"the table, {math.exp(logs[0]):.3g} A to {math.exp(logs[-1]):.3g} A")
+        point = math.log(current)
+        result = {}
+        for name, column in values.items():
+            if name in ("vgs", "vdsat", "cgs", "cgd", "cdb"):
+                result[name] = float(np.interp(point, logs, column))
+            else:
+                result[name] = float(np.exp(np.interp(point, logs, np.log(np.maximum(column, 1e-300)))))
+        return result
+
+
+def mos_units(sizing):
+    units = [sizing.units["nmos_unit"], sizing.units["pmos_unit"]]
+    if sizing.full:
+        units.append(sizing.units["mirror_unit"])
+    return units
+
+
+def build_tables(units, corners, kit, jobs=None, cache=CACHE, temperatures=TEMPERATURES, say=print):
+    """Characterise every unit at the table currents, one process a corner."""
+    candidates = []
+    for unit in units:
+        candidate = table_candidate(unit)
+        if candidate not in candidates:
+            candidates.append(candidate)
+    bias = grid.Bias(vds=TABLE_VDS, currents=TABLE_CURRENTS, temperatures=tuple(temperatures),
+                     corners=tuple(corners), vgs_step=0.005)
+    records = characterise.characterise(candidates, bias, kit, corners=corners, jobs=jobs,
+                                        cache=Path(cache) / "tables", say=say)
+    return Tables(records)
+
+
+# Resistors
+
+
+def resistor_card(kit):
+    """Return tc1 as (offset, slope on rs), tc2 and the sheet resistance rs of each resistor corner."""
+    models = kit.model_lib.parent / "continuous" / "models_resistors.spice"
+    text = models.read_text()
+    number = r"([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)"
+    card = re.search(rf"^\.model resbody r tc1 = \{{{number}\s*([-+])\s*{number}\*sw_sky130_fd_pr__res_xhigh_po_rs\}}"
+                     rf"\s*tc2 = {number}", text, re.M)
+    if not card:
+        raise ModelError(f"{models}: no res_xhigh_po body card of the form tc1 = {{A - B*rs}} tc2 = C")
+    offset, sign, slope, tc2 = card.groups()
+    slope = float(slope) * (-1 if sign == "-" else 1)
+    sheets = {}
+    for name, file_name in RESISTOR_SHEET.items():
+        path = kit.model_lib.parent / "continuous" / file_name
+        found = re.search(r"sw_sky130_fd_pr__res_xhigh_po_rs = \{([\d.]+)\+corner_factor\*([-\d.]+)\}", path.read_text())
+        if not found:
+            raise ModelError(f"{path}: no sheet resistance of res_xhigh_po")
+        sheets[name] = float(found[1]) + float(found[2])
+    return float(offset), slope, float(tc2), sheets
+
+
+def resistances(units, corners, kit, cache=CACHE, temperatures=TEMPERATURES):
+    """Simulate each resistor segment at every resistor corner and temperature."""
+    libraries = sorted({RESISTOR_LIBRARY.get(corner.resistor, corner.process) for corner in corners})
+    segments = sorted({(unit.device, unit.l) for unit in units})
+    key = hashlib.sha256(json.dumps([libraries, segments, list(temperatures),
+                                     characterise.file_digest(kit.model_files())]).encode()).hexdigest()[:16]
+    path = Path(cache) / f"resistors_{key}.json"
+    if path.is_file():
+        stored = json.loads(path.read_text())
+        return {tuple(item[:4]): item[4] for item in stored}
+
+    found = {}
+    for library in libraries:
+        lines = [f"* res_xhigh_po segments at {library}", spice.lib_line(kit, library) if library in spice.CORNERS
+                 else f".lib {kit.model_lib} {library}", ""]
+        for index, (device, length) in enumerate(segments):
+            lines += [f"V{index} a{index} 0 0.1", f"X{index} a{index} 0 0 {block.PREFIX}{device} l={length:g}"]
+        lines += [".control"]
+        for t, temp in enumerate(temperatures):
+            lines += [f"option temp={temp:g}", "op"]
+            lines += [f"echo FUKREL r {index} {t} $&i(v{index})" for index in range(len(segments))]
+        lines += [f"echo {spice.END_MARKER}", "quit", ".endc", ".end", ""]
+        run = spice.Run(f"resistors_{library}", "\n".join(lines), Path(cache) / f"resistors_{library}")
+        text = spice.execute(run)
+        for _, fields, line in spice.results(run, text):
+            index, t = int(fields[0]), int(fields[1])
+            current = spice.number(run, line, fields[2])
+            if current >= 0:
+                raise ModelError(f"{run.log}: line {line}: the segment carries no current")
+            device, length = segments[index]
+            found[(library, device, length, float(temperatures[t]))] = 0.1 / -current
+    expected = len(libraries) * len(segments) * len(temperatures)
+    if len(found) != expected:
+        raise ModelError(f"resistor runs gave {len(found)} of {expected} values")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps([[*item, value] for item, value in found.items()]))
+    return found
+
+
+def segment_resistance(values, card, unit, corner, temp, mode):
+    """One segment at a corner and temperature, as ngspice simulates it or with the card's coefficients."""
+    library = RESISTOR_LIBRARY.get(corner.resistor, corner.process)
+    key = (library, unit.device, unit.l, float(temp))
+    if key not in values:
+        raise ModelError(f"no resistance of {unit.device} l={unit.l:g} at {library}, {temp:g} C")
+    if mode == "simulated":
+        return values[key]
+    offset, slope, tc2, sheets = card
+    tc1 = offset + slope * sheets[corner.resistor]
+
+    # scale the simulated 27 C value, which ngspice holds flat, by the card's body coefficients
+    base = values[(library, unit.device, unit.l, 27.0)]
+    factor = lambda t: 1 + tc1 * (t - 27) + tc2 * (t - 27) ** 2
+    return base * factor(temp)
+
+
+# Bias
+
+
+@dataclass
+class Device:
+    name: str
+    group: str
+    unit: object
+    nodes: tuple
+    count: int
+    current: float = 0.0
+    values: dict = field(default_factory=dict)
+
+
+def _vgs_degenerated(tables, unit, corner, temp, current, drop):
+    """Gate-source voltage of a unit whose source sits drop volts above its body."""
+    values = tables.at(unit, corner, temp, current)
+    return values["vgs"] + values["gmbs"] / values["gm"] * drop
+
+
+def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=None, code=None):
+    """Find the unit current of PG and every device current from the loop equation of the core."""
+    counts = sizing.counts
+    nmos, pmos = sizing.units["nmos_unit"], sizing.units["pmos_unit"]
+    process = corner.process
+    total = resistance * counts["segments"]
+
+    def loop(log_current):
+        unit_current = math.exp(log_current)
+        drop = counts["mp2"] * unit_current * total
+        return (tables.at(nmos, process, temp, counts["mp1"] * unit_current / counts["mn1"])["vgs"]
+                - _vgs_degenerated(tables, nmos, process, temp, counts["mp2"] * unit_current / counts["mn2"], drop)
+                - drop)
+
+    # bracket the unit current inside the table of every group it feeds
+    logs = [math.log(value) for value in TABLE_CURRENTS]
+    ratios = (counts["mp1"] / counts["mn1"], counts["mp2"] / counts["mn2"], counts["mp3"] / counts["ma"], 1.0)
+    low, high = logs[0] - math.log(min(ratios)) + 0.01, logs[-1] - math.log(max(ratios)) - 0.01
+    try:
+        if loop(low) * loop(high) > 0:
+            raise ModelError(f"the core has no operating point inside the tables at {corner.name}, {temp:g} C")
+        unit_current = math.exp(optimize.brentq(loop, low, high, xtol=1e-12))
+    except ModelError:
+        raise
+    except (ValueError, RuntimeError) as exc:
+        raise ModelError(f"the loop equation of the core does not solve at {corner.name}, {temp:g} C ({exc})") from None
+
+    # node voltages and device currents
+    ng = tables.at(nmos, process, temp, counts["mp1"] * unit_current / counts["mn1"])["vgs"]
+    xd = tables.at(nmos, process, temp, counts["mp3"] * unit_current / counts["ma"])["vgs"]
+    pg = vdd - tables.at(pmos, process, temp, unit_current)["vgs"]
+    ns = counts["mp2"] * unit_current * total
+    voltages = {"VDD": vdd, "VSS": 0.0, "PG": pg, "NG": ng, "xd": xd, "ns": ns}
+    currents = {"MP1": unit_current, "MP2": unit_current, "MP3": unit_current, "MPO": unit_current, "MD": unit_current,
+                "MN1": counts["mp1"] * unit_current / counts["mn1"], "MN2": counts["mp2"] * unit_current / counts["mn2"],
+                "MA": counts["mp3"] * unit_current / counts["ma"]}
+    out_current = unit_current
+    if sizing.full:
+        mirror = sizing.units["mirror_unit"]
+        dac_current = sizing.dac_units(code) * unit_current
+        input_drop = dac_current * mirror_resistance * counts["mnx_segments"]
+        dx = _vgs_degenerated(tables, mirror, process, temp, dac_current / counts["mnx"], input_drop) + input_drop
+        output_resistance = mirror_resistance * counts["mno_segments"]
+
+        def leg(log_current):
+            current = math.exp(log_current)
+            drop = current * output_resistance
+            return _vgs_degenerated(tables, mirror, process, temp, current / counts["mno"], drop) + drop - dx
+
+        low, high = logs[0] + math.log(counts["mno"]) + 0.01, logs[-1] + math.log(counts["mno"]) - 0.01
+        if leg(low) * leg(high) > 0:
+            raise ModelError(f"the output leg has no operating point inside the tables at {corner.name}, {temp:g} C")
+        out_current = math.exp(optimize.brentq(leg, low, high, xtol=1e-12))
+        voltages.update(dx=dx, xs=input_drop, os=out_current * output_resistance)
+        currents.update(MNX=dac_current / counts["mnx"], MNO=out_current / counts["mno"])
+    return unit_current, out_current, voltages, currents
+
+
+# Small-signal circuit
+
+
+def model_devices(sizing, code=None):
+    """The devices and resistors that the small-signal circuit holds, with series devices shorted."""
+    alias = {"ps1": "xd", "ps2": "NG", "cs": "OUT0", "ds": "dx"}
+    found = []
+    for element in block.elements(sizing, code):
+        if element.group in LEFT_OUT or element.kind in ("series", "capacitor"):
+            continue
+        nodes = tuple(alias.get(node, node) for node in element.nodes)
+        found.append(Device(element.name, element.group, element.unit, nodes, element.count))
+    return found
+
+
+GROUNDS = {"VDD", "VSS", "OUT0"}
+
+
+def gains(devices, frequency):
+    """Return the current gain from a unit noise current across each device to the current of OUT0."""
+    nodes = sorted({node for device in devices for node in device.nodes if node not in GROUNDS})
+    index = {node: number for number, node in enumerate(nodes)}
+    size = len(nodes)
+    matrix = np.zeros((size, size), dtype=complex)
+    output = np.zeros(size, dtype=complex)
+    omega = 2j * math.pi * frequency
+
+    def add(row, column, value):
+        if row in index and column in index:
+            matrix[index[row], index[column]] += value
+
+    # stamp every device, and the current it draws from OUT0
+    for device in devices:
+        if device.unit is None:
+            d, s = device.nodes
+            conductance = device.values["conductance"]
+            for a, b, sign in ((d, d, 1), (d, s, -1), (s, d, -1), (s, s, 1)):
+                add(a, b, sign * conductance)
+            continue
+        d, g, s, b = device.nodes
+        v = device.values
+        # a diode has its gate on its drain, so the terms are added one by one
+        for node, weight in ((g, v["gm"]), (b, v["gmbs"]), (d, v["gds"])):
+            add(d, node, weight)
+            add(s, node, -weight)
+        add(d, s, -(v["gm"] + v["gmbs"] + v["gds"]))
+        add(s, s, v["gm"] + v["gmbs"] + v["gds"])
+        for a, c, capacitance in ((g, s, v["cgs"]), (g, d, v["cgd"]), (d, b, v["cdb"])):
+            admittance = omega * capacitance
+            for x, y, sign in ((a, a, 1), (a, c, -1), (c, a, -1), (c, c, 1)):
+                add(x, y, sign * admittance)
+        if d == "OUT0":
+            for node, weight in ((g, v["gm"] - omega * v["cgd"]), (b, v["gmbs"] - omega * v["cdb"]),
+                                 (s, -(v["gm"] + v["gmbs"] + v["gds"]))):
+                if node in index:
+                    output[index[node]] += weight
+
+    # solve the adjoint once for every source
+    try:
+        adjoint = np.linalg.solve(matrix.T, output)
+    except np.linalg.LinAlgError:
+        raise ModelError("the small-signal circuit is singular") from None
+    found = {}
+    for device in devices:
+        d, s = device.nodes[0], device.nodes[-2] if device.unit is not None else device.nodes[1]
+        injected = np.zeros(size, dtype=complex)
+        if d in index:
+            injected[index[d]] -= 1
+        if s in index:
+            injected[index[s]] += 1
+        found[device.name] = adjoint @ injected + (1.0 if d == "OUT0" else 0.0)
+    return found
+
+
+@dataclass
+class Result:
+    corner: str
+    temp: float
+    vdd: float
+    mode: str
+    out_current: float
+    rel_noise: tuple
+    rel_flicker: tuple
+    rel_thermal: tuple
+    shares: dict
+    headroom: dict
+    voltages: dict
+
+
+def evaluate(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode="simulated", code=None):
+    """Bias the chain from the tables and return the relative noise of OUT0 with each group's part."""
+    if mode not in MODES:
+        raise ModelError(f"resistor mode '{mode}' is not one of {', '.join(MODES)}")
+    resistance = segment_resistance(resistor_values, card, sizing.units["resistor"], corner, temp, mode)
+    mirror_resistance = (segment_resistance(resistor_values, card, sizing.units["mirror_resistor"], corner, temp, mode)
+                         if sizing.full else None)
+    unit_current, out_current, voltages, currents = solve_bias(sizing, tables, corner, temp, vdd, resistance,
+                                                               mirror_resistance, code)
+
+    # small-signal values and noise of every device
+    devices = model_devices(sizing, code)
+    kelvin = temp + KELVIN
+    noise = {}
+    for device in devices:
+        if device.group in ("R", "RX", "RO"):
+            segment = resistance if device.group == "R" else mirror_resistance
+            total = segment * device.count
+            device.unit = None
+            device.values = {"conductance": 1 / total}
+            noise[device.name] = (4 * BOLTZMANN * kelvin / total, 0.0, 0.0)
+            continue
+        device.current = currents[device.name]
+        unit = tables.at(device.unit, corner.process, temp, device.current)
+        device.values = {name: device.count * unit[name] for name in ("gm", "gmbs", "gds", "cgs", "cgd", "cdb")}
+        noise[device.name] = tuple(device.count * unit[name] for name in ("thermal", "flicker_100", "flicker_1k"))
+
+    # sum every source through its power gain
+    shares = {}
+    rel_flicker, rel_thermal = [], []
+    for f, frequency in enumerate(FREQUENCIES):
+        found = gains(devices, frequency)
+        flicker_sum = thermal_sum = 0.0
+        for device in devices:
+            power = abs(found[device.name]) ** 2 / out_current ** 2
+            thermal, flicker = noise[device.name][0] * power, noise[device.name][1 + f] * power
+            part = shares.setdefault(device.group, {"flicker": [0.0, 0.0], "thermal": [0.0, 0.0]})
+            part["flicker"][f] += flicker
+            part["thermal"][f] += thermal
+            flicker_sum += flicker
+            thermal_sum += thermal
+        rel_flicker.append(flicker_sum)
+        rel_thermal.append(thermal_sum)
+
+    headroom = headroom_margins(sizing, tables, corner, temp, vdd, voltages, currents)
+    return Result(corner.name, temp, vdd, mode, out_current,
+                  tuple(a + b for a, b in zip(rel_flicker, rel_thermal)), tuple(rel_flicker), tuple(rel_thermal),
+                  shares, headroom, voltages)
+
+
+def headroom_margins(sizing, tables, corner, temp, vdd, voltages, currents, output_voltage=0.4):
+    """VDS - VDSAT of every group in the model, series drops left out, MNO at its lowest output."""
+    nmos, pmos = sizing.units["nmos_unit"], sizing.units["pmos_unit"]
+    v = voltages
+    drains = {"MN1": (nmos, v["xd"], "MN1"), "MN2": (nmos, v["NG"] - v["ns"], "MN2"), "MA": (nmos, v["PG"], "MA"),
+              "MP1": (pmos, vdd - v["xd"], "MP1"), "MP2": (pmos, vdd - v["NG"], "MP2"),
+              "MP3": (pmos, vdd - v["PG"], "MP3")}
+    if sizing.full:
+        mirror = sizing.units["mirror_unit"]
+        drains.update({"DAC": (pmos, vdd - v["dx"], "MD"), "MNX": (mirror, v["dx"] - v["xs"], "MNX"),
+                       "MNO0": (mirror, output_voltage - v["os"], "MNO")})
+    margins = {}
+    for group, (unit, vds, name) in drains.items():
+        margins[group] = vds - tables.at(unit, corner.process, temp, currents[name])["vdsat"]
+    return margins
+
+
+# Command line
+
+
+def worst(results):
+    """Return the result with the highest relative noise at 100 Hz."""
+    if not results:
+        raise ModelError("no results to pick the worst from")
+    return max(results, key=lambda result: result.rel_noise[0])
+
+
+def meets(results, limit=NOISE_LIMIT):
+    """A sizing meets the noise row only when every corner, temperature and resistor mode does."""
+    return worst(results).rel_noise[0] <= limit
+
+
+def evaluate_all(sizing, tables, resistor_values, card, corners, temperatures=TEMPERATURES, vdd=1.2, code=None):
+    return [evaluate(sizing, tables, resistor_values, card, corner, temp, vdd, mode, code)
+            for corner in corners for temp in temperatures for mode in MODES]
+
+
+def print_figures(result, out=print):
+    """Print one result as name = number lines, the noise at 100 Hz first."""
+    out(f"rel_noise_100hz = {result.rel_noise[0]:.4g}")
+    out(f"rel_noise_1khz = {result.rel_noise[1]:.4g}")
+    out(f"rel_flicker_100hz = {result.rel_flicker[0]:.4g}")
+    out(f"rel_thermal_100hz = {result.rel_thermal[0]:.4g}")
+    out(f"out_current_ua = {result.out_current * 1e6:.4g}")
+    for group, parts in sorted(result.shares.items()):
+        share = (parts["flicker"][0] + parts["thermal"][0]) / result.rel_noise[0]
+        out(f"share_{group.replace(' ', '_')} = {share:.4g}")
+
+
+def context(sizing_path, corners, jobs=None, say=print):
+    from fukrel import kit as kit_module
+
+    sizing = block.load(sizing_path)
+    kit = kit_module.load("sky130A")
+    processes = sorted({corner.process for corner in corners})
+    tables = build_tables(mos_units(sizing), processes, kit, jobs=jobs, say=say)
+    resistors = [sizing.units["resistor"]] + ([sizing.units["mirror_resistor"]] if sizing.full else [])
+    return sizing, kit, tables, resistances(resistors, corners, kit), resistor_card(kit)
+
+
+def add_arguments(parser):
+    parser.add_argument("sizing", help="sizing file (TOML)")
+    parser.add_argument("--corner", help="one corner of the specification, default every corner")
+    parser.add_argument("--temp", type=float, help="one temperature (C), default -40, 27 and 85")
+    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--mode", choices=MODES, help="resistance as simulated or with the card's coefficients, default both")
+    parser.add_argument("--code", type=int, help="trim code, default the sizing's own")
+    parser.add_argument("--spice", action="store_true", help="run .noise on the chain instead of the model")
+    parser.add_argument("--jobs", type=int, default=None)
+
+
+def command(args):
+    corners = [corner_by_name(args.corner)] if args.corner else spec_corners()
+    temperatures = (args.temp,) if args.temp is not None else TEMPERATURES
+    quiet = lambda line: None
+    if args.spice:
+        from fukrel import kit as kit_module
+
+        if not args.corner or args.temp is None:
+            raise ModelError("--spice needs one --corner and one --temp")
+        corner = corners[0]
+        library = RESISTOR_LIBRARY.get(corner.resistor, corner.process)
+        chain = block.run_chain(block.load(args.sizing), kit_module.load("sky130A"), library, args.temp, args.vdd,
+                                CACHE / "chain" / f"{corner.name}_{args.temp:g}", args.code)
+        print_figures(chain)
+        return 0
+    sizing, kit, tables, values, card = context(args.sizing, corners, args.jobs, say=quiet)
+    modes = (args.mode,) if args.mode else MODES
+    results = [evaluate(sizing, tables, values, card, corner, temp, args.vdd, mode, args.code)
+               for corner in corners for temp in temperatures for mode in modes]
+    found = worst(results)
+    print_figures(found)
+    print(f"# worst of {len(results)}: {found.corner}, {found.temp:g} C, {found.vdd:g} V, {found.mode} resistance; "
+          f"{'meets' if meets(results) else 'misses'} {NOISE_LIMIT:g} /Hz")
+    return 0
