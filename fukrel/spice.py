@@ -23,7 +23,7 @@ ERROR_LINE = re.compile(
     r"\berror\b|failed|aborted|timestep too small|no such vector|no convergence"
     r"|not available or has zero length|fatal|segmentation|has no ac value"
     r"|unknown subckt|unknown model|could not find|cannot open|can't find"
-    r"|singular matrix|gmin stepping|source stepping|transient op started",
+    r"|singular matrix|gmin stepping failed|source stepping failed|transient op started",
     re.IGNORECASE,
 )
 RESULT_LINE = re.compile(r"^FUKREL\s+(\S+)\s+(.*)$")

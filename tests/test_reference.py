@@ -1,0 +1,133 @@
+# Block model of bias and noise
+
+import math
+from pathlib import Path
+
+import pytest
+
+from fukrel import block, cli, kit as kit_module, reference, spice
+
+CASES = Path(__file__).resolve().parent / "cases" / "reference"
+SIZING = Path(__file__).resolve().parent.parent / "sizing" / "fukrel_core.toml"
+KIT = kit_module.load("sky130A")
+DECIBEL = 10 ** 0.1
+
+
+def mos(name, nodes, gm, gds=0.0):
+    device = reference.Device(name, name, block.Unit("nfet_01v8_lvt", 1.0, 1.0), nodes, 1)
+    device.values = {"gm": gm, "gmbs": 0.0, "gds": gds, "cgs": 0.0, "cgd": 0.0, "cdb": 0.0}
+    return device
+
+
+def test_a_diode_into_a_one_to_one_mirror_has_unit_power_gains():
+    devices = [mos("diode", ("a", "a", "VSS", "VSS"), 2e-5), mos("output", ("OUT0", "a", "VSS", "VSS"), 2e-5)]
+    found = reference.gains(devices, 100.0)
+    print(f"check mirror gains: diode {abs(found['diode']) ** 2:.6f}, output {abs(found['output']) ** 2:.6f}")
+    assert abs(found["diode"]) ** 2 == pytest.approx(1.0, rel=1e-9)
+    assert abs(found["output"]) ** 2 == pytest.approx(1.0, rel=1e-9)
+
+
+def test_a_two_to_one_mirror_halves_the_diode_current_gain():
+    devices = [mos("diode", ("a", "a", "VSS", "VSS"), 4e-5), mos("output", ("OUT0", "a", "VSS", "VSS"), 2e-5)]
+    found = reference.gains(devices, 100.0)
+    assert abs(found["diode"]) == pytest.approx(0.5, rel=1e-9)
+
+
+def result(value, corner="tt", temp=27.0):
+    return reference.Result(corner, temp, 1.2, "simulated", 1e-6, (value, value / 10), (value, 0.0), (0.0, 0.0),
+                            {}, {}, {})
+
+
+@pytest.mark.parametrize("value, passes", [(1.01e-12, False), (0.99e-12, True)])
+def test_the_noise_limit(value, passes):
+    print(f"check limit at {value:g}")
+    assert reference.meets([result(0.5e-12, "ss"), result(value)]) is passes
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_corner_in_either_order(order):
+    results = [result(2.0e-12, "ss", -40.0), result(1.5e-12, "tt", 27.0), result(1.9e-12, "ff", 85.0)][::order]
+    found = reference.worst(results)
+    assert (found.corner, found.temp) == ("ss", -40.0)
+
+
+def test_no_results_fail():
+    with pytest.raises(reference.ModelError):
+        reference.worst([])
+
+
+def test_a_missing_table_fails():
+    tables = reference.Tables([])
+    with pytest.raises(reference.ModelError, match="no device table for nfet_01v8_lvt_l4_w5"):
+        tables.at(block.Unit("nfet_01v8_lvt", 5.0, 4.0), "tt", 27.0, 1e-6)
+
+
+@pytest.mark.parametrize("case, message", [("wrong_key.toml", "[units] has unknown key(s) mn0"),
+                                           ("wrong_k.toml", "[core] k = 3 but the units give"),
+                                           ("missing.toml", "sizing file missing")])
+def test_a_bad_sizing_fails(case, message):
+    with pytest.raises(block.SizingError) as caught:
+        block.load(CASES / case)
+    print(f"check sizing: {caught.value}")
+    assert message in str(caught.value)
+
+
+@pytest.mark.parametrize("case, message", [("garbled.raw", "garbled value '1.7e-1x'"),
+                                           ("short.raw", "7 values for 2 points of 3 variables"),
+                                           ("absent.raw", "noise output missing")])
+def test_a_bad_noise_output_fails(case, message):
+    with pytest.raises(spice.SpiceError) as caught:
+        block.read_raw(CASES / case)
+    assert message in str(caught.value)
+
+
+# Model against the chain .noise run
+
+
+@pytest.fixture(scope="module")
+def model():
+    corners = [reference.corner_by_name("tt"), reference.corner_by_name("ss")]
+    return reference.context(SIZING, corners, jobs=2)
+
+
+@pytest.fixture(scope="module", params=[("tt", 27.0), ("ss", -40.0)], ids=["tt27", "ss-40"])
+def pair(request, model, tmp_path_factory):
+    corner_name, temp = request.param
+    sizing, kit, tables, values, card = model
+    corner = reference.corner_by_name(corner_name)
+    predicted = reference.evaluate(sizing, tables, values, card, corner, temp)
+    chain = block.run_chain(sizing, KIT, corner.process, temp, 1.2, tmp_path_factory.mktemp("chain"))
+    return predicted, chain
+
+
+def test_the_model_total_is_within_one_decibel_of_noise(pair):
+    predicted, chain = pair
+    for f, frequency in enumerate(reference.FREQUENCIES):
+        print(f"check total at {frequency:g} Hz: model {predicted.rel_noise[f]:.4g}, .noise {chain.rel_noise[f]:.4g} /Hz")
+        assert chain.rel_noise[f] / DECIBEL <= predicted.rel_noise[f] <= chain.rel_noise[f] * DECIBEL
+
+
+def test_every_large_group_is_within_one_decibel(pair):
+    predicted, chain = pair
+    for group, parts in chain.shares.items():
+        simulated = parts["flicker"][0] + parts["thermal"][0]
+        if simulated < 0.05 * chain.rel_noise[0]:
+            continue
+        modelled = predicted.shares[group]["flicker"][0] + predicted.shares[group]["thermal"][0]
+        print(f"check {group}: model {modelled:.4g}, .noise {simulated:.4g} /Hz")
+        assert simulated / DECIBEL <= modelled <= simulated * DECIBEL
+
+
+def test_a_missing_contribution_fails(pair, tmp_path):
+    sizing = block.load(SIZING)
+    data = {"onoise_spectrum": [1e-16, 1e-17]}
+    with pytest.raises(spice.SpiceError, match="contributions of MP1"):
+        block.noise_shares(sizing, data)
+
+
+def test_the_command_prints_the_noise_first(capsys):
+    assert cli.main(["noise", str(SIZING), "--corner", "tt", "--temp", "27"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    print(f"check command output: {lines[:2]}")
+    assert lines[0].startswith("rel_noise_100hz = ")
+    assert any(line.startswith("share_MN1 = ") for line in lines)
