@@ -21,6 +21,7 @@ SECTIONS = {
     "startup_pullup": ({"model", "w", "l", "devices"}, True),
     "startup_cutoff": ({"model", "w", "l", "nf"}, True),
     "dac": ({"base", "code"}, False),
+    "dac_unit": ({"model", "w", "l"}, False),
     "mirror_unit": ({"model", "w", "l"}, False),
     "mirror": ({"mnx", "mno", "mnx_segments", "mno_segments"}, False),
     "mirror_resistor": ({"model", "w", "l"}, False),
@@ -129,7 +130,7 @@ def load(path):
     if data["core"]["variant"] != VARIANT:
         raise SizingError(f"{path}: [core] variant {data['core']['variant']!r} is not {VARIANT}")
     for section in ("nmos_unit", "pmos_unit", "series_unit", "compensation", "startup", "startup_pullup",
-                    "startup_cutoff", "mirror_unit"):
+                    "startup_cutoff", "mirror_unit", "dac_unit"):
         if section in data:
             sizing.units[section] = _unit(path, data, section)
     for key in SECTIONS["units"][0]:
@@ -138,7 +139,8 @@ def load(path):
                           ("startup_pullup", ("devices",)), ("dac", ("base", "code")),
                           ("mirror", ("mnx", "mno", "mnx_segments", "mno_segments"))):
         for key in keys if section in data else ():
-            sizing.counts[key] = _number(path, section, key, data[section][key], int)
+            name = f"{section}_{key}" if key == "devices" else key
+            sizing.counts[name] = _number(path, section, key, data[section][key], int)
     resistor = data["resistor"]
     sizing.units["resistor"] = Unit(resistor["model"][len(PREFIX):], _number(path, "resistor", "w", resistor["w"], float),
                                     _number(path, "resistor", "l", resistor["l"], float))
@@ -184,7 +186,7 @@ def elements(sizing, code=None):
         Element("MN2", "MN2", "mos", nmos, ("NG", "NG", "ns", "VSS"), counts["mn2"]),
         Element("MA", "MA", "mos", nmos, ("PG", "xd", "VSS", "VSS"), counts["ma"]),
         Element("R", "R", "resistor", units["resistor"], ("ns", "VSS"), counts["segments"]),
-        Element("MC", "MC", "capacitor", units["compensation"], ("VSS", "xd", "VSS", "VSS"), counts["devices"]),
+        Element("MC", "MC", "capacitor", units["compensation"], ("VSS", "xd", "VSS", "VSS"), counts["compensation_devices"]),
         Element("MSU", "startup", "mos", units["startup"], ("VDD", "su", "xd", "VSS")),
         Element("MPU1", "startup", "mos", units["startup_pullup"], ("su", "VSS", "pu", "VDD")),
         Element("MPU2", "startup", "mos", units["startup_pullup"], ("pu", "VSS", "VDD", "VDD")),
@@ -201,7 +203,7 @@ def elements(sizing, code=None):
     mirror = units["mirror_unit"]
     dac = sizing.dac_units(code)
     found += [
-        Element("MD", "DAC", "mos", pmos, ("ds", "PG", "VDD", "VDD"), dac),
+        Element("MD", "DAC", "mos", units.get("dac_unit", pmos), ("ds", "PG", "VDD", "VDD"), dac),
         Element("MSD", "DAC series", "series", series, ("dx", "VSS", "ds", "VDD"), dac),
         Element("MNX", "MNX", "mos", mirror, ("dx", "dx", "xs", "VSS"), counts["mnx"]),
         Element("RX", "RX", "resistor", units["mirror_resistor"], ("xs", "VSS"), counts["mnx_segments"]),

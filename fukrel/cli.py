@@ -12,6 +12,7 @@ COMMANDS = (
     ("characterise", "fukrel.characterise", "build the device tables of a candidate grid, one ngspice process a corner"),
     ("papers", "fukrel.papers", "recompute the Table I ratios and list the finger-width trade of every candidate"),
     ("noise", "fukrel.reference", "predict the relative noise of OUT0 from the device tables, or run .noise on the chain"),
+    ("noisebound", "fukrel.noisebound", "search the least gate area that meets the noise row"),
 )
 
 

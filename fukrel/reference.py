@@ -22,7 +22,8 @@ FREQUENCIES = (100.0, 1000.0)
 TEMPERATURES = (-40.0, 27.0, 85.0)
 NOISE_LIMIT = 1e-12
 TABLE_VDS = 0.6
-TABLE_CURRENTS = tuple(float(f"{value:.3g}") for value in np.geomspace(2e-8, 2e-5, 25))
+TABLE_TOP = 2e-5
+TABLE_POINTS = 25
 RESISTOR_LIBRARY = {"low": "ll", "high": "hh"}
 RESISTOR_SHEET = {"nom": "parameters_res_nom.spice", "low": "parameters_res_low.spice",
                   "high": "parameters_res_high.spice"}
@@ -96,6 +97,18 @@ class Tables:
             self.curves[key] = (np.log(currents),
                                 {name: np.array([record[at[name]] for record in found]) for name in self.FIELDS})
 
+    def current_at(self, unit, corner, temp, vgs):
+        """Return the current per unit at a gate-source voltage, from the same table."""
+        candidate = table_candidate(unit)
+        key = (candidate.device, candidate.l, candidate.finger_width, candidate.nf, corner, float(temp))
+        if key not in self.curves:
+            raise ModelError(f"no device table for {candidate.name} at {corner}, {temp:g} C")
+        logs, values = self.curves[key]
+        if not values["vgs"][0] <= vgs <= values["vgs"][-1]:
+            raise ModelError(f"{candidate.name} at {corner}, {temp:g} C: VGS {vgs:.3f} V is outside the table, "
+                             f"{values['vgs'][0]:.3f} V to {values['vgs'][-1]:.3f} V")
+        return math.exp(float(np.interp(vgs, values["vgs"], logs)))
+
     def at(self, unit, corner, temp, current):
         candidate = table_candidate(unit)
         key = (candidate.device, candidate.l, candidate.finger_width, candidate.nf, corner, float(temp))
@@ -118,21 +131,30 @@ class Tables:
 def mos_units(sizing):
     units = [sizing.units["nmos_unit"], sizing.units["pmos_unit"]]
     if sizing.full:
-        units.append(sizing.units["mirror_unit"])
+        units += [sizing.units["mirror_unit"], sizing.units.get("dac_unit", sizing.units["pmos_unit"])]
     return units
 
 
+def table_currents(unit):
+    """Currents of a unit's table, three decades below what a unit of W/L = 2 carries at the top."""
+    top = TABLE_TOP * min(1.0, unit.w / unit.l / 2)
+    return tuple(float(f"{value:.3g}") for value in np.geomspace(top / 1000, top, TABLE_POINTS))
+
+
 def build_tables(units, corners, kit, jobs=None, cache=CACHE, temperatures=TEMPERATURES, say=print):
-    """Characterise every unit at the table currents, one process a corner."""
-    candidates = []
+    """Characterise every unit at its table currents, one process a corner and current range."""
+    ranges = {}
     for unit in units:
         candidate = table_candidate(unit)
-        if candidate not in candidates:
-            candidates.append(candidate)
-    bias = grid.Bias(vds=TABLE_VDS, currents=TABLE_CURRENTS, temperatures=tuple(temperatures),
-                     corners=tuple(corners), vgs_step=0.005)
-    records = characterise.characterise(candidates, bias, kit, corners=corners, jobs=jobs,
-                                        cache=Path(cache) / "tables", say=say)
+        found = ranges.setdefault(table_currents(unit), [])
+        if candidate not in found:
+            found.append(candidate)
+    records = []
+    for currents, candidates in ranges.items():
+        bias = grid.Bias(vds=TABLE_VDS, currents=currents, temperatures=tuple(temperatures),
+                         corners=tuple(corners), vgs_step=0.005)
+        records += characterise.characterise(candidates, bias, kit, corners=corners, jobs=jobs,
+                                             cache=Path(cache) / "tables", say=say)
     return Tables(records)
 
 
@@ -251,9 +273,11 @@ def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=
                 - drop)
 
     # bracket the unit current inside the table of every group it feeds
-    logs = [math.log(value) for value in TABLE_CURRENTS]
+    logs = [math.log(value) for value in table_currents(nmos)]
+    pmos_logs = [math.log(value) for value in table_currents(pmos)]
     ratios = (counts["mp1"] / counts["mn1"], counts["mp2"] / counts["mn2"], counts["mp3"] / counts["ma"], 1.0)
-    low, high = logs[0] - math.log(min(ratios)) + 0.01, logs[-1] - math.log(max(ratios)) - 0.01
+    low = max(logs[0] - math.log(min(ratios)), pmos_logs[0]) + 0.01
+    high = min(logs[-1] - math.log(max(ratios)), pmos_logs[-1]) - 0.01
     try:
         if loop(low) * loop(high) > 0:
             raise ModelError(f"the core has no operating point inside the tables at {corner.name}, {temp:g} C")
@@ -269,13 +293,15 @@ def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=
     pg = vdd - tables.at(pmos, process, temp, unit_current)["vgs"]
     ns = counts["mp2"] * unit_current * total
     voltages = {"VDD": vdd, "VSS": 0.0, "PG": pg, "NG": ng, "xd": xd, "ns": ns}
-    currents = {"MP1": unit_current, "MP2": unit_current, "MP3": unit_current, "MPO": unit_current, "MD": unit_current,
+    currents = {"MP1": unit_current, "MP2": unit_current, "MP3": unit_current, "MPO": unit_current,
                 "MN1": counts["mp1"] * unit_current / counts["mn1"], "MN2": counts["mp2"] * unit_current / counts["mn2"],
                 "MA": counts["mp3"] * unit_current / counts["ma"]}
     out_current = unit_current
     if sizing.full:
         mirror = sizing.units["mirror_unit"]
-        dac_current = sizing.dac_units(code) * unit_current
+        dac_unit = sizing.units.get("dac_unit", pmos)
+        currents["MD"] = tables.current_at(dac_unit, process, temp, vdd - pg)
+        dac_current = sizing.dac_units(code) * currents["MD"]
         input_drop = dac_current * mirror_resistance * counts["mnx_segments"]
         dx = _vgs_degenerated(tables, mirror, process, temp, dac_current / counts["mnx"], input_drop) + input_drop
         output_resistance = mirror_resistance * counts["mno_segments"]
@@ -285,7 +311,8 @@ def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=
             drop = current * output_resistance
             return _vgs_degenerated(tables, mirror, process, temp, current / counts["mno"], drop) + drop - dx
 
-        low, high = logs[0] + math.log(counts["mno"]) + 0.01, logs[-1] + math.log(counts["mno"]) - 0.01
+        mirror_logs = [math.log(value) for value in table_currents(mirror)]
+        low, high = mirror_logs[0] + math.log(counts["mno"]) + 0.01, mirror_logs[-1] + math.log(counts["mno"]) - 0.01
         if leg(low) * leg(high) > 0:
             raise ModelError(f"the output leg has no operating point inside the tables at {corner.name}, {temp:g} C")
         out_current = math.exp(optimize.brentq(leg, low, high, xtol=1e-12))
@@ -442,7 +469,8 @@ def headroom_margins(sizing, tables, corner, temp, vdd, voltages, currents, outp
               "MP3": (pmos, vdd - v["PG"], "MP3")}
     if sizing.full:
         mirror = sizing.units["mirror_unit"]
-        drains.update({"DAC": (pmos, vdd - v["dx"], "MD"), "MNX": (mirror, v["dx"] - v["xs"], "MNX"),
+        drains.update({"DAC": (sizing.units.get("dac_unit", pmos), vdd - v["dx"], "MD"),
+                       "MNX": (mirror, v["dx"] - v["xs"], "MNX"),
                        "MNO0": (mirror, output_voltage - v["os"], "MNO")})
     margins = {}
     for group, (unit, vds, name) in drains.items():

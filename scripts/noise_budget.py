@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+# Noise budget of fukrel_iref
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+from fukrel import block, kit as kit_module, noisebound, provenance, reference
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE_LAYOUT_AREA = 3547.0
+AREA_LIMIT = 20000.0
+POINTS = (("tt", 27.0), ("ss", -40.0))
+CORE_GROUPS = ("MN1", "MN2", "MA", "MP1", "MP2", "MP3", "R", "copy")
+
+
+def decibels(ratio):
+    return 10 * math.log10(ratio)
+
+
+def total(parts, f=0):
+    return parts["flicker"][f] + parts["thermal"][f]
+
+
+def comparison(name, sizing, kit, tables, values, card, work):
+    """Model against the chain .noise run at the two points, group by group."""
+    lines = []
+    for corner_name, temp in POINTS:
+        corner = reference.corner_by_name(corner_name)
+        print(f"budget: {name} at {corner_name}, {temp:g} C")
+        predicted = reference.evaluate(sizing, tables, values, card, corner, temp)
+        chain = block.run_chain(sizing, kit, corner.process, temp, 1.2, work / f"{Path(name).stem}_{corner_name}")
+        lines += ["", f"### {name} at {corner_name}, {temp:g} C", "",
+                  "| Group | Model (/Hz) | .noise (/Hz) | Model against .noise (dB) | Share of .noise |",
+                  "|---|---|---|---|---|"]
+        for f, frequency in enumerate(reference.FREQUENCIES):
+            lines.append(f"| total at {frequency:g} Hz | {predicted.rel_noise[f]:.3g} | {chain.rel_noise[f]:.3g} "
+                         f"| {decibels(predicted.rel_noise[f] / chain.rel_noise[f]):+.2f} | 1 |")
+        groups = sorted(chain.shares, key=lambda group: -total(chain.shares[group]))
+        for group in groups:
+            simulated = total(chain.shares[group])
+            share = simulated / chain.rel_noise[0]
+            if group in predicted.shares:
+                modelled = total(predicted.shares[group])
+                versus = f"{decibels(modelled / simulated):+.2f}" if simulated > 0 and modelled > 0 else "n/a"
+                lines.append(f"| {group} | {modelled:.3g} | {simulated:.3g} | {versus} | {share:.3f} |")
+            else:
+                lines.append(f"| {group} | not in the model | {simulated:.3g} | n/a | {share:.3g} |")
+        lines.append(f"| output current (uA) | {predicted.out_current * 1e6:.3f} | {chain.out_current * 1e6:.3f} "
+                     f"| {decibels(predicted.out_current / chain.out_current):+.2f} | |")
+    return lines
+
+
+def corner_table(results):
+    lines = ["| Corner | Temp (C) | Simulated R (/Hz) | Card R (/Hz) | Worst group |", "|---|---|---|---|---|"]
+    keys = sorted({(result.corner, result.temp) for result in results}, key=lambda item: (item[0], item[1]))
+    for corner, temp in keys:
+        pair = {result.mode: result for result in results if (result.corner, result.temp) == (corner, temp)}
+        worse = max(pair.values(), key=lambda result: result.rel_noise[0])
+        group = max(worse.shares, key=lambda name: total(worse.shares[name]))
+        lines.append(f"| {corner} | {temp:g} | {pair['simulated'].rel_noise[0]:.3g} | {pair['card'].rel_noise[0]:.3g} "
+                     f"| {group} ({total(worse.shares[group]) / worse.rel_noise[0]:.2f}) |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write doc/noise_budget.md")
+    parser.add_argument("--core", default="sizing/fukrel_core.toml")
+    parser.add_argument("--bound", default="sizing/noise_bound.toml")
+    parser.add_argument("--capped", default="sizing/noise_capped.toml")
+    parser.add_argument("--out", default="doc/noise_budget.md")
+    args = parser.parse_args(argv)
+
+    kit = kit_module.load("sky130A")
+    corners = reference.spec_corners()
+    work = ROOT / "build" / "noise_budget"
+    core = block.load(args.core)
+    bound = block.load(args.bound)
+    capped = block.load(args.capped)
+    units = reference.mos_units(core) + reference.mos_units(bound) + reference.mos_units(capped)
+    tables = reference.build_tables(units, sorted({corner.process for corner in corners}), kit, say=lambda line: None)
+    resistors = [core.units["resistor"], bound.units["resistor"], bound.units["mirror_resistor"],
+                 capped.units["resistor"], capped.units["mirror_resistor"]]
+    values = reference.resistances(resistors, corners, kit)
+    card = reference.resistor_card(kit)
+
+    # every corner of the three sizings
+    outcomes = {}
+    for name, sizing in ((args.core, core), (args.bound, bound), (args.capped, capped)):
+        outcomes[name] = noisebound.assess(sizing, tables, values, card, corners)
+        print(f"budget: {name} worst {outcomes[name].noise:.3g} /Hz at {outcomes[name].where}")
+    ratio = CORE_LAYOUT_AREA / noisebound.gate_area(core, dummies=True)
+    core_outcome, bound_outcome, capped_outcome = outcomes[args.core], outcomes[args.bound], outcomes[args.capped]
+    meets = bound_outcome.noise <= noisebound.NOISE_TARGET and bound_outcome.headroom >= noisebound.HEADROOM
+
+    # what a noiseless core would leave
+    worst = reference.worst(capped_outcome.results)
+    rest = worst.rel_noise[0] - sum(total(worst.shares[group]) for group in CORE_GROUPS if group in worst.shares)
+
+    lines = [
+        "# Noise budget of fukrel_iref", "",
+        provenance.stamp("python scripts/noise_budget.py"), "",
+        "The noise row asks for at most 1e-12 /Hz of relative current noise on OUT0 at 100 Hz, at every corner, "
+        "at -40, 27 and 85 C. The block model in `fukrel/reference.py` predicts it from the device tables: it finds "
+        "the bias of every group from the loop equation of the core, solves the small-signal circuit of the chain from "
+        "the core to OUT0 for the power gain of every noise source, and adds them. Every corner is taken twice, with "
+        "the resistance that ngspice simulates and with the model card's temperature coefficients, which ngspice "
+        "leaves out, and a sizing meets the row only when both do. The series devices, the start-up branch and the "
+        "compensation are left out of the model, and the chain .noise run below shows that their share is below "
+        "1e-5.", "",
+        "## Model against .noise", "",
+        "The chain netlist is typed out from the sizing file by `fukrel/block.py` (core, DAC at code 32, MNX and MNO0 "
+        "with OUT0 held at 0.6 V, or one PMOS unit copying PG for the core alone) and run through ngspice's `.noise` "
+        "with its per-device contributions. Note that ngspice gives no noise for the body of res_xhigh_po, whose value "
+        "is an expression of its own voltage, only for its two heads, while the model counts the thermal noise of the "
+        "whole resistor. The R, RX and RO rows differ for that reason.",
+    ]
+    lines += comparison(args.core, core, kit, tables, values, card, work)
+    lines += comparison(args.bound, bound, kit, tables, values, card, work)
+
+    lines += ["", "## Every corner", "",
+              f"`{args.core}` (the core alone, one PMOS unit copying PG) at 1.2 V:", ""]
+    lines += corner_table(core_outcome.results)
+    lines += ["", f"`{args.bound}` at 1.2 V:", ""]
+    lines += corner_table(bound_outcome.results)
+
+    lines += ["", "## Least area", "",
+              f"`fukrel noisebound` searches with SciPy's differential evolution over the unit W and L of the core NMOS, "
+              f"the PMOS, the DAC and the mirror groups, the unit counts, K, the core resistor, the DAC base B (code 32), "
+              f"the MNX units and its degeneration, with MNO0 sized for 10 uA at tt and 27 C. It keeps the worst noise "
+              f"{noisebound.MARGIN_DB:g} dB below the limit ({noisebound.NOISE_TARGET:.3g} /Hz), at least "
+              f"{noisebound.HEADROOM * 1e3:g} mV of VDS - VDSAT for every group at sf and ss, -40 C and "
+              f"{noisebound.LOW_SUPPLY:g} V, and for MNO0 with its output at 0.4 V at every corner, and the output "
+              f"within {noisebound.OUTPUT_TOLERANCE * 100:g} % of 10 uA. The gate area counts the core, every DAC unit and "
+              f"its switch ({noisebound.MSB_LEGS} switched units and B), the compensation and MNX with the four output legs.", ""]
+    if meets:
+        lines.append(f"The least gate area found is {bound_outcome.area:.0f} um2, in `{args.bound}`.")
+    else:
+        lines.append(f"The search found no sizing that meets every constraint. `{args.bound}` holds the best point "
+                     f"it ended on, which misses the noise row.")
+    lines += ["", "| Sizing | Gate area (um2) | Scaled area (um2) | Worst noise (/Hz) | Where | Least headroom (mV) | OUT0 at tt, 27 C (uA) |",
+              "|---|---|---|---|---|---|---|"]
+    for name, outcome in outcomes.items():
+        lines.append(f"| `{name}` | {outcome.area:.0f} | {outcome.area * ratio:.0f} | {outcome.noise:.3g} | {outcome.where} "
+                     f"| {outcome.headroom * 1e3:.0f} ({outcome.headroom_where}) | {outcome.current * 1e6:.2f} |")
+    lines += ["", f"The scaled area multiplies the gate area by {ratio:.2f}, the ratio of the laid-out fukrel_core "
+              f"({CORE_LAYOUT_AREA:g} um2) to its gate area with dummies. The area limit of the specification is "
+              f"{AREA_LIMIT:g} um2."]
+
+    # the verdict and the change it needs
+    lines += ["", "## Can the block meet the noise and the area", ""]
+    within = capped_outcome.area * ratio <= AREA_LIMIT
+    lines.append(
+        f"No, not with this topology as the model has it. The best sizing the search found inside the area limit "
+        f"(`{args.capped}`, {capped_outcome.area:.0f} um2 of gate, {capped_outcome.area * ratio:.0f} um2 scaled"
+        f"{'' if within else ', which is itself over the limit'}) reaches {capped_outcome.noise:.3g} /Hz at "
+        f"{capped_outcome.where}, {decibels(capped_outcome.noise / reference.NOISE_LIMIT):+.1f} dB from the limit. "
+        f"The least-area search ended on {bound_outcome.area:.0f} um2 of gate ({bound_outcome.area * ratio:.0f} um2 "
+        f"scaled) at {bound_outcome.noise:.3g} /Hz." if not meets else
+        f"The least gate area that meets the noise row scales to {bound_outcome.area * ratio:.0f} um2, "
+        f"{'inside' if bound_outcome.area * ratio <= AREA_LIMIT else 'over'} the area limit.")
+    lines += ["", f"At the worst point of `{args.capped}` the core (MN1, MN2, MA, MP1 to MP3 and R) carries "
+              f"{(worst.rel_noise[0] - rest) / worst.rel_noise[0] * 100:.0f} % of the noise. With those groups "
+              f"noiseless the model leaves {rest:.3g} /Hz from the DAC and the output mirror, so a change of the core "
+              f"alone can gain at most {decibels(worst.rel_noise[0] / rest):.1f} dB there. The shares at that point are:", "",
+              "| Group | Share |", "|---|---|"]
+    for group in sorted(worst.shares, key=lambda name: -total(worst.shares[name])):
+        lines.append(f"| {group} | {total(worst.shares[group]) / worst.rel_noise[0]:.3f} |")
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    print(f"budget: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
