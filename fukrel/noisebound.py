@@ -26,12 +26,14 @@ SEED = 7
 NMOS_UNITS = [(w, l) for w in (1.0, 2.0, 5.0, 10.0) for l in (1.0, 2.0, 4.0, 8.0, 16.0)]
 PMOS_UNITS = [(w, l) for w in (2.0, 5.0, 10.0) for l in (1.0, 2.0, 4.0, 8.0, 16.0)]
 DAC_UNITS = [(w, l) for w in (1.0, 2.0, 5.0) for l in (2.0, 4.0, 8.0, 16.0)]
+SEGMENT_LENGTHS = (1.0, 2.1, 4.2)
 
 # Integer variables and their bounds
 VARIABLES = (
     ("nmos_unit", 0, len(NMOS_UNITS) - 1), ("pmos_unit", 0, len(PMOS_UNITS) - 1),
     ("dac_unit", 0, len(DAC_UNITS) - 1), ("mirror_unit", 0, len(NMOS_UNITS) - 1),
     ("mn1", 1, 8), ("k", 2, 16), ("mp2", 1, 8), ("ma", 1, 8), ("mp3", 1, 8), ("segments", 1, 16),
+    ("segment_length", 0, len(SEGMENT_LENGTHS) - 1),
     ("base", 100, 160), ("mnx", 1, 16), ("mnx_segments", 1, 16),
 )
 MNO_MAX = 64
@@ -52,6 +54,7 @@ def sizing_data(base, values):
     data["units"].update(mn1=values["mn1"], mn2=mn2, ma=values["ma"], mp1=1, mp2=values["mp2"], mp3=values["mp3"])
     data["core"]["k"] = values["k"]
     data["resistor"]["segments"] = values["segments"]
+    data["resistor"]["l"] = SEGMENT_LENGTHS[values["segment_length"]]
     data["dac"] = {"base": values["base"], "code": CODE}
     data["dac_unit"] = {"model": data["pmos_unit"]["model"], "w": dac[0], "l": dac[1]}
     data["mirror_unit"] = {"model": data["nmos_unit"]["model"], "w": mirror[0], "l": mirror[1]}
@@ -231,8 +234,8 @@ def add_arguments(parser):
     parser.add_argument("--objective", choices=("area", "noise"), default="area",
                         help="least gate area under the noise row, or least noise under --area-cap")
     parser.add_argument("--area-cap", type=float, help="most gate area (um2) for the noise objective")
-    parser.add_argument("--iterations", type=int, default=60, help="generations of the search")
-    parser.add_argument("--population", type=int, default=12, help="population per variable")
+    parser.add_argument("--iterations", type=int, default=200, help="generations of the search")
+    parser.add_argument("--population", type=int, default=15, help="population per variable")
     parser.add_argument("--jobs", type=int, default=1, help="processes that assess search points")
 
 
@@ -251,7 +254,8 @@ def command(args):
     print(f"noisebound: tables of {len(units)} units at {len(corners)} corners")
     tables = reference.build_tables(units, sorted({corner.process for corner in corners}), kit, jobs=args.jobs,
                                     say=lambda line: None)
-    values = reference.resistances([base.units["resistor"]], corners, kit)
+    values = reference.resistances([block.Unit(base.units["resistor"].device, base.units["resistor"].w, length)
+                                    for length in SEGMENT_LENGTHS], corners, kit)
     card = reference.resistor_card(kit)
 
     problem = Problem(base, tables, values, card, corners, args.objective, args.area_cap)
