@@ -19,12 +19,12 @@ Budgets
      - The loop of the beta multiplier amplifies the noise of the diode on PG by about 1 + 1/ln K, so the first noise bound (31000 um2 of gate) was wrong.
      - high
      - The block model derives every noise gain from the small-signal circuit of the chosen core. The DAC is PMOS, the output mirror is degenerated and K is an optimiser variable.
-     - Not built yet: ``fukrel:model:block`` and ``fukrel_iref:spec:noise_prediction`` (whole-chain .noise against the model within 1 dB).
+     - ``fukrel/reference.py`` derives every gain from the small-signal circuit of the chain, and ``tests/test_reference.py`` compares it with a .noise run of the chain typed out from the same sizing, group by group, within 1 dB at tt and 27 C and at ss and -40 C. ``doc/noise_budget.md`` holds that comparison and the least-area search. The row ``fukrel_iref:spec:noise_prediction`` waits for the block and its extracted netlist.
    * - B2
      - The thermal noise of the core is a large part of the noise limit at 5 uA and was left out.
      - high
      - The block model includes the thermal noise of every device and resistor, and the core current is chosen from it.
-     - Not built yet: ``fukrel:model:block`` and ``fukrel_iref:spec:noise_100hz``.
+     - The block model counts the thermal noise of every device from the device tables and of every resistor (``fukrel/reference.py``), and its total agrees with the chain .noise run (``tests/test_reference.py``). The kit's thermal noise is higher than 2qID (P3). The block row waits in ``fukrel_iref:spec:noise_100hz``.
    * - B3
      - The step from code 31 to 32 switches 63 units, and units sized by noise alone fail the carry step.
      - high
@@ -95,7 +95,7 @@ Ordinary operation
      - The core current falls to about 0.78 of its 27 C value at -40 C, where the noise row binds hardest.
      - medium
      - The noise constraint is evaluated at every corner and temperature.
-     - Not built yet: ``fukrel:model:block`` and ``fukrel_iref:spec:noise_100hz``.
+     - ``fukrel noise`` without ``--corner`` evaluates every corner at -40, 27 and 85 C, with the simulated and the card's resistance, and ``fukrel noisebound`` constrains the worst of them. ``doc/noise_budget.md`` lists every corner. The block row waits in ``fukrel_iref:spec:noise_100hz``.
    * - O3
      - The largest nominal trim step is from code 0 to 1, not at the MSB carry.
      - medium
@@ -115,7 +115,7 @@ Ordinary operation
      - The gains of MN1 and MP2 were swapped in the first noise estimate.
      - low
      - The gains are derived per device and per topology.
-     - Not built yet: ``fukrel:model:block``.
+     - ``tests/test_reference.py`` checks the solver against a diode into a 1:1 mirror by hand and the model against the chain .noise run group by group. In the chosen core the power gain of MN1 to a copy of PG is about 1, not 0.52, because MA holds xd.
    * - O7
      - With MNX at the size of an MNO the DAC alone draws 10 uA and the quiescent-current stretch row fails.
      - low
@@ -202,3 +202,8 @@ Findings of the project's own runs
      - low
      - Not fixed yet. Either the model takes the drain side of each device from the layout, or the layout follows the generator.
      - ``fukrel:geometry:test_cells`` and ``fukrel_iref:spec:adas_match``.
+   * - P8
+     - ngspice gives no noise for the body of res_xhigh_po, whose value is an expression of its own voltage, only for its two heads. A .noise run of any block with these resistors therefore leaves out most of their thermal noise.
+     - medium
+     - The block model counts the thermal noise of the whole resistor, and the noise budget lists the resistor rows of the model and of .noise apart. The noise bench of the block will inherit the omission, so the sizing is judged by the model's figure, which includes it.
+     - ``doc/noise_budget.md`` (rows R, RX and RO).

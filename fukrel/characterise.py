@@ -327,7 +327,7 @@ def batches(candidates, bias, kit, corners, cache, batch_size, models):
             key = cache_key(part, bias, corner, models)
             name = f"{corner}_{key}"
             text = deck(part, bias, kit, corner, f"fukrel characterise {corner}, candidates {start + 1} to {start + len(part)}")
-            found.append(Batch(corner, part, key, spice.Run(name, text, cache / name)))
+            found.append(Batch(corner, part, key, spice.Run(name, text, cache / name / f"run{os.getpid()}")))
     return found
 
 
@@ -341,7 +341,7 @@ def characterise(candidates, bias, kit, corners=None, jobs=None, cache=CACHE, ba
     records = {}
     to_run = []
     for batch in work:
-        stored = load_cached(batch.run.folder / "table.json")
+        stored = load_cached(batch.run.folder.parent / "table.json")
         if stored is None:
             to_run.append(batch)
         else:
@@ -354,7 +354,10 @@ def characterise(candidates, bias, kit, corners=None, jobs=None, cache=CACHE, ba
     for batch in to_run:
         rows = parse(batch.run, logs[batch.run.name], batch.placed, bias, batch.corner, kit)
         stored = [row.record() for row in rows]
-        (batch.run.folder / "table.json").write_text(json.dumps({"columns": COLUMNS, "rows": stored}))
+        # write the table beside the run folder in one step, so a reader never sees half of it
+        partial = batch.run.folder.parent / f"table.{os.getpid()}"
+        partial.write_text(json.dumps({"columns": COLUMNS, "rows": stored}))
+        os.replace(partial, batch.run.folder.parent / "table.json")
         records[batch.run.name] = [tuple(record) for record in stored]
     if to_run:
         say(f"characterise: ran {len(to_run)} batch(es) in {time.monotonic() - start:.1f} s")

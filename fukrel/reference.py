@@ -3,6 +3,7 @@
 import hashlib
 import json
 import math
+import os
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -204,7 +205,9 @@ def resistances(units, corners, kit, cache=CACHE, temperatures=TEMPERATURES):
             lines += [f"option temp={temp:g}", "op"]
             lines += [f"echo FUKREL r {index} {t} $&i(v{index})" for index in range(len(segments))]
         lines += [f"echo {spice.END_MARKER}", "quit", ".endc", ".end", ""]
-        run = spice.Run(f"resistors_{library}", "\n".join(lines), Path(cache) / f"resistors_{library}")
+        # every process runs in a folder of its own, so that two searches never share one
+        run = spice.Run(f"resistors_{library}", "\n".join(lines),
+                        Path(cache) / f"resistors_{library}_{key}_{os.getpid()}")
         text = spice.execute(run)
         for _, fields, line in spice.results(run, text):
             index, t = int(fields[0]), int(fields[1])
@@ -217,7 +220,9 @@ def resistances(units, corners, kit, cache=CACHE, temperatures=TEMPERATURES):
     if len(found) != expected:
         raise ModelError(f"resistor runs gave {len(found)} of {expected} values")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps([[*item, value] for item, value in found.items()]))
+    partial = path.with_suffix(f".{os.getpid()}")
+    partial.write_text(json.dumps([[*item, value] for item, value in found.items()]))
+    os.replace(partial, path)
     return found
 
 

@@ -81,7 +81,7 @@ def test_a_candidate_outside_the_kit_fails_before_ngspice(tmp_path):
 def test_a_garbled_result_names_the_candidate(two, tmp_path):
     loaded, cache, _ = two
     placed = characterise.place(loaded.candidates, KIT)
-    log = next(Path(cache).glob("tt_*/tt_*.out"))
+    log = next(Path(cache).glob("tt_*/run*/tt_*.out"))
     lines = log.read_text().splitlines()
 
     # drop the last value of the first operating point line
@@ -99,7 +99,7 @@ def test_a_garbled_result_names_the_candidate(two, tmp_path):
 def test_a_missing_noise_line_names_the_candidate_and_corner(two, tmp_path):
     loaded, cache, _ = two
     placed = characterise.place(loaded.candidates, KIT)
-    log = next(Path(cache).glob("tt_*/tt_*.out"))
+    log = next(Path(cache).glob("tt_*/run*/tt_*.out"))
     lines = [line for line in log.read_text().splitlines() if not line.startswith("FUKREL noise 1 1 ")]
     with pytest.raises(characterise.CharacteriseError) as caught:
         characterise.parse(spice.Run("short", "", tmp_path), "\n".join(lines), placed, loaded.bias, "tt", KIT)
