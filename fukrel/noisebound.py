@@ -142,7 +142,7 @@ def assess(sizing, tables, values, card, corners):
             result = reference.evaluate(sizing, tables, values, card, corner, -40.0, LOW_SUPPLY, mode)
             margins += [(margin, f"{group} at {corner.name}, -40 C, {LOW_SUPPLY:g} V, {mode} resistance")
                         for group, margin in result.headroom.items()]
-    for result in results:
+    for result in results if sizing.full else ():
         margins.append((result.headroom["MNO0"], f"MNO0 at {result.corner}, {result.temp:g} C, {result.mode} resistance"))
     least = min(margins, key=lambda item: item[0])
     return Outcome(gate_area(sizing), found.rel_noise[0], f"{found.corner}, {found.temp:g} C, {found.mode} resistance",

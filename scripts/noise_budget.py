@@ -78,7 +78,9 @@ def main(argv=None):
     core = block.load(args.core)
     bound = block.load(args.bound)
     capped = block.load(args.capped)
-    units = reference.mos_units(core) + reference.mos_units(bound) + reference.mos_units(capped)
+    nmos = capped.units["nmos_unit"]
+    twin = block.Unit("pfet_01v8_lvt", nmos.w, nmos.l)
+    units = reference.mos_units(core) + reference.mos_units(bound) + reference.mos_units(capped) + [twin]
     tables = reference.build_tables(units, sorted({corner.process for corner in corners}), kit, say=lambda line: None)
     resistors = [core.units["resistor"], bound.units["resistor"], bound.units["mirror_resistor"],
                  capped.units["resistor"], capped.units["mirror_resistor"]]
@@ -150,16 +152,17 @@ def main(argv=None):
 
     # the verdict and the change it needs
     lines += ["", "## Can the block meet the noise and the area", ""]
-    within = capped_outcome.area * ratio <= AREA_LIMIT
-    lines.append(
-        f"No, not with this topology as the model has it. The best sizing the search found inside the area limit "
-        f"(`{args.capped}`, {capped_outcome.area:.0f} um2 of gate, {capped_outcome.area * ratio:.0f} um2 scaled"
-        f"{'' if within else ', which is itself over the limit'}) reaches {capped_outcome.noise:.3g} /Hz at "
-        f"{capped_outcome.where}, {decibels(capped_outcome.noise / reference.NOISE_LIMIT):+.1f} dB from the limit. "
-        f"The least-area search ended on {bound_outcome.area:.0f} um2 of gate ({bound_outcome.area * ratio:.0f} um2 "
-        f"scaled) at {bound_outcome.noise:.3g} /Hz." if not meets else
-        f"The least gate area that meets the noise row scales to {bound_outcome.area * ratio:.0f} um2, "
-        f"{'inside' if bound_outcome.area * ratio <= AREA_LIMIT else 'over'} the area limit.")
+    bound_text = (f"The least gate area that the search found meeting the noise row is {bound_outcome.area:.0f} um2 "
+                  f"({bound_outcome.area * ratio:.0f} um2 scaled, "
+                  f"{'inside' if bound_outcome.area * ratio <= AREA_LIMIT else 'over'} the area limit)."
+                  if meets else "The search found no sizing that meets the noise row.")
+    capped_text = (f"The least noise it found inside the area limit (`{args.capped}`, {capped_outcome.area:.0f} um2 of "
+                   f"gate, {capped_outcome.area * ratio:.0f} um2 scaled) is {capped_outcome.noise:.3g} /Hz at "
+                   f"{capped_outcome.where}, {decibels(capped_outcome.noise / reference.NOISE_LIMIT):+.1f} dB from the limit.")
+    both = meets and bound_outcome.area * ratio <= AREA_LIMIT
+    lines.append(f"{'Yes' if both else 'No, not with this topology as the model has it'}. {bound_text} {capped_text} "
+                 "The search is SciPy's differential evolution from a fixed seed over a fixed number of generations, so "
+                 "these are the best points it found, not proven optima.")
     lines += ["", f"At the worst point of `{args.capped}` the core (MN1, MN2, MA, MP1 to MP3 and R) carries "
               f"{(worst.rel_noise[0] - rest) / worst.rel_noise[0] * 100:.0f} % of the noise. With those groups "
               f"noiseless the model leaves {rest:.3g} /Hz from the DAC and the output mirror, so a change of the core "
@@ -167,6 +170,31 @@ def main(argv=None):
               "| Group | Share |", "|---|---|"]
     for group in sorted(worst.shares, key=lambda name: -total(worst.shares[name])):
         lines.append(f"| {group} | {total(worst.shares[group]) / worst.rel_noise[0]:.3f} |")
+
+    # estimate a core whose pair MN1, MN2 is PMOS, with the gains of the NMOS pair
+    corner = reference.corner_by_name(worst.corner)
+    resistance = reference.segment_resistance(values, card, capped.units["resistor"], corner, worst.temp, worst.mode)
+    mirror_resistance = reference.segment_resistance(values, card, capped.units["mirror_resistor"], corner, worst.temp,
+                                                     worst.mode)
+    _, _, _, currents = reference.solve_bias(capped, tables, corner, worst.temp, worst.vdd, resistance, mirror_resistance)
+    saved = 0.0
+    ratios = []
+    for group in ("MN1", "MN2"):
+        n_values = tables.at(nmos, corner.process, worst.temp, currents[group])
+        p_values = tables.at(twin, corner.process, worst.temp, currents[group])
+        ratio = p_values["flicker_100"] / n_values["flicker_100"]
+        ratios.append(ratio)
+        saved += worst.shares[group]["flicker"][0] * (1 - ratio)
+    estimate = worst.rel_noise[0] - saved
+    lines += ["", "The largest share is the flicker noise of MN1, the NMOS of the core pair. The device tables give "
+              f"pfet_01v8_lvt of the same unit ({nmos.w:g}/{nmos.l:g} um) at the currents of MN1 and MN2 "
+              f"{ratios[0]:.3f} and {ratios[1]:.3f} times the flicker noise of nfet_01v8_lvt at {worst.corner} and "
+              f"{worst.temp:g} C. A core whose pair is PMOS, with the NMOS mirror and amplifier that this asks for, "
+              f"would then reach about {estimate:.3g} /Hz at that point ({decibels(estimate / reference.NOISE_LIMIT):+.1f} dB "
+              "from the limit), if the gains of the pair stay as they are. That is an estimate from the tables, not a "
+              "model of that core, which the block model does not hold yet. With the mirror devices then NMOS, their "
+              "flicker noise grows by the inverse ratio, so the change pays only if the mirror is degenerated or large.",
+              "", "The noise row therefore stays open in `signoff/pending`."]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"budget: wrote {args.out}")
     return 0

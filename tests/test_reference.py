@@ -131,3 +131,12 @@ def test_the_command_prints_the_noise_first(capsys):
     print(f"check command output: {lines[:2]}")
     assert lines[0].startswith("rel_noise_100hz = ")
     assert any(line.startswith("share_MN1 = ") for line in lines)
+
+
+def test_the_chain_holds_every_unit_of_the_sizing():
+    sizing = block.load(SIZING)
+    deck = block.chain_netlist(sizing, KIT, "tt", 27.0, 1.2)
+    instances = [line.split()[0] for line in deck.splitlines() if line.startswith("X")]
+    counts = {stem: sum(1 for name in instances if name.startswith(f"X{stem}_")) for stem in ("mc", "mn2", "mp2", "r")}
+    print(f"check chain devices: {counts}")
+    assert counts == {"mc": 4, "mn2": 16, "mp2": 4, "r": 2}

@@ -49,6 +49,9 @@ The Python package `fukrel` holds the sizing tool. Its command line has one subc
 | `fukrel sasb` | simulates the drain current and threshold of nfet_01v8_lvt and pfet_01v8_lvt against sa = sb at tt and -40, 27 and 85 C | `doc/sa_sb_response.md` and `.csv` |
 | `fukrel characterise` | builds the device tables of every candidate of `sizing/candidates.toml` at every corner | `doc/device_tables.md`, `doc/device_tables.csv` (tt) and `build/characterise/` |
 | `fukrel papers` | recomputes the Table I ratios of the first reference paper and lists the gate resistance against gate-contact capacitance of every candidate | `doc/paper_checks.md` and `.csv` |
+| `fukrel noise SIZING` | predicts the relative noise of OUT0 at 100 Hz and 1 kHz with each group's share, at one corner and temperature or the worst of all (`--spice` runs .noise on the chain instead) | `name = number` lines |
+| `fukrel noisebound` | searches the least gate area that meets the noise row, or the least noise under an area cap | `sizing/noise_bound.toml`, `sizing/noise_capped.toml` |
+| `python scripts/noise_budget.py` | compares the model with .noise and lists every corner of the core and the searched sizings | `doc/noise_budget.md` |
 
 A candidate is a device, L, finger width, nf, diffusion extension and shared or split drains. `fukrel/kit.py` reads the facts that the geometry needs from the kit's files under `$PDK_ROOT` (model names and bins, generator rules, contact and poly rules, matching coefficients) and refuses any kit but sky130A. `fukrel/geometry.py` gives AD, AS, PD, PS, nrd, nrs, sa, sb and sd of a candidate as Magic's generator draws it and Magic extracts it, and netlists it as Magic does, one nf = 1 instance a finger. Its rule for shared diffusions was learned from devices that the test generates and extracts with Magic, and every one of them matches within 0.01 %.
 
@@ -65,6 +68,10 @@ Every kind of figure in the tables is compared with a hand calculation or a seco
 | AD, AS, PD and PS | devices generated and extracted by Magic (`tests/test_geometry.py`) |
 
 Note that the kit's white noise is about 1.8 times 2qID in weak inversion, and that the drain current mismatch of pfet_01v8_lvt is about 0.7 times gm/ID times the threshold sigma, because the kit's threshold term moves the mobility as well. The tables take both from the kit's models.
+
+### Block model
+
+`fukrel/block.py` reads a sizing file (the core's tables of `sizing/fukrel_core.toml`, with `[dac]`, `[dac_unit]`, `[mirror_unit]`, `[mirror]` and `[mirror_resistor]` for the whole block) and types out the chain from the core to OUT0 as one device list, which feeds both the chain netlist and the model. `fukrel/reference.py` finds the bias of every group from device tables of the sizing's units (25 currents over three decades, at every corner and temperature), solving the loop equation of the core and the degenerated output leg. It then solves the small-signal circuit for the power gain from every device's drain current noise and every resistor's thermal noise to OUT0, and adds them. Every corner is evaluated with the resistance that ngspice simulates and with the model card's temperature coefficients, and a sizing meets the noise row only when both do. The model agrees with a .noise run of the chain within 1 dB, group by group (`tests/test_reference.py`, `doc/noise_budget.md`).
 
 ### Performance
 
@@ -105,3 +112,4 @@ Every open item of the block and of the tool is a row of `signoff/pending`, whic
 | `doc/sa_sb_response.md` | the response of the lvt models to sa and sb |
 | `doc/device_tables.md` | the device tables of the candidate grid |
 | `doc/paper_checks.md` | the Table I ratios and the finger-width trade of every candidate |
+| `doc/noise_budget.md` | the noise model against .noise, every corner, and the least area under the noise row |
