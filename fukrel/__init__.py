@@ -14,3 +14,17 @@ def finite(token, where, error=FukrelError):
     if value != value or value in (float("inf"), float("-inf")):
         raise error(f"{where}: non-finite value '{token}'")
     return value
+
+
+def read_toml(path, what, error=FukrelError):
+    """Read a TOML file, raising error with the file's role when it is missing or garbled."""
+    import tomllib
+    from pathlib import Path
+
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: {what} missing") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
+        raise error(f"{path}: not a TOML file ({exc})") from None

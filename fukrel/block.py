@@ -1,10 +1,9 @@
 # Block sizing and its device list
 
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from fukrel import FukrelError
+from fukrel import FukrelError, read_toml
 
 PREFIX = "sky130_fd_pr__"
 
@@ -97,12 +96,7 @@ def _unit(path, data, section):
 def load(path):
     """Read a sizing file, refusing unknown or missing tables and keys."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path}: sizing file missing") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
-        raise SizingError(f"{path}: not a TOML file ({exc})") from None
+    data = read_toml(path, "sizing file", SizingError)
 
     # check every table and key
     for section, table in data.items():

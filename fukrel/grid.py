@@ -2,11 +2,10 @@
 
 import itertools
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from fukrel import FukrelError
+from fukrel import FukrelError, read_toml
 from fukrel.geometry import DRAINS, Candidate
 
 GROUP_KEYS = {"device", "l", "finger_width", "nf", "extension", "drains"}
@@ -59,12 +58,7 @@ def _check_keys(path, where, table, allowed):
 def load(path):
     """Read a grid file into its candidates and bias settings."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise GridError(f"{path}: grid file missing") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
-        raise GridError(f"{path}: not a TOML file ({exc})") from None
+    data = read_toml(path, "grid file", GridError)
 
     unknown = sorted(set(data) - {"group", "bias"})
     if unknown:

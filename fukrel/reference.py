@@ -98,24 +98,23 @@ class Tables:
             self.curves[key] = (np.log(currents),
                                 {name: np.array([record[at[name]] for record in found]) for name in self.FIELDS})
 
-    def current_at(self, unit, corner, temp, vgs):
-        """Return the current per unit at a gate-source voltage, from the same table."""
+    def curve(self, unit, corner, temp):
         candidate = table_candidate(unit)
         key = (candidate.device, candidate.l, candidate.finger_width, candidate.nf, corner, float(temp))
         if key not in self.curves:
             raise ModelError(f"no device table for {candidate.name} at {corner}, {temp:g} C")
-        logs, values = self.curves[key]
+        return candidate, *self.curves[key]
+
+    def current_at(self, unit, corner, temp, vgs):
+        """Return the current per unit at a gate-source voltage, from the same table."""
+        candidate, logs, values = self.curve(unit, corner, temp)
         if not values["vgs"][0] <= vgs <= values["vgs"][-1]:
             raise ModelError(f"{candidate.name} at {corner}, {temp:g} C: VGS {vgs:.3f} V is outside the table, "
                              f"{values['vgs'][0]:.3f} V to {values['vgs'][-1]:.3f} V")
         return math.exp(float(np.interp(vgs, values["vgs"], logs)))
 
     def at(self, unit, corner, temp, current):
-        candidate = table_candidate(unit)
-        key = (candidate.device, candidate.l, candidate.finger_width, candidate.nf, corner, float(temp))
-        if key not in self.curves:
-            raise ModelError(f"no device table for {candidate.name} at {corner}, {temp:g} C")
-        logs, values = self.curves[key]
+        candidate, logs, values = self.curve(unit, corner, temp)
         if not np.isfinite(current) or current <= 0 or not logs[0] <= math.log(current) <= logs[-1]:
             raise ModelError(f"{candidate.name} at {corner}, {temp:g} C: {current:.3g} A per unit is outside "
                              f"the table, {math.exp(logs[0]):.3g} A to {math.exp(logs[-1]):.3g} A")

@@ -43,6 +43,14 @@ def card(device, length, width):
     raise AssertionError(f"no bin of {facts.model} holds L = {length} um, W = {width} um")
 
 
+def hand_device(table, device):
+    """Return the 5 uA row, instance, kit facts and sign of a device of the hand-check grid."""
+    candidate = [item for item in grid.load(CASES / "hand.toml").candidates if item.device == device][0]
+    (params,) = characterise.place([candidate], KIT)[0].instances
+    facts = KIT.device(device)
+    return table[device, 5e-6], params, facts, 1 if facts.polarity == "n" else -1
+
+
 def binned(values, name, length, width):
     # binunit = 2 bins on Leff and Weff in metres
     assert values["binunit"] == 2
@@ -89,11 +97,7 @@ def test_thermal_noise_is_four_kt_gamma_gm(table):
 
 @pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
 def test_flicker_noise_matches_a_single_device_run(table, tmp_path, device):
-    row = table[device, 5e-6]
-    candidate = [item for item in grid.load(CASES / "hand.toml").candidates if item.device == device][0]
-    (params,) = characterise.place([candidate], KIT)[0].instances
-    facts = KIT.device(device)
-    sign = 1 if facts.polarity == "n" else -1
+    row, params, facts, sign = hand_device(table, device)
     deck = "\n".join([
         f"* one {device}, flicker noise at 100 Hz", spice.lib_line(KIT, "tt"),
         f"Vgate gate 0 dc {sign * row['vgs']:.9g} ac 1", f"Vdrain supply 0 {sign * 0.6:g}", "Vsense supply drain 0",
@@ -113,11 +117,7 @@ def test_flicker_noise_matches_a_single_device_run(table, tmp_path, device):
 
 @pytest.mark.parametrize("device", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
 def test_mismatch_sigma_matches_a_monte_carlo_run(table, tmp_path, device):
-    row = table[device, 5e-6]
-    candidate = [item for item in grid.load(CASES / "hand.toml").candidates if item.device == device][0]
-    (params,) = characterise.place([candidate], KIT)[0].instances
-    facts = KIT.device(device)
-    sign = 1 if facts.polarity == "n" else -1
+    row, params, facts, sign = hand_device(table, device)
 
     # copies of the device at the table's gate voltage in the mismatch corner
     lines = [f"* {SAMPLES} copies of {device} with mismatch", spice.lib_line(KIT, "tt_mm"), f".option seed={SEED}",
