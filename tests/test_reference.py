@@ -72,9 +72,9 @@ def test_a_bad_sizing_fails(case, message):
     assert message in str(caught.value)
 
 
-@pytest.mark.parametrize("case, message", [("garbled.raw", "garbled value '1.7e-1x'"),
-                                           ("short.raw", "7 values for 2 points of 3 variables"),
-                                           ("absent.raw", "noise output missing")])
+@pytest.mark.parametrize("case, message", [("garbled.noise", "garbled value '1.7e-1x'"),
+                                           ("short.noise", "7 values for 2 points of 3 variables"),
+                                           ("absent.noise", "noise output missing")])
 def test_a_bad_noise_output_fails(case, message):
     with pytest.raises(spice.SpiceError) as caught:
         block.read_raw(CASES / case)
