@@ -8,6 +8,8 @@ from fukrel import FukrelError
 
 # subcommand, module, help
 COMMANDS = (
+    ("testcell", "fukrel.testcell", "write the schematic of fukrel_geometry from the geometry model"),
+    ("geometry", "fukrel.geometry", "print AD, AS, PD, PS, nrd, nrs, sa, sb and sd of one device, summed over its fingers"),
     ("sasb", "fukrel.sasb", "record the drain current and threshold of the lvt devices against sa = sb"),
     ("characterise", "fukrel.characterise", "build the device tables of a candidate grid, one ngspice process a corner"),
     ("papers", "fukrel.papers", "recompute the Table I ratios and list the finger-width trade of every candidate"),

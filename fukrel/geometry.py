@@ -272,3 +272,32 @@ def read_extracted(path):
     if not fingers:
         raise GeometryError(f"{path}: no device line")
     return fingers
+
+
+# Command line
+
+
+MODEL_PREFIX = "sky130_fd_pr__"
+
+
+def add_arguments(parser):
+    parser.add_argument("device", help="the kit's model name, for example sky130_fd_pr__nfet_01v8_lvt")
+    parser.add_argument("--l", type=float, required=True, help="gate length (um)")
+    parser.add_argument("--finger-width", type=float, required=True, help="width of one finger (um)")
+    parser.add_argument("--nf", type=int, default=1, help="fingers")
+    parser.add_argument("--extension", type=float, default=0.0, help="diffusion beyond the outer contacts (um)")
+    parser.add_argument("--split-drains", action="store_true", help="no two fingers share a diffusion")
+
+
+def command(args):
+    from fukrel import kit as kit_module
+
+    if not args.device.startswith(MODEL_PREFIX):
+        raise GeometryError(f"device '{args.device}' is not a model name of the form {MODEL_PREFIX}NAME")
+    candidate = Candidate(args.device[len(MODEL_PREFIX):], args.l, args.finger_width, args.nf, args.extension,
+                          "split" if args.split_drains else "shared")
+    shape = compute(candidate, kit_module.load("sky130A"))
+    for name, value in (("ad", shape.ad), ("as", shape.as_), ("pd", shape.pd), ("ps", shape.ps), ("nrd", shape.nrd),
+                        ("nrs", shape.nrs), ("sa", shape.sa), ("sb", shape.sb), ("sd", shape.sd)):
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -19,6 +19,7 @@ PREFIX = "sky130_fd_pr__"
 # device at NF_MAX.
 TOOL_LMIN = {"pfet_01v8_lvt": 0.35}
 NF_MAX = 32
+EXTENSION_MAX = 1.0
 
 # The kit's bin limits carry rounding in the last digits, so limits are compared
 # with this relative slack.
@@ -270,8 +271,9 @@ class Kit:
             value = getattr(candidate, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise GeometryError(f"{where}: {name} {value!r} is not a finite number")
-        if candidate.extension < 0:
-            raise GeometryError(f"{where}: extension {candidate.extension:g} um is negative")
+        if not 0 <= candidate.extension <= EXTENSION_MAX:
+            raise GeometryError(f"{where}: extension {candidate.extension:g} um is outside 0 to {EXTENSION_MAX:g} um, "
+                                f"the tool's limit")
 
         # The generator centres every finger, so L and W must be on twice the grid.
         grid = self.fact("grid")

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from fukrel import FukrelError, block, characterise, geometry, grid, spice
+from fukrel import FukrelError, block, characterise, geometry, grid, spice, spread
 
 ROOT = Path(__file__).resolve().parent.parent
 CACHE = ROOT / "build" / "reference"
@@ -414,7 +414,8 @@ class Result:
     voltages: dict
 
 
-def evaluate(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode="simulated", code=None):
+def evaluate(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode="simulated", code=None,
+             sti_spread=False):
     """Bias the chain from the tables and return the relative noise of OUT0 with each group's part."""
     if mode not in MODES:
         raise ModelError(f"resistor mode '{mode}' is not one of {', '.join(MODES)}")
@@ -439,7 +440,10 @@ def evaluate(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode=
         device.current = currents[device.name]
         unit = tables.at(device.unit, corner.process, temp, device.current)
         device.values = {name: device.count * unit[name] for name in ("gm", "gmbs", "gds", "cgs", "cgd", "cdb")}
-        noise[device.name] = tuple(device.count * unit[name] for name in ("thermal", "flicker_100", "flicker_1k"))
+        # sizings draw every device without an extension
+        factor = spread.multiplier(0.0, sti_spread)
+        noise[device.name] = (device.count * unit["thermal"], device.count * unit["flicker_100"] * factor,
+                              device.count * unit["flicker_1k"] * factor)
 
     # sum every source through its power gain
     shares = {}
@@ -497,8 +501,9 @@ def meets(results, limit=NOISE_LIMIT):
     return worst(results).rel_noise[0] <= limit
 
 
-def evaluate_all(sizing, tables, resistor_values, card, corners, temperatures=TEMPERATURES, vdd=1.2, code=None):
-    return [evaluate(sizing, tables, resistor_values, card, corner, temp, vdd, mode, code)
+def evaluate_all(sizing, tables, resistor_values, card, corners, temperatures=TEMPERATURES, vdd=1.2, code=None,
+                 sti_spread=False):
+    return [evaluate(sizing, tables, resistor_values, card, corner, temp, vdd, mode, code, sti_spread)
             for corner in corners for temp in temperatures for mode in MODES]
 
 
@@ -533,6 +538,7 @@ def add_arguments(parser):
     parser.add_argument("--mode", choices=MODES, help="resistance as simulated or with the card's coefficients, default both")
     parser.add_argument("--code", type=int, help="trim code, default the sizing's own")
     parser.add_argument("--spice", action="store_true", help="run .noise on the chain instead of the model")
+    parser.add_argument("--sti-spread", action="store_true", help="apply the optional STI spread term to the flicker noise")
     parser.add_argument("--jobs", type=int, default=None)
 
 
@@ -549,14 +555,20 @@ def command(args):
         library = RESISTOR_LIBRARY.get(corner.resistor, corner.process)
         chain = block.run_chain(block.load(args.sizing), kit_module.load("sky130A"), library, args.temp, args.vdd,
                                 CACHE / "chain" / f"{corner.name}_{args.temp:g}", args.code)
+        if args.sti_spread:
+            raise ModelError("--sti-spread applies to the model, not to the .noise run of the chain")
         print_figures(chain)
+        print("sti_spread = 0")
+        print("# STI spread term off: ngspice runs the kit's models, which do not contain the effect.")
         return 0
     sizing, kit, tables, values, card = context(args.sizing, corners, args.jobs, say=quiet)
     modes = (args.mode,) if args.mode else MODES
-    results = [evaluate(sizing, tables, values, card, corner, temp, args.vdd, mode, args.code)
+    results = [evaluate(sizing, tables, values, card, corner, temp, args.vdd, mode, args.code, args.sti_spread)
                for corner in corners for temp in temperatures for mode in modes]
     found = worst(results)
     print_figures(found)
+    print(f"sti_spread = {int(args.sti_spread)}")
+    print(f"# STI spread term {'on' if args.sti_spread else 'off'}. {spread.NOTE}")
     print(f"# worst of {len(results)}: {found.corner}, {found.temp:g} C, {found.vdd:g} V, {found.mode} resistance; "
           f"{'meets' if meets(results) else 'misses'} {NOISE_LIMIT:g} /Hz")
     return 0

@@ -1,0 +1,94 @@
+# Geometry bench
+
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from fukrel import FukrelError, cli, geometry, kit as kit_module, testcell
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = kit_module.load("sky130A")
+SPEC = importlib.util.spec_from_file_location("geometry_bench", ROOT / "benches" / "geometry.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+
+def extraction(path, scaled=None, scale=1.0, drop=False, garble=False):
+    """Write an extracted netlist of fukrel_geometry from the model, one line a finger as Magic writes it."""
+    lines = ["* fukrel_geometry, written from the model"]
+    for name, candidate in testcell.devices():
+        body = "VSS" if candidate.device.startswith("nfet") else "VNW"
+        for index, share in enumerate(geometry.compute(candidate, KIT).fingers):
+            ad = share.ad * (scale if name == scaled else 1.0)
+
+            # write every other finger with its source first, as Magic may
+            if index % 2 == 0:
+                nets, areas, perimeters = (f"D_{name}", f"S_{name}"), (ad, share.as_), (share.pd, share.ps)
+            else:
+                nets, areas, perimeters = (f"S_{name}", f"D_{name}"), (share.as_, ad), (share.ps, share.pd)
+            lines.append(f"X{name}{index} {nets[0]} G_{name} {nets[1]} {body} sky130_fd_pr__{candidate.device} "
+                         f"ad={areas[0]:.6g} pd={perimeters[0]:.6g} as={areas[1]:.6g} ps={perimeters[1]:.6g} "
+                         f"w={candidate.finger_width:g} l={candidate.l:g}")
+    if drop:
+        lines.pop(5)
+    if garble:
+        lines[3] = lines[3].replace("ad=", "ad=x")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_the_model_against_its_own_extraction_is_exact(tmp_path):
+    error, name, field = bench.compare(extraction(tmp_path / "good.spice"), KIT)
+    print(f"check geometry bench: {error:.2e} % on {name} {field}")
+    assert error < 1e-4
+
+
+@pytest.mark.parametrize("scale, fails", [(1.00012, True), (1.00008, False)])
+def test_a_difference_just_past_the_limit(tmp_path, scale, fails):
+    netlist = extraction(tmp_path / "scaled.spice", scaled="MN4SHE25", scale=scale)
+    error, name, field = bench.compare(netlist, KIT)
+    print(f"check scaled drain area {scale}: {error:.4f} % on {name} {field}")
+    assert (error > 0.01) is fails
+    assert name == "MN4SHE25" and field == "ad"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_largest_error_in_either_order(order):
+    errors = [(0.002, "MN1SHE00", "ad"), (0.02, "MP7SPE50", "ps"), (0.01, "MN2SHE25", "as")][::order]
+    assert bench.largest(errors) == (0.02, "MP7SPE50", "ps")
+
+
+def test_a_missing_finger_fails(tmp_path):
+    with pytest.raises(FukrelError, match="extracted fingers"):
+        bench.compare(extraction(tmp_path / "short.spice", drop=True), KIT)
+
+
+def test_a_garbled_value_fails(tmp_path):
+    with pytest.raises(FukrelError, match="is not a number"):
+        bench.compare(extraction(tmp_path / "garbled.spice", garble=True), KIT)
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "geometry.py")], capture_output=True, text=True,
+                            env={"SIGNOFF_NETLIST": str(tmp_path / "absent.spice"), "PATH": "/usr/bin:/bin"})
+    print(f"check missing netlist: {result.stderr.strip()}")
+    assert result.returncode != 0 and "cannot be read" in result.stderr
+
+
+def test_the_geometry_command_takes_its_options_in_any_order(capsys):
+    first = ["geometry", "sky130_fd_pr__nfet_01v8_lvt", "--l", "1", "--finger-width", "2", "--nf", "4"]
+    assert cli.main(first + ["--extension", "0.25", "--split-drains"]) == 0
+    one = capsys.readouterr().out
+    assert cli.main(first + ["--split-drains", "--extension", "0.25"]) == 0
+    two = capsys.readouterr().out
+    assert cli.main(first + ["--extension", "0.25"]) == 0
+    shared = capsys.readouterr().out
+    print(f"check split against shared: {one.splitlines()[0]} and {shared.splitlines()[0]}")
+    assert one == two
+    # split: four fingers, each drain 2 um x (0.29 + 0.25) um
+    assert one.splitlines()[0] == "ad = 4.32"
+    # shared: both outer regions and the middle one are drains
+    assert shared.splitlines()[0] == f"ad = {2 * 2 * 0.54 + 2 * 0.29:.6g}"

@@ -46,6 +46,8 @@ The Python package `fukrel` holds the sizing tool. Its command line has one subc
 
 | Command | What it does | Output |
 |---|---|---|
+| `fukrel geometry MODEL --l L --finger-width W --nf N --extension E [--split-drains]` | prints AD, AS, PD, PS, nrd, nrs, sa, sb and sd of one device, summed over its fingers, for extensions from 0 to 1 um | `name = number` lines |
+| `fukrel testcell` | writes the schematic of the geometry test cell `fukrel_geometry` from the geometry model | `xschem/fukrel_geometry.sch` |
 | `fukrel sasb` | simulates the drain current and threshold of nfet_01v8_lvt and pfet_01v8_lvt against sa = sb at tt and -40, 27 and 85 C | `doc/sa_sb_response.md` and `.csv` |
 | `fukrel characterise` | builds the device tables of every candidate of `sizing/candidates.toml` at every corner | `doc/device_tables.md`, `doc/device_tables.csv` (tt) and `build/characterise/` |
 | `fukrel papers` | recomputes the Table I ratios of the first reference paper and lists the gate resistance against gate-contact capacitance of every candidate | `doc/paper_checks.md` and `.csv` |
@@ -72,6 +74,10 @@ Note that the kit's white noise is about 1.8 times 2qID in weak inversion, and t
 ### Block model
 
 `fukrel/block.py` reads a sizing file (the core's tables of `sizing/fukrel_core.toml`, with `[dac]`, `[dac_unit]`, `[mirror_unit]`, `[mirror]` and `[mirror_resistor]` for the whole block) and types out the chain from the core to OUT0 as one device list, which feeds both the chain netlist and the model. `fukrel/reference.py` finds the bias of every group from device tables of the sizing's units (25 currents over three decades, at every corner and temperature), solving the loop equation of the core and the degenerated output leg. It then solves the small-signal circuit for the power gain from every device's drain current noise and every resistor's thermal noise to OUT0, and adds them. Every corner is evaluated with the resistance that ngspice simulates and with the model card's temperature coefficients, and a sizing meets the noise row only when both do. The model agrees with a .noise run of the chain within 1 dB, group by group (`tests/test_reference.py`, `doc/noise_budget.md`).
+
+### STI spread term
+
+`fukrel noise --sti-spread` multiplies the 1/f noise of every device whose diffusion extension is below 0.5 um by sqrt(3) (`fukrel/spread.py`). The first reference paper (Section III.A) found that drawing the active region 0.5 um beyond the outer gates cut the device-to-device spread of the flicker noise of 0.13-um NMOS to about a third, from more than one decade. The term carries that measured spread over as an assumption. It is not a property of the sky130 models, which do not contain the effect, and it is off unless you ask for it. Every output of `fukrel noise` says whether it was on.
 
 ### Performance
 
