@@ -110,7 +110,7 @@ def main(argv=None):
         "the resistance that ngspice simulates and with the model card's temperature coefficients, which ngspice "
         "leaves out, and a sizing meets the row only when both do. The series devices, the start-up branch and the "
         "compensation are left out of the model, and the chain .noise run below shows that their share is below "
-        "1e-5.", "",
+        "1e-5. The STI spread term is off in every figure here.", "",
         "## Model against .noise", "",
         "The chain netlist is typed out from the sizing file by `fukrel/block.py` (core, DAC at code 32, MNX and MNO0 "
         "with OUT0 held at 0.6 V, or one PMOS unit copying PG for the core alone) and run through ngspice's `.noise` "
