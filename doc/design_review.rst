@@ -200,8 +200,8 @@ Findings of the project's own runs
    * - P7
      - The layout of fukrel_core wires the inner diffusions of MNC (nf = 4) as drains, while the geometry model follows the generator, whose outer diffusions are drains at an even nf. The AD and AS of that device as computed differ from the extracted ones, although LVS passes.
      - low
-     - Not fixed yet. Either the model takes the drain side of each device from the layout, or the layout follows the generator.
-     - ``fukrel:geometry:test_cells`` and ``fukrel_iref:spec:adas_match``.
+     - The geometry model has a third drain option, inner, for shared diffusions wired with the odd regions as drains, and the geometry bench compares MNC as such.
+     - ``tests/test_geometry_bench.py`` (the core against its model, and an MNC with its drains outside, which must fail). The bench on the extracted core waits in ``fukrel_iref:spec:adas_match``.
    * - P8
      - ngspice gives no noise for the body of res_xhigh_po, whose value is an expression of its own voltage, only for its two heads. A .noise run of any block with these resistors therefore leaves out most of their thermal noise.
      - medium

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from fukrel import FukrelError
 
-DRAINS = ("shared", "split")
+DRAINS = ("shared", "split", "inner")
 
 # The project's layouts contact every gate at its top end only.
 GATE_ENDS = 1
@@ -74,10 +74,14 @@ def regions(candidate):
 
     The generator draws the drain of the first finger on its left and mirrors
     every next finger, so with shared drains the even regions are drains and an
-    even nf puts the drain at both ends. Split fingers keep that mirroring.
+    even nf puts the drain at both ends. Inner drains are shared drains wired the
+    other way round, with the odd regions as drains. Split fingers keep the
+    mirroring of the generator.
     """
     if candidate.drains == "shared":
         return tuple("d" if index % 2 == 0 else "s" for index in range(candidate.nf + 1))
+    if candidate.drains == "inner":
+        return tuple("s" if index % 2 == 0 else "d" for index in range(candidate.nf + 1))
     return tuple(role for finger in range(candidate.nf) for role in (("d", "s") if finger % 2 == 0 else ("s", "d")))
 
 
@@ -156,7 +160,7 @@ def compute(candidate, kit, gate_ends=GATE_ENDS):
     roles = regions(candidate)
 
     # list the length of every region and the fingers that share it
-    if candidate.drains == "shared":
+    if candidate.drains in ("shared", "inner"):
         lengths = [outer if index in (0, candidate.nf) else inner for index in range(len(roles))]
         users = [1 if index in (0, candidate.nf) else 2 for index in range(len(roles))]
         pairs = [(finger, finger + 1) for finger in range(candidate.nf)]
@@ -178,7 +182,7 @@ def compute(candidate, kit, gate_ends=GATE_ENDS):
 
     resistance, capacitance, cuts = _gate(candidate, kit, facts, gate_ends)
     squares = facts.nrd_coefficient / candidate.width
-    gap = inner if candidate.drains == "shared" and candidate.nf > 1 else 0.0
+    gap = inner if candidate.drains in ("shared", "inner") and candidate.nf > 1 else 0.0
     return Geometry(
         ad=totals["d"][0], as_=totals["s"][0], pd=totals["d"][1], ps=totals["s"][1],
         nrd=squares, nrs=squares, sa=outer, sb=outer, sd=gap,
@@ -197,11 +201,11 @@ def instances(candidate, kit):
     """
     shape = compute(candidate, kit)
     squares = kit.device(candidate.device).nrd_coefficient / candidate.finger_width
-    pitch = candidate.l + shape.inner_length if candidate.drains == "shared" else 0.0
+    pitch = candidate.l + shape.inner_length if candidate.drains != "split" else 0.0
     found = []
     for index, share in enumerate(shape.fingers):
-        before = index if candidate.drains == "shared" else 0
-        after = candidate.nf - 1 - index if candidate.drains == "shared" else 0
+        before = index if candidate.drains != "split" else 0
+        after = candidate.nf - 1 - index if candidate.drains != "split" else 0
         found.append({"l": candidate.l, "w": candidate.finger_width, "nf": 1,
                       "ad": share.ad, "as": share.as_, "pd": share.pd, "ps": share.ps,
                       "nrd": squares, "nrs": squares,
@@ -253,6 +257,10 @@ def read_extracted(path):
             continue
         where = f"{path}:{number}"
         positional = [word for word in words if "=" not in word]
+
+        # resistors and capacitors of the kit carry no AD or AS
+        if len(positional) in (4, 5) and re.fullmatch(r"sky130_fd_pr__(res|cap)_\w+", positional[-1]):
+            continue
         if len(positional) != 6:
             raise GeometryError(f"{where}: expected name, four nodes and a model, found '{line.strip()}'")
         values = {}

@@ -41,7 +41,7 @@ def extraction(path, scaled=None, scale=1.0, drop=False, garble=False):
 
 
 def test_the_model_against_its_own_extraction_is_exact(tmp_path):
-    error, name, field = bench.compare(extraction(tmp_path / "good.spice"), KIT)
+    error, name, field = bench.largest(bench.compare(extraction(tmp_path / "good.spice"), KIT))
     print(f"check geometry bench: {error:.2e} % on {name} {field}")
     assert error < 1e-4
 
@@ -49,7 +49,7 @@ def test_the_model_against_its_own_extraction_is_exact(tmp_path):
 @pytest.mark.parametrize("scale, fails", [(1.00012, True), (1.00008, False)])
 def test_a_difference_just_past_the_limit(tmp_path, scale, fails):
     netlist = extraction(tmp_path / "scaled.spice", scaled="MN4SHE25", scale=scale)
-    error, name, field = bench.compare(netlist, KIT)
+    error, name, field = bench.largest(bench.compare(netlist, KIT))
     print(f"check scaled drain area {scale}: {error:.4f} % on {name} {field}")
     assert (error > 0.01) is fails
     assert name == "MN4SHE25" and field == "ad"
@@ -92,3 +92,55 @@ def test_the_geometry_command_takes_its_options_in_any_order(capsys):
     assert one.splitlines()[0] == "ad = 4.32"
     # shared: both outer regions and the middle one are drains
     assert shared.splitlines()[0] == f"ad = {2 * 2 * 0.54 + 2 * 0.29:.6g}"
+
+
+# fukrel_core against its own sizing
+
+CORE = ROOT / "sizing" / "fukrel_core.toml"
+
+
+def core_extraction(path, swap_mnc=False):
+    """Write an extracted fukrel_core from the sizing, one line a finger, with a dummy and a resistor."""
+    from fukrel import block
+
+    sizing = block.load(CORE)
+    candidates = bench.core_candidates(sizing)
+    lines = ["* fukrel_core, written from the model"]
+    number = 0
+    for element in block.elements(sizing):
+        if element.kind == "resistor" or element.group == "copy":
+            continue
+        unit = element.unit
+        key = (f"sky130_fd_pr__{unit.device}", round(unit.w / unit.nf, 4), unit.l)
+        shape = geometry.compute(candidates[key], KIT)
+        drain, gate, source, body = element.nodes
+        for _ in range(element.count):
+            for share in shape.fingers:
+                ad, area_s, pd, ps = share.ad, share.as_, share.pd, share.ps
+                if swap_mnc and element.name == "MNC":
+                    ad, area_s, pd, ps = area_s, ad, ps, pd
+                number += 1
+                lines.append(f"X{number} {source} {gate} {drain} {body} {key[0]} ad={area_s:.6g} pd={ps:.6g} "
+                             f"as={ad:.6g} ps={pd:.6g} w={key[1]:g} l={key[2]:g}")
+    lines.append("X900 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=20.58 as=72.79 ps=517.08 w=10 l=4")
+    lines.append("X901 VSS rm VSS sky130_fd_pr__res_xhigh_po_1p41 l=4.2")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_the_core_matches_its_model(tmp_path):
+    from fukrel import block
+
+    errors = bench.compare_core(core_extraction(tmp_path / "core.spice"), KIT, block.load(CORE))
+    error, name, field = bench.largest(errors)
+    print(f"check core: {len(errors)} figures, largest {error:.2e} % on {name} {field}")
+    assert error < 1e-4
+
+
+def test_an_mnc_with_its_drains_outside_fails(tmp_path):
+    from fukrel import block
+
+    errors = bench.compare_core(core_extraction(tmp_path / "swapped.spice", swap_mnc=True), KIT, block.load(CORE))
+    error, name, field = bench.largest(errors)
+    print(f"check swapped MNC: {error:.1f} % on {name} {field}")
+    assert error > 10 and "su/VSS" in name
