@@ -14,23 +14,32 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 all: signoff
 
 # schematic netlists
-netlist: build/netlist/fukrel_core.spice
+netlist: build/netlist/fukrel_core.spice build/netlist/fukrel_geometry.spice
 
-build/netlist/fukrel_core.spice: xschem/fukrel_core.sch
+# The core's ports fit on the subcircuit line, so their order is checked there.
+SUBCKT_fukrel_core = fukrel_core VDD VSS PG NG$$
+SUBCKT_fukrel_geometry = fukrel_geometry D_MN1SHE00 G_MN1SHE00 S_MN1SHE00
+
+build/netlist/%.spice: xschem/%.sch
 	rm -f $@
 	mkdir -p build/netlist build/xschem_home/.xschem
 	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist -N fukrel_core.spice $<
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist -N $*.spice $<
 	test -s $@
-	grep -q '^\.subckt fukrel_core VDD VSS PG NG$$' $@
+	grep -q '^\.subckt $(SUBCKT_$*)' $@
 
 # layout
-layout: build/gds/fukrel_core.gds
+layout: build/gds/fukrel_core.gds build/gds/fukrel_geometry.gds
 
 build/gds/fukrel_core.gds: layout/devices.tcl layout/fukrel_core.py sizing/fukrel_core.toml
 	mkdir -p build/gds build/devices
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null
 	$(KLAYOUT_PYTHON) layout/fukrel_core.py
+
+build/gds/fukrel_geometry.gds: layout/geometry_devices.tcl layout/fukrel_geometry.py fukrel/testcell.py fukrel/geometry.py
+	mkdir -p build/gds build/geometry_cell
+	PYTHON_EXE=$(KLAYOUT_PYTHON) magic -dnull -noconsole -rcfile $(MAGICRC) layout/geometry_devices.tcl < /dev/null
+	$(KLAYOUT_PYTHON) layout/fukrel_geometry.py
 
 # sign-off of every cell
 signoff: netlist layout

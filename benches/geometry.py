@@ -2,6 +2,7 @@
 # Geometry bench: computed AD, AS, PD and PS against the extraction
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -123,11 +124,22 @@ def main():
     if not netlist:
         print("geometry: SIGNOFF_NETLIST is not set", file=sys.stderr)
         return 1
-    # the extracted core sits beside the cell's own netlist
-    core = Path(netlist).parent / "fukrel_core.spice"
+
+    # compare whichever cell this entry of the bench holds
+    try:
+        text = Path(netlist).read_text()
+    except OSError as exc:
+        print(f"geometry: {netlist}: extracted netlist cannot be read ({exc})", file=sys.stderr)
+        return 1
+    cells = re.findall(r"^\.subckt\s+(\S+)", text, re.M)
     try:
         kit = kit_module.load("sky130A")
-        errors = compare(Path(netlist), kit) + compare_core(core, kit, block.load(CORE_SIZING))
+        if cells == ["fukrel_geometry"]:
+            errors = compare(Path(netlist), kit)
+        elif cells == ["fukrel_core"]:
+            errors = compare_core(Path(netlist), kit, block.load(CORE_SIZING))
+        else:
+            raise FukrelError(f"{netlist}: holds {', '.join(cells) or 'no cell'}, not fukrel_geometry or fukrel_core alone")
         error, name, field = largest(errors)
     except FukrelError as exc:
         print(f"geometry: {exc}", file=sys.stderr)

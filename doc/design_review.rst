@@ -62,7 +62,7 @@ Limits, errors and mode changes
      - With no extension in the block, a tool that ignores the extension still matches Magic.
      - high
      - A second cell, ``fukrel_geometry``, holds devices with extensions of 0, 0.25 and 0.5 um.
-     - Not built yet: ``fukrel:geometry:test_cells`` and ``block:fault:adas_ignores_extension``.
+     - The sign-off row ``adas_match`` on the extracted ``fukrel_geometry``, and the fault ``adas_ignores_extension``, which makes it fail (63 % in the sign-off run of the commit that added them). ``tests/test_geometry_bench.py`` tests the bench and that the fault's patch still applies.
    * - L4
      - The high-resistance corner needs codes near the top of the range, where the large legs also mismatch.
      - medium

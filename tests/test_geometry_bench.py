@@ -144,3 +144,22 @@ def test_an_mnc_with_its_drains_outside_fails(tmp_path):
     error, name, field = bench.largest(errors)
     print(f"check swapped MNC: {error:.1f} % on {name} {field}")
     assert error > 10 and "su/VSS" in name
+
+
+def test_a_netlist_of_another_cell_fails(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt fukrel_other A B\n.ends fukrel_other\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "geometry.py")], capture_output=True, text=True,
+                            env={"SIGNOFF_NETLIST": str(netlist), "PATH": "/usr/bin:/bin"})
+    print(f"check other cell: {result.stderr.strip()}")
+    assert result.returncode != 0 and "not fukrel_geometry or fukrel_core alone" in result.stderr
+
+
+def test_the_fault_patch_still_applies(tmp_path):
+    patch = ROOT / "tests" / "faults" / "adas_ignores_extension.patch"
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+    (tmp_path / "fukrel").mkdir()
+    (tmp_path / "fukrel" / "geometry.py").write_text((ROOT / "fukrel" / "geometry.py").read_text())
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    print(f"check fault patch: {result.stdout.strip()}")
+    assert result.returncode == 0, result.stdout + result.stderr

@@ -103,6 +103,9 @@ A run of `fukrel characterise` over the whole grid at commit a429890b72ac, with 
 | core_restart | core_op.restart_spread_pct | at most 0.5 % | -40, 27 and 85 C |
 | core_line_mc | core_op.line_pct_per_v | within ±2.5 %/V | 27 C, 40 samples |
 | core_tc (stretch) | core_op.tc_ppm_per_c | at most 1500 ppm/C | 27 C, box from -40 C to 85 C |
+| adas_match_core | geometry_core.adas_error_pct | at most 0.01 % | tt |
+
+The specification's row `adas_match` holds the geometry model's AD, AS, PD and PS to Magic's extraction of `fukrel_geometry`, a test cell of 42 devices (nfet_01v8_lvt and pfet_01v8_lvt, nf 1, 2, 4 and 7, shared and split drains, extensions of 0, 0.25 and 0.5 um), each with its own D, G and S ports. Its schematic is written by `fukrel testcell` and its layout by `layout/geometry_devices.tcl` and `layout/fukrel_geometry.py`. The project's row `adas_match_core` does the same for every device of `fukrel_core` whose drain and source are apart. The command bench `benches/geometry.py` sums the extracted fingers of every device and prints the largest relative difference. The fault `adas_ignores_extension` (`tests/faults/`) patches the model to leave the extension out of the diffusion areas and must fail `adas_match`.
 
 The testbench loads PG with a copy of one PMOS unit and its series unit into one NMOS unit diode, as the trim DAC will. It reads the headroom and the start-up device current from replicas of the core devices that are biased from the core's own nets, because the extracted devices cannot be probed by name. The restart figure spreads over the DC value of the intended state and the value at 60 us after five starts: a 10 us supply ramp from zero, every node at VSS, PG at VSS, NG pulled to VDD, and the node voltages of the second state of the plain replica core. The forced nodes are held through 1 kohm until 1 us and released by 1.5 us.
 

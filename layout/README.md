@@ -84,3 +84,43 @@ You can run DRC, LVS and extraction on the cell with the sign-off tool:
 LVS compares the layout against `build/netlist/fukrel_core.spice`, which is the xschem netlist written by `make netlist`. For a quick match alone, run the following, which writes the extracted netlist to `build/extracted/`:
 
     signoff extract signoff/fukrel_iref.toml fukrel_core
+
+# fukrel_geometry test cell
+
+`fukrel_geometry` holds one device of every kind of candidate of the sizing tool, so that the AD, AS, PD and PS that `fukrel/geometry.py` computes can be compared with what Magic extracts from a drawn layout. The 42 devices are listed in `fukrel/testcell.py`. They cover nfet_01v8_lvt and pfet_01v8_lvt with 1, 2, 4 and 7 fingers, shared and split drains, and diffusion extensions of 0, 0.25 and 0.5 um. The cell is about 41.6 x 31.2 um. The NMOS devices are placed at the bottom in a p-tap ring, and the PMOS devices above them in one n-well with an n-tap ring. Each block is filled row by row in the order of the test cell, up to 40 um a row, and a tap strip runs between neighbouring rows.
+
+A device name gives its kind. For example, `MN4SHE25` is an nfet with 4 fingers, shared drains and an extension of 0.25 um, and `MP7SPE50` is a pfet with 7 split fingers and an extension of 0.5 um.
+
+## Devices
+
+A device with shared drains is drawn by the kit's generator with all its fingers, using the options of the project's units (`guard 0`, `topc 1`, `botc 0`, `full_metal 1`). A device with split drains is drawn as one finger, which is placed nf times with 0.5 um of field between the diffusions. The generator's own split option (`doverlap 0`) is not used, because its fingers are too close together to take an extension.
+
+The extension is painted as extra diffusion at both ends of every diffusion, so for split drains at both ends of every finger. The contacts and stripes stay where the generator put them. The nsdm or psdm implant and the lvtn marker are drawn as one rectangle over each row, and the n-well covers the whole PMOS block.
+
+## Wiring and ports
+
+Every device has its own three ports, so that the extracted fingers can be grouped by their nets. The drain and source stripes are joined by two met2 tracks over the diffusion, with a via1 on each stripe of the track's net. The gate pads are joined by a met1 bar. The roles follow the generator: the drain is on the left of the first finger and every next finger is mirrored. With shared drains an even nf therefore has a drain at both ends, and an odd nf has the drain on the left and the source on the right. With split drains every odd finger has its drain on the right.
+
+| Port | Placed on |
+|---|---|
+| `D_<name>` | drain track of the device, met2 |
+| `G_<name>` | gate bar of the device, met1 |
+| `S_<name>` | source track of the device, met2 |
+| `VSS` | p-tap ring, bottom side, met1 |
+| `VNW` | n-tap ring, top side, met1 |
+
+For LVS the ports are taken in this order: `D_<name> G_<name> S_<name>` of every device in the order of `fukrel/testcell.py`, then `VSS` and `VNW`. The schematic `xschem/fukrel_geometry.sch` is written by `fukrel testcell` from the geometry model, with one device of the total width and nf per candidate and the computed AD, AS, PD, PS, sa and sb on it.
+
+## Building the cell
+
+Run the following from the root of the repository:
+
+    make build/gds/fukrel_geometry.gds
+
+This target is also part of `make layout` and takes about 2 s. First, Magic runs `layout/geometry_devices.tcl`, which reads the device list from `fukrel/testcell.py` through `$PYTHON_EXE` and writes each device to `build/geometry_cell/devices/`. Second, `$PYTHON_EXE layout/fukrel_geometry.py` places the devices, paints the extensions, draws the rings and wiring, labels the ports and writes `build/gds/fukrel_geometry.gds`.
+
+The written cell is flat, because Magic's hierarchical extraction gives wrong areas and perimeters where a diffusion is painted partly in a device cell and partly in the cell above it.
+
+## Checking the cell
+
+The sign-off bench `benches/geometry.py` sums the extracted fingers of every device by its port nets and compares AD, AS, PD and PS with `geometry.compute` (row `adas_match`). In the sign-off run of the commit that added the cell, every device matched within the digits that ext2spice prints.
