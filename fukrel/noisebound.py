@@ -272,4 +272,5 @@ def command(args):
     print(f"noise_bound_headroom_mv = {best.headroom * 1e3:.1f}")
     print(f"noise_bound_current_ua = {best.current * 1e6:.4g}")
     print(f"# worst noise at {best.where}; least headroom {best.headroom_where}; wrote {args.out}")
+    print("# STI spread term off")
     return 0
