@@ -31,12 +31,12 @@ build/netlist/%.spice: xschem/%.sch
 # layout
 layout: build/gds/fukrel_core.gds build/gds/fukrel_geometry.gds
 
-build/gds/fukrel_core.gds: layout/devices.tcl layout/fukrel_core.py sizing/fukrel_core.toml
+build/gds/fukrel_core.gds: layout/devices.tcl layout/make_device.tcl layout/fukrel_core.py sizing/fukrel_core.toml
 	mkdir -p build/gds build/devices
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null
 	$(KLAYOUT_PYTHON) layout/fukrel_core.py
 
-build/gds/fukrel_geometry.gds: layout/geometry_devices.tcl layout/fukrel_geometry.py fukrel/testcell.py fukrel/geometry.py
+build/gds/fukrel_geometry.gds: layout/geometry_devices.tcl layout/make_device.tcl layout/fukrel_geometry.py fukrel/testcell.py fukrel/geometry.py
 	mkdir -p build/gds build/geometry_cell
 	PYTHON_EXE=$(KLAYOUT_PYTHON) magic -dnull -noconsole -rcfile $(MAGICRC) layout/geometry_devices.tcl < /dev/null
 	$(KLAYOUT_PYTHON) layout/fukrel_geometry.py

@@ -42,20 +42,7 @@ proc size {section key} {
     return [dict get $toml $section $key]
 }
 
-# Draw one device into build/devices/NAME.gds
-proc make_device {name model params} {
-    global out
-    if {[info commands sky130::${model}_draw] eq ""} {
-        error "the kit has no generator for $model"
-    }
-    load $name -silent
-    box values 0 0 0 0
-    set p [dict merge [sky130::${model}_defaults] $params]
-    sky130::${model}_draw $p
-    select top cell
-    gds write [file join $out $name.gds]
-    puts "DEVICE $name $model $params"
-}
+source [file join $root layout make_device.tcl]
 
 # Leave the guard ring off the matched units because the placer draws the
 # rings. Gate contacts go on top only.

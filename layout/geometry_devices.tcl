@@ -27,20 +27,7 @@ if {[llength $rows] == 0} {
     error "fukrel.testcell lists no device"
 }
 
-# Draw one device into build/geometry_cell/devices/NAME.gds
-proc make_device {name model params} {
-    global out
-    if {[info commands sky130::${model}_draw] eq ""} {
-        error "the kit has no generator for $model"
-    }
-    load $name -silent
-    box values 0 0 0 0
-    set p [dict merge [sky130::${model}_defaults] $params]
-    sky130::${model}_draw $p
-    select top cell
-    gds write [file join $out $name.gds]
-    puts "DEVICE $name $model $params"
-}
+source [file join $root layout make_device.tcl]
 
 # Draw every device of the test cell
 # A split device is drawn as one finger, which the placer repeats nf times
