@@ -29,7 +29,7 @@ Budgets
      - The step from code 31 to 32 switches 63 units, and units sized by noise alone fail the carry step.
      - high
      - The switched units are sized for the carry step, B = 112, and the worst step over every code is an optimiser constraint.
-     - Not built yet: ``block:trim:dac`` and ``fukrel_iref:spec:trim_lsb_mc``.
+     - ``fukrel budget`` gives the largest step over every code, nominal and at three sigma of the units that switch (``carry_step_pct``), and ``doc/block_budget.md`` compares the step from code 31 to 32 with a 40-sample Monte Carlo run of the chain. The block rows wait in ``block:trim:dac`` and ``fukrel_iref:spec:trim_lsb_mc``.
    * - B4
      - Run time grows with the extracted instance count, and a block of a few thousand instances misses 60 minutes on 2 cores.
      - medium
@@ -67,7 +67,7 @@ Limits, errors and mode changes
      - The high-resistance corner needs codes near the top of the range, where the large legs also mismatch.
      - medium
      - B = 112 and a range that covers every corner by hand calculation. The bench prints ``trim_code``.
-     - Not built yet: ``block:trim:dac``, ``fukrel_iref:spec:trim_error`` and ``fukrel_iref:spec:trim_error_mc``.
+     - ``fukrel budget`` finds the code of every corner at 27 C and 1.2 V, also at three sigma of mismatch either way (``trim_code``). For ``sizing/noise_bound.toml`` no code reaches 10 uA at tt_rhigh at minus three sigma (``doc/block_budget.md``). The block rows wait in ``block:trim:dac``, ``fukrel_iref:spec:trim_error`` and ``fukrel_iref:spec:trim_error_mc``.
    * - L5
      - A core that never starts settles at zero at once and passed the first start-up rule.
      - medium
@@ -100,12 +100,12 @@ Ordinary operation
      - The largest nominal trim step is from code 0 to 1, not at the MSB carry.
      - medium
      - B = 112 and the worst step over every code is constrained and measured.
-     - Not built yet: ``fukrel_iref:spec:trim_lsb`` and ``fukrel_iref:spec:trim_lsb_mc``.
+     - ``fukrel budget`` takes the worst step over every code, which is code 0 to 1 when nominal. The block rows wait in ``fukrel_iref:spec:trim_lsb`` and ``fukrel_iref:spec:trim_lsb_mc``.
    * - O4
      - The DAC drain sits below the PMOS switch threshold at sf and -40 C, so the DAC units keep far less source-drain voltage than MP1.
      - medium
      - Every PMOS on PG that the output is compared with has an identical series device. In ``fukrel_core`` these are MS1 and MS2, always on.
-     - ``core_line`` and ``core_headroom`` on the extracted core. The DAC part waits in ``block:trim:dac``.
+     - ``core_line`` and ``core_headroom`` on the extracted core. The block model takes the drop of every series device with its body bias into the headroom of the PMOS units and the DAC (``fukrel budget``), and ``doc/block_budget.md`` compares it with the core study at sf, -40 C and 1.1 V. The DAC part waits in ``block:trim:dac``.
    * - O5
      - A quarter-area output mirror adds only about 0.3 dB of noise at a least-area optimum.
      - medium
@@ -120,7 +120,7 @@ Ordinary operation
      - With MNX at the size of an MNO the DAC alone draws 10 uA and the quiescent-current stretch row fails.
      - low
      - MNX may carry a fraction of 10 uA, as an optimiser variable.
-     - Not built yet: ``block:legs:four_outputs`` and the stretch row ``quiescent_current``.
+     - ``fukrel budget`` prints the quiescent current, every branch but the legs, at its worst corner. The block rows wait in ``block:legs:four_outputs`` and the stretch row ``quiescent_current``.
 
 Second review of the plan
 -------------------------
@@ -138,12 +138,12 @@ Second review of the plan
      - A bench that searches the trim code at its own temperature tests a code that no part holds, and reads the noise, the quiescent current and the TC at the wrong code.
      - not built yet
      - Every bench finds the code at 27 C and 1.2 V for its corner and sample, then sets the run's temperature and supply with that code held.
-     - ``fukrel_iref:spec:trim_error``, whose reason holds the rule.
+     - ``fukrel budget`` follows the rule: it finds each corner's code at 27 C and 1.2 V and holds it for the line, headroom, mismatch and quiescent figures. The bench waits in ``fukrel_iref:spec:trim_error``, whose reason holds the rule.
    * - S2
      - The 0.4 V output compliance is never simulated, and an MNO keeps only about 0.12 V at the high-resistance corner at 85 C.
      - not built yet
      - Every MNO keeps 50 mV of VDS - VDSAT at a 0.4 V output at every corner and temperature, and the dc bench sweeps every leg from 0.4 V to VDD.
-     - ``block:legs:four_outputs``, whose reason holds the rule.
+     - ``fukrel budget`` and ``fukrel noisebound`` hold MNO0 to 50 mV of VDS - VDSAT with its output at 0.4 V at every corner and temperature. The legs and the bench wait in ``block:legs:four_outputs``, whose reason holds the rule.
    * - S3
      - Uniqueness and phase margin are proven only on the core before the optimiser resizes it and the DAC loads PG.
      - not built yet

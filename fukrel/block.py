@@ -162,7 +162,7 @@ def load(path):
     return sizing
 
 
-def elements(sizing, code=None):
+def elements(sizing, code=None, switched=False, outputs=1):
     """Return the devices of the chain from the core to OUT0, grouped by function.
 
     Nodes are named as in the core schematic. A sizing that holds the core alone
@@ -194,16 +194,30 @@ def elements(sizing, code=None):
         return found
 
     # trim DAC at the code, its series switches on, then MNX and MNO0
+    # Switched, the DAC holds every leg with its switch gate on a node of its own (sw0 to sw5).
     mirror = units["mirror_unit"]
-    dac = sizing.dac_units(code)
+    dac_unit = units.get("dac_unit", pmos)
+    if switched:
+        found += [Element("MD", "DAC", "mos", dac_unit, ("ds", "PG", "VDD", "VDD"), counts["base"]),
+                  Element("MSD", "DAC series", "series", series, ("dx", "VSS", "ds", "VDD"), counts["base"])]
+        for bit in range(CODE_BITS):
+            found += [Element(f"MD{bit}", "DAC", "mos", dac_unit, (f"ds{bit}", "PG", "VDD", "VDD"), 1 << bit),
+                      Element(f"MSD{bit}", "DAC series", "series", series, ("dx", f"sw{bit}", f"ds{bit}", "VDD"), 1 << bit)]
+    else:
+        dac = sizing.dac_units(code)
+        found += [Element("MD", "DAC", "mos", dac_unit, ("ds", "PG", "VDD", "VDD"), dac),
+                  Element("MSD", "DAC series", "series", series, ("dx", "VSS", "ds", "VDD"), dac)]
     found += [
-        Element("MD", "DAC", "mos", units.get("dac_unit", pmos), ("ds", "PG", "VDD", "VDD"), dac),
-        Element("MSD", "DAC series", "series", series, ("dx", "VSS", "ds", "VDD"), dac),
         Element("MNX", "MNX", "mos", mirror, ("dx", "dx", "xs", "VSS"), counts["mnx"]),
         Element("RX", "RX", "resistor", units["mirror_resistor"], ("xs", "VSS"), counts["mnx_segments"]),
-        Element("MNO", "MNO0", "mos", mirror, ("OUT0", "dx", "os", "VSS"), counts["mno"]),
-        Element("RO", "RO", "resistor", units["mirror_resistor"], ("os", "VSS"), counts["mno_segments"]),
     ]
+    for leg in range(outputs):
+        suffix = "" if leg == 0 else str(leg)
+        found += [
+            Element(f"MNO{suffix}", f"MNO{leg}", "mos", mirror, (f"OUT{leg}", "dx", f"os{suffix}", "VSS"), counts["mno"]),
+            Element(f"RO{suffix}", "RO" if leg == 0 else f"RO{leg}", "resistor", units["mirror_resistor"],
+                    (f"os{suffix}", "VSS"), counts["mno_segments"]),
+        ]
     return found
 
 
@@ -214,16 +228,12 @@ def instance_name(element, unit, finger):
     return f"{element.name}_{unit}_{finger}".lower()
 
 
-def chain_netlist(sizing, kit, library, temp, vdd, code=None, out_voltage=None):
-    """Type out the chain as an ngspice deck whose .noise output is the current of OUT0."""
+def chain_devices(sizing, kit, code=None, switched=False, outputs=1):
+    """Return the device lines of the chain, one instance a finger and a segment."""
     from fukrel import geometry, spice
 
-    out_voltage = (0.6 if sizing.full else 0.5) if out_voltage is None else out_voltage
-    lines = [f"* fukrel chain of {Path(sizing.source).name} at {library}, {temp:g} C, {vdd:g} V",
-             f".lib {kit.model_lib} {library}", "",
-             f"Vdd VDD 0 dc {vdd:g} ac 1", "Vss VSS 0 0", f"Vout OUT0_held 0 {out_voltage:g}",
-             "Vsense OUT0_held OUT0 0", "Hout nout 0 Vsense 1", ""]
-    for element in elements(sizing, code):
+    lines = []
+    for element in elements(sizing, code, switched, outputs):
         lines.append(f"* {element.name}, {element.count} unit(s), group {element.group}")
         unit = element.unit
         if element.kind == "resistor":
@@ -238,6 +248,19 @@ def chain_netlist(sizing, kit, library, temp, vdd, code=None, out_voltage=None):
         for number in range(element.count):
             for finger, params in enumerate(fingers):
                 lines.append(spice.instance(instance_name(element, number, finger), element.nodes, model, params))
+    return lines
+
+
+def chain_netlist(sizing, kit, library, temp, vdd, code=None, out_voltage=None):
+    """Type out the chain as an ngspice deck whose .noise output is the current of OUT0."""
+    from fukrel import spice
+
+    out_voltage = (0.6 if sizing.full else 0.5) if out_voltage is None else out_voltage
+    lines = [f"* fukrel chain of {Path(sizing.source).name} at {library}, {temp:g} C, {vdd:g} V",
+             f".lib {kit.model_lib} {library}", "",
+             f"Vdd VDD 0 dc {vdd:g} ac 1", "Vss VSS 0 0", f"Vout OUT0_held 0 {out_voltage:g}",
+             "Vsense OUT0_held OUT0 0", "Hout nout 0 Vsense 1", ""]
+    lines += chain_devices(sizing, kit, code)
     lines.append("")
     lines += [".nodeset v(PG)=0.6 v(NG)=0.5 v(xd)=0.5 v(su)=0", "",
               ".control", f"option temp={temp:g}", "op",
@@ -245,6 +268,29 @@ def chain_netlist(sizing, kit, library, temp, vdd, code=None, out_voltage=None):
               "echo FUKREL nodes $&v(PG) $&v(NG) $&v(xd) $&v(ns)",
               "noise v(nout) vdd lin 2 100 1000 1", "setplot previous", "set filetype=ascii",
               "write chain_noise.raw", f"echo {spice.END_MARKER}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def switch_gates(code, vdd):
+    """Gate voltage of every leg's switch at a code: on at VSS, off at VDD."""
+    return [0.0 if code >> bit & 1 else vdd for bit in range(CODE_BITS)]
+
+
+def mismatch_netlist(sizing, kit, seed, temp=27.0, vdd=1.2, codes=(31, 32)):
+    """A chain with two output legs and every DAC leg in the mismatch corner, run at each code in turn."""
+    from fukrel import spice
+
+    lines = [f"* fukrel chain of {Path(sizing.source).name}, mismatch sample {seed}", f".lib {kit.model_lib} tt_mm",
+             f".option seed={seed}", "", f"Vdd VDD 0 {vdd:g}", "Vss VSS 0 0"]
+    for leg in range(2):
+        lines += [f"Vout{leg} OUT{leg}_held 0 0.6", f"Vsense{leg} OUT{leg}_held OUT{leg} 0"]
+    lines += [f"Vsw{bit} sw{bit} 0 {gate:g}" for bit, gate in enumerate(switch_gates(codes[0], vdd))]
+    lines += chain_devices(sizing, kit, switched=True, outputs=2)
+    lines += ["", ".nodeset v(PG)=0.6 v(NG)=0.5 v(xd)=0.5 v(su)=0", "", ".control", f"option temp={temp:g}"]
+    for code in codes:
+        lines += [f"alter vsw{bit} dc = {gate:g}" for bit, gate in enumerate(switch_gates(code, vdd))]
+        lines += ["op", f"echo FUKREL code {code} $&i(vsense0) $&i(vsense1)"]
+    lines += [f"echo {spice.END_MARKER}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 

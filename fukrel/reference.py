@@ -82,7 +82,8 @@ def table_candidate(unit):
 class Tables:
     """Device tables of the unit devices, interpolated in the log of the current."""
 
-    FIELDS = ("vgs", "gm", "gmbs", "gds", "vdsat", "cgs", "cgd", "cdb", "thermal", "flicker_100", "flicker_1k")
+    FIELDS = ("vgs", "gm", "gmbs", "gds", "vdsat", "cgs", "cgd", "cdb", "thermal", "flicker_100", "flicker_1k",
+              "sigma_id")
 
     def __init__(self, records):
         at = {name: index for index, name in enumerate(characterise.COLUMNS)}
@@ -129,7 +130,7 @@ class Tables:
 
 
 def mos_units(sizing):
-    units = [sizing.units["nmos_unit"], sizing.units["pmos_unit"]]
+    units = [sizing.units["nmos_unit"], sizing.units["pmos_unit"], sizing.units["series_unit"]]
     if sizing.full:
         units += [sizing.units["mirror_unit"], sizing.units.get("dac_unit", sizing.units["pmos_unit"])]
     return units
@@ -343,18 +344,22 @@ def model_devices(sizing, code=None):
 GROUNDS = {"VDD", "VSS", "OUT0"}
 
 
-def gains(devices, frequency):
-    """Return the current gain from a unit noise current across each device to the current of OUT0."""
+def stamp(devices, frequency, supply="VDD"):
+    """Return the nodal matrix, node index, output row, and the drive and output terms of 1 V on the supply."""
     nodes = sorted({node for device in devices for node in device.nodes if node not in GROUNDS})
     index = {node: number for number, node in enumerate(nodes)}
     size = len(nodes)
     matrix = np.zeros((size, size), dtype=complex)
     output = np.zeros(size, dtype=complex)
+    drive = np.zeros(size, dtype=complex)
+    direct = [0.0]
     omega = 2j * math.pi * frequency
 
     def add(row, column, value):
         if row in index and column in index:
             matrix[index[row], index[column]] += value
+        elif row in index and column == supply:
+            drive[index[row]] -= value
 
     # stamp every device, and the current it draws from OUT0
     for device in devices:
@@ -381,6 +386,25 @@ def gains(devices, frequency):
                                  (s, -(v["gm"] + v["gmbs"] + v["gds"]))):
                 if node in index:
                     output[index[node]] += weight
+                elif node == supply:
+                    direct[0] += weight
+    return matrix, index, output, drive, direct[0]
+
+
+def supply_gain(devices, supply="VDD"):
+    """Return the change of the current of OUT0 (A) for 1 V more on the supply, at DC."""
+    matrix, _, output, drive, direct = stamp(devices, 0.0, supply)
+    try:
+        voltages = np.linalg.solve(matrix, drive)
+    except np.linalg.LinAlgError:
+        raise ModelError("the small-signal circuit is singular") from None
+    return float(np.real(output @ voltages + direct))
+
+
+def gains(devices, frequency):
+    """Return the current gain from a unit noise current across each device to the current of OUT0."""
+    matrix, index, output, _, _ = stamp(devices, frequency)
+    size = len(index)
 
     # solve the adjoint once for every source
     try:
@@ -414,9 +438,21 @@ class Result:
     voltages: dict
 
 
-def evaluate(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode="simulated", code=None,
-             sti_spread=False):
-    """Bias the chain from the tables and return the relative noise of OUT0 with each group's part."""
+@dataclass
+class Circuit:
+    """The biased small-signal circuit of a sizing at one point."""
+    devices: list
+    unit_current: float
+    out_current: float
+    voltages: dict
+    currents: dict
+    resistance: float
+    mirror_resistance: float
+    units: dict
+
+
+def biased(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode="simulated", code=None):
+    """Bias the chain from the tables and give every device its small-signal values."""
     if mode not in MODES:
         raise ModelError(f"resistor mode '{mode}' is not one of {', '.join(MODES)}")
     resistance = segment_resistance(resistor_values, card, sizing.units["resistor"], corner, temp, mode)
@@ -424,24 +460,37 @@ def evaluate(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode=
                          if sizing.full else None)
     unit_current, out_current, voltages, currents = solve_bias(sizing, tables, corner, temp, vdd, resistance,
                                                                mirror_resistance, code)
-
-    # small-signal values and noise of every device
     devices = model_devices(sizing, code)
-    kelvin = temp + KELVIN
-    noise = {}
+    units = {}
     for device in devices:
         if device.group in ("R", "RX", "RO"):
             segment = resistance if device.group == "R" else mirror_resistance
-            total = segment * device.count
+            device.values = {"conductance": 1 / (segment * device.count), "segment": segment}
+            units[device.name] = device.unit
             device.unit = None
-            device.values = {"conductance": 1 / total}
-            noise[device.name] = (4 * BOLTZMANN * kelvin / total, 0.0, 0.0)
             continue
         device.current = currents[device.name]
-        unit = tables.at(device.unit, corner.process, temp, device.current)
-        device.values = {name: device.count * unit[name] for name in ("gm", "gmbs", "gds", "cgs", "cgd", "cdb")}
-        # sizings draw every device without an extension
-        factor = spread.multiplier(0.0, sti_spread)
+        units[device.name] = tables.at(device.unit, corner.process, temp, device.current)
+        device.values = {name: device.count * units[device.name][name] for name in ("gm", "gmbs", "gds", "cgs", "cgd", "cdb")}
+    return Circuit(devices, unit_current, out_current, voltages, currents, resistance, mirror_resistance, units)
+
+
+def evaluate(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode="simulated", code=None,
+             sti_spread=False):
+    """Bias the chain from the tables and return the relative noise of OUT0 with each group's part."""
+    circuit = biased(sizing, tables, resistor_values, card, corner, temp, vdd, mode, code)
+    devices, out_current = circuit.devices, circuit.out_current
+    voltages, currents = circuit.voltages, circuit.currents
+
+    # noise of every device, with the STI term where asked; sizings draw every device without an extension
+    kelvin = temp + KELVIN
+    factor = spread.multiplier(0.0, sti_spread)
+    noise = {}
+    for device in devices:
+        if device.unit is None:
+            noise[device.name] = (4 * BOLTZMANN * kelvin * device.values["conductance"], 0.0, 0.0)
+            continue
+        unit = circuit.units[device.name]
         noise[device.name] = (device.count * unit["thermal"], device.count * unit["flicker_100"] * factor,
                               device.count * unit["flicker_1k"] * factor)
 
@@ -468,16 +517,34 @@ def evaluate(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode=
                   shares, headroom, voltages)
 
 
+def series_source(tables, unit, corner, temp, vdd, current, drain):
+    """Source voltage of a series device with its gate on VSS and its body on VDD.
+
+    The table has no body bias, so the reverse bias VDD - V(source) is taken in
+    through gmbs/gm, solved for the source voltage in one step. A device whose
+    saturated source would lie below its drain is a closed switch, and its
+    source is taken at its drain.
+    """
+    values = tables.at(unit, corner.process, temp, current)
+    body = values["gmbs"] / values["gm"]
+    return max((values["vgs"] + body * vdd) / (1 + body), drain)
+
+
 def headroom_margins(sizing, tables, corner, temp, vdd, voltages, currents, output_voltage=0.4):
-    """VDS - VDSAT of every group in the model, series drops left out, MNO at its lowest output."""
-    nmos, pmos = sizing.units["nmos_unit"], sizing.units["pmos_unit"]
+    """VDS - VDSAT of every group in the model, with the drop of the series devices, MNO at its lowest output."""
+    nmos, pmos, series = sizing.units["nmos_unit"], sizing.units["pmos_unit"], sizing.units["series_unit"]
     v = voltages
+    # the series devices set the drains of the PMOS units and are switches, not held in saturation
+    ps1 = series_source(tables, series, corner, temp, vdd, currents["MP1"], v["xd"])
+    ps2 = series_source(tables, series, corner, temp, vdd, currents["MP2"], v["NG"])
     drains = {"MN1": (nmos, v["xd"], "MN1"), "MN2": (nmos, v["NG"] - v["ns"], "MN2"), "MA": (nmos, v["PG"], "MA"),
-              "MP1": (pmos, vdd - v["xd"], "MP1"), "MP2": (pmos, vdd - v["NG"], "MP2"),
+              "MP1": (pmos, vdd - ps1, "MP1"), "MP2": (pmos, vdd - ps2, "MP2"),
               "MP3": (pmos, vdd - v["PG"], "MP3")}
     if sizing.full:
         mirror = sizing.units["mirror_unit"]
-        drains.update({"DAC": (sizing.units.get("dac_unit", pmos), vdd - v["dx"], "MD"),
+        dac_unit = sizing.units.get("dac_unit", pmos)
+        ds = series_source(tables, series, corner, temp, vdd, currents["MD"], v["dx"])
+        drains.update({"DAC": (dac_unit, vdd - ds, "MD"),
                        "MNX": (mirror, v["dx"] - v["xs"], "MNX"),
                        "MNO0": (mirror, output_voltage - v["os"], "MNO")})
     margins = {}

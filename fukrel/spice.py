@@ -18,12 +18,14 @@ STEP_MARKER = "FUKREL_STEP"
 
 # Every line that ngspice prints when an analysis, a measurement or a model
 # went wrong. The noise warning is listed because ngspice then drops the
-# analysis and goes on with the next command.
+# analysis and goes on with the next command. A singular matrix in the first
+# Newton steps is not, because ngspice then goes on to gmin stepping and
+# prints a failure of its own when that does not converge.
 ERROR_LINE = re.compile(
     r"\berror\b|failed|aborted|timestep too small|no such vector|no convergence"
     r"|not available or has zero length|fatal|segmentation|has no ac value"
     r"|unknown subckt|unknown model|could not find|cannot open|can't find"
-    r"|singular matrix|gmin stepping failed|source stepping failed|transient op started",
+    r"|gmin stepping failed|source stepping failed|transient op started",
     re.IGNORECASE,
 )
 RESULT_LINE = re.compile(r"^FUKREL\s+(\S+)\s+(.*)$")

@@ -1,0 +1,283 @@
+# Block budgets
+
+import math
+import re
+from dataclasses import dataclass
+
+from fukrel import FukrelError, block, geometry, reference
+
+CODES = 64
+TRIM_CURRENT = 10e-6
+TRIM_ROOM = 2
+CARRY_LIMIT = 1.0
+LINE_LIMIT = 5.0
+LEG_RATIO_LIMIT = 1.0
+QUIESCENT_STRETCH = 25e-6
+AREA_LIMIT = 20000.0
+HEADROOM = 0.05
+SIGMAS = 3
+LOW, HIGH = 1.1, 1.3
+VOLTAGES = (1.1, 1.2, 1.3)
+
+# Spacing around every device and the ring width of the core layout, in um
+DEVICE_MARGIN = 0.5
+POLY_PAD = 0.6
+RING = 1.2
+
+
+class BudgetError(FukrelError):
+    """A budget that cannot be computed."""
+
+
+@dataclass
+class Figure:
+    name: str
+    value: float
+    limit: float
+    sense: str
+    where: str
+
+    @property
+    def margin(self):
+        return self.limit - self.value if self.sense == "max" else self.value - self.limit
+
+    @property
+    def meets(self):
+        return self.margin >= 0
+
+
+# Mismatch
+
+
+def resistor_sigma(kit, unit):
+    """Relative sigma of one res_xhigh_po segment body, from the kit's coefficient and its expression."""
+    path = kit.model_lib.parent / "continuous" / "models_global.spice"
+    found = re.search(r"^\+\s*sw_mm_sky130_fd_pr__res_xhigh_po\s*=\s*(\S+)", path.read_text(), re.M)
+    if not found:
+        raise BudgetError(f"{path}: no sw_mm_sky130_fd_pr__res_xhigh_po")
+    return float(found[1]) / math.sqrt(unit.w * unit.l)
+
+
+def mismatch_sources(circuit, kit, sizing):
+    """Current sigma (A) of every device and resistor, as a source across it."""
+    sources = {}
+    for device in circuit.devices:
+        if device.unit is None:
+            unit = circuit.units[device.name]
+            through = {"R": sizing.counts["mp2"] * circuit.unit_current, "RX": circuit.currents.get("MNX", 0.0)
+                       * sizing.counts.get("mnx", 0), "RO": circuit.out_current}[device.group]
+            sources[device.name] = through * resistor_sigma(kit, unit) / math.sqrt(device.count)
+            continue
+        unit = circuit.units[device.name]
+        sources[device.name] = math.sqrt(device.count) * unit["sigma_id"] * device.current
+    return sources
+
+
+def output_sigma(circuit, kit, sizing, groups=None):
+    """Relative sigma of OUT0 from the mismatch of every device, or of the named groups only."""
+    found = reference.gains(circuit.devices, 0.0)
+    sources = mismatch_sources(circuit, kit, sizing)
+    total = sum(abs(found[device.name]) ** 2 * sources[device.name] ** 2 for device in circuit.devices
+                if groups is None or device.group in groups)
+    return math.sqrt(total) / circuit.out_current
+
+
+# Line, trim and carry
+
+
+def line(circuit):
+    """Change of OUT0 per volt of supply, in %/V, from the small-signal circuit.
+
+    The gain is the change of the output device's drain-to-source current, which
+    for a PMOS copy runs against its magnitude, so its sign is turned.
+    """
+    output = [device for device in circuit.devices if device.unit is not None and device.nodes[0] == "OUT0"]
+    if len(output) != 1:
+        raise BudgetError(f"the chain has {len(output)} devices on OUT0, one expected")
+    sense = 1.0 if output[0].unit.device.startswith("nfet") else -1.0
+    return sense * reference.supply_gain(circuit.devices) / circuit.out_current * 100
+
+
+def output_at(sizing, tables, values, card, corner, temp, vdd, mode, code):
+    return reference.biased(sizing, tables, values, card, corner, temp, vdd, mode, code).out_current
+
+
+def trim_code(sizing, tables, values, card, corner, mode, scale=1.0):
+    """The code that brings OUT0 nearest to 10 uA at 27 C and 1.2 V, with OUT0 scaled by a mismatch factor."""
+    currents = {code: scale * output_at(sizing, tables, values, card, corner, 27.0, 1.2, mode, code)
+                for code in (0, CODES - 1)}
+    low, high = currents[0], currents[CODES - 1]
+    if not low <= TRIM_CURRENT <= high:
+        return None, low, high
+
+    # the DAC current grows by one unit a code, so interpolate and round to the nearer code
+    step = (high - low) / (CODES - 1)
+    guess = round((TRIM_CURRENT - low) / step)
+    best = min(range(max(0, guess - 2), min(CODES, guess + 3)),
+               key=lambda code: abs(scale * output_at(sizing, tables, values, card, corner, 27.0, 1.2, mode, code)
+                                    - TRIM_CURRENT))
+    return best, low, high
+
+
+def legs(code):
+    """Units of every binary leg that is on at a code."""
+    return [1 << bit for bit in range(6) if code >> bit & 1]
+
+
+def carry_steps(base, unit_sigma):
+    """Largest step between neighbouring codes, nominal and at three sigma of the units that switch, in %."""
+    nominal = worst = 0.0
+    where = None
+    for code in range(CODES - 1):
+        before, after = set(legs(code)), set(legs(code + 1))
+        switched = sum(before ^ after)
+        step = 1.0 / (base + code) * 100
+        spread = SIGMAS * unit_sigma * math.sqrt(switched) / (base + code) * 100
+        if step + spread > worst:
+            worst, where = step + spread, code
+        nominal = max(nominal, step)
+    return nominal, worst, where
+
+
+# Area
+
+
+def device_footprint(unit, kit, nf=1):
+    """Area (um2) of one device with its share of the spacing around it."""
+    candidate = geometry.Candidate(unit.device, unit.l, round(unit.w / unit.nf, 4), unit.nf)
+    shape = geometry.compute(candidate, kit)
+    length = unit.nf * unit.l + (unit.nf - 1) * shape.inner_length + 2 * shape.end_length
+    width = unit.w / unit.nf
+    return (length + 2 * DEVICE_MARGIN) * (width + POLY_PAD + 2 * DEVICE_MARGIN)
+
+
+def area(sizing, kit):
+    """Layout area estimate: every device and dummy with its spacing, plus a ring round the n-well and p blocks."""
+    counts, units = sizing.counts, sizing.units
+    nmos = device_footprint(units["nmos_unit"], kit) * (counts["mn1"] + counts["mn2"] + counts["ma"] + counts["nmos_dummies"])
+    pmos = device_footprint(units["pmos_unit"], kit) * (counts["mp1"] + counts["mp2"] + counts["mp3"] + counts["pmos_dummies"])
+    series = device_footprint(units["series_unit"], kit) * (counts["mp1"] + counts["mp2"] + counts["series_dummies"])
+    other = (device_footprint(units["compensation"], kit) * counts["compensation_devices"]
+             + device_footprint(units["startup"], kit) + device_footprint(units["startup_cutoff"], kit)
+             + device_footprint(units["startup_pullup"], kit) * counts["startup_pullup_devices"])
+    resistor = units["resistor"]
+    other += (counts["segments"] + counts["dummies"]) * (resistor.w + 2 * DEVICE_MARGIN) * (resistor.l + 2 + 2 * DEVICE_MARGIN)
+    if sizing.full:
+        legs_total = counts["base"] + CODES - 1
+        pmos += (device_footprint(units["dac_unit"], kit) + device_footprint(units["series_unit"], kit)) * legs_total
+        nmos += device_footprint(units["mirror_unit"], kit) * (counts["mnx"] + 4 * counts["mno"])
+        other += (counts["mnx_segments"] + 4 * counts["mno_segments"]) * (resistor.w + 2 * DEVICE_MARGIN) * \
+            (units["mirror_resistor"].l + 2 + 2 * DEVICE_MARGIN)
+
+    # a ring round each of the three blocks
+    blocks = [nmos, pmos + series, other]
+    return sum(blocks) + sum(4 * RING * math.sqrt(part) + 4 * RING * RING for part in blocks)
+
+
+# Command line
+
+
+def extreme(points, pick):
+    """Return the point whose first value pick (min or max) chooses, refusing an empty list."""
+    if not points:
+        raise BudgetError("no point to take the worst of")
+    return pick(points, key=lambda point: point[0])
+
+
+def budget(sizing, kit, tables, values, card, corners):
+    """Every figure of the budget at its worst point, as Figure rows."""
+    figures = []
+    nominal = [corner for corner in corners if corner.name == "tt"][0]
+
+    # find each corner's code at 27 C and 1.2 V, then hold it at every temperature and supply
+    codes = {}
+    for corner in corners:
+        for mode in reference.MODES:
+            code = trim_code(sizing, tables, values, card, corner, mode)[0] if sizing.full else None
+            codes[corner.name, mode] = code if code is not None else (sizing.counts.get("code") if sizing.full else None)
+
+    # mismatch of OUT0 at tt and 27 C for the trim, and the worst of OUT0 and of the legs everywhere
+    circuit = reference.biased(sizing, tables, values, card, nominal, 27.0)
+    name = "out_sigma_pct" if sizing.full else "copy_sigma_pct"
+    sigma = output_sigma(circuit, kit, sizing)
+    figures.append(Figure(name, sigma * 100, math.inf, "max", "tt, 27 C"))
+    spreads, leg_spreads = [], []
+    for corner in corners:
+        for temp in reference.TEMPERATURES:
+            for mode in reference.MODES:
+                point = reference.biased(sizing, tables, values, card, corner, temp, 1.2, mode, codes[corner.name, mode])
+                where = f"{corner.name}, {temp:g} C, {mode} resistance"
+                spreads.append((output_sigma(point, kit, sizing) * 100, where))
+                if sizing.full:
+                    leg_spreads.append((math.sqrt(2) * output_sigma(point, kit, sizing, {"MNO0", "RO"}) * 100, where))
+    most = extreme(spreads, max)
+    figures.append(Figure(f"{name}_worst", most[0], math.inf, "max", most[1]))
+    if sizing.full:
+        most = extreme(leg_spreads, max)
+        figures.append(Figure("leg_ratio_sigma_pct", most[0], LEG_RATIO_LIMIT, "max", most[1]))
+
+    # line, headroom and quiescent current over every corner and temperature
+    lines, margins, quiescent = [], [], []
+    for corner in corners:
+        for temp in reference.TEMPERATURES:
+            for mode in reference.MODES:
+                where = f"{corner.name}, {temp:g} C, {mode} resistance"
+                code = codes[corner.name, mode]
+                point = reference.biased(sizing, tables, values, card, corner, temp, 1.2, mode, code)
+                lines.append((abs(line(point)), line(point), where))
+                low = reference.biased(sizing, tables, values, card, corner, temp, LOW, mode, code)
+                for group, margin in reference.headroom_margins(sizing, tables, corner, temp, LOW, low.voltages,
+                                                                low.currents).items():
+                    margins.append((margin, f"{group} at {where}, {LOW:g} V"))
+                counts = sizing.counts
+                drawn = (counts["mp1"] + counts["mp2"] + counts["mp3"]) * point.unit_current
+                if sizing.full:
+                    drawn += sizing.dac_units(code) * point.currents["MD"]
+                quiescent.append((drawn, where))
+    worst_line = extreme(lines, max)
+    figures.append(Figure("line_pct_per_v", worst_line[1], LINE_LIMIT, "max" if worst_line[1] >= 0 else "min", worst_line[2]))
+    if worst_line[1] < 0:
+        figures[-1].limit = -LINE_LIMIT
+    least = extreme(margins, min)
+    figures.append(Figure("headroom_mv", least[0] * 1e3, HEADROOM * 1e3, "min", least[1]))
+    most = extreme(quiescent, max)
+    figures.append(Figure("quiescent_ua", most[0] * 1e6, QUIESCENT_STRETCH * 1e6, "max", f"{most[1]} (stretch row)"))
+
+    # trim coverage and carry step of a block
+    if sizing.full:
+        for corner in corners:
+            for mode in reference.MODES:
+                for label, scale in (("", 1.0), ("_plus3sigma", 1 + SIGMAS * sigma), ("_minus3sigma", 1 - SIGMAS * sigma)):
+                    code, low, high = trim_code(sizing, tables, values, card, corner, mode, scale)
+                    room = -1 if code is None else min(code, CODES - 1 - code)
+                    figures.append(Figure(f"trim_code{label}", -1 if code is None else code, TRIM_ROOM, "room",
+                                          f"{corner.name}, 27 C, 1.2 V, {mode} resistance (room {room})"))
+                    figures[-1].room = room
+        unit = circuit.units["MD"]
+        nominal_step, worst_step, where = carry_steps(sizing.counts["base"], unit["sigma_id"])
+        figures.append(Figure("carry_step_pct", worst_step, CARRY_LIMIT, "max",
+                              f"code {where} to {where + 1}, three sigma of the switched units, nominal {nominal_step:.3f} %"))
+    figures.append(Figure("area_um2", area(sizing, kit), AREA_LIMIT, "max", "estimate"))
+    return figures
+
+
+def margin_of(figure):
+    if figure.sense == "room":
+        return figure.room - figure.limit
+    return figure.margin
+
+
+def add_arguments(parser):
+    parser.add_argument("sizing", help="sizing file (TOML)")
+    parser.add_argument("--jobs", type=int, default=None)
+
+
+def command(args):
+    sizing, kit, tables, values, card = reference.context(args.sizing, reference.spec_corners(), args.jobs,
+                                                          say=lambda line: None)
+    figures = budget(sizing, kit, tables, values, card, reference.spec_corners())
+    for figure in sorted(figures, key=margin_of):
+        limit = "no limit" if math.isinf(figure.limit) else f"margin {margin_of(figure):.4g}"
+        print(f"{figure.name} = {figure.value:.4g}")
+        print(f"# {figure.name} at {figure.where}; {limit}")
+    return 0

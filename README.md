@@ -52,6 +52,8 @@ The Python package `fukrel` holds the sizing tool. Its command line has one subc
 | `fukrel characterise` | builds the device tables of every candidate of `sizing/candidates.toml` at every corner | `doc/device_tables.md`, `doc/device_tables.csv` (tt) and `build/characterise/` |
 | `fukrel papers` | recomputes the Table I ratios of the first reference paper and lists the gate resistance against gate-contact capacitance of every candidate | `doc/paper_checks.md` and `.csv` |
 | `fukrel noise SIZING` | predicts the relative noise of OUT0 at 100 Hz and 1 kHz with each group's share, at one corner and temperature or the worst of all (`--spice` runs .noise on the chain instead) | `name = number` lines |
+| `fukrel budget SIZING` | prints the mismatch, leg ratio, line, headroom, trim codes, carry step, quiescent current and area of a sizing, worst first, each with where it is and its margin | `name = number` lines |
+| `python scripts/block_budget.py` | compares every kind of budget figure with a second simulation and lists the budget of the noise-bound sizing | `doc/block_budget.md` |
 | `fukrel noisebound` | searches the least gate area that meets the noise row, or the least noise under an area cap | `sizing/noise_bound.toml`, `sizing/noise_capped.toml` |
 | `python scripts/noise_budget.py` | compares the model with .noise and lists every corner of the core and the searched sizings | `doc/noise_budget.md` |
 
@@ -122,3 +124,4 @@ Every open item of the block and of the tool is a row of `signoff/pending`, whic
 | `doc/device_tables.md` | the device tables of the candidate grid |
 | `doc/paper_checks.md` | the Table I ratios and the finger-width trade of every candidate |
 | `doc/noise_budget.md` | the noise model against .noise, every corner, and the least area under the noise row |
+| `doc/block_budget.md` | the block budget against second simulations, and the rows that the noise-bound sizing meets and misses |
