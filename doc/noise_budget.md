@@ -1,6 +1,6 @@
 # Noise budget of fukrel_iref
 
-Made by `python scripts/noise_budget.py` at commit 10a66ee5fe64.
+Made by `python scripts/noise_budget.py` at commit fcb56287489d.
 
 The noise row asks for at most 1e-12 /Hz of relative current noise on OUT0 at 100 Hz, at every corner, at -40, 27 and 85 C. The block model in `fukrel/reference.py` predicts it from the device tables: it finds the bias of every group from the loop equation of the core, solves the small-signal circuit of the chain from the core to OUT0 for the power gain of every noise source, and adds them. Every corner is taken twice, with the resistance that ngspice simulates and with the model card's temperature coefficients, which ngspice leaves out, and a sizing meets the row only when both do. The series devices, the start-up branch and the compensation are left out of the model, and the chain .noise run below shows that their share is below 1e-5. The STI spread term is off in every figure here.
 
