@@ -201,39 +201,34 @@ def budget(sizing, kit, tables, values, card, corners):
     name = "out_sigma_pct" if sizing.full else "copy_sigma_pct"
     sigma = output_sigma(circuit, kit, sizing)
     figures.append(Figure(name, sigma * 100, math.inf, "max", "tt, 27 C"))
-    spreads, leg_spreads = [], []
-    for corner in corners:
-        for temp in reference.TEMPERATURES:
-            for mode in reference.MODES:
-                point = reference.biased(sizing, tables, values, card, corner, temp, 1.2, mode, codes[corner.name, mode])
-                where = f"{corner.name}, {temp:g} C, {mode} resistance"
-                spreads.append((output_sigma(point, kit, sizing) * 100, where))
-                if sizing.full:
-                    leg_spreads.append((math.sqrt(2) * output_sigma(point, kit, sizing, {"MNO0", "RO"}) * 100, where))
-    most = extreme(spreads, max)
-    figures.append(Figure(f"{name}_worst", most[0], math.inf, "max", most[1]))
-    if sizing.full:
-        most = extreme(leg_spreads, max)
-        figures.append(Figure("leg_ratio_sigma_pct", most[0], LEG_RATIO_LIMIT, "max", most[1]))
 
-    # line, headroom and quiescent current over every corner and temperature
-    lines, margins, quiescent = [], [], []
+    # mismatch, line, headroom and quiescent current over every corner and temperature, biased once a point
+    spreads, leg_spreads, lines, margins, quiescent = [], [], [], [], []
+    counts = sizing.counts
     for corner in corners:
         for temp in reference.TEMPERATURES:
             for mode in reference.MODES:
                 where = f"{corner.name}, {temp:g} C, {mode} resistance"
                 code = codes[corner.name, mode]
                 point = reference.biased(sizing, tables, values, card, corner, temp, 1.2, mode, code)
-                lines.append((abs(line(point)), line(point), where))
+                spreads.append((output_sigma(point, kit, sizing) * 100, where))
+                if sizing.full:
+                    leg_spreads.append((math.sqrt(2) * output_sigma(point, kit, sizing, {"MNO0", "RO"}) * 100, where))
+                change = line(point)
+                lines.append((abs(change), change, where))
                 low = reference.biased(sizing, tables, values, card, corner, temp, LOW, mode, code)
                 for group, margin in reference.headroom_margins(sizing, tables, corner, temp, LOW, low.voltages,
                                                                 low.currents).items():
                     margins.append((margin, f"{group} at {where}, {LOW:g} V"))
-                counts = sizing.counts
                 drawn = (counts["mp1"] + counts["mp2"] + counts["mp3"]) * point.unit_current
                 if sizing.full:
                     drawn += sizing.dac_units(code) * point.currents["MD"]
                 quiescent.append((drawn, where))
+    most = extreme(spreads, max)
+    figures.append(Figure(f"{name}_worst", most[0], math.inf, "max", most[1]))
+    if sizing.full:
+        most = extreme(leg_spreads, max)
+        figures.append(Figure("leg_ratio_sigma_pct", most[0], LEG_RATIO_LIMIT, "max", most[1]))
     worst_line = extreme(lines, max)
     figures.append(Figure("line_pct_per_v", worst_line[1], LINE_LIMIT, "max" if worst_line[1] >= 0 else "min", worst_line[2]))
     if worst_line[1] < 0:

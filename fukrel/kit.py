@@ -10,7 +10,6 @@ from fukrel import FukrelError, finite
 from fukrel.geometry import DRAINS, GeometryError
 
 KIT = "sky130A"
-DEFAULT_PDK_ROOT = "/opt/pdk"
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
 PREFIX = "sky130_fd_pr__"
 
@@ -355,7 +354,9 @@ def load(name=KIT, pdk_root=None):
     """Read the facts of a kit that the geometry and the tables need."""
     if name != KIT:
         raise KitError(f"kit '{name}' is not supported: only {KIT} is")
-    root = Path(pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT)
+    if pdk_root is None and not os.environ.get("PDK_ROOT"):
+        raise KitError("PDK_ROOT is not set, so the kit's files cannot be found")
+    root = Path(pdk_root if pdk_root is not None else os.environ["PDK_ROOT"])
     tech = root / KIT / "libs.tech"
     model_lib = tech / "combined" / "sky130.lib.spice"
     models_fet = tech / "combined" / "continuous" / "models_fet.spice"

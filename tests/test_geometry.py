@@ -63,7 +63,9 @@ def tcl_dict(values):
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     """Draw and extract every device in one Magic run, and read back its fingers."""
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set, so Magic's rc file cannot be found")
     magicrc = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     if shutil.which("magic") is None:
         pytest.fail("magic is not on PATH, so the geometry cannot be checked against Magic")

@@ -197,3 +197,9 @@ def test_candidate_limits(sky130, candidate, message):
     with pytest.raises(GeometryError, match=message) as error:
         sky130.check(candidate)
     print(f"check {candidate.name}: {error.value}")
+
+
+def test_an_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        kit.load("sky130A")
