@@ -1,6 +1,7 @@
 # Geometry bench
 
 import importlib.util
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -73,7 +74,7 @@ def test_a_garbled_value_fails(tmp_path):
 
 def test_a_missing_netlist_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "geometry.py")], capture_output=True, text=True,
-                            env={"SIGNOFF_NETLIST": str(tmp_path / "absent.spice"), "PATH": "/usr/bin:/bin"})
+                            env={"SIGNOFF_NETLIST": str(tmp_path / "absent.spice"), "PATH": "/usr/bin:/bin", "PDK_ROOT": os.environ["PDK_ROOT"]})
     print(f"check missing netlist: {result.stderr.strip()}")
     assert result.returncode != 0 and "cannot be read" in result.stderr
 
@@ -150,7 +151,7 @@ def test_a_netlist_of_another_cell_fails(tmp_path):
     netlist = tmp_path / "other.spice"
     netlist.write_text(".subckt fukrel_other A B\n.ends fukrel_other\n")
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "geometry.py")], capture_output=True, text=True,
-                            env={"SIGNOFF_NETLIST": str(netlist), "PATH": "/usr/bin:/bin"})
+                            env={"SIGNOFF_NETLIST": str(netlist), "PATH": "/usr/bin:/bin", "PDK_ROOT": os.environ["PDK_ROOT"]})
     print(f"check other cell: {result.stderr.strip()}")
     assert result.returncode != 0 and "not fukrel_geometry or fukrel_core alone" in result.stderr
 
