@@ -41,6 +41,16 @@ class Unit:
     l: float
     nf: int = 1
 
+    @property
+    def finger_width(self):
+        return round(self.w / self.nf, 4)
+
+    def candidate(self, drains="shared"):
+        """The geometry candidate of this unit, whose w is the width of all its fingers."""
+        from fukrel import geometry
+
+        return geometry.Candidate(self.device, self.l, self.finger_width, self.nf, 0.0, drains)
+
 
 @dataclass(frozen=True)
 class Element:
@@ -242,8 +252,7 @@ def chain_devices(sizing, kit, code=None, switched=False, outputs=1):
                 lines.append(f"X{element.name.lower()}_{index} {nodes[index]} {nodes[index + 1]} VSS "
                              f"{PREFIX}{unit.device} l={unit.l:g}")
             continue
-        candidate = geometry.Candidate(unit.device, unit.l, round(unit.w / unit.nf, 4), unit.nf)
-        fingers = geometry.instances(candidate, kit)
+        fingers = geometry.instances(unit.candidate(), kit)
         model = kit.device(unit.device).model
         for number in range(element.count):
             for finger, params in enumerate(fingers):
@@ -319,10 +328,11 @@ def read_raw(path):
     if len(tokens) != points * (count + 1):
         raise spice.SpiceError(f"{path}: {len(tokens)} values for {points} points of {count} variables")
     data = {name: [] for name in names}
+    run = spice.Run(path.stem, "", path.parent)
     for point in range(points):
         row = tokens[point * (count + 1):(point + 1) * (count + 1)]
         for name, token in zip(names, row[1:]):
-            data[name].append(spice.number(spice.Run(path.stem, "", path.parent), point, token))
+            data[name].append(spice.number(run, point, token))
     return data
 
 
@@ -347,7 +357,7 @@ def noise_shares(sizing, data, code=None):
         else:
             names = [key for key in data if key.startswith(f"onoise.m.x{element.name.lower()}_")
                      and key.count(".") == 3]
-            expected = element.count * (element.unit.nf if element.unit.nf > 1 else 1)
+            expected = element.count * element.unit.nf
             if len(names) != expected:
                 raise spice.SpiceError(f"the noise output holds {len(names)} contributions of {element.name}, "
                                        f"{expected} expected")

@@ -4,7 +4,7 @@ import math
 import re
 from dataclasses import dataclass
 
-from fukrel import FukrelError, block, geometry, reference
+from fukrel import FukrelError, geometry, reference
 
 CODES = 64
 TRIM_CURRENT = 10e-6
@@ -144,8 +144,7 @@ def carry_steps(base, unit_sigma):
 
 def device_footprint(unit, kit, nf=1):
     """Area (um2) of one device with its share of the spacing around it."""
-    candidate = geometry.Candidate(unit.device, unit.l, round(unit.w / unit.nf, 4), unit.nf)
-    shape = geometry.compute(candidate, kit)
+    shape = geometry.compute(unit.candidate(), kit)
     length = unit.nf * unit.l + (unit.nf - 1) * shape.inner_length + 2 * shape.end_length
     width = unit.w / unit.nf
     return (length + 2 * DEVICE_MARGIN) * (width + POLY_PAD + 2 * DEVICE_MARGIN)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from fukrel import FukrelError, block, characterise, geometry, grid, spice, spread
+from fukrel import FukrelError, block, characterise, grid, spice, spread
 
 ROOT = Path(__file__).resolve().parent.parent
 CACHE = ROOT / "build" / "reference"
@@ -31,9 +31,10 @@ RESISTOR_SHEET = {"nom": "parameters_res_nom.spice", "low": "parameters_res_low.
 MODES = ("simulated", "card")
 
 # Series devices sit in the drains of the PMOS units with their gates on VSS,
-# so they act as cascodes whose own noise and drop the model leaves out. The
-# start-up branch is off and the compensation only loads xd, so neither
-# enters the model. The chain .noise run keeps all of them.
+# so they act as cascodes whose own noise the model leaves out, while the
+# headroom counts their drop. The start-up branch is off and the compensation
+# only loads xd, so neither enters the model. The chain .noise run keeps all
+# of them.
 LEFT_OUT = {"startup", "MC"}
 
 
@@ -75,15 +76,14 @@ def corner_by_name(name, path=LIMITS):
 # Device tables
 
 
-def table_candidate(unit):
-    return geometry.Candidate(unit.device, unit.l, round(unit.w / unit.nf, 4), unit.nf)
-
-
 class Tables:
     """Device tables of the unit devices, interpolated in the log of the current."""
 
     FIELDS = ("vgs", "gm", "gmbs", "gds", "vdsat", "cgs", "cgd", "cdb", "thermal", "flicker_100", "flicker_1k",
               "sigma_id")
+
+    # voltages and capacitances are interpolated as they are, the rest in their log
+    LINEAR = ("vgs", "vdsat", "cgs", "cgd", "cdb")
 
     def __init__(self, records):
         at = {name: index for index, name in enumerate(characterise.COLUMNS)}
@@ -96,11 +96,13 @@ class Tables:
         for key, found in rows.items():
             found.sort(key=lambda record: record[at["current"]])
             currents = np.array([record[at["id"]] for record in found])
-            self.curves[key] = (np.log(currents),
-                                {name: np.array([record[at[name]] for record in found]) for name in self.FIELDS})
+            columns = {name: np.array([record[at[name]] for record in found]) for name in self.FIELDS}
+            self.curves[key] = (np.log(currents), columns,
+                                {name: column if name in self.LINEAR else np.log(np.maximum(column, 1e-300))
+                                 for name, column in columns.items()})
 
     def curve(self, unit, corner, temp):
-        candidate = table_candidate(unit)
+        candidate = unit.candidate()
         key = (candidate.device, candidate.l, candidate.finger_width, candidate.nf, corner, float(temp))
         if key not in self.curves:
             raise ModelError(f"no device table for {candidate.name} at {corner}, {temp:g} C")
@@ -108,24 +110,22 @@ class Tables:
 
     def current_at(self, unit, corner, temp, vgs):
         """Return the current per unit at a gate-source voltage, from the same table."""
-        candidate, logs, values = self.curve(unit, corner, temp)
+        candidate, logs, values, _ = self.curve(unit, corner, temp)
         if not values["vgs"][0] <= vgs <= values["vgs"][-1]:
             raise ModelError(f"{candidate.name} at {corner}, {temp:g} C: VGS {vgs:.3f} V is outside the table, "
                              f"{values['vgs'][0]:.3f} V to {values['vgs'][-1]:.3f} V")
         return math.exp(float(np.interp(vgs, values["vgs"], logs)))
 
     def at(self, unit, corner, temp, current):
-        candidate, logs, values = self.curve(unit, corner, temp)
+        candidate, logs, _, interpolated = self.curve(unit, corner, temp)
         if not np.isfinite(current) or current <= 0 or not logs[0] <= math.log(current) <= logs[-1]:
             raise ModelError(f"{candidate.name} at {corner}, {temp:g} C: {current:.3g} A per unit is outside "
                              f"the table, {math.exp(logs[0]):.3g} A to {math.exp(logs[-1]):.3g} A")
         point = math.log(current)
         result = {}
-        for name, column in values.items():
-            if name in ("vgs", "vdsat", "cgs", "cgd", "cdb"):
-                result[name] = float(np.interp(point, logs, column))
-            else:
-                result[name] = float(np.exp(np.interp(point, logs, np.log(np.maximum(column, 1e-300)))))
+        for name, column in interpolated.items():
+            value = float(np.interp(point, logs, column))
+            result[name] = value if name in self.LINEAR else math.exp(value)
         return result
 
 
@@ -146,7 +146,7 @@ def build_tables(units, corners, kit, jobs=None, cache=CACHE, temperatures=TEMPE
     """Characterise every unit at its table currents, one process a corner and current range."""
     ranges = {}
     for unit in units:
-        candidate = table_candidate(unit)
+        candidate = unit.candidate()
         found = ranges.setdefault(table_currents(unit), [])
         if candidate not in found:
             found.append(candidate)
@@ -283,12 +283,10 @@ def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=
     ratios = (counts["mp1"] / counts["mn1"], counts["mp2"] / counts["mn2"], counts["mp3"] / counts["ma"], 1.0)
     low = max(logs[0] - math.log(min(ratios)), pmos_logs[0]) + 0.01
     high = min(logs[-1] - math.log(max(ratios)), pmos_logs[-1]) - 0.01
+    if loop(low) * loop(high) > 0:
+        raise ModelError(f"the core has no operating point inside the tables at {corner.name}, {temp:g} C")
     try:
-        if loop(low) * loop(high) > 0:
-            raise ModelError(f"the core has no operating point inside the tables at {corner.name}, {temp:g} C")
         unit_current = math.exp(optimize.brentq(loop, low, high, xtol=1e-12))
-    except ModelError:
-        raise
     except (ValueError, RuntimeError) as exc:
         raise ModelError(f"the loop equation of the core does not solve at {corner.name}, {temp:g} C ({exc})") from None
 
