@@ -54,7 +54,8 @@ def compare(netlist, kit):
 def core_candidates(sizing):
     """Candidates of the units of fukrel_core by (model, finger width, L), with the MNC wired with inner drains."""
     found = {}
-    for section in ("nmos_unit", "pmos_unit", "series_unit", "compensation", "startup", "startup_pullup", "startup_cutoff"):
+    for section in ("nmos_unit", "ma_unit", "pmos_unit", "series_unit", "compensation", "startup", "startup_pullup",
+                    "startup_cutoff"):
         unit = sizing.units[section]
         finger = round(unit.w / unit.nf, 4)
         drains = "inner" if unit.nf > 1 else "shared"

@@ -11,6 +11,7 @@ PREFIX = "sky130_fd_pr__"
 SECTIONS = {
     "core": ({"variant", "k"}, True),
     "nmos_unit": ({"model", "w", "l"}, True),
+    "ma_unit": ({"model", "w", "l"}, False),
     "pmos_unit": ({"model", "w", "l"}, True),
     "series_unit": ({"model", "w", "l"}, True),
     "units": ({"mn1", "mn2", "ma", "mp1", "mp2", "mp3", "nmos_dummies", "pmos_dummies", "series_dummies"}, True),
@@ -28,6 +29,8 @@ SECTIONS = {
 }
 VARIANT = "replica_degenerated_diode"
 CODE_BITS = 6
+PMOS_LMIN = 0.35
+CORE_GROUPS = ("mn1", "mn2", "ma", "mp1", "mp2", "mp3")
 
 
 class SizingError(FukrelError):
@@ -133,10 +136,16 @@ def load(path):
     sizing = Sizing(str(path), data)
     if data["core"]["variant"] != VARIANT:
         raise SizingError(f"{path}: [core] variant {data['core']['variant']!r} is not {VARIANT}")
-    for section in ("nmos_unit", "pmos_unit", "series_unit", "compensation", "startup", "startup_pullup",
+    for section in ("nmos_unit", "ma_unit", "pmos_unit", "series_unit", "compensation", "startup", "startup_pullup",
                     "startup_cutoff", "mirror_unit", "dac_unit"):
         if section in data:
             sizing.units[section] = _unit(path, data, section)
+    sizing.units.setdefault("ma_unit", sizing.units["nmos_unit"])
+    for section in ("pmos_unit", "series_unit", "dac_unit"):
+        unit = sizing.units.get(section)
+        if unit is not None and unit.device.startswith("pfet") and unit.l < PMOS_LMIN:
+            raise SizingError(f"{path}: [{section}] l = {unit.l:g} um, but every PMOS unit on PG needs L of at "
+                              f"least {PMOS_LMIN:g} um")
     for key in SECTIONS["units"][0]:
         sizing.counts[key] = _number(path, "units", key, data["units"][key], int)
     for section, keys in (("resistor", ("segments", "dummies")), ("compensation", ("devices",)),
@@ -155,9 +164,10 @@ def load(path):
                                                _number(path, "mirror_resistor", "l", mirror["l"], float))
 
     # check the counts that the topology needs
-    for key in ("mn1", "mn2", "ma", "mp1", "mp2", "mp3"):
+    for key in CORE_GROUPS:
         if sizing.counts[key] < 1:
-            raise SizingError(f"{path}: [units] {key} must be at least 1")
+            raise SizingError(f"{path}: [units] {key} = {sizing.counts[key]}, but every group of the core needs at "
+                              f"least one unit, so no ratio of the core may be zero")
     if abs(sizing.k - data["core"]["k"]) > 1e-9:
         raise SizingError(f"{path}: [core] k = {data['core']['k']} but the units give "
                           f"mn2 mp1 / (mn1 mp2) = {sizing.k:g}")
@@ -188,7 +198,7 @@ def elements(sizing, code=None, switched=False, outputs=1):
         Element("MS2", "MS2", "series", series, ("NG", "VSS", "ps2", "VDD"), counts["mp2"]),
         Element("MN1", "MN1", "mos", nmos, ("xd", "NG", "VSS", "VSS"), counts["mn1"]),
         Element("MN2", "MN2", "mos", nmos, ("NG", "NG", "ns", "VSS"), counts["mn2"]),
-        Element("MA", "MA", "mos", nmos, ("PG", "xd", "VSS", "VSS"), counts["ma"]),
+        Element("MA", "MA", "mos", units["ma_unit"], ("PG", "xd", "VSS", "VSS"), counts["ma"]),
         Element("R", "R", "resistor", units["resistor"], ("ns", "VSS"), counts["segments"]),
         Element("MC", "MC", "capacitor", units["compensation"], ("VSS", "xd", "VSS", "VSS"), counts["compensation_devices"]),
         Element("MSU", "startup", "mos", units["startup"], ("VDD", "su", "xd", "VSS")),
@@ -197,10 +207,12 @@ def elements(sizing, code=None, switched=False, outputs=1):
         Element("MNC", "startup", "mos", units["startup_cutoff"], ("su", "NG", "VSS", "VSS")),
     ]
     if not sizing.full:
-        found += [
-            Element("MPO", "copy", "mos", pmos, ("cs", "PG", "VDD", "VDD")),
-            Element("MSO", "copy", "series", series, ("OUT0", "VSS", "cs", "VDD")),
-        ]
+        for leg in range(outputs):
+            suffix = "" if leg == 0 else str(leg)
+            found += [
+                Element(f"MPO{suffix}", f"copy{suffix}", "mos", pmos, (f"cs{suffix}", "PG", "VDD", "VDD")),
+                Element(f"MSO{suffix}", f"copy{suffix}", "series", series, (f"OUT{leg}", "VSS", f"cs{suffix}", "VDD")),
+            ]
         return found
 
     # trim DAC at the code, its series switches on, then MNX and MNO0
@@ -233,6 +245,8 @@ def elements(sizing, code=None, switched=False, outputs=1):
 
 # Chain netlist
 
+NODESET = ".nodeset v(PG)=0.6 v(NG)=0.5 v(xd)=0.5 v(su)=0"
+
 
 def instance_name(element, unit, finger):
     return f"{element.name}_{unit}_{finger}".lower()
@@ -260,7 +274,69 @@ def chain_devices(sizing, kit, code=None, switched=False, outputs=1):
     return lines
 
 
-def chain_netlist(sizing, kit, library, temp, vdd, code=None, out_voltage=None):
+def segments(sizing, code=None, outputs=1):
+    """Every resistor segment of the chain as (group, name, first node, second node)."""
+    found = []
+    for element in elements(sizing, code, outputs=outputs):
+        if element.kind != "resistor":
+            continue
+        stem = element.name.lower()
+        nodes = [element.nodes[0]] + [f"{stem}_{index}" for index in range(1, element.count)] + [element.nodes[1]]
+        found += [(element.group, f"{stem}_{index}", nodes[index], nodes[index + 1]) for index in range(element.count)]
+    return found
+
+
+def body_noise_lines(found):
+    """Netlist and control lines that add back the thermal noise of the res_xhigh_po bodies of segments().
+
+    ngspice gives the body no noise, because its value is an expression of its
+    own voltage. Each segment gets a plain resistor of the body's value at the
+    operating point, shorted by a sense source, whose noise current a CCCS puts
+    back. The CCCS must sit across the segment's terminals, because no element
+    can reach the nodes inside the kit's subcircuit, so its gain is R_body /
+    R_segment, which is the same source seen from the terminals.
+    """
+    netlist, control = ["* body noise copies"], []
+    for _, name, first, second in found:
+        netlist += [f"Rnb_{name} nb_{name} 0 1k", f"Vnb_{name} nb_{name} 0 0", f"Fnb_{name} {first} {second} Vnb_{name} 1"]
+        path = f"x{name}.x0"
+        control += [f"let i_{name} = @r.{path}.rend1[i]",
+                    f"let body_{name} = abs((v({path}.t1) - v({path}.t2)) / i_{name})",
+                    f"let whole_{name} = abs((v({first}) - v({second})) / i_{name})",
+                    f"let ratio_{name} = body_{name} / whole_{name}",
+                    f"alter rnb_{name} = $&body_{name}", f"alter fnb_{name} gain = $&ratio_{name}",
+                    f"echo FUKREL body {name} $&body_{name} $&whole_{name}"]
+    return netlist, control
+
+
+def body_check(kit, library, temp, unit, folder, drop=0.1):
+    """Run one segment with both terminals held and return its body and whole resistance, the noise
+    current that the body copy adds at a terminal (A2/Hz) and 4kT R_body / R_segment^2 by hand."""
+    from fukrel import spice
+
+    netlist, control = body_noise_lines([("R", "r_0", "a", "VSS")])
+    lines = [f"* res_xhigh_po body noise at {library}, {temp:g} C", f".lib {kit.model_lib} {library}", "",
+             f"Vdrive top 0 dc {drop:g} ac 1", "Vss VSS 0 0", "Vsense top a 0", "Hout nout 0 Vsense 1",
+             f"Xr_0 a VSS VSS {PREFIX}{unit.device} l={unit.l:g}", ""] + netlist
+    lines += ["", ".control", f"option temp={temp:g}", "op"] + control
+    lines += ["noise v(nout) vdrive lin 2 100 1000 1", "setplot previous", "set filetype=ascii", "write body_noise.raw",
+              f"echo {spice.END_MARKER}", "quit", ".endc", ".end", ""]
+    run = spice.Run("body", "\n".join(lines), Path(folder))
+    (Path(folder) / "body_noise.raw").unlink(missing_ok=True)
+    text = spice.execute(run)
+    found = [fields for key, fields, _ in spice.results(run, text) if key == "body"]
+    if len(found) != 1 or len(found[0]) != 3:
+        raise spice.SpiceError(f"{run.log}: no body line")
+    body, whole = (spice.number(run, 0, token) for token in found[0][1:])
+    data = read_raw(Path(folder) / "body_noise.raw")
+    if "onoise_rnb_r_0" not in data:
+        raise spice.SpiceError(f"{run.log}: the noise output has no body copy")
+    added = data["onoise_rnb_r_0"][0] ** 2
+    hand = 4 * 1.380649e-23 * (temp + 273.15) * body / whole ** 2
+    return body, whole, added, hand
+
+
+def chain_netlist(sizing, kit, library, temp, vdd, code=None, out_voltage=None, nodes=None):
     """Type out the chain as an ngspice deck whose .noise output is the current of OUT0."""
     from fukrel import spice
 
@@ -270,14 +346,71 @@ def chain_netlist(sizing, kit, library, temp, vdd, code=None, out_voltage=None):
              f"Vdd VDD 0 dc {vdd:g} ac 1", "Vss VSS 0 0", f"Vout OUT0_held 0 {out_voltage:g}",
              "Vsense OUT0_held OUT0 0", "Hout nout 0 Vsense 1", ""]
     lines += chain_devices(sizing, kit, code)
-    lines.append("")
-    lines += [".nodeset v(PG)=0.6 v(NG)=0.5 v(xd)=0.5 v(su)=0", "",
+    body_netlist, body_control = body_noise_lines(segments(sizing, code))
+    lines += [""] + body_netlist + [""]
+    lines += [nodeset(nodes), "",
               ".control", f"option temp={temp:g}", "op",
               "echo FUKREL out_current $&i(vsense)",
-              "echo FUKREL nodes $&v(PG) $&v(NG) $&v(xd) $&v(ns)",
-              "noise v(nout) vdd lin 2 100 1000 1", "setplot previous", "set filetype=ascii",
+              "echo FUKREL nodes $&v(PG) $&v(NG) $&v(xd) $&v(ns)"]
+    lines += body_control
+    lines += ["noise v(nout) vdd lin 2 100 1000 1", "setplot previous", "set filetype=ascii",
               "write chain_noise.raw", f"echo {spice.END_MARKER}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+STARTS = ("PG", "NG", "xd", "ns")
+
+
+def nodeset(nodes=None):
+    """The nodeset line of the chain, from the core's node voltages where they are given."""
+    if not nodes:
+        return NODESET
+    return ".nodeset " + " ".join(f"v({name})={nodes[name]:.4f}" for name in STARTS) + " v(su)=0"
+
+
+def headroom_netlist(sizing, kit, library, temp, vdd, code=None, out_voltage=None, nodes=None):
+    """Type out the chain at one supply and print |VDS| and |VDSAT| of the first finger of every group."""
+    from fukrel import spice
+
+    out_voltage = (0.4 if sizing.full else 0.5) if out_voltage is None else out_voltage
+    lines = [f"* fukrel chain headroom of {Path(sizing.source).name} at {library}, {temp:g} C, {vdd:g} V",
+             f".lib {kit.model_lib} {library}", "",
+             f"Vdd VDD 0 {vdd:g}", "Vss VSS 0 0", f"Vout OUT0_held 0 {out_voltage:g}", "Vsense OUT0_held OUT0 0", ""]
+    lines += chain_devices(sizing, kit, code)
+    lines += ["", nodeset(nodes), "", ".control", f"option temp={temp:g}", "op", "echo FUKREL out_current $&i(vsense)"]
+    for element in elements(sizing, code):
+        if element.kind not in ("mos", "series"):
+            continue
+        model = kit.device(element.unit.device).model
+        device = f"@m.x{instance_name(element, 0, 0)}.m{model}"
+        stem = element.name.lower()
+        lines += [f"let vds_{stem} = abs({device}[vds])", f"let vdsat_{stem} = abs({device}[vdsat])",
+                  f"echo FUKREL device {element.name} $&vds_{stem} $&vdsat_{stem}"]
+    lines += [f"echo {spice.END_MARKER}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_headroom(sizing, kit, library, temp, vdd, folder, code=None, nodes=None):
+    """Run the chain's operating point and return VDS - VDSAT of every group's first finger (V).
+
+    Nodes, where given, start the operating point, as the model's voltages can.
+    """
+    from fukrel import spice
+
+    run = spice.Run("headroom", headroom_netlist(sizing, kit, library, temp, vdd, code, nodes=nodes), Path(folder))
+    text = spice.execute(run)
+    margins = {}
+    for key, fields, line in spice.results(run, text):
+        if key != "device":
+            continue
+        if len(fields) != 3:
+            raise spice.SpiceError(f"{run.log}: line {line}: garbled device line")
+        margins[fields[0]] = spice.number(run, line, fields[1]) - spice.number(run, line, fields[2])
+    expected = [element.name for element in elements(sizing, code) if element.kind in ("mos", "series")]
+    missing = [name for name in expected if name not in margins]
+    if missing:
+        raise spice.SpiceError(f"{run.log}: no operating point of {', '.join(missing)}")
+    return margins
 
 
 def switch_gates(code, vdd):
@@ -286,21 +419,48 @@ def switch_gates(code, vdd):
 
 
 def mismatch_netlist(sizing, kit, seed, temp=27.0, vdd=1.2, codes=(31, 32)):
-    """A chain with two output legs and every DAC leg in the mismatch corner, run at each code in turn."""
+    """A chain with two output legs in the mismatch corner, run at each code in turn.
+
+    A block sizing switches every DAC leg with its own gate node. A sizing of the
+    core alone has no code, so its two PMOS copies of PG are run once, as code 0.
+    """
     from fukrel import spice
 
     lines = [f"* fukrel chain of {Path(sizing.source).name}, mismatch sample {seed}", f".lib {kit.model_lib} tt_mm",
              f".option seed={seed}", "", f"Vdd VDD 0 {vdd:g}", "Vss VSS 0 0"]
+    out_voltage = 0.6 if sizing.full else 0.5
     for leg in range(2):
-        lines += [f"Vout{leg} OUT{leg}_held 0 0.6", f"Vsense{leg} OUT{leg}_held OUT{leg} 0"]
-    lines += [f"Vsw{bit} sw{bit} 0 {gate:g}" for bit, gate in enumerate(switch_gates(codes[0], vdd))]
-    lines += chain_devices(sizing, kit, switched=True, outputs=2)
-    lines += ["", ".nodeset v(PG)=0.6 v(NG)=0.5 v(xd)=0.5 v(su)=0", "", ".control", f"option temp={temp:g}"]
+        lines += [f"Vout{leg} OUT{leg}_held 0 {out_voltage:g}", f"Vsense{leg} OUT{leg}_held OUT{leg} 0"]
+    if sizing.full:
+        lines += [f"Vsw{bit} sw{bit} 0 {gate:g}" for bit, gate in enumerate(switch_gates(codes[0], vdd))]
+    else:
+        codes = (0,)
+    lines += chain_devices(sizing, kit, switched=sizing.full, outputs=2)
+    lines += ["", NODESET, "", ".control", f"option temp={temp:g}"]
     for code in codes:
-        lines += [f"alter vsw{bit} dc = {gate:g}" for bit, gate in enumerate(switch_gates(code, vdd))]
+        if sizing.full:
+            lines += [f"alter vsw{bit} dc = {gate:g}" for bit, gate in enumerate(switch_gates(code, vdd))]
         lines += ["op", f"echo FUKREL code {code} $&i(vsense0) $&i(vsense1)"]
     lines += [f"echo {spice.END_MARKER}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def run_mismatch(sizing, kit, seeds, folder, jobs=1):
+    """Run the two-leg chain once a seed and return, for each seed, OUT0 and OUT1 (A) at every code."""
+    from fukrel import spice
+
+    runs = [spice.Run(f"sample{seed}", mismatch_netlist(sizing, kit, seed), Path(folder) / f"sample{seed}")
+            for seed in seeds]
+    logs = spice.execute_all(runs, jobs, say=lambda line: None)
+    samples = []
+    for run in runs:
+        found = {}
+        for key, fields, line in spice.results(run, logs[run.name]):
+            if key != "code" or len(fields) != 3:
+                raise spice.SpiceError(f"{run.log}: line {line}: garbled result")
+            found[int(fields[0])] = tuple(abs(spice.number(run, line, token)) for token in fields[1:])
+        samples.append(found)
+    return samples
 
 
 # Chain .noise
@@ -337,7 +497,11 @@ def read_raw(path):
 
 
 def noise_shares(sizing, data, code=None):
-    """Return each group's flicker and thermal noise (A2/Hz at 100 Hz and 1 kHz) from the chain's vectors."""
+    """Return each group's flicker, thermal and added body noise (A2/Hz at 100 Hz and 1 kHz) from the chain's vectors.
+
+    The body noise of a resistor group is the part of its thermal noise that the
+    copies of body_noise_lines add back.
+    """
     from fukrel import spice
 
     shares = {}
@@ -345,15 +509,22 @@ def noise_shares(sizing, data, code=None):
     for element in elements(sizing, code):
         flicker = [0.0, 0.0]
         device = [0.0, 0.0]
+        body = [0.0, 0.0]
         if element.kind == "resistor":
-            keys = [f"onoise_r.x{element.name.lower()}_{index}.x0.{part}"
-                    for index in range(element.count) for part in ("rend1", "rend2", "rbody")]
+            stems = [f"{element.name.lower()}_{index}" for index in range(element.count)]
+            keys = [f"onoise_r.x{stem}.x0.{part}" for stem in stems for part in ("rend1", "rend2", "rbody")]
             found = [key for key in keys if key in data]
             if not found:
                 raise spice.SpiceError(f"the noise output has no contribution of {element.name}")
             for key in found:
                 device = [a + b ** 2 for a, b in zip(device, data[key])]
                 flicker = [a + b ** 2 for a, b in zip(flicker, data.get(f"{key}_1overf", [0.0, 0.0]))]
+            for stem in stems:
+                key = f"onoise_rnb_{stem}"
+                if key not in data:
+                    raise spice.SpiceError(f"the noise output has no body copy of segment {stem}")
+                body = [a + b ** 2 for a, b in zip(body, data[key])]
+            device = [a + b for a, b in zip(device, body)]
         else:
             names = [key for key in data if key.startswith(f"onoise.m.x{element.name.lower()}_")
                      and key.count(".") == 3]
@@ -366,9 +537,10 @@ def noise_shares(sizing, data, code=None):
                     raise spice.SpiceError(f"the noise output lacks the flicker part of {key}")
                 device = [a + b ** 2 for a, b in zip(device, data[key])]
                 flicker = [a + b ** 2 for a, b in zip(flicker, data[f"{key}.1overf"])]
-        share = shares.setdefault(element.group, {"flicker": [0.0, 0.0], "thermal": [0.0, 0.0]})
+        share = shares.setdefault(element.group, {"flicker": [0.0, 0.0], "thermal": [0.0, 0.0], "body": [0.0, 0.0]})
         share["flicker"] = [a + b for a, b in zip(share["flicker"], flicker)]
         share["thermal"] = [a + b - c for a, b, c in zip(share["thermal"], device, flicker)]
+        share["body"] = [a + b for a, b in zip(share["body"], body)]
     summed = [sum(share["flicker"][f] + share["thermal"][f] for share in shares.values()) for f in range(2)]
     for f in range(2):
         if abs(summed[f] - total[f]) > 1e-3 * total[f]:
@@ -383,22 +555,38 @@ class ChainNoise:
     rel_flicker: tuple
     rel_thermal: tuple
     shares: dict
+    rel_body: tuple = (0.0, 0.0)
+    bodies: dict = field(default_factory=dict)
 
 
-def run_chain(sizing, kit, library, temp, vdd, folder, code=None):
-    """Run .noise on the chain and return the relative noise of OUT0 with each group's part."""
+def run_chain(sizing, kit, library, temp, vdd, folder, code=None, nodes=None):
+    """Run .noise on the chain and return the relative noise of OUT0 with each group's part.
+
+    Nodes, where given, start the operating point, as the model's voltages can.
+    """
     from fukrel import spice
 
-    run = spice.Run("chain", chain_netlist(sizing, kit, library, temp, vdd, code), Path(folder))
+    run = spice.Run("chain", chain_netlist(sizing, kit, library, temp, vdd, code, nodes=nodes), Path(folder))
     (Path(folder) / "chain_noise.raw").unlink(missing_ok=True)
     text = spice.execute(run)
-    values = {key: fields for key, fields, _ in spice.results(run, text)}
+    values, bodies = {}, {}
+    for key, fields, line in spice.results(run, text):
+        if key == "body":
+            if len(fields) != 3:
+                raise spice.SpiceError(f"{run.log}: line {line}: garbled body line")
+            bodies[fields[0]] = (spice.number(run, line, fields[1]), spice.number(run, line, fields[2]))
+        else:
+            values[key] = fields
     if "out_current" not in values:
         raise spice.SpiceError(f"{run.log}: no output current")
+    missing = [name for _, name, _, _ in segments(sizing, code) if name not in bodies]
+    if missing:
+        raise spice.SpiceError(f"{run.log}: no body value of segment(s) {', '.join(missing)}")
     current = abs(spice.number(run, 0, values["out_current"][0]))
     total, shares = noise_shares(sizing, read_raw(Path(folder) / "chain_noise.raw"), code)
     relative = {group: {part: [value / current ** 2 for value in parts[part]] for part in parts}
                 for group, parts in shares.items()}
     flicker = tuple(sum(parts["flicker"][f] for parts in relative.values()) for f in range(2))
     thermal = tuple(sum(parts["thermal"][f] for parts in relative.values()) for f in range(2))
-    return ChainNoise(current, tuple(value / current ** 2 for value in total), flicker, thermal, relative)
+    body = tuple(sum(parts["body"][f] for parts in relative.values()) for f in range(2))
+    return ChainNoise(current, tuple(value / current ** 2 for value in total), flicker, thermal, relative, body, bodies)

@@ -82,6 +82,25 @@ def output_sigma(circuit, kit, sizing, groups=None):
     return math.sqrt(total) / circuit.out_current
 
 
+def sigma_bounds(samples, confidence=0.95):
+    """Ratios of a sample sigma to the true sigma that a chi-square test of the samples accepts."""
+    from scipy import stats
+
+    if samples < 2:
+        raise BudgetError(f"{samples} sample(s) give no sigma")
+    freedom = samples - 1
+    return tuple(math.sqrt(stats.chi2.ppf(tail, freedom) / freedom)
+                 for tail in ((1 - confidence) / 2, (1 + confidence) / 2))
+
+
+def sigma_agrees(model, sampled, samples, confidence=0.95):
+    """Whether a sample sigma is within the chi-square bounds about the model's sigma."""
+    if not model > 0 or not sampled >= 0:
+        raise BudgetError(f"sigma {model!r} against {sampled!r} cannot be compared")
+    low, high = sigma_bounds(samples, confidence)
+    return low <= sampled / model <= high
+
+
 # Line, trim and carry
 
 
@@ -153,7 +172,8 @@ def device_footprint(unit, kit, nf=1):
 def area(sizing, kit):
     """Layout area estimate: every device and dummy with its spacing, plus a ring round the n-well and p blocks."""
     counts, units = sizing.counts, sizing.units
-    nmos = device_footprint(units["nmos_unit"], kit) * (counts["mn1"] + counts["mn2"] + counts["ma"] + counts["nmos_dummies"])
+    nmos = (device_footprint(units["nmos_unit"], kit) * (counts["mn1"] + counts["mn2"] + counts["nmos_dummies"])
+            + device_footprint(units["ma_unit"], kit) * counts["ma"])
     pmos = device_footprint(units["pmos_unit"], kit) * (counts["mp1"] + counts["mp2"] + counts["mp3"] + counts["pmos_dummies"])
     series = device_footprint(units["series_unit"], kit) * (counts["mp1"] + counts["mp2"] + counts["series_dummies"])
     other = (device_footprint(units["compensation"], kit) * counts["compensation_devices"]
@@ -171,6 +191,33 @@ def area(sizing, kit):
     # a ring round each of the three blocks
     blocks = [nmos, pmos + series, other]
     return sum(blocks) + sum(4 * RING * math.sqrt(part) + 4 * RING * RING for part in blocks)
+
+
+# Headroom
+
+
+def headroom_points(sizing, tables, values, card, corners, codes=None, temperatures=reference.TEMPERATURES, vdd=LOW):
+    """VDS - VDSAT of every group at the low supply, at every corner, temperature and resistor mode.
+
+    A block sizing is taken at each corner's code from codes, or at its own code.
+    """
+    points = []
+    for corner in corners:
+        for temp in temperatures:
+            for mode in reference.MODES:
+                code = (codes or {}).get((corner.name, mode))
+                point = reference.biased(sizing, tables, values, card, corner, temp, vdd, mode, code)
+                where = f"{corner.name}, {temp:g} C, {mode} resistance, {vdd:g} V"
+                for group, margin in reference.headroom_margins(sizing, tables, corner, temp, vdd, point.voltages,
+                                                                point.currents).items():
+                    points.append((margin, f"{group} at {where}"))
+    return points
+
+
+def least_headroom(points):
+    """The least VDS - VDSAT of the points, as a Figure against the headroom limit."""
+    least = extreme(points, min)
+    return Figure("headroom_mv", least[0] * 1e3, HEADROOM * 1e3, "min", least[1])
 
 
 # Command line
@@ -202,7 +249,7 @@ def budget(sizing, kit, tables, values, card, corners):
     figures.append(Figure(name, sigma * 100, math.inf, "max", "tt, 27 C"))
 
     # mismatch, line, headroom and quiescent current over every corner and temperature, biased once a point
-    spreads, leg_spreads, lines, margins, quiescent = [], [], [], [], []
+    spreads, leg_spreads, lines, quiescent = [], [], [], []
     counts = sizing.counts
     for corner in corners:
         for temp in reference.TEMPERATURES:
@@ -213,27 +260,24 @@ def budget(sizing, kit, tables, values, card, corners):
                 spreads.append((output_sigma(point, kit, sizing) * 100, where))
                 if sizing.full:
                     leg_spreads.append((math.sqrt(2) * output_sigma(point, kit, sizing, {"MNO0", "RO"}) * 100, where))
+                if not sizing.full:
+                    leg_spreads.append((math.sqrt(2) * output_sigma(point, kit, sizing, {"copy"}) * 100, where))
                 change = line(point)
                 lines.append((abs(change), change, where))
-                low = reference.biased(sizing, tables, values, card, corner, temp, LOW, mode, code)
-                for group, margin in reference.headroom_margins(sizing, tables, corner, temp, LOW, low.voltages,
-                                                                low.currents).items():
-                    margins.append((margin, f"{group} at {where}, {LOW:g} V"))
                 drawn = (counts["mp1"] + counts["mp2"] + counts["mp3"]) * point.unit_current
                 if sizing.full:
                     drawn += sizing.dac_units(code) * point.currents["MD"]
                 quiescent.append((drawn, where))
     most = extreme(spreads, max)
     figures.append(Figure(f"{name}_worst", most[0], math.inf, "max", most[1]))
-    if sizing.full:
-        most = extreme(leg_spreads, max)
-        figures.append(Figure("leg_ratio_sigma_pct", most[0], LEG_RATIO_LIMIT, "max", most[1]))
+    most = extreme(leg_spreads, max)
+    legs_where = most[1] if sizing.full else f"{most[1]}, two PMOS copies of PG"
+    figures.append(Figure("leg_ratio_sigma_pct", most[0], LEG_RATIO_LIMIT, "max", legs_where))
     worst_line = extreme(lines, max)
     figures.append(Figure("line_pct_per_v", worst_line[1], LINE_LIMIT, "max" if worst_line[1] >= 0 else "min", worst_line[2]))
     if worst_line[1] < 0:
         figures[-1].limit = -LINE_LIMIT
-    least = extreme(margins, min)
-    figures.append(Figure("headroom_mv", least[0] * 1e3, HEADROOM * 1e3, "min", least[1]))
+    figures.append(least_headroom(headroom_points(sizing, tables, values, card, corners, codes)))
     most = extreme(quiescent, max)
     figures.append(Figure("quiescent_ua", most[0] * 1e6, QUIESCENT_STRETCH * 1e6, "max", f"{most[1]} (stretch row)"))
 

@@ -5,19 +5,14 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from fukrel import FukrelError
-
-DRAINS = ("shared", "split", "inner")
+from fukrel import kit as kit_module
+from fukrel.kit import DRAINS, GeometryError
 
 # The project's layouts contact every gate at its top end only.
 GATE_ENDS = 1
 
 # Slack of the generator's own length comparisons
 EPSILON = 0.0005
-
-
-class GeometryError(FukrelError):
-    """A candidate that cannot be drawn."""
 
 
 @dataclass(frozen=True)
@@ -298,8 +293,6 @@ def add_arguments(parser):
 
 
 def command(args):
-    from fukrel import kit as kit_module
-
     if not args.device.startswith(MODEL_PREFIX):
         raise GeometryError(f"device '{args.device}' is not a model name of the form {MODEL_PREFIX}NAME")
     candidate = Candidate(args.device[len(MODEL_PREFIX):], args.l, args.finger_width, args.nf, args.extension,

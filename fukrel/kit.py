@@ -7,11 +7,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from fukrel import FukrelError, finite
-from fukrel.geometry import DRAINS, GeometryError
 
 KIT = "sky130A"
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
 PREFIX = "sky130_fd_pr__"
+DRAINS = ("shared", "split", "inner")
 
 # Tool limits, not kit rules. The project uses pfet_01v8_lvt only at L >= 0.35 um,
 # which is also where the kit's bins for it start, and caps the fingers of one
@@ -27,6 +27,10 @@ SLACK = 1e-9
 # Generator rules the geometry reads from the kit's device generator
 RULESET = ("diff_extension", "gate_to_diffcont", "contact_size", "diff_surround", "poly_surround",
            "gate_to_polycont", "gate_extension", "diff_poly_space")
+
+
+class GeometryError(FukrelError):
+    """A candidate that cannot be drawn."""
 
 
 class KitError(FukrelError):

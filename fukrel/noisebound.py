@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from fukrel import FukrelError, block, provenance, reference
+from fukrel import FukrelError, block, budget, provenance, reference
 
 ROOT = Path(__file__).resolve().parent.parent
 MARGIN_DB = 1.0
@@ -49,6 +49,7 @@ def sizing_data(base, values):
     nmos, pmos = NMOS_UNITS[values["nmos_unit"]], PMOS_UNITS[values["pmos_unit"]]
     dac, mirror = DAC_UNITS[values["dac_unit"]], NMOS_UNITS[values["mirror_unit"]]
     data["nmos_unit"].update(w=nmos[0], l=nmos[1])
+    data["ma_unit"] = dict(data["nmos_unit"])
     data["pmos_unit"].update(w=pmos[0], l=pmos[1])
     mn2 = values["k"] * values["mn1"] * values["mp2"]
     data["units"].update(mn1=values["mn1"], mn2=mn2, ma=values["ma"], mp1=1, mp2=values["mp2"], mp3=values["mp3"])
@@ -78,9 +79,9 @@ def with_output_leg(base, point, tables, values, card, nominal):
 
 def to_sizing(data, source="search point"):
     sizing = block.Sizing(source, data)
-    for section in ("nmos_unit", "pmos_unit", "series_unit", "compensation", "startup", "startup_pullup",
+    for section in ("nmos_unit", "ma_unit", "pmos_unit", "series_unit", "compensation", "startup", "startup_pullup",
                     "startup_cutoff", "mirror_unit", "dac_unit"):
-        table = data[section]
+        table = data.get(section, data["nmos_unit"] if section == "ma_unit" else None)
         sizing.units[section] = block.Unit(table["model"][len(block.PREFIX):], float(table["w"]), float(table["l"]),
                                            int(table.get("nf", 1)))
     for key, value in data["units"].items():
@@ -99,7 +100,7 @@ def gate_area(sizing, dummies=False):
     """Gate area (um2) of the core, every DAC unit and switch, and the four output legs."""
     units, counts = sizing.units, sizing.counts
     area = lambda name: units[name].w * units[name].l
-    total = (area("nmos_unit") * (counts["mn1"] + counts["mn2"] + counts["ma"])
+    total = (area("nmos_unit") * (counts["mn1"] + counts["mn2"]) + area("ma_unit") * counts["ma"]
              + area("pmos_unit") * (counts["mp1"] + counts["mp2"] + counts["mp3"])
              + area("series_unit") * (counts["mp1"] + counts["mp2"])
              + area("compensation") * counts["compensation_devices"])
@@ -133,15 +134,8 @@ def assess(sizing, tables, values, card, corners):
     if len(nominal) != 1:
         raise BoundError("the corners hold no tt point at 27 C")
 
-    # headroom at the low supply where the review places it, and the output legs everywhere
-    margins = []
-    for corner in corners:
-        if corner.name not in ("sf", "ss"):
-            continue
-        for mode in reference.MODES:
-            result = reference.evaluate(sizing, tables, values, card, corner, -40.0, LOW_SUPPLY, mode)
-            margins += [(margin, f"{group} at {corner.name}, -40 C, {LOW_SUPPLY:g} V, {mode} resistance")
-                        for group, margin in result.headroom.items()]
+    # headroom at the low supply at every corner, temperature and resistor mode, and the output legs everywhere
+    margins = budget.headroom_points(sizing, tables, values, card, corners)
     for result in results if sizing.full else ():
         margins.append((result.headroom["MNO0"], f"MNO0 at {result.corner}, {result.temp:g} C, {result.mode} resistance"))
     least = min(margins, key=lambda item: item[0])
@@ -216,7 +210,7 @@ def write_sizing(path, data, command, feasible=True):
     """Write a sizing file, saying which command made it."""
     verdict = "It meets every constraint of the search." if feasible else "It misses a constraint of the search."
     lines = ["# Noise bound sizing", f"# {provenance.stamp(command)} {verdict} Do not edit by hand.", ""]
-    order = ["tool", "core", "nmos_unit", "pmos_unit", "series_unit", "units", "resistor", "compensation",
+    order = ["tool", "core", "nmos_unit", "ma_unit", "pmos_unit", "series_unit", "units", "resistor", "compensation",
              "startup", "startup_pullup", "startup_cutoff", "dac", "dac_unit", "mirror_unit", "mirror", "mirror_resistor"]
     data = dict(data, tool={"made_by": command})
     for section in order:

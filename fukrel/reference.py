@@ -130,7 +130,7 @@ class Tables:
 
 
 def mos_units(sizing):
-    units = [sizing.units["nmos_unit"], sizing.units["pmos_unit"], sizing.units["series_unit"]]
+    units = [sizing.units["nmos_unit"], sizing.units["ma_unit"], sizing.units["pmos_unit"], sizing.units["series_unit"]]
     if sizing.full:
         units += [sizing.units["mirror_unit"], sizing.units.get("dac_unit", sizing.units["pmos_unit"])]
     return units
@@ -263,10 +263,18 @@ def _vgs_degenerated(tables, unit, corner, temp, current, drop):
     return values["vgs"] + values["gmbs"] / values["gm"] * drop
 
 
+SCAN_POINTS = 60
+PMOS_GROUPS = ("MP1", "MP2", "MP3")
+
+
 def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=None, code=None):
-    """Find the unit current of PG and every device current from the loop equation of the core."""
+    """Find the unit current of PG and every device current from the loop equation of the core.
+
+    The loop is scanned across every table that it reaches before it is solved,
+    so that a sizing with no intended state, or with more than one, is refused.
+    """
     counts = sizing.counts
-    nmos, pmos = sizing.units["nmos_unit"], sizing.units["pmos_unit"]
+    nmos, ma_unit, pmos = sizing.units["nmos_unit"], sizing.units["ma_unit"], sizing.units["pmos_unit"]
     process = corner.process
     total = resistance * counts["segments"]
 
@@ -278,21 +286,28 @@ def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=
                 - drop)
 
     # bracket the unit current inside the table of every group it feeds
-    logs = [math.log(value) for value in table_currents(nmos)]
-    pmos_logs = [math.log(value) for value in table_currents(pmos)]
-    ratios = (counts["mp1"] / counts["mn1"], counts["mp2"] / counts["mn2"], counts["mp3"] / counts["ma"], 1.0)
-    low = max(logs[0] - math.log(min(ratios)), pmos_logs[0]) + 0.01
-    high = min(logs[-1] - math.log(max(ratios)), pmos_logs[-1]) - 0.01
-    if loop(low) * loop(high) > 0:
-        raise ModelError(f"the core has no operating point inside the tables at {corner.name}, {temp:g} C")
+    feeds = ((nmos, counts["mp1"] / counts["mn1"]), (nmos, counts["mp2"] / counts["mn2"]),
+             (ma_unit, counts["mp3"] / counts["ma"]), (pmos, 1.0))
+    low = max(math.log(table_currents(unit)[0] / ratio) for unit, ratio in feeds) + 0.01
+    high = min(math.log(table_currents(unit)[-1] / ratio) for unit, ratio in feeds) - 0.01
+    where = f"{corner.name}, {temp:g} C, {vdd:g} V"
+    if not low < high:
+        raise ModelError(f"the unit ratios of the core leave no current that every table holds at {where}")
+    points = np.linspace(low, high, SCAN_POINTS)
+    signs = np.sign([loop(point) for point in points])
+    crossings = [index for index in range(SCAN_POINTS - 1) if signs[index] * signs[index + 1] < 0]
+    if not crossings:
+        raise ModelError(f"the core has no intended state inside the tables at {where}")
+    if len(crossings) > 1:
+        raise ModelError(f"the loop equation of the core has {len(crossings)} states inside the tables at {where}")
     try:
-        unit_current = math.exp(optimize.brentq(loop, low, high, xtol=1e-12))
+        unit_current = math.exp(optimize.brentq(loop, points[crossings[0]], points[crossings[0] + 1], xtol=1e-12))
     except (ValueError, RuntimeError) as exc:
-        raise ModelError(f"the loop equation of the core does not solve at {corner.name}, {temp:g} C ({exc})") from None
+        raise ModelError(f"the loop equation of the core does not solve at {where} ({exc})") from None
 
     # node voltages and device currents
     ng = tables.at(nmos, process, temp, counts["mp1"] * unit_current / counts["mn1"])["vgs"]
-    xd = tables.at(nmos, process, temp, counts["mp3"] * unit_current / counts["ma"])["vgs"]
+    xd = tables.at(ma_unit, process, temp, counts["mp3"] * unit_current / counts["ma"])["vgs"]
     pg = vdd - tables.at(pmos, process, temp, unit_current)["vgs"]
     ns = counts["mp2"] * unit_current * total
     voltages = {"VDD": vdd, "VSS": 0.0, "PG": pg, "NG": ng, "xd": xd, "ns": ns}
@@ -321,6 +336,16 @@ def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=
         out_current = math.exp(optimize.brentq(leg, low, high, xtol=1e-12))
         voltages.update(dx=dx, xs=input_drop, os=out_current * output_resistance)
         currents.update(MNX=dac_current / counts["mnx"], MNO=out_current / counts["mno"])
+
+    # refuse the state with the PMOS devices in triode, which the loop equation cannot see
+    margins = core_pmos_margins(sizing, tables, corner, temp, vdd, voltages, currents)
+    triode = {group: margin for group, margin in margins.items() if margin < 0}
+    if triode:
+        worst_group = min(triode, key=triode.get)
+        raise ModelError(f"the core lands in the state with the PMOS devices in triode at {where}: "
+                         + ", ".join(f"{group} at {margin * 1e3:.0f} mV of VDS - VDSAT"
+                                     for group, margin in sorted(triode.items(), key=lambda item: item[1]))
+                         + f" (worst {worst_group})")
     return unit_current, out_current, voltages, currents
 
 
@@ -528,16 +553,29 @@ def series_source(tables, unit, corner, temp, vdd, current, drain):
     return max((values["vgs"] + body * vdd) / (1 + body), drain)
 
 
-def headroom_margins(sizing, tables, corner, temp, vdd, voltages, currents, output_voltage=0.4):
-    """VDS - VDSAT of every group in the model, with the drop of the series devices, MNO at its lowest output."""
-    nmos, pmos, series = sizing.units["nmos_unit"], sizing.units["pmos_unit"], sizing.units["series_unit"]
+def core_pmos_margins(sizing, tables, corner, temp, vdd, voltages, currents):
+    """VDS - VDSAT of MP1, MP2 and MP3, with the drop of the series devices."""
+    pmos, series = sizing.units["pmos_unit"], sizing.units["series_unit"]
     v = voltages
-    # the series devices set the drains of the PMOS units and are switches, not held in saturation
     ps1 = series_source(tables, series, corner, temp, vdd, currents["MP1"], v["xd"])
     ps2 = series_source(tables, series, corner, temp, vdd, currents["MP2"], v["NG"])
-    drains = {"MN1": (nmos, v["xd"], "MN1"), "MN2": (nmos, v["NG"] - v["ns"], "MN2"), "MA": (nmos, v["PG"], "MA"),
-              "MP1": (pmos, vdd - ps1, "MP1"), "MP2": (pmos, vdd - ps2, "MP2"),
-              "MP3": (pmos, vdd - v["PG"], "MP3")}
+    drains = {"MP1": vdd - ps1, "MP2": vdd - ps2, "MP3": vdd - v["PG"]}
+    return {group: vds - tables.at(pmos, corner.process, temp, currents[group])["vdsat"] for group, vds in drains.items()}
+
+
+def headroom_margins(sizing, tables, corner, temp, vdd, voltages, currents, output_voltage=0.4, copy_voltage=0.5):
+    """VDS - VDSAT of every group in the model, with the drop of the series devices, MNO at its lowest output."""
+    nmos, ma_unit = sizing.units["nmos_unit"], sizing.units["ma_unit"]
+    pmos, series = sizing.units["pmos_unit"], sizing.units["series_unit"]
+    v = voltages
+    drains = {"MN1": (nmos, v["xd"], "MN1"), "MN2": (nmos, v["NG"] - v["ns"], "MN2"), "MA": (ma_unit, v["PG"], "MA")}
+    margins = {}
+    for group, (unit, vds, name) in drains.items():
+        margins[group] = vds - tables.at(unit, corner.process, temp, currents[name])["vdsat"]
+    margins.update(core_pmos_margins(sizing, tables, corner, temp, vdd, voltages, currents))
+
+    # the series devices set the drains of the PMOS units and are switches, not held in saturation
+    drains = {}
     if sizing.full:
         mirror = sizing.units["mirror_unit"]
         dac_unit = sizing.units.get("dac_unit", pmos)
@@ -545,7 +583,9 @@ def headroom_margins(sizing, tables, corner, temp, vdd, voltages, currents, outp
         drains.update({"DAC": (dac_unit, vdd - ds, "MD"),
                        "MNX": (mirror, v["dx"] - v["xs"], "MNX"),
                        "MNO0": (mirror, output_voltage - v["os"], "MNO")})
-    margins = {}
+    else:
+        cs = series_source(tables, series, corner, temp, vdd, currents["MPO"], copy_voltage)
+        drains["copy"] = (pmos, vdd - cs, "MPO")
     for group, (unit, vds, name) in drains.items():
         margins[group] = vds - tables.at(unit, corner.process, temp, currents[name])["vdsat"]
     return margins
@@ -579,6 +619,8 @@ def print_figures(result, out=print):
     out(f"rel_flicker_100hz = {result.rel_flicker[0]:.4g}")
     out(f"rel_thermal_100hz = {result.rel_thermal[0]:.4g}")
     out(f"out_current_ua = {result.out_current * 1e6:.4g}")
+    if hasattr(result, "rel_body"):
+        out(f"rel_resistor_body_100hz = {result.rel_body[0]:.4g}")
     for group, parts in sorted(result.shares.items()):
         share = (parts["flicker"][0] + parts["thermal"][0]) / result.rel_noise[0]
         out(f"share_{group.replace(' ', '_')} = {share:.4g}")
@@ -618,8 +660,12 @@ def command(args):
             raise ModelError("--spice needs one --corner and one --temp")
         corner = corners[0]
         library = RESISTOR_LIBRARY.get(corner.resistor, corner.process)
-        chain = block.run_chain(block.load(args.sizing), kit_module.load("sky130A"), library, args.temp, args.vdd,
-                                CACHE / "chain" / f"{corner.name}_{args.temp:g}", args.code)
+        sizing, kit, tables, values, card = context(args.sizing, corners, args.jobs, say=quiet)
+
+        # start the chain's operating point from the model's, which a long PMOS unit needs at the cold corners
+        circuit = biased(sizing, tables, values, card, corner, args.temp, args.vdd, "simulated", args.code)
+        chain = block.run_chain(sizing, kit, library, args.temp, args.vdd,
+                                CACHE / "chain" / f"{corner.name}_{args.temp:g}", args.code, nodes=circuit.voltages)
         if args.sti_spread:
             raise ModelError("--sti-spread applies to the model, not to the .noise run of the chain")
         print_figures(chain)

@@ -795,6 +795,10 @@ def right_column(layout, top, d, tracks, units, S, nb, n_off, pb, p_off, x_bus):
 
 def main():
     S = tomllib.loads(SIZING.read_text())
+
+    # refuse an MA unit of its own, which this layout cannot draw yet
+    if "ma_unit" in S and S["ma_unit"] != S["nmos_unit"]:
+        raise SystemExit(f"{SIZING}: [ma_unit] differs from [nmos_unit], and MA is drawn from the pair's unit")
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("fukrel_core")

@@ -12,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from fukrel import block, budget, kit as kit_module, provenance, reference, spice
+from fukrel import block, budget, kit as kit_module, provenance, reference
 
 ROOT = Path(__file__).resolve().parent.parent
 SIM = ROOT / "build" / "signoff" / "fukrel_iref.sim.core_op" / "spec" / "core_op"
@@ -42,19 +42,10 @@ def copy_sigma_runs(samples):
 
 def chain_monte_carlo(sizing, kit, samples, jobs):
     """Leg ratio, OUT0 and the step from code 31 to 32 over samples of the chain in the mismatch corner."""
-    runs = [spice.Run(f"sample{seed}", block.mismatch_netlist(sizing, kit, seed),
-                      ROOT / "build" / "block_budget" / f"sample{seed}") for seed in range(FIRST_SEED, FIRST_SEED + samples)]
-    logs = spice.execute_all(runs, jobs, say=lambda line: None)
-    ratios, outputs, steps = [], [], []
-    for run in runs:
-        found = {}
-        for key, fields, line in spice.results(run, logs[run.name]):
-            if key != "code" or len(fields) != 3:
-                raise SystemExit(f"block_budget: {run.log}: line {line}: garbled result")
-            found[int(fields[0])] = [spice.number(run, line, token) for token in fields[1:]]
-        ratios.append(found[32][1] / found[32][0])
-        outputs.append(found[32][0])
-        steps.append((found[32][0] / found[31][0] - 1) * 100)
+    found = block.run_mismatch(sizing, kit, range(FIRST_SEED, FIRST_SEED + samples), ROOT / "build" / "block_budget", jobs)
+    ratios = [sample[32][1] / sample[32][0] for sample in found]
+    outputs = [sample[32][0] for sample in found]
+    steps = [(sample[32][0] / sample[31][0] - 1) * 100 for sample in found]
     return (statistics.stdev(ratios) / statistics.mean(ratios) * 100,
             statistics.stdev(outputs) / statistics.mean(outputs) * 100,
             statistics.mean(steps), statistics.stdev(steps))

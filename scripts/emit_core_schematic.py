@@ -78,6 +78,10 @@ def build_sections(sizing, kit):
     pmos = sizing.device("pmos_unit")
     series = sizing.device("series_unit")
     counts = {key: sizing.count("units", key) for key in ("mn1", "mn2", "ma", "mp1", "mp2", "mp3")}
+
+    # refuse an MA unit of its own, which this schematic cannot draw yet
+    if "ma_unit" in sizing.data and sizing.device("ma_unit") != nmos:
+        raise SizingError(f"{sizing.name}: [ma_unit] differs from [nmos_unit], and MA is drawn from the pair's unit")
     for key in ("nmos_dummies", "pmos_dummies", "series_dummies"):
         counts[key] = sizing.count("units", key, minimum=0)
 

@@ -3,16 +3,24 @@
 
 import argparse
 import math
+import statistics
 import sys
 from pathlib import Path
 
-from fukrel import block, kit as kit_module, noisebound, provenance, reference
+from fukrel import block, budget, kit as kit_module, noisebound, provenance, reference, variants
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE_LAYOUT_AREA = 3547.0
 AREA_LIMIT = 20000.0
 POINTS = (("tt", 27.0), ("ss", -40.0))
 CORE_GROUPS = ("MN1", "MN2", "MA", "MP1", "MP2", "MP3", "R", "copy")
+TRIALS = ("sizing/trial_ratio.toml", "sizing/trial_long_pmos.toml")
+HEADROOM_POINTS = (("sf", -40.0), ("fs", 85.0))
+LOW_SUPPLY = 1.1
+SAMPLES = 40
+FIRST_SEED = 1
+CHAIN_DEVICE = {"copy": "MPO"}
+SEARCH_COMMIT = "90df6386e2c5"
 
 
 def decibels(ratio):
@@ -30,13 +38,16 @@ def comparison(name, sizing, kit, tables, values, card, work):
         corner = reference.corner_by_name(corner_name)
         print(f"budget: {name} at {corner_name}, {temp:g} C")
         predicted = reference.evaluate(sizing, tables, values, card, corner, temp)
-        chain = block.run_chain(sizing, kit, corner.process, temp, 1.2, work / f"{Path(name).stem}_{corner_name}")
+        chain = block.run_chain(sizing, kit, corner.process, temp, 1.2, work / f"{Path(name).stem}_{corner_name}",
+                                nodes=predicted.voltages)
         lines += ["", f"### {name} at {corner_name}, {temp:g} C", "",
                   "| Group | Model (/Hz) | .noise (/Hz) | Model against .noise (dB) | Share of .noise |",
                   "|---|---|---|---|---|"]
         for f, frequency in enumerate(reference.FREQUENCIES):
             lines.append(f"| total at {frequency:g} Hz | {predicted.rel_noise[f]:.3g} | {chain.rel_noise[f]:.3g} "
                          f"| {decibels(predicted.rel_noise[f] / chain.rel_noise[f]):+.2f} | 1 |")
+        lines.append(f"| resistor bodies added back, 100 Hz | | {chain.rel_body[0]:.3g} | "
+                     f"| {chain.rel_body[0] / chain.rel_noise[0]:.3f} |")
         groups = sorted(chain.shares, key=lambda group: -total(chain.shares[group]))
         for group in groups:
             simulated = total(chain.shares[group])
@@ -49,6 +60,58 @@ def comparison(name, sizing, kit, tables, values, card, work):
                 lines.append(f"| {group} | not in the model | {simulated:.3g} | n/a | {share:.3g} |")
         lines.append(f"| output current (uA) | {predicted.out_current * 1e6:.3f} | {chain.out_current * 1e6:.3f} "
                      f"| {decibels(predicted.out_current / chain.out_current):+.2f} | |")
+    return lines
+
+
+def body_check(kit, work):
+    """The added body noise of one segment against 4kT R_body / R_segment^2 by hand."""
+    unit = block.Unit("res_xhigh_po_1p41", 1.41, 24.0)
+    body, whole, added, hand = block.body_check(kit, "tt", 27.0, unit, work / "body")
+    return ["", "## Resistor bodies against 4kT/R", "",
+            f"One res_xhigh_po_1p41 segment of {unit.l:g} um at tt and 27 C, with 0.1 V across it and both terminals "
+            "held, has a body of "
+            f"{body:.0f} ohm of its {whole:.0f} ohm. The noise current that its body copy adds at a terminal is "
+            f"{added:.4g} A2/Hz, and 4kT R_body / R_segment^2 gives {hand:.4g} A2/Hz by hand, a ratio of "
+            f"{added / hand:.6f}."]
+
+
+def trial_checks(name, sizing, kit, tables, values, card, work, samples, jobs):
+    """OUT0 and leg ratio sigma against the chain's Monte Carlo, and the headroom against its operating point."""
+    print(f"budget: {name}, {samples} samples of the chain")
+    found = block.run_mismatch(sizing, kit, range(FIRST_SEED, FIRST_SEED + samples), work / f"{Path(name).stem}_mc", jobs)
+    outputs = [sample[0][0] for sample in found]
+    ratios = [sample[0][1] / sample[0][0] for sample in found]
+    sampled_out = statistics.stdev(outputs) / statistics.mean(outputs)
+    sampled_legs = statistics.stdev(ratios) / statistics.mean(ratios)
+    circuit = reference.biased(sizing, tables, values, card, reference.corner_by_name("tt"), 27.0)
+    model_out = budget.output_sigma(circuit, kit, sizing)
+    model_legs = math.sqrt(2) * budget.output_sigma(circuit, kit, sizing, {"copy"})
+    low, high = budget.sigma_bounds(samples)
+    lines = ["", f"### {name}", "",
+             f"Mismatch at tt and 27 C, against {samples} samples of the chain with two PMOS copies of PG in the "
+             f"kit's mismatch corner (seeds {FIRST_SEED} to {FIRST_SEED + samples - 1}). The chi-square bounds of "
+             f"{samples} samples accept a sample sigma between {low:.3f} and {high:.3f} times the model's.", "",
+             "| Figure | Model (%) | Chain Monte Carlo (%) | Ratio | Within the bounds |", "|---|---|---|---|---|"]
+    for label, model, sampled in (("OUT0 sigma", model_out, sampled_out), ("leg ratio sigma", model_legs, sampled_legs)):
+        agrees = budget.sigma_agrees(model, sampled, samples)
+        lines.append(f"| {label} | {model * 100:.3f} | {sampled * 100:.3f} | {sampled / model:.3f} | "
+                     f"{'yes' if agrees else 'no'} |")
+
+    # headroom of the model and of the chain's operating point at 1.1 V
+    for corner_name, temp in HEADROOM_POINTS:
+        corner = reference.corner_by_name(corner_name)
+        print(f"budget: {name} headroom at {corner_name}, {temp:g} C, {LOW_SUPPLY:g} V")
+        point = reference.biased(sizing, tables, values, card, corner, temp, LOW_SUPPLY)
+        model = reference.headroom_margins(sizing, tables, corner, temp, LOW_SUPPLY, point.voltages, point.currents)
+        chain = block.run_headroom(sizing, kit, corner.process, temp, LOW_SUPPLY,
+                                   work / f"{Path(name).stem}_headroom_{corner_name}", nodes=point.voltages)
+        lines += ["", f"Headroom at {corner_name}, {temp:g} C, {LOW_SUPPLY:g} V with the simulated resistance, "
+                  "as VDS - VDSAT of each group:", "",
+                  "| Group | Model (mV) | Chain (mV) | Model less chain (mV) |", "|---|---|---|---|"]
+        for group, margin in model.items():
+            device = CHAIN_DEVICE.get(group, group)
+            lines.append(f"| {group} | {margin * 1e3:.0f} | {chain[device] * 1e3:.0f} | "
+                         f"{(margin - chain[device]) * 1e3:+.0f} |")
     return lines
 
 
@@ -70,6 +133,7 @@ def main(argv=None):
     parser.add_argument("--bound", default="sizing/noise_bound.toml")
     parser.add_argument("--capped", default="sizing/noise_capped.toml")
     parser.add_argument("--out", default="doc/noise_budget.md")
+    parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
 
     kit = kit_module.load("sky130A")
@@ -78,23 +142,26 @@ def main(argv=None):
     core = block.load(args.core)
     bound = block.load(args.bound)
     capped = block.load(args.capped)
+    trials = {name: block.load(name) for name in TRIALS}
     nmos = capped.units["nmos_unit"]
     twin = block.Unit("pfet_01v8_lvt", nmos.w, nmos.l)
-    units = reference.mos_units(core) + reference.mos_units(bound) + reference.mos_units(capped) + [twin]
-    tables = reference.build_tables(units, sorted({corner.process for corner in corners}), kit, say=lambda line: None)
-    resistors = [core.units["resistor"], bound.units["resistor"], bound.units["mirror_resistor"],
-                 capped.units["resistor"], capped.units["mirror_resistor"]]
+    sizings = [core, bound, capped, *trials.values()]
+    units = [unit for sizing in sizings for unit in reference.mos_units(sizing)] + [twin]
+    tables = reference.build_tables(units, sorted({corner.process for corner in corners}), kit, jobs=args.jobs,
+                                    say=lambda line: None)
+    resistors = [sizing.units[name] for sizing in sizings for name in ("resistor", "mirror_resistor")
+                 if name in sizing.units]
     values = reference.resistances(resistors, corners, kit)
     card = reference.resistor_card(kit)
 
-    # every corner of the three sizings
+    # every corner of the sizings
     outcomes = {}
-    for name, sizing in ((args.core, core), (args.bound, bound), (args.capped, capped)):
+    for name, sizing in ((args.core, core), (args.bound, bound), (args.capped, capped), *trials.items()):
         outcomes[name] = noisebound.assess(sizing, tables, values, card, corners)
         print(f"budget: {name} worst {outcomes[name].noise:.3g} /Hz at {outcomes[name].where}")
     ratio = CORE_LAYOUT_AREA / noisebound.gate_area(core, dummies=True)
     core_outcome, bound_outcome, capped_outcome = outcomes[args.core], outcomes[args.bound], outcomes[args.capped]
-    meets = bound_outcome.noise <= noisebound.NOISE_TARGET and bound_outcome.headroom >= noisebound.HEADROOM
+    meets_noise = bound_outcome.noise <= noisebound.NOISE_TARGET
 
     # what a noiseless core would leave
     worst = reference.worst(capped_outcome.results)
@@ -109,38 +176,60 @@ def main(argv=None):
         "the core to OUT0 for the power gain of every noise source, and adds them. Every corner is taken twice, with "
         "the resistance that ngspice simulates and with the model card's temperature coefficients, which ngspice "
         "leaves out, and a sizing meets the row only when both do. The series devices, the start-up branch and the "
-        "compensation are left out of the model, and the chain .noise run below shows that their share is below "
-        "1e-5. The STI spread term is off in every figure here.", "",
+        "compensation are left out of the model, and the chain .noise runs below show that their share is below "
+        "1e-4. The STI spread term is off in every figure here.", "",
         "## Model against .noise", "",
         "The chain netlist is typed out from the sizing file by `fukrel/block.py` (core, DAC at code 32, MNX and MNO0 "
-        "with OUT0 held at 0.6 V, or one PMOS unit copying PG for the core alone) and run through ngspice's `.noise` "
-        "with its per-device contributions. Note that ngspice gives no noise for the body of res_xhigh_po, whose value "
-        "is an expression of its own voltage, only for its two heads, while the model counts the thermal noise of the "
-        "whole resistor. The R, RX and RO rows differ for that reason.",
+        "with OUT0 held at 0.6 V, or one PMOS unit copying PG into OUT0 at 0.5 V for the core alone) and run through "
+        "ngspice's `.noise` with its per-device contributions. ngspice gives no noise for the body of res_xhigh_po, "
+        "whose value is an expression of its own voltage, only for its two heads. The chain therefore adds the body "
+        "noise back: every segment gets a plain resistor of the body's value at the operating point, shorted by a "
+        "sense source, and a current-controlled current source puts that resistor's noise current across the segment "
+        "with a gain of R_body / R_segment, because no element can reach the nodes inside the kit's subcircuit. The "
+        "resistor rows (R, RX and RO) hold heads and bodies, and the row of the bodies gives their part on its own.",
     ]
     lines += comparison(args.core, core, kit, tables, values, card, work)
     lines += comparison(args.bound, bound, kit, tables, values, card, work)
+    for name, sizing in trials.items():
+        lines += comparison(name, sizing, kit, tables, values, card, work)
+    lines += body_check(kit, work)
+
+    lines += ["", "## Trial sizings against the chain", "",
+              "The two trial sizings put the larger current into the MN1 branch (MN1 4 units, MN2 16 units, MP1 : MP2 = "
+              "4 : 1, K = 16, R of two 24-um segments), with PMOS units of 10/4 um and 10/16 um. Their model is checked "
+              "against the chain here for mismatch and headroom, and against .noise above."]
+    for name, sizing in trials.items():
+        lines += trial_checks(name, sizing, kit, tables, values, card, work, SAMPLES, args.jobs)
 
     lines += ["", "## Every corner", "",
               f"`{args.core}` (the core alone, one PMOS unit copying PG) at 1.2 V:", ""]
     lines += corner_table(core_outcome.results)
     lines += ["", f"`{args.bound}` at 1.2 V:", ""]
     lines += corner_table(bound_outcome.results)
+    for name in trials:
+        lines += ["", f"`{name}` at 1.2 V:", ""]
+        lines += corner_table(outcomes[name].results)
 
     lines += ["", "## Least area", "",
               f"`fukrel noisebound` searches with SciPy's differential evolution over the unit W and L of the core NMOS, "
               f"the PMOS, the DAC and the mirror groups, the unit counts, K, the core resistor, the DAC base B (code 32), "
               f"the MNX units and its degeneration, with MNO0 sized for 10 uA at tt and 27 C. It keeps the worst noise "
               f"{noisebound.MARGIN_DB:g} dB below the limit ({noisebound.NOISE_TARGET:.3g} /Hz), at least "
-              f"{noisebound.HEADROOM * 1e3:g} mV of VDS - VDSAT for every group at sf and ss, -40 C and "
-              f"{noisebound.LOW_SUPPLY:g} V, and for MNO0 with its output at 0.4 V at every corner, and the output "
+              f"{noisebound.HEADROOM * 1e3:g} mV of VDS - VDSAT for every group, and the output "
               f"within {noisebound.OUTPUT_TOLERANCE * 100:g} % of 10 uA. The gate area counts the core, every DAC unit and "
               f"its switch ({noisebound.MSB_LEGS} switched units and B), the compensation and MNX with the four output legs.", ""]
-    if meets:
-        lines.append(f"The least gate area found is {bound_outcome.area:.0f} um2, in `{args.bound}`.")
+    lines.append(f"The search ran at commit {SEARCH_COMMIT}, when the model took the headroom at sf and ss, -40 C and "
+                 f"{noisebound.LOW_SUPPLY:g} V only. The table gives the least headroom of each sizing as the model now "
+                 f"takes it, at {noisebound.LOW_SUPPLY:g} V at every corner, temperature and resistor mode, so a searched "
+                 "sizing can miss it. The search will be run again by the optimiser.")
+    if meets_noise:
+        lines.append("")
+        lines.append(f"The least gate area found meeting the noise target is {bound_outcome.area:.0f} um2, in "
+                     f"`{args.bound}`.")
     else:
-        lines.append(f"The search found no sizing that meets every constraint. `{args.bound}` holds the best point "
-                     f"it ended on, which misses the noise row.")
+        lines.append("")
+        lines.append(f"The search found no sizing that meets the noise target. `{args.bound}` holds the best point "
+                     f"it ended on.")
     lines += ["", "| Sizing | Gate area (um2) | Scaled area (um2) | Worst noise (/Hz) | Where | Least headroom (mV) | OUT0 at tt, 27 C (uA) |",
               "|---|---|---|---|---|---|---|"]
     for name, outcome in outcomes.items():
@@ -155,11 +244,11 @@ def main(argv=None):
     bound_text = (f"The least gate area that the search found meeting the noise row is {bound_outcome.area:.0f} um2 "
                   f"({bound_outcome.area * ratio:.0f} um2 scaled, "
                   f"{'inside' if bound_outcome.area * ratio <= AREA_LIMIT else 'over'} the area limit)."
-                  if meets else "The search found no sizing that meets the noise row.")
+                  if meets_noise else "The search found no sizing that meets the noise row.")
     capped_text = (f"The least noise it found inside the area limit (`{args.capped}`, {capped_outcome.area:.0f} um2 of "
                    f"gate, {capped_outcome.area * ratio:.0f} um2 scaled) is {capped_outcome.noise:.3g} /Hz at "
                    f"{capped_outcome.where}, {decibels(capped_outcome.noise / reference.NOISE_LIMIT):+.1f} dB from the limit.")
-    both = meets and bound_outcome.area * ratio <= AREA_LIMIT
+    both = meets_noise and bound_outcome.area * ratio <= AREA_LIMIT
     lines.append(f"{'Yes' if both else 'No, not with this topology as the model has it'}. {bound_text} {capped_text} "
                  "The search is SciPy's differential evolution from a fixed seed over a fixed number of generations, so "
                  "these are the best points it found, not proven optima.")

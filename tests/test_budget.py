@@ -72,3 +72,57 @@ def test_a_garbled_sizing_fails():
 def test_the_resistor_sigma_by_hand():
     unit = block.Unit("res_xhigh_po_1p41", 1.41, 4.2)
     assert budget.resistor_sigma(KIT, unit) == pytest.approx(0.0464 / math.sqrt(1.41 * 4.2))
+
+
+# Headroom at the low supply
+
+
+def sweep(monkeypatch, margins):
+    """Run the headroom sweep over three corners whose margins are given in turn."""
+    corners = [reference.Corner(name, "tt", "nom") for name in ("tt", "sf", "fs")]
+    given = iter(margins)
+    monkeypatch.setattr(reference, "biased", lambda *args: reference.Circuit([], 0, 0, {}, {}, 0, 0, {}))
+    monkeypatch.setattr(reference, "headroom_margins", lambda *args: {"MA": next(given), "MN1": 0.4})
+    return budget.headroom_points(None, None, None, None, corners, temperatures=(27.0,))
+
+
+@pytest.mark.parametrize("least, meets", [(0.049, False), (0.051, True)])
+def test_the_sweep_headroom_just_past_the_limit(monkeypatch, least, meets):
+    points = sweep(monkeypatch, [0.2, 0.3, least, 0.25, 0.3, 0.2])
+    figure = budget.least_headroom(points)
+    print(f"check swept headroom {least * 1e3:g} mV: {figure.value:.1f} mV at {figure.where}")
+    assert len(points) == 12 and figure.meets is meets
+    assert figure.where == "MA at sf, 27 C, simulated resistance, 1.1 V"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_sweep_picks_the_least_in_either_order(monkeypatch, order):
+    margins = [0.12, 0.08, 0.15, 0.09, 0.2, 0.11][::order]
+    figure = budget.least_headroom(sweep(monkeypatch, margins))
+    where = "tt, 27 C, card" if order == 1 else "fs, 27 C, simulated"
+    print(f"check least headroom: {figure.value:.0f} mV at {figure.where}")
+    assert figure.value == pytest.approx(80.0) and where in figure.where
+
+
+@pytest.mark.parametrize("ratio, agrees", [(0.77, False), (0.79, True), (1.21, True), (1.23, False)])
+def test_a_sample_sigma_just_past_the_chi_square_bounds(ratio, agrees):
+    low, high = budget.sigma_bounds(40)
+    print(f"check chi-square bounds of 40 samples: {low:.4f} to {high:.4f}, ratio {ratio}")
+    assert low == pytest.approx(0.7788, abs=1e-3) and high == pytest.approx(1.2208, abs=1e-3)
+    assert budget.sigma_agrees(0.01, 0.01 * ratio, 40) is agrees
+
+
+@pytest.mark.parametrize("model, sampled, samples", [(0.0, 0.01, 40), (0.01, float("nan"), 40), (0.01, 0.01, 1)])
+def test_a_sigma_that_cannot_be_compared_fails(model, sampled, samples):
+    with pytest.raises(budget.BudgetError):
+        budget.sigma_agrees(model, sampled, samples)
+
+
+def test_the_trial_budget_has_the_leg_ratio_of_the_copies(capsys):
+    assert cli.main(["budget", str(ROOT / "sizing" / "trial_long_pmos.toml")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    legs = [line for line in lines if line.startswith("# leg_ratio_sigma_pct at")]
+    headroom = [line for line in lines if line.startswith("# headroom_mv at")]
+    print(f"check trial budget: {legs} {headroom}")
+    assert legs and "two PMOS copies of PG" in legs[0]
+    assert headroom and "1.1 V" in headroom[0]

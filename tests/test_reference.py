@@ -8,7 +8,8 @@ import pytest
 from fukrel import block, cli, kit as kit_module, reference, spice
 
 CASES = Path(__file__).resolve().parent / "cases" / "reference"
-SIZING = Path(__file__).resolve().parent.parent / "sizing" / "fukrel_core.toml"
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "sizing" / "fukrel_core.toml"
 KIT = kit_module.load("sky130A")
 DECIBEL = 10 ** 0.1
 
@@ -64,7 +65,11 @@ def test_a_missing_table_fails():
 
 @pytest.mark.parametrize("case, message", [("wrong_key.toml", "[units] has unknown key(s) mn0"),
                                            ("wrong_k.toml", "[core] k = 3 but the units give"),
-                                           ("missing.toml", "sizing file missing")])
+                                           ("missing.toml", "sizing file missing"),
+                                           ("zero_ratio.toml", "[units] mp2 = 0, but every group of the core"),
+                                           ("missing_unit.toml", "missing table [pmos_unit]"),
+                                           ("unknown_unit_key.toml", "[ma_unit] has unknown key(s) fingers"),
+                                           ("short_pmos.toml", "[pmos_unit] l = 0.3 um, but every PMOS unit")])
 def test_a_bad_sizing_fails(case, message):
     with pytest.raises(block.SizingError) as caught:
         block.load(CASES / case)
@@ -83,11 +88,14 @@ def test_a_bad_noise_output_fails(case, message):
 
 # Model against the chain .noise run
 
+SIZINGS = {"core": SIZING, "ratio": ROOT / "sizing" / "trial_ratio.toml",
+           "long_pmos": ROOT / "sizing" / "trial_long_pmos.toml"}
 
-@pytest.fixture(scope="module")
-def model():
+
+@pytest.fixture(scope="module", params=list(SIZINGS))
+def model(request):
     corners = [reference.corner_by_name("tt"), reference.corner_by_name("ss")]
-    return reference.context(SIZING, corners, jobs=2)
+    return reference.context(SIZINGS[request.param], corners, jobs=2)
 
 
 @pytest.fixture(scope="module", params=[("tt", 27.0), ("ss", -40.0)], ids=["tt27", "ss-40"])
@@ -96,7 +104,9 @@ def pair(request, model, tmp_path_factory):
     sizing, kit, tables, values, card = model
     corner = reference.corner_by_name(corner_name)
     predicted = reference.evaluate(sizing, tables, values, card, corner, temp)
-    chain = block.run_chain(sizing, KIT, corner.process, temp, 1.2, tmp_path_factory.mktemp("chain"))
+    chain = block.run_chain(sizing, KIT, corner.process, temp, 1.2, tmp_path_factory.mktemp("chain"),
+                            nodes=predicted.voltages)
+    print(f"check {Path(sizing.source).name} at {corner_name}, {temp:g} C")
     return predicted, chain
 
 
@@ -116,6 +126,15 @@ def test_every_large_group_is_within_one_decibel(pair):
         modelled = predicted.shares[group]["flicker"][0] + predicted.shares[group]["thermal"][0]
         print(f"check {group}: model {modelled:.4g}, .noise {simulated:.4g} /Hz")
         assert simulated / DECIBEL <= modelled <= simulated * DECIBEL
+
+
+def test_the_resistor_with_its_body_is_within_one_decibel(pair):
+    predicted, chain = pair
+    simulated = chain.shares["R"]["thermal"][0]
+    modelled = predicted.shares["R"]["thermal"][0]
+    print(f"check R: model {modelled:.4g}, .noise {simulated:.4g} /Hz, of which body {chain.shares['R']['body'][0]:.4g}")
+    assert chain.shares["R"]["body"][0] > 0.9 * simulated
+    assert simulated / DECIBEL <= modelled <= simulated * DECIBEL
 
 
 def test_a_missing_contribution_fails(pair, tmp_path):
@@ -140,3 +159,72 @@ def test_the_chain_holds_every_unit_of_the_sizing():
     counts = {stem: sum(1 for name in instances if name.startswith(f"X{stem}_")) for stem in ("mc", "mn2", "mp2", "r")}
     print(f"check chain devices: {counts}")
     assert counts == {"mc": 4, "mn2": 16, "mp2": 4, "r": 2}
+
+
+def test_the_trial_sizings_read_back():
+    for name in ("trial_ratio", "trial_long_pmos"):
+        sizing = block.load(ROOT / "sizing" / f"{name}.toml")
+        print(f"check {name}: K = {sizing.k:g}, MA unit {sizing.units['ma_unit']}")
+        assert sizing.k == 16 and sizing.counts["mp1"] == 4 and sizing.counts["mp2"] == 1
+        assert sizing.units["ma_unit"] == sizing.units["nmos_unit"]
+
+
+def test_ma_takes_the_pair_unit_when_it_has_none():
+    sizing = block.load(SIZING)
+    assert sizing.units["ma_unit"] == sizing.units["nmos_unit"]
+    ma = [element for element in block.elements(sizing) if element.name == "MA"][0]
+    assert ma.unit == sizing.units["nmos_unit"]
+
+
+# State of the loop
+
+
+@pytest.fixture(scope="module")
+def narrow():
+    corners = [reference.corner_by_name("tt")]
+    found = {}
+    for case in ("triode_state", "just_saturated"):
+        found[case] = reference.context(CASES / f"{case}.toml", corners, jobs=2)
+    return found
+
+
+def test_a_core_in_the_triode_state_fails(narrow):
+    sizing, kit, tables, values, card = narrow["triode_state"]
+    with pytest.raises(reference.ModelError) as caught:
+        reference.biased(sizing, tables, values, card, reference.corner_by_name("tt"), 27.0)
+    print(f"check triode state: {caught.value}")
+    assert "lands in the state with the PMOS devices in triode" in str(caught.value)
+
+
+def test_a_core_just_in_saturation_is_biased(narrow):
+    sizing, kit, tables, values, card = narrow["just_saturated"]
+    corner = reference.corner_by_name("tt")
+    circuit = reference.biased(sizing, tables, values, card, corner, 27.0)
+    margins = reference.core_pmos_margins(sizing, tables, corner, 27.0, 1.2, circuit.voltages, circuit.currents)
+    print(f"check just saturated: MP1 at {margins['MP1'] * 1e3:.1f} mV")
+    assert 0 < margins["MP1"] < 0.05
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_triode_error_names_the_worst_device(narrow, monkeypatch, order):
+    sizing, kit, tables, values, card = narrow["just_saturated"]
+    margins = list({"MP1": -0.010, "MP2": -0.030, "MP3": 0.2}.items())[::order]
+    monkeypatch.setattr(reference, "core_pmos_margins", lambda *args: dict(margins))
+    with pytest.raises(reference.ModelError, match=r"\(worst MP2\)"):
+        reference.biased(sizing, tables, values, card, reference.corner_by_name("tt"), 27.0)
+
+
+def test_a_core_with_no_state_in_the_tables_fails(narrow, monkeypatch):
+    sizing, kit, tables, values, card = narrow["just_saturated"]
+    corner = reference.corner_by_name("tt")
+    with pytest.raises(reference.ModelError, match="no intended state inside the tables"):
+        reference.solve_bias(sizing, tables, corner, 27.0, 1.2, 1.0)
+
+
+def test_python_runs_the_command_line():
+    import subprocess
+    import sys
+
+    found = subprocess.run([sys.executable, "-m", "fukrel", "--help"], capture_output=True, text=True, cwd=ROOT)
+    print(f"check python -m fukrel: exit {found.returncode}")
+    assert found.returncode == 0 and "noise" in found.stdout and "budget" in found.stdout

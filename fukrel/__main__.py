@@ -1,0 +1,7 @@
+# fukrel entry point
+
+import sys
+
+from fukrel.cli import main
+
+sys.exit(main())

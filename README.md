@@ -42,7 +42,7 @@ The sizes are in `sizing/fukrel_core.toml`. `scripts/emit_core_schematic.py` wri
 
 ## The sizing tool
 
-The Python package `fukrel` holds the sizing tool. Its command line has one subcommand for each record that it makes, and each record names the command and commit that made it.
+The Python package `fukrel` holds the sizing tool. Its command line, `fukrel` or `python -m fukrel`, has one subcommand for each record that it makes, and each record names the command and commit that made it.
 
 | Command | What it does | Output |
 |---|---|---|
@@ -55,7 +55,7 @@ The Python package `fukrel` holds the sizing tool. Its command line has one subc
 | `fukrel budget SIZING` | prints the mismatch, leg ratio, line, headroom, trim codes, carry step, quiescent current and area of a sizing, worst first, each with where it is and its margin | `name = number` lines |
 | `python scripts/block_budget.py` | compares every kind of budget figure with a second simulation and lists the budget of the noise-bound sizing | `doc/block_budget.md` |
 | `fukrel noisebound` | searches the least gate area that meets the noise row, or the least noise under an area cap | `sizing/noise_bound.toml`, `sizing/noise_capped.toml` |
-| `python scripts/noise_budget.py` | compares the model with .noise and lists every corner of the core and the searched sizings | `doc/noise_budget.md` |
+| `python scripts/noise_budget.py` | compares the model with .noise, the trial sizings with the chain's Monte Carlo and operating point, and lists every corner of the core, the searched and the trial sizings and the other core variants | `doc/noise_budget.md` |
 
 A candidate is a device, L, finger width, nf, diffusion extension and shared or split drains. `fukrel/kit.py` reads the facts that the geometry needs from the kit's files under `$PDK_ROOT` (model names and bins, generator rules, contact and poly rules, matching coefficients) and refuses any kit but sky130A. `fukrel/geometry.py` gives AD, AS, PD, PS, nrd, nrs, sa, sb and sd of a candidate as Magic's generator draws it and Magic extracts it, and netlists it as Magic does, one nf = 1 instance a finger. Its rule for shared diffusions was learned from devices that the test generates and extracts with Magic, and every one of them matches within 0.01 %.
 
@@ -75,7 +75,21 @@ Note that the kit's white noise is about 1.8 times 2qID in weak inversion, and t
 
 ### Block model
 
-`fukrel/block.py` reads a sizing file (the core's tables of `sizing/fukrel_core.toml`, with `[dac]`, `[dac_unit]`, `[mirror_unit]`, `[mirror]` and `[mirror_resistor]` for the whole block) and types out the chain from the core to OUT0 as one device list, which feeds both the chain netlist and the model. `fukrel/reference.py` finds the bias of every group from device tables of the sizing's units (25 currents over three decades, at every corner and temperature), solving the loop equation of the core and the degenerated output leg. It then solves the small-signal circuit for the power gain from every device's drain current noise and every resistor's thermal noise to OUT0, and adds them. Every corner is evaluated with the resistance that ngspice simulates and with the model card's temperature coefficients, and a sizing meets the noise row only when both do. The model agrees with a .noise run of the chain within 1 dB, group by group (`tests/test_reference.py`, `doc/noise_budget.md`).
+`fukrel/block.py` reads a sizing file (the core's tables of `sizing/fukrel_core.toml`, with `[dac]`, `[dac_unit]`, `[mirror_unit]`, `[mirror]` and `[mirror_resistor]` for the whole block) and types out the chain from the core to OUT0 as one device list, which feeds both the chain netlist and the model. MN1 and MN2 share `[nmos_unit]`, so that their thresholds match, and take any unit counts. MA is drawn from `[ma_unit]`, or from the pair's unit where the file has none. MP1 and MP2 take any ratio of unit counts in either direction, and every PMOS unit on PG must have L of at least 0.35 um. A file with an unknown table or key, a missing table, a group of zero units or a K that the counts do not give is refused with a message that names it.
+
+`fukrel/reference.py` finds the bias of every group from device tables of the sizing's units (25 currents over three decades, at every corner and temperature), solving the loop equation of the core and the degenerated output leg. The loop is scanned across every table it reaches first, and a sizing with no intended state there, or with more than one, is refused. The tables hold saturated devices only, so the model cannot find the second state of the core itself. It refuses an intended state in which MP1, MP2 or MP3 would be out of saturation, and the core study's transients look for the second state. The model then solves the small-signal circuit for the power gain from every device's drain current noise and every resistor's thermal noise to OUT0, and adds them. Every corner is evaluated with the resistance that ngspice simulates and with the model card's temperature coefficients, and a sizing meets the noise row only when both do. `fukrel budget` takes the headroom at 1.1 V at every corner, temperature and resistor mode.
+
+The chain netlist is checked against ngspice for every kind of figure of the model (`tests/test_reference.py`, `tests/test_chain.py`, `doc/noise_budget.md`):
+
+| Figure | Compared with |
+|---|---|
+| noise of OUT0 and of every group at 100 Hz | the chain's `.noise`, within 1 dB, at tt, 27 C and ss, -40 C |
+| OUT0 sigma and leg ratio sigma | 40 samples of the chain with two outputs, within the chi-square bounds of 40 samples |
+| VDS - VDSAT of every group | the chain's operating point, within 20 mV, at sf, -40 C and fs, 85 C, 1.1 V |
+
+Note that ngspice's `.noise` gives the body of res_xhigh_po no noise, because its value is an expression of its own voltage. Every chain deck therefore adds it back. Each segment gets a plain resistor of the body's value at the operating point, shorted by a sense source, and a current-controlled current source puts its noise current across the segment with a gain of R_body / R_segment, which is the same source seen from the terminals. `fukrel noise --spice` prints that part as `rel_resistor_body_100hz`, and `tests/test_chain.py` compares one segment's added noise with 4kT R_body / R_segment^2 by hand.
+
+`sizing/trial_ratio.toml` and `sizing/trial_long_pmos.toml` are hand-written trial sizings whose MN1 branch carries the larger current (MN1 4 units, MN2 16, MP1 : MP2 = 4 : 1, K = 16, R of two 24-um segments), with PMOS units of 10/4 um and 10/16 um.
 
 ### STI spread term
 
@@ -123,5 +137,5 @@ Every open item of the block and of the tool is a row of `signoff/pending`, whic
 | `doc/sa_sb_response.md` | the response of the lvt models to sa and sb |
 | `doc/device_tables.md` | the device tables of the candidate grid |
 | `doc/paper_checks.md` | the Table I ratios and the finger-width trade of every candidate |
-| `doc/noise_budget.md` | the noise model against .noise, every corner, and the least area under the noise row |
+| `doc/noise_budget.md` | the noise model against .noise, mismatch and headroom of the trial sizings against the chain, every corner, the least area under the noise row, and the headroom and noise of the other core variants |
 | `doc/block_budget.md` | the block budget against second simulations, and the rows that the noise-bound sizing meets and misses |
