@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding of the design review of the Fukrel plan is listed here with its failing case, its severity, the fix that was taken and the test or run that covers it. Where that test is not built yet, the row of ``signoff/pending`` that holds it is named, so the finding stays visible in every CI log until its test exists. The cases of the second review of the plan and the spec, and the findings of the project's own runs, are listed after them.
+Every finding of the design review of the Fukrel plan is listed here with its failing case, its severity, the fix that was taken and the test or run that covers it. Where that test is not built yet, the row of ``signoff/pending`` that holds it is named, so the finding stays visible in every CI log until its test exists. The cases of the second review of the plan and the spec, the findings of the project's own runs and the third round of the review are listed after them.
 
 Budgets
 -------
@@ -19,7 +19,7 @@ Budgets
      - The loop of the beta multiplier amplifies the noise of the diode on PG by about 1 + 1/ln K, so the first noise bound (31000 um2 of gate) was wrong.
      - high
      - The block model derives every noise gain from the small-signal circuit of the chosen core. The DAC is PMOS, the output mirror is degenerated and K is an optimiser variable.
-     - ``fukrel/reference.py`` derives every gain from the small-signal circuit of the chain, and ``tests/test_reference.py`` compares it with a .noise run of the chain typed out from the same sizing, group by group, within 1 dB at tt and 27 C and at ss and -40 C. ``doc/noise_budget.md`` holds that comparison and the least-area search. The row ``fukrel_iref:spec:noise_prediction`` waits for the block and its extracted netlist.
+     - ``fukrel/reference.py`` derives every gain from the small-signal circuit of the chain, for any unit counts of MN1 and MN2, either ratio of MP1 to MP2 and an MA unit of its own. ``tests/test_reference.py`` compares it with a .noise run of the chain typed out from the same sizing, with the resistor bodies added back (P8), group by group, within 1 dB at tt and 27 C and at ss and -40 C, for ``sizing/fukrel_core.toml`` and the two trial sizings whose MN1 branch carries the larger current. ``doc/noise_budget.md`` holds that comparison and the least-area search. The row ``fukrel_iref:spec:noise_prediction`` waits for the block and its extracted netlist.
    * - B2
      - The thermal noise of the core is a large part of the noise limit at 5 uA and was left out.
      - high
@@ -115,7 +115,7 @@ Ordinary operation
      - The gains of MN1 and MP2 were swapped in the first noise estimate.
      - low
      - The gains are derived per device and per topology.
-     - ``tests/test_reference.py`` checks the solver against a diode into a 1:1 mirror by hand and the model against the chain .noise run group by group. In the chosen core the power gain of MN1 to a copy of PG is about 1, not 0.52, because MA holds xd.
+     - ``tests/test_reference.py`` checks the solver against a diode into a 1:1 mirror by hand and the model against the chain .noise run group by group, for the core as built and for the two trial sizings. In the chosen core the power gain of MN1 to a copy of PG is about 1, not 0.52, because MA holds xd. With the MN1 branch at four times the current of the MN2 branch (``sizing/trial_ratio.toml``) the largest share moves from MN1 to MP2, the diode's mirror, as ``doc/noise_budget.md`` gives it.
    * - O7
      - With MNX at the size of an MNO the DAC alone draws 10 uA and the quiescent-current stretch row fails.
      - low
@@ -205,5 +205,53 @@ Findings of the project's own runs
    * - P8
      - ngspice gives no noise for the body of res_xhigh_po, whose value is an expression of its own voltage, only for its two heads. A .noise run of any block with these resistors therefore leaves out most of their thermal noise.
      - medium
-     - The block model counts the thermal noise of the whole resistor, and the noise budget lists the resistor rows of the model and of .noise apart. The noise bench of the block will inherit the omission, so the sizing is judged by the model's figure, which includes it.
-     - ``doc/noise_budget.md`` (rows R, RX and RO).
+     - Every chain deck adds the body noise back. Each segment gets a plain resistor of the body's value at the operating point, shorted by a sense source, and a CCCS puts its noise current across the segment with a gain of R_body / R_segment, because no element can reach the nodes inside the kit's subcircuit. The noise bench of the block is to add it back the same way.
+     - ``tests/test_chain.py`` compares the added noise of one 24-um segment with 4kT R_body / R_segment^2 by hand at tt, 27 C and at ss, -40 C, and the body with the card's sheet resistance times its squares. ``tests/test_reference.py`` holds the R group of the chain, heads and body, within 1 dB of the model. The noise bench waits in ``fukrel_iref:spec:noise_100hz``.
+   * - P9
+     - The chain's operating point of a core with long PMOS units (10/16 um) at ss and sf, -40 C does not converge from the fixed nodeset of the chain decks, and ngspice then reports that dynamic gmin stepping failed before true gmin stepping completes.
+     - low
+     - Chain decks can start from the node voltages of the model's bias (PG, NG, xd and ns), and every comparison and ``fukrel noise --spice`` does so. The deck reader still refuses any log that reports a failed stepping.
+     - ``tests/test_reference.py`` and ``tests/test_chain.py`` (the long-PMOS trial at ss, -40 C and sf, -40 C).
+   * - P10
+     - The device tables hold saturated devices only, so the model cannot find the second state of the core, in which the PMOS devices are in triode. A sizing with narrow PMOS units lands its loop where MP1 and MP2 keep -54 mV of VDS - VDSAT at tt, 27 C and 1.2 V.
+     - medium
+     - The bias solver scans the loop across every table it reaches and refuses a sizing with no intended state, or more than one, and an intended state with MP1, MP2 or MP3 out of saturation. Every chosen sizing goes through the core study's transients, which look for the second state itself.
+     - ``tests/test_reference.py`` (``tests/cases/reference/triode_state.toml`` refused, ``just_saturated.toml`` biased with 11 mV). The study of the chosen sizing waits in ``fukrel:optimise:least_area``.
+
+Third round of the review
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Source resistors on the DAC units need 0.5 MΩ to 1.4 MΩ a unit, far past the area limit.
+     - high
+     - Source resistors on the PMOS units are dropped. A longer PMOS unit gives the same noise gain, and MA has its own unit geometry for the headroom this costs.
+     - The block model takes a PMOS unit of any W and L (L at least 0.35 um) and an ``[ma_unit]`` of its own, and ``doc/noise_budget.md`` compares the long-PMOS trial with the chain. The search over them waits in ``fukrel:optimise:least_area``.
+   * - T2
+     - .noise misses the thermal noise of every res_xhigh_po body.
+     - high
+     - Every chain deck adds it back as the copied noise current of a plain resistor of the body's value, and prints that part on its own (P8).
+     - ``tests/test_chain.py`` and ``tests/test_reference.py``. The noise bench waits in ``fukrel_iref:spec:noise_100hz``.
+   * - T3
+     - Headroom was constrained only at sf and ss, -40 C, while a DAC unit kept -108 mV at fs, 85 C with the card's resistance.
+     - high
+     - The model takes the headroom at 1.1 V at every corner, temperature and resistor mode, and ``fukrel budget`` and ``fukrel noisebound`` constrain the least of them.
+     - ``tests/test_budget.py`` (the sweep's least point in either order, 51 mV passing and 49 mV failing), and ``tests/test_chain.py`` and ``doc/noise_budget.md`` (the model against the chain's operating point at sf, -40 C and fs, 85 C, 1.1 V, within 20 mV for every group).
+   * - T4
+     - Code 32 at the design point leaves too few codes at the high-resistance corner.
+     - medium
+     - The design code becomes a variable of the optimiser.
+     - Not built yet: ``fukrel:optimise:least_area``.
+   * - T5
+     - Each fault reruns its whole row, which at 800 instances adds about 170 bench runs.
+     - medium
+     - The instance cap is 500, each fault fails a row of its own at the point of its largest predicted failure, and the CI log prints the run count with the faults' reruns.
+     - ``.ci/run`` prints the extracted device count and the bench runs of every sign-off run. The cap as a constraint waits in ``fukrel:optimise:least_area``, and the faults of the block in ``block:fault:msb_half_width``, ``block:fault:startup_removed`` and ``block:fault:output_mirror_quarter``.

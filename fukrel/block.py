@@ -14,12 +14,12 @@ SECTIONS = {
     "ma_unit": ({"model", "w", "l"}, False),
     "pmos_unit": ({"model", "w", "l"}, True),
     "series_unit": ({"model", "w", "l"}, True),
-    "units": ({"mn1", "mn2", "ma", "mp1", "mp2", "mp3", "nmos_dummies", "pmos_dummies", "series_dummies"}, True),
+    "units": ({"mn1", "mn2", "ma", "mp1", "mp2", "nmos_dummies", "pmos_dummies", "series_dummies"}, True),
     "resistor": ({"model", "w", "l", "segments", "dummies"}, True),
     "compensation": ({"model", "w", "l", "devices"}, True),
-    "startup": ({"model", "w", "l"}, True),
-    "startup_pullup": ({"model", "w", "l", "devices"}, True),
-    "startup_cutoff": ({"model", "w", "l", "nf"}, True),
+    "startup": ({"model", "w", "l"}, False),
+    "startup_pullup": ({"model", "w", "l", "devices"}, False),
+    "startup_cutoff": ({"model", "w", "l", "nf"}, False),
     "dac": ({"base", "code"}, False),
     "dac_unit": ({"model", "w", "l"}, False),
     "mirror_unit": ({"model", "w", "l"}, False),
@@ -28,9 +28,14 @@ SECTIONS = {
     "tool": ({"made_by"}, False),
 }
 VARIANT = "replica_degenerated_diode"
+PMOS_PAIR = "pmos_pair"
 CODE_BITS = 6
 PMOS_LMIN = 0.35
-CORE_GROUPS = ("mn1", "mn2", "ma", "mp1", "mp2", "mp3")
+
+# Unit counts of the core and the tables that each variant needs besides the common ones.
+# The PMOS pair has no start-up branch yet, so its sizing needs none.
+CORE_GROUPS = {VARIANT: ("mn1", "mn2", "ma", "mp1", "mp2", "mp3"), PMOS_PAIR: ("mp1", "mp2", "ma", "mn1", "mn2", "mn3")}
+VARIANT_TABLES = {VARIANT: ("startup", "startup_pullup", "startup_cutoff"), PMOS_PAIR: ("ma_unit",)}
 
 
 class SizingError(FukrelError):
@@ -78,8 +83,16 @@ class Sizing:
         return "dac" in self.data
 
     @property
+    def variant(self):
+        return self.data["core"]["variant"]
+
+    @property
     def k(self):
-        return self.counts["mn2"] * self.counts["mp1"] / (self.counts["mn1"] * self.counts["mp2"])
+        """Ratio of the current densities of the undegenerated and the degenerated device of the pair."""
+        counts = self.counts
+        if self.variant == PMOS_PAIR:
+            return counts["mp2"] * counts["mn1"] / (counts["mp1"] * counts["mn2"])
+        return counts["mn2"] * counts["mp1"] / (counts["mn1"] * counts["mp2"])
 
     def dac_units(self, code=None):
         code = self.counts["code"] if code is None else code
@@ -117,15 +130,23 @@ def load(path):
             raise SizingError(f"{path}: unknown table [{section}]")
         if not isinstance(table, dict):
             raise SizingError(f"{path}: [{section}] is not a table")
-        unknown = sorted(set(table) - SECTIONS[section][0] - {"nf"})
+    if "core" not in data:
+        raise SizingError(f"{path}: missing table [core]")
+    variant = data["core"].get("variant")
+    if variant not in CORE_GROUPS:
+        raise SizingError(f"{path}: [core] variant {variant!r} is not one of {', '.join(CORE_GROUPS)}")
+    keys_of = dict((section, keys) for section, (keys, _) in SECTIONS.items())
+    keys_of["units"] = (keys_of["units"] - set(CORE_GROUPS[VARIANT])) | set(CORE_GROUPS[variant])
+    for section, table in data.items():
+        unknown = sorted(set(table) - keys_of[section] - {"nf"})
         if unknown:
             raise SizingError(f"{path}: [{section}] has unknown key(s) {', '.join(unknown)}")
-    for section, (keys, required) in SECTIONS.items():
+    for section, (_, required) in SECTIONS.items():
         if section not in data:
-            if required:
+            if required or section in VARIANT_TABLES[variant]:
                 raise SizingError(f"{path}: missing table [{section}]")
             continue
-        missing = sorted(keys - set(data[section]))
+        missing = sorted(keys_of[section] - set(data[section]))
         if missing:
             raise SizingError(f"{path}: [{section}] lacks {', '.join(missing)}")
     block = [section for section in ("dac", "mirror_unit", "mirror", "mirror_resistor") if section in data]
@@ -134,19 +155,17 @@ def load(path):
                           f"this one has only {', '.join(block)}")
 
     sizing = Sizing(str(path), data)
-    if data["core"]["variant"] != VARIANT:
-        raise SizingError(f"{path}: [core] variant {data['core']['variant']!r} is not {VARIANT}")
     for section in ("nmos_unit", "ma_unit", "pmos_unit", "series_unit", "compensation", "startup", "startup_pullup",
                     "startup_cutoff", "mirror_unit", "dac_unit"):
         if section in data:
             sizing.units[section] = _unit(path, data, section)
     sizing.units.setdefault("ma_unit", sizing.units["nmos_unit"])
-    for section in ("pmos_unit", "series_unit", "dac_unit"):
+    for section in ("pmos_unit", "series_unit", "dac_unit", "ma_unit"):
         unit = sizing.units.get(section)
         if unit is not None and unit.device.startswith("pfet") and unit.l < PMOS_LMIN:
             raise SizingError(f"{path}: [{section}] l = {unit.l:g} um, but every PMOS unit on PG needs L of at "
                               f"least {PMOS_LMIN:g} um")
-    for key in SECTIONS["units"][0]:
+    for key in keys_of["units"]:
         sizing.counts[key] = _number(path, "units", key, data["units"][key], int)
     for section, keys in (("resistor", ("segments", "dummies")), ("compensation", ("devices",)),
                           ("startup_pullup", ("devices",)), ("dac", ("base", "code")),
@@ -164,13 +183,16 @@ def load(path):
                                                _number(path, "mirror_resistor", "l", mirror["l"], float))
 
     # check the counts that the topology needs
-    for key in CORE_GROUPS:
+    for key in CORE_GROUPS[variant]:
         if sizing.counts[key] < 1:
             raise SizingError(f"{path}: [units] {key} = {sizing.counts[key]}, but every group of the core needs at "
                               f"least one unit, so no ratio of the core may be zero")
+    expected = (sizing.units["ma_unit"].device.startswith("pfet")) == (variant == PMOS_PAIR)
+    if not expected:
+        raise SizingError(f"{path}: [ma_unit] {sizing.units['ma_unit'].device} is of the wrong type for the {variant} core")
     if abs(sizing.k - data["core"]["k"]) > 1e-9:
-        raise SizingError(f"{path}: [core] k = {data['core']['k']} but the units give "
-                          f"mn2 mp1 / (mn1 mp2) = {sizing.k:g}")
+        formula = "mp2 mn1 / (mp1 mn2)" if variant == PMOS_PAIR else "mn2 mp1 / (mn1 mp2)"
+        raise SizingError(f"{path}: [core] k = {data['core']['k']} but the units give {formula} = {sizing.k:g}")
     if sizing.counts["segments"] < 1:
         raise SizingError(f"{path}: [resistor] segments must be at least 1")
     if sizing.full:
@@ -188,9 +210,36 @@ def elements(sizing, code=None, switched=False, outputs=1):
     Nodes are named as in the core schematic. A sizing that holds the core alone
     ends in one PMOS unit and its series unit copying PG into OUT0.
     """
+    return core_elements(sizing) + output_elements(sizing, code, switched, outputs)
+
+
+def core_elements(sizing):
+    """The devices of the core of either variant, with its start-up branch where it has one."""
+    return pair_elements(sizing) if sizing.variant == PMOS_PAIR else replica_elements(sizing)
+
+
+def pair_elements(sizing):
+    """The PMOS pair: MP2 the degenerated diode on PG, MP1 its copy into xd, MA on xd into the NMOS diode MN3,
+    and MN1 and MN2 on NG sinking the pair."""
+    units, counts = sizing.units, sizing.counts
+    nmos, pmos = units["nmos_unit"], units["pmos_unit"]
+    return [
+        Element("MP1", "MP1", "mos", pmos, ("xd", "PG", "VDD", "VDD"), counts["mp1"]),
+        Element("MP2", "MP2", "mos", pmos, ("PG", "PG", "rs", "VDD"), counts["mp2"]),
+        Element("R", "R", "resistor", units["resistor"], ("VDD", "rs"), counts["segments"]),
+        Element("MA", "MA", "mos", units["ma_unit"], ("NG", "xd", "VDD", "VDD"), counts["ma"]),
+        Element("MN3", "MN3", "mos", nmos, ("NG", "NG", "VSS", "VSS"), counts["mn3"]),
+        Element("MN1", "MN1", "mos", nmos, ("xd", "NG", "VSS", "VSS"), counts["mn1"]),
+        Element("MN2", "MN2", "mos", nmos, ("PG", "NG", "VSS", "VSS"), counts["mn2"]),
+        Element("MC", "MC", "capacitor", units["compensation"], ("VSS", "xd", "VSS", "VSS"), counts["compensation_devices"]),
+    ]
+
+
+def replica_elements(sizing):
+    """The replica on the degenerated diode, as in the core schematic."""
     units, counts = sizing.units, sizing.counts
     nmos, pmos, series = units["nmos_unit"], units["pmos_unit"], units["series_unit"]
-    found = [
+    return [
         Element("MP1", "MP1", "mos", pmos, ("ps1", "PG", "VDD", "VDD"), counts["mp1"]),
         Element("MP2", "MP2", "mos", pmos, ("ps2", "PG", "VDD", "VDD"), counts["mp2"]),
         Element("MP3", "MP3", "mos", pmos, ("PG", "PG", "VDD", "VDD"), counts["mp3"]),
@@ -206,6 +255,13 @@ def elements(sizing, code=None, switched=False, outputs=1):
         Element("MPU2", "startup", "mos", units["startup_pullup"], ("pu", "VSS", "VDD", "VDD")),
         Element("MNC", "startup", "mos", units["startup_cutoff"], ("su", "NG", "VSS", "VSS")),
     ]
+
+
+def output_elements(sizing, code=None, switched=False, outputs=1):
+    """The copies of PG of a core sizing, or the DAC, MNX and the output legs of a block sizing."""
+    units, counts = sizing.units, sizing.counts
+    pmos, series = units["pmos_unit"], units["series_unit"]
+    found = []
     if not sizing.full:
         for leg in range(outputs):
             suffix = "" if leg == 0 else str(leg)
@@ -348,24 +404,28 @@ def chain_netlist(sizing, kit, library, temp, vdd, code=None, out_voltage=None, 
     lines += chain_devices(sizing, kit, code)
     body_netlist, body_control = body_noise_lines(segments(sizing, code))
     lines += [""] + body_netlist + [""]
-    lines += [nodeset(nodes), "",
+    lines += [nodeset(sizing, nodes), "",
               ".control", f"option temp={temp:g}", "op",
               "echo FUKREL out_current $&i(vsense)",
-              "echo FUKREL nodes $&v(PG) $&v(NG) $&v(xd) $&v(ns)"]
+              "echo FUKREL nodes " + " ".join(f"$&v({node})" for node in core_nodes(sizing))]
     lines += body_control
     lines += ["noise v(nout) vdd lin 2 100 1000 1", "setplot previous", "set filetype=ascii",
               "write chain_noise.raw", f"echo {spice.END_MARKER}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-STARTS = ("PG", "NG", "xd", "ns")
+def core_nodes(sizing):
+    """The nodes of the core that start an operating point."""
+    return ("PG", "NG", "xd", "rs") if sizing.variant == PMOS_PAIR else ("PG", "NG", "xd", "ns")
 
 
-def nodeset(nodes=None):
+def nodeset(sizing, nodes=None):
     """The nodeset line of the chain, from the core's node voltages where they are given."""
+    pair = sizing.variant == PMOS_PAIR
     if not nodes:
-        return NODESET
-    return ".nodeset " + " ".join(f"v({name})={nodes[name]:.4f}" for name in STARTS) + " v(su)=0"
+        return ".nodeset v(PG)=0.5 v(NG)=0.5 v(xd)=0.5" if pair else NODESET
+    line = ".nodeset " + " ".join(f"v({name})={nodes[name]:.4f}" for name in core_nodes(sizing))
+    return line if pair else line + " v(su)=0"
 
 
 def headroom_netlist(sizing, kit, library, temp, vdd, code=None, out_voltage=None, nodes=None):
@@ -377,7 +437,7 @@ def headroom_netlist(sizing, kit, library, temp, vdd, code=None, out_voltage=Non
              f".lib {kit.model_lib} {library}", "",
              f"Vdd VDD 0 {vdd:g}", "Vss VSS 0 0", f"Vout OUT0_held 0 {out_voltage:g}", "Vsense OUT0_held OUT0 0", ""]
     lines += chain_devices(sizing, kit, code)
-    lines += ["", nodeset(nodes), "", ".control", f"option temp={temp:g}", "op", "echo FUKREL out_current $&i(vsense)"]
+    lines += ["", nodeset(sizing, nodes), "", ".control", f"option temp={temp:g}", "op", "echo FUKREL out_current $&i(vsense)"]
     for element in elements(sizing, code):
         if element.kind not in ("mos", "series"):
             continue
@@ -390,8 +450,9 @@ def headroom_netlist(sizing, kit, library, temp, vdd, code=None, out_voltage=Non
     return "\n".join(lines)
 
 
-def run_headroom(sizing, kit, library, temp, vdd, folder, code=None, nodes=None):
-    """Run the chain's operating point and return VDS - VDSAT of every group's first finger (V).
+def run_operating_point(sizing, kit, library, temp, vdd, folder, code=None, nodes=None):
+    """Run the chain's operating point and return the current of OUT0 (A) and VDS - VDSAT of every group's
+    first finger (V).
 
     Nodes, where given, start the operating point, as the model's voltages can.
     """
@@ -399,18 +460,28 @@ def run_headroom(sizing, kit, library, temp, vdd, folder, code=None, nodes=None)
 
     run = spice.Run("headroom", headroom_netlist(sizing, kit, library, temp, vdd, code, nodes=nodes), Path(folder))
     text = spice.execute(run)
-    margins = {}
+    margins, current = {}, None
     for key, fields, line in spice.results(run, text):
-        if key != "device":
+        if key == "out_current" and len(fields) == 1:
+            current = abs(spice.number(run, line, fields[0]))
+        elif key != "device":
             continue
-        if len(fields) != 3:
+        elif len(fields) != 3:
             raise spice.SpiceError(f"{run.log}: line {line}: garbled device line")
-        margins[fields[0]] = spice.number(run, line, fields[1]) - spice.number(run, line, fields[2])
+        else:
+            margins[fields[0]] = spice.number(run, line, fields[1]) - spice.number(run, line, fields[2])
     expected = [element.name for element in elements(sizing, code) if element.kind in ("mos", "series")]
     missing = [name for name in expected if name not in margins]
     if missing:
         raise spice.SpiceError(f"{run.log}: no operating point of {', '.join(missing)}")
-    return margins
+    if current is None:
+        raise spice.SpiceError(f"{run.log}: no output current")
+    return current, margins
+
+
+def run_headroom(sizing, kit, library, temp, vdd, folder, code=None, nodes=None):
+    """VDS - VDSAT of every group's first finger (V) at the chain's operating point."""
+    return run_operating_point(sizing, kit, library, temp, vdd, folder, code, nodes)[1]
 
 
 def switch_gates(code, vdd):
@@ -436,7 +507,7 @@ def mismatch_netlist(sizing, kit, seed, temp=27.0, vdd=1.2, codes=(31, 32)):
     else:
         codes = (0,)
     lines += chain_devices(sizing, kit, switched=sizing.full, outputs=2)
-    lines += ["", NODESET, "", ".control", f"option temp={temp:g}"]
+    lines += ["", nodeset(sizing), "", ".control", f"option temp={temp:g}"]
     for code in codes:
         if sizing.full:
             lines += [f"alter vsw{bit} dc = {gate:g}" for bit, gate in enumerate(switch_gates(code, vdd))]

@@ -4,7 +4,7 @@ import math
 import re
 from dataclasses import dataclass
 
-from fukrel import FukrelError, geometry, reference
+from fukrel import FukrelError, block, geometry, reference
 
 CODES = 64
 TRIM_CURRENT = 10e-6
@@ -64,7 +64,7 @@ def mismatch_sources(circuit, kit, sizing):
     for device in circuit.devices:
         if device.unit is None:
             unit = circuit.units[device.name]
-            through = {"R": sizing.counts["mp2"] * circuit.unit_current, "RX": circuit.currents.get("MNX", 0.0)
+            through = {"R": circuit.currents["R"], "RX": circuit.currents.get("MNX", 0.0)
                        * sizing.counts.get("mnx", 0), "RO": circuit.out_current}[device.group]
             sources[device.name] = through * resistor_sigma(kit, unit) / math.sqrt(device.count)
             continue
@@ -172,13 +172,22 @@ def device_footprint(unit, kit, nf=1):
 def area(sizing, kit):
     """Layout area estimate: every device and dummy with its spacing, plus a ring round the n-well and p blocks."""
     counts, units = sizing.counts, sizing.units
-    nmos = (device_footprint(units["nmos_unit"], kit) * (counts["mn1"] + counts["mn2"] + counts["nmos_dummies"])
-            + device_footprint(units["ma_unit"], kit) * counts["ma"])
-    pmos = device_footprint(units["pmos_unit"], kit) * (counts["mp1"] + counts["mp2"] + counts["mp3"] + counts["pmos_dummies"])
-    series = device_footprint(units["series_unit"], kit) * (counts["mp1"] + counts["mp2"] + counts["series_dummies"])
-    other = (device_footprint(units["compensation"], kit) * counts["compensation_devices"]
-             + device_footprint(units["startup"], kit) + device_footprint(units["startup_cutoff"], kit)
-             + device_footprint(units["startup_pullup"], kit) * counts["startup_pullup_devices"])
+    nmos = device_footprint(units["nmos_unit"], kit) * counts["nmos_dummies"]
+    pmos = device_footprint(units["pmos_unit"], kit) * counts["pmos_dummies"]
+    series = device_footprint(units["series_unit"], kit) * counts["series_dummies"]
+    other = 0.0
+    for element in block.core_elements(sizing):
+        if element.kind == "resistor":
+            continue
+        footprint = device_footprint(element.unit, kit) * element.count
+        if element.kind == "series":
+            series += footprint
+        elif element.kind == "capacitor" or element.group == "startup":
+            other += footprint
+        elif element.unit.device.startswith("nfet"):
+            nmos += footprint
+        else:
+            pmos += footprint
     resistor = units["resistor"]
     other += (counts["segments"] + counts["dummies"]) * (resistor.w + 2 * DEVICE_MARGIN) * (resistor.l + 2 + 2 * DEVICE_MARGIN)
     if sizing.full:
@@ -250,7 +259,6 @@ def budget(sizing, kit, tables, values, card, corners):
 
     # mismatch, line, headroom and quiescent current over every corner and temperature, biased once a point
     spreads, leg_spreads, lines, quiescent = [], [], [], []
-    counts = sizing.counts
     for corner in corners:
         for temp in reference.TEMPERATURES:
             for mode in reference.MODES:
@@ -264,15 +272,17 @@ def budget(sizing, kit, tables, values, card, corners):
                     leg_spreads.append((math.sqrt(2) * output_sigma(point, kit, sizing, {"copy"}) * 100, where))
                 change = line(point)
                 lines.append((abs(change), change, where))
-                drawn = (counts["mp1"] + counts["mp2"] + counts["mp3"]) * point.unit_current
+                drawn = point.currents["supply"]
                 if sizing.full:
                     drawn += sizing.dac_units(code) * point.currents["MD"]
                 quiescent.append((drawn, where))
     most = extreme(spreads, max)
     figures.append(Figure(f"{name}_worst", most[0], math.inf, "max", most[1]))
     most = extreme(leg_spreads, max)
-    legs_where = most[1] if sizing.full else f"{most[1]}, two PMOS copies of PG"
-    figures.append(Figure("leg_ratio_sigma_pct", most[0], LEG_RATIO_LIMIT, "max", legs_where))
+    if sizing.full:
+        figures.append(Figure("leg_ratio_sigma_pct", most[0], LEG_RATIO_LIMIT, "max", most[1]))
+    else:
+        figures.append(Figure("copy_ratio_sigma_pct", most[0], math.inf, "max", f"{most[1]}, two PMOS copies of PG"))
     worst_line = extreme(lines, max)
     figures.append(Figure("line_pct_per_v", worst_line[1], LINE_LIMIT, "max" if worst_line[1] >= 0 else "min", worst_line[2]))
     if worst_line[1] < 0:

@@ -100,10 +100,8 @@ def gate_area(sizing, dummies=False):
     """Gate area (um2) of the core, every DAC unit and switch, and the four output legs."""
     units, counts = sizing.units, sizing.counts
     area = lambda name: units[name].w * units[name].l
-    total = (area("nmos_unit") * (counts["mn1"] + counts["mn2"]) + area("ma_unit") * counts["ma"]
-             + area("pmos_unit") * (counts["mp1"] + counts["mp2"] + counts["mp3"])
-             + area("series_unit") * (counts["mp1"] + counts["mp2"])
-             + area("compensation") * counts["compensation_devices"])
+    total = sum(element.unit.w * element.unit.l * element.count for element in block.core_elements(sizing)
+                if element.kind != "resistor" and element.group != "startup")
     if dummies:
         total += (area("nmos_unit") * counts["nmos_dummies"] + area("pmos_unit") * counts["pmos_dummies"]
                   + area("series_unit") * counts["series_dummies"])

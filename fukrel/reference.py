@@ -267,16 +267,42 @@ SCAN_POINTS = 60
 PMOS_GROUPS = ("MP1", "MP2", "MP3")
 
 
-def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=None, code=None):
-    """Find the unit current of PG and every device current from the loop equation of the core.
+class NoState(ModelError):
+    """A loop equation with no state, or more than one, inside the tables."""
 
-    The loop is scanned across every table that it reaches before it is solved,
-    so that a sizing with no intended state, or with more than one, is refused.
-    """
+    def __init__(self, message, where):
+        super().__init__(message)
+        self.where = where
+
+
+def scan_root(loop, low, high, where):
+    """Scan loop(log current) from low to high and solve its one root, refusing none or more than one."""
+    points = np.linspace(low, high, SCAN_POINTS)
+    signs = np.sign([loop(point) for point in points])
+    crossings = [index for index in range(SCAN_POINTS - 1) if signs[index] * signs[index + 1] < 0]
+    if not crossings:
+        raise NoState(f"the core has no intended state inside the tables at {where}", where)
+    if len(crossings) > 1:
+        raise NoState(f"the loop equation of the core has {len(crossings)} states inside the tables at {where}", where)
+    try:
+        return math.exp(optimize.brentq(loop, points[crossings[0]], points[crossings[0] + 1], xtol=1e-12))
+    except (ValueError, RuntimeError) as exc:
+        raise ModelError(f"the loop equation of the core does not solve at {where} ({exc})") from None
+
+
+def _loop_root(loop, feeds, where):
+    """Solve the loop equation across every table that its unit current feeds."""
+    low = max(math.log(table_currents(unit)[0] / ratio) for unit, ratio in feeds) + 0.01
+    high = min(math.log(table_currents(unit)[-1] / ratio) for unit, ratio in feeds) - 0.01
+    if not low < high:
+        raise ModelError(f"the unit ratios of the core leave no current that every table holds at {where}")
+    return scan_root(loop, low, high, where)
+
+
+def replica_bias(sizing, tables, process, temp, vdd, total, where):
+    """Unit current, node voltages and unit currents of the replica on the degenerated diode."""
     counts = sizing.counts
     nmos, ma_unit, pmos = sizing.units["nmos_unit"], sizing.units["ma_unit"], sizing.units["pmos_unit"]
-    process = corner.process
-    total = resistance * counts["segments"]
 
     def loop(log_current):
         unit_current = math.exp(log_current)
@@ -285,27 +311,9 @@ def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=
                 - _vgs_degenerated(tables, nmos, process, temp, counts["mp2"] * unit_current / counts["mn2"], drop)
                 - drop)
 
-    # bracket the unit current inside the table of every group it feeds
     feeds = ((nmos, counts["mp1"] / counts["mn1"]), (nmos, counts["mp2"] / counts["mn2"]),
              (ma_unit, counts["mp3"] / counts["ma"]), (pmos, 1.0))
-    low = max(math.log(table_currents(unit)[0] / ratio) for unit, ratio in feeds) + 0.01
-    high = min(math.log(table_currents(unit)[-1] / ratio) for unit, ratio in feeds) - 0.01
-    where = f"{corner.name}, {temp:g} C, {vdd:g} V"
-    if not low < high:
-        raise ModelError(f"the unit ratios of the core leave no current that every table holds at {where}")
-    points = np.linspace(low, high, SCAN_POINTS)
-    signs = np.sign([loop(point) for point in points])
-    crossings = [index for index in range(SCAN_POINTS - 1) if signs[index] * signs[index + 1] < 0]
-    if not crossings:
-        raise ModelError(f"the core has no intended state inside the tables at {where}")
-    if len(crossings) > 1:
-        raise ModelError(f"the loop equation of the core has {len(crossings)} states inside the tables at {where}")
-    try:
-        unit_current = math.exp(optimize.brentq(loop, points[crossings[0]], points[crossings[0] + 1], xtol=1e-12))
-    except (ValueError, RuntimeError) as exc:
-        raise ModelError(f"the loop equation of the core does not solve at {where} ({exc})") from None
-
-    # node voltages and device currents
+    unit_current = _loop_root(loop, feeds, where)
     ng = tables.at(nmos, process, temp, counts["mp1"] * unit_current / counts["mn1"])["vgs"]
     xd = tables.at(ma_unit, process, temp, counts["mp3"] * unit_current / counts["ma"])["vgs"]
     pg = vdd - tables.at(pmos, process, temp, unit_current)["vgs"]
@@ -313,7 +321,52 @@ def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=
     voltages = {"VDD": vdd, "VSS": 0.0, "PG": pg, "NG": ng, "xd": xd, "ns": ns}
     currents = {"MP1": unit_current, "MP2": unit_current, "MP3": unit_current, "MPO": unit_current,
                 "MN1": counts["mp1"] * unit_current / counts["mn1"], "MN2": counts["mp2"] * unit_current / counts["mn2"],
-                "MA": counts["mp3"] * unit_current / counts["ma"]}
+                "MA": counts["mp3"] * unit_current / counts["ma"], "R": counts["mp2"] * unit_current,
+                "supply": (counts["mp1"] + counts["mp2"] + counts["mp3"]) * unit_current}
+    return unit_current, voltages, currents
+
+
+def pair_bias(sizing, tables, process, temp, vdd, total, where):
+    """Unit current, node voltages and unit currents of the PMOS pair, whose unit current is that of MP1."""
+    counts = sizing.counts
+    nmos, ma_unit, pmos = sizing.units["nmos_unit"], sizing.units["ma_unit"], sizing.units["pmos_unit"]
+    second = counts["mp1"] * counts["mn2"] / counts["mn1"]
+    third = counts["mp1"] * counts["mn3"] / counts["mn1"]
+
+    def loop(log_current):
+        unit_current = math.exp(log_current)
+        drop = second * unit_current * total
+        return (tables.at(pmos, process, temp, unit_current)["vgs"]
+                - _vgs_degenerated(tables, pmos, process, temp, second * unit_current / counts["mp2"], drop) - drop)
+
+    feeds = ((pmos, 1.0), (pmos, second / counts["mp2"]), (nmos, counts["mp1"] / counts["mn1"]),
+             (ma_unit, third / counts["ma"]))
+    unit_current = _loop_root(loop, feeds, where)
+    mirror_current = counts["mp1"] * unit_current / counts["mn1"]
+    voltages = {"VDD": vdd, "VSS": 0.0, "PG": vdd - tables.at(pmos, process, temp, unit_current)["vgs"],
+                "NG": tables.at(nmos, process, temp, mirror_current)["vgs"],
+                "xd": vdd - tables.at(ma_unit, process, temp, third * unit_current / counts["ma"])["vgs"],
+                "rs": vdd - second * unit_current * total}
+    currents = {"MP1": unit_current, "MP2": second * unit_current / counts["mp2"], "MPO": unit_current,
+                "MA": third * unit_current / counts["ma"], "MN1": mirror_current, "MN2": mirror_current,
+                "MN3": mirror_current, "R": second * unit_current,
+                "supply": (counts["mp1"] + second + third) * unit_current}
+    return unit_current, voltages, currents
+
+
+def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=None, code=None):
+    """Find the unit current of PG and every device current from the loop equation of the core.
+
+    The loop is scanned across every table that it reaches before it is solved,
+    so that a sizing with no intended state, or with more than one, is refused.
+    """
+    counts = sizing.counts
+    pmos = sizing.units["pmos_unit"]
+    process = corner.process
+    where = f"{corner.name}, {temp:g} C, {vdd:g} V"
+    core = pair_bias if sizing.variant == block.PMOS_PAIR else replica_bias
+    unit_current, voltages, currents = core(sizing, tables, process, temp, vdd, resistance * counts["segments"], where)
+    pg = voltages["PG"]
     out_current = unit_current
     if sizing.full:
         mirror = sizing.units["mirror_unit"]
@@ -554,13 +607,18 @@ def series_source(tables, unit, corner, temp, vdd, current, drain):
 
 
 def core_pmos_margins(sizing, tables, corner, temp, vdd, voltages, currents):
-    """VDS - VDSAT of MP1, MP2 and MP3, with the drop of the series devices."""
+    """VDS - VDSAT of the PMOS devices of the core, with the drop of the series devices."""
     pmos, series = sizing.units["pmos_unit"], sizing.units["series_unit"]
     v = voltages
-    ps1 = series_source(tables, series, corner, temp, vdd, currents["MP1"], v["xd"])
-    ps2 = series_source(tables, series, corner, temp, vdd, currents["MP2"], v["NG"])
-    drains = {"MP1": vdd - ps1, "MP2": vdd - ps2, "MP3": vdd - v["PG"]}
-    return {group: vds - tables.at(pmos, corner.process, temp, currents[group])["vdsat"] for group, vds in drains.items()}
+    if sizing.variant == block.PMOS_PAIR:
+        drains = {"MP1": (pmos, vdd - v["xd"]), "MP2": (pmos, v["rs"] - v["PG"]),
+                  "MA": (sizing.units["ma_unit"], vdd - v["NG"])}
+    else:
+        ps1 = series_source(tables, series, corner, temp, vdd, currents["MP1"], v["xd"])
+        ps2 = series_source(tables, series, corner, temp, vdd, currents["MP2"], v["NG"])
+        drains = {"MP1": (pmos, vdd - ps1), "MP2": (pmos, vdd - ps2), "MP3": (pmos, vdd - v["PG"])}
+    return {group: vds - tables.at(unit, corner.process, temp, currents[group])["vdsat"]
+            for group, (unit, vds) in drains.items()}
 
 
 def headroom_margins(sizing, tables, corner, temp, vdd, voltages, currents, output_voltage=0.4, copy_voltage=0.5):
@@ -568,7 +626,10 @@ def headroom_margins(sizing, tables, corner, temp, vdd, voltages, currents, outp
     nmos, ma_unit = sizing.units["nmos_unit"], sizing.units["ma_unit"]
     pmos, series = sizing.units["pmos_unit"], sizing.units["series_unit"]
     v = voltages
-    drains = {"MN1": (nmos, v["xd"], "MN1"), "MN2": (nmos, v["NG"] - v["ns"], "MN2"), "MA": (ma_unit, v["PG"], "MA")}
+    if sizing.variant == block.PMOS_PAIR:
+        drains = {"MN1": (nmos, v["xd"], "MN1"), "MN2": (nmos, v["PG"], "MN2"), "MN3": (nmos, v["NG"], "MN3")}
+    else:
+        drains = {"MN1": (nmos, v["xd"], "MN1"), "MN2": (nmos, v["NG"] - v["ns"], "MN2"), "MA": (ma_unit, v["PG"], "MA")}
     margins = {}
     for group, (unit, vds, name) in drains.items():
         margins[group] = vds - tables.at(unit, corner.process, temp, currents[name])["vdsat"]
@@ -654,8 +715,6 @@ def command(args):
     temperatures = (args.temp,) if args.temp is not None else TEMPERATURES
     quiet = lambda line: None
     if args.spice:
-        from fukrel import kit as kit_module
-
         if not args.corner or args.temp is None:
             raise ModelError("--spice needs one --corner and one --temp")
         corner = corners[0]

@@ -14,7 +14,7 @@ CORE_LAYOUT_AREA = 3547.0
 AREA_LIMIT = 20000.0
 POINTS = (("tt", 27.0), ("ss", -40.0))
 CORE_GROUPS = ("MN1", "MN2", "MA", "MP1", "MP2", "MP3", "R", "copy")
-TRIALS = ("sizing/trial_ratio.toml", "sizing/trial_long_pmos.toml")
+TRIALS = ("sizing/trial_ratio.toml", "sizing/trial_long_pmos.toml", "sizing/trial_pmos_pair.toml")
 HEADROOM_POINTS = (("sf", -40.0), ("fs", 85.0))
 LOW_SUPPLY = 1.1
 SAMPLES = 40
@@ -97,6 +97,19 @@ def trial_checks(name, sizing, kit, tables, values, card, work, samples, jobs):
         lines.append(f"| {label} | {model * 100:.3f} | {sampled * 100:.3f} | {sampled / model:.3f} | "
                      f"{'yes' if agrees else 'no'} |")
 
+    # line of the model against two operating points of the chain
+    tt = reference.corner_by_name("tt")
+    model_line = budget.line(circuit)
+    currents = {}
+    for vdd in (1.1, 1.2, 1.3):
+        point = reference.biased(sizing, tables, values, card, tt, 27.0, vdd)
+        currents[vdd] = block.run_operating_point(sizing, kit, "tt", 27.0, vdd, work / f"{Path(name).stem}_line_{vdd:g}",
+                                                  nodes=point.voltages)[0]
+    chain_line = (currents[1.3] - currents[1.1]) / currents[1.2] / 0.2 * 100
+    lines += ["", f"The line sensitivity at tt and 27 C is {model_line:+.3f} %/V in the model, the change of OUT0 for "
+              f"1 V more supply at 1.2 V, and {chain_line:+.3f} %/V from the chain's operating points at 1.1 V and "
+              "1.3 V."]
+
     # headroom of the model and of the chain's operating point at 1.1 V
     for corner_name, temp in HEADROOM_POINTS:
         corner = reference.corner_by_name(corner_name)
@@ -143,16 +156,18 @@ def main(argv=None):
     bound = block.load(args.bound)
     capped = block.load(args.capped)
     trials = {name: block.load(name) for name in TRIALS}
-    nmos = capped.units["nmos_unit"]
-    twin = block.Unit("pfet_01v8_lvt", nmos.w, nmos.l)
     sizings = [core, bound, capped, *trials.values()]
-    units = [unit for sizing in sizings for unit in reference.mos_units(sizing)] + [twin]
+    units = [unit for sizing in sizings for unit in reference.mos_units(sizing)]
     tables = reference.build_tables(units, sorted({corner.process for corner in corners}), kit, jobs=args.jobs,
                                     say=lambda line: None)
     resistors = [sizing.units[name] for sizing in sizings for name in ("resistor", "mirror_resistor")
                  if name in sizing.units]
     values = reference.resistances(resistors, corners, kit)
     card = reference.resistor_card(kit)
+
+    # headroom and noise of the other core variants
+    print("budget: the other core variants")
+    _, _, variant_lines = variants.report(kit, jobs=args.jobs, say=lambda line: None)
 
     # every corner of the sizings
     outcomes = {}
@@ -195,9 +210,14 @@ def main(argv=None):
     lines += body_check(kit, work)
 
     lines += ["", "## Trial sizings against the chain", "",
-              "The two trial sizings put the larger current into the MN1 branch (MN1 4 units, MN2 16 units, MP1 : MP2 = "
-              "4 : 1, K = 16, R of two 24-um segments), with PMOS units of 10/4 um and 10/16 um. Their model is checked "
-              "against the chain here for mismatch and headroom, and against .noise above."]
+              "Two trial sizings of the replica core put the larger current into the MN1 branch (MN1 4 units, MN2 16 "
+              "units, MP1 : MP2 = 4 : 1, K = 16, R of two 24-um segments), with PMOS units of 10/4 um and 10/16 um. The "
+              "third, `sizing/trial_pmos_pair.toml`, is the PMOS pair of the section on the other core variants at the "
+              "same areas: MP2 (16 units of pfet_01v8_lvt 5/4 um) is the diode on PG with R from VDD to its source, MP1 "
+              "(4 units) copies PG into xd, MA (4 units of 5/4 um) has its gate on xd and feeds the NMOS diode MN3, and "
+              "MN1, MN2 and MN3 (nfet_01v8_lvt 10/4 um at 4 : 1 : 4) on NG sink the pair, so K = 16. Its chain has no "
+              "start-up branch, because the model leaves it out and the nodeset starts the core. Each trial's model is "
+              "checked against the chain here for mismatch, headroom and line sensitivity, and against .noise above."]
     for name, sizing in trials.items():
         lines += trial_checks(name, sizing, kit, tables, values, card, work, SAMPLES, args.jobs)
 
@@ -260,30 +280,14 @@ def main(argv=None):
     for group in sorted(worst.shares, key=lambda name: -total(worst.shares[name])):
         lines.append(f"| {group} | {total(worst.shares[group]) / worst.rel_noise[0]:.3f} |")
 
-    # estimate a core whose pair MN1, MN2 is PMOS, with the gains of the NMOS pair
-    corner = reference.corner_by_name(worst.corner)
-    resistance = reference.segment_resistance(values, card, capped.units["resistor"], corner, worst.temp, worst.mode)
-    mirror_resistance = reference.segment_resistance(values, card, capped.units["mirror_resistor"], corner, worst.temp,
-                                                     worst.mode)
-    _, _, _, currents = reference.solve_bias(capped, tables, corner, worst.temp, worst.vdd, resistance, mirror_resistance)
-    saved = 0.0
-    ratios = []
-    for group in ("MN1", "MN2"):
-        n_values = tables.at(nmos, corner.process, worst.temp, currents[group])
-        p_values = tables.at(twin, corner.process, worst.temp, currents[group])
-        ratio = p_values["flicker_100"] / n_values["flicker_100"]
-        ratios.append(ratio)
-        saved += worst.shares[group]["flicker"][0] * (1 - ratio)
-    estimate = worst.rel_noise[0] - saved
-    lines += ["", "The largest share is the flicker noise of MN1, the NMOS of the core pair. The device tables give "
-              f"pfet_01v8_lvt of the same unit ({nmos.w:g}/{nmos.l:g} um) at the currents of MN1 and MN2 "
-              f"{ratios[0]:.3f} and {ratios[1]:.3f} times the flicker noise of nfet_01v8_lvt at {worst.corner} and "
-              f"{worst.temp:g} C. A core whose pair is PMOS, with the NMOS mirror and amplifier that this asks for, "
-              f"would then reach about {estimate:.3g} /Hz at that point ({decibels(estimate / reference.NOISE_LIMIT):+.1f} dB "
-              "from the limit), if the gains of the pair stay as they are. That is an estimate from the tables, not a "
-              "model of that core, which the block model does not hold yet. With the mirror devices then NMOS, their "
-              "flicker noise grows by the inverse ratio, so the change pays only if the mirror is degenerated or large.",
-              "", "The noise row therefore stays open in `signoff/pending`."]
+    pair = outcomes["sizing/trial_pmos_pair.toml"]
+    lines += ["", "The largest share is the flicker noise of MN1, the NMOS of the core pair. A core whose pair is PMOS "
+              "moves that share to its NMOS mirror: the PMOS pair at the areas of the MN1-branch trial "
+              f"(`sizing/trial_pmos_pair.toml`) gives {pair.noise:.3g} /Hz at {pair.where} in the model, against "
+              f"{outcomes['sizing/trial_ratio.toml'].noise:.3g} /Hz for the trial itself. The section below gives the "
+              "headroom and noise of both other variants.", ""]
+    lines += [("#" + line if line.startswith("#") else line) for line in variant_lines]
+    lines += ["", "The noise row therefore stays open in `signoff/pending`."]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"budget: wrote {args.out}")
     return 0

@@ -121,7 +121,7 @@ def test_a_sigma_that_cannot_be_compared_fails(model, sampled, samples):
 def test_the_trial_budget_has_the_leg_ratio_of_the_copies(capsys):
     assert cli.main(["budget", str(ROOT / "sizing" / "trial_long_pmos.toml")]) == 0
     lines = capsys.readouterr().out.splitlines()
-    legs = [line for line in lines if line.startswith("# leg_ratio_sigma_pct at")]
+    legs = [line for line in lines if line.startswith("# copy_ratio_sigma_pct at")]
     headroom = [line for line in lines if line.startswith("# headroom_mv at")]
     print(f"check trial budget: {legs} {headroom}")
     assert legs and "two PMOS copies of PG" in legs[0]

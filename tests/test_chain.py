@@ -1,11 +1,10 @@
 # Chain netlists against ngspice
 
-import math
 from pathlib import Path
 
 import pytest
 
-from fukrel import block, kit as kit_module, reference, spice
+from fukrel import block, budget, kit as kit_module, reference, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = kit_module.load("sky130A")
@@ -53,14 +52,17 @@ def test_a_missing_body_copy_fails():
         block.noise_shares(sizing, data)
 
 
-@pytest.fixture(scope="module")
-def long_pmos():
+PAIR = ROOT / "sizing" / "trial_pmos_pair.toml"
+
+
+@pytest.fixture(scope="module", params=[LONG_PMOS, PAIR], ids=["long_pmos", "pmos_pair"])
+def trial(request):
     corners = [reference.corner_by_name("sf"), reference.corner_by_name("tt")]
-    return reference.context(LONG_PMOS, corners, jobs=2)
+    return reference.context(request.param, corners, jobs=2)
 
 
-def test_the_model_headroom_is_within_20_mv_of_the_chain(long_pmos, tmp_path):
-    sizing, kit, tables, values, card = long_pmos
+def test_the_model_headroom_is_within_20_mv_of_the_chain(trial, tmp_path):
+    sizing, kit, tables, values, card = trial
     corner = reference.corner_by_name("sf")
     point = reference.biased(sizing, tables, values, card, corner, -40.0, 1.1)
     model = reference.headroom_margins(sizing, tables, corner, -40.0, 1.1, point.voltages, point.currents)
@@ -71,8 +73,21 @@ def test_the_model_headroom_is_within_20_mv_of_the_chain(long_pmos, tmp_path):
         assert abs(margin - chain[device]) < 0.020
 
 
-def test_the_two_copies_of_a_core_differ_by_their_mismatch(long_pmos, tmp_path):
-    sizing = long_pmos[0]
+def test_the_model_line_against_two_operating_points(trial, tmp_path):
+    sizing, kit, tables, values, card = trial
+    corner = reference.corner_by_name("tt")
+    model = budget.line(reference.biased(sizing, tables, values, card, corner, 27.0))
+    found = {}
+    for vdd in (1.1, 1.2, 1.3):
+        point = reference.biased(sizing, tables, values, card, corner, 27.0, vdd)
+        found[vdd] = block.run_operating_point(sizing, kit, "tt", 27.0, vdd, tmp_path / f"{vdd:g}", nodes=point.voltages)[0]
+    chain = (found[1.3] - found[1.1]) / found[1.2] / 0.2 * 100
+    print(f"check line of {Path(sizing.source).name} at tt, 27 C: model {model:+.3f}, chain {chain:+.3f} %/V")
+    assert abs(model - chain) < 0.1 + 0.2 * abs(chain)
+
+
+def test_the_two_copies_of_a_core_differ_by_their_mismatch(tmp_path):
+    sizing = block.load(LONG_PMOS)
     samples = block.run_mismatch(sizing, KIT, (1, 2), tmp_path, jobs=2)
     for sample in samples:
         first, second = sample[0]
@@ -91,6 +106,14 @@ def test_a_garbled_device_line_fails(tmp_path, monkeypatch):
 
 def test_a_missing_device_fails(tmp_path, monkeypatch):
     sizing = block.load(LONG_PMOS)
-    monkeypatch.setattr(spice, "execute", lambda run: "FUKREL device MP1 0.3 0.1\n")
+    monkeypatch.setattr(spice, "execute", lambda run: "FUKREL out_current 1e-6\nFUKREL device MP1 0.3 0.1\n")
     with pytest.raises(spice.SpiceError, match="no operating point of MP2"):
         block.run_headroom(sizing, KIT, "sf", -40.0, 1.1, tmp_path)
+
+
+def test_a_missing_output_current_fails(tmp_path, monkeypatch):
+    sizing = block.load(LONG_PMOS)
+    names = [element.name for element in block.elements(sizing) if element.kind in ("mos", "series")]
+    monkeypatch.setattr(spice, "execute", lambda run: "".join(f"FUKREL device {name} 0.3 0.1\n" for name in names))
+    with pytest.raises(spice.SpiceError, match="no output current"):
+        block.run_operating_point(sizing, KIT, "sf", -40.0, 1.1, tmp_path)

@@ -1,6 +1,5 @@
 # Block model of bias and noise
 
-import math
 from pathlib import Path
 
 import pytest
@@ -89,7 +88,7 @@ def test_a_bad_noise_output_fails(case, message):
 # Model against the chain .noise run
 
 SIZINGS = {"core": SIZING, "ratio": ROOT / "sizing" / "trial_ratio.toml",
-           "long_pmos": ROOT / "sizing" / "trial_long_pmos.toml"}
+           "long_pmos": ROOT / "sizing" / "trial_long_pmos.toml", "pmos_pair": ROOT / "sizing" / "trial_pmos_pair.toml"}
 
 
 @pytest.fixture(scope="module", params=list(SIZINGS))
@@ -228,3 +227,34 @@ def test_python_runs_the_command_line():
     found = subprocess.run([sys.executable, "-m", "fukrel", "--help"], capture_output=True, text=True, cwd=ROOT)
     print(f"check python -m fukrel: exit {found.returncode}")
     assert found.returncode == 0 and "noise" in found.stdout and "budget" in found.stdout
+
+
+def test_the_spice_command_prints_the_body_part(capsys):
+    assert cli.main(["noise", str(SIZINGS["long_pmos"]), "--corner", "ss", "--temp", "-40", "--spice"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    body = [line for line in lines if line.startswith("rel_resistor_body_100hz = ")]
+    print(f"check .noise command: {lines[0]}, {body}")
+    assert lines[0].startswith("rel_noise_100hz = ") and body and float(body[0].split(" = ")[1]) > 0
+
+
+def test_the_pmos_pair_reads_back():
+    sizing = block.load(SIZINGS["pmos_pair"])
+    names = [element.name for element in block.elements(sizing)]
+    print(f"check PMOS pair: K = {sizing.k:g}, devices {names}")
+    assert sizing.k == 16 and "MN3" in names and "MP3" not in names and "MSU" not in names
+    assert [element.nodes for element in block.elements(sizing) if element.name == "R"] == [("VDD", "rs")]
+
+
+def test_a_pmos_pair_with_an_nmos_ma_fails(tmp_path):
+    text = SIZINGS["pmos_pair"].read_text().replace('[ma_unit]\nmodel = "sky130_fd_pr__pfet_01v8_lvt"',
+                                                  '[ma_unit]\nmodel = "sky130_fd_pr__nfet_01v8_lvt"')
+    (tmp_path / "pair.toml").write_text(text)
+    with pytest.raises(block.SizingError, match="wrong type for the pmos_pair core"):
+        block.load(tmp_path / "pair.toml")
+
+
+def test_a_pmos_pair_with_replica_counts_fails(tmp_path):
+    text = SIZINGS["pmos_pair"].read_text().replace("mn3 = 4", "mp3 = 4")
+    (tmp_path / "pair.toml").write_text(text)
+    with pytest.raises(block.SizingError, match=r"\[units\] has unknown key\(s\) mp3"):
+        block.load(tmp_path / "pair.toml")

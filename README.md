@@ -84,12 +84,15 @@ The chain netlist is checked against ngspice for every kind of figure of the mod
 | Figure | Compared with |
 |---|---|
 | noise of OUT0 and of every group at 100 Hz | the chain's `.noise`, within 1 dB, at tt, 27 C and ss, -40 C |
+| line sensitivity | the chain's operating points at 1.1 V and 1.3 V, at tt, 27 C |
 | OUT0 sigma and leg ratio sigma | 40 samples of the chain with two outputs, within the chi-square bounds of 40 samples |
 | VDS - VDSAT of every group | the chain's operating point, within 20 mV, at sf, -40 C and fs, 85 C, 1.1 V |
 
 Note that ngspice's `.noise` gives the body of res_xhigh_po no noise, because its value is an expression of its own voltage. Every chain deck therefore adds it back. Each segment gets a plain resistor of the body's value at the operating point, shorted by a sense source, and a current-controlled current source puts its noise current across the segment with a gain of R_body / R_segment, which is the same source seen from the terminals. `fukrel noise --spice` prints that part as `rel_resistor_body_100hz`, and `tests/test_chain.py` compares one segment's added noise with 4kT R_body / R_segment^2 by hand.
 
-`sizing/trial_ratio.toml` and `sizing/trial_long_pmos.toml` are hand-written trial sizings whose MN1 branch carries the larger current (MN1 4 units, MN2 16, MP1 : MP2 = 4 : 1, K = 16, R of two 24-um segments), with PMOS units of 10/4 um and 10/16 um.
+The model holds two variants of the core, named by `[core] variant`. `replica_degenerated_diode` is the core of `fukrel_core`. `pmos_pair` mirrors it: MP2 is the degenerated diode on PG with R from VDD to its source, MP1 copies PG into xd, MA (a PMOS `[ma_unit]`) has its gate on xd and feeds the NMOS diode MN3, and MN1, MN2 and MN3 on NG sink the pair. Its `[units]` are mp1, mp2, ma, mn1, mn2 and mn3, K is mp2 mn1 / (mp1 mn2), and it has no start-up branch yet.
+
+`sizing/trial_ratio.toml` and `sizing/trial_long_pmos.toml` are hand-written trial sizings of the replica core whose MN1 branch carries the larger current (MN1 4 units, MN2 16, MP1 : MP2 = 4 : 1, K = 16, R of two 24-um segments), with PMOS units of 10/4 um and 10/16 um. `sizing/trial_pmos_pair.toml` is a hand-written PMOS pair at the same areas. `fukrel/variants.py` (`python -m fukrel.variants`) works out from the device tables the headroom and noise of the PMOS pair and of the amplifier variant, whose plain amplifiers leave no room at 1.1 V.
 
 ### STI spread term
 
