@@ -213,7 +213,7 @@ def main(argv=None):
               "Two trial sizings of the replica core put the larger current into the MN1 branch (MN1 4 units, MN2 16 "
               "units, MP1 : MP2 = 4 : 1, K = 16, R of two 24-um segments), with PMOS units of 10/4 um and 10/16 um. The "
               "third, `sizing/trial_pmos_pair.toml`, is the PMOS pair of the section on the other core variants at the "
-              "same areas: MP2 (16 units of pfet_01v8_lvt 5/4 um) is the diode on PG with R from VDD to its source, MP1 "
+              "same areas, with R of three 24-um segments: MP2 (16 units of pfet_01v8_lvt 5/4 um) is the diode on PG with R from VDD to its source, MP1 "
               "(4 units) copies PG into xd, MA (4 units of 5/4 um) has its gate on xd and feeds the NMOS diode MN3, and "
               "MN1, MN2 and MN3 (nfet_01v8_lvt 10/4 um at 4 : 1 : 4) on NG sink the pair, so K = 16. Its chain has no "
               "start-up branch, because the model leaves it out and the nodeset starts the core. Each trial's model is "

@@ -1,30 +1,31 @@
 # Noise budget of fukrel_iref
 
-Made by `python scripts/noise_budget.py` at commit fcb56287489d.
+Made by `python scripts/noise_budget.py` at commit 15bcbd329bd7.
 
-The noise row asks for at most 1e-12 /Hz of relative current noise on OUT0 at 100 Hz, at every corner, at -40, 27 and 85 C. The block model in `fukrel/reference.py` predicts it from the device tables: it finds the bias of every group from the loop equation of the core, solves the small-signal circuit of the chain from the core to OUT0 for the power gain of every noise source, and adds them. Every corner is taken twice, with the resistance that ngspice simulates and with the model card's temperature coefficients, which ngspice leaves out, and a sizing meets the row only when both do. The series devices, the start-up branch and the compensation are left out of the model, and the chain .noise run below shows that their share is below 1e-5. The STI spread term is off in every figure here.
+The noise row asks for at most 1e-12 /Hz of relative current noise on OUT0 at 100 Hz, at every corner, at -40, 27 and 85 C. The block model in `fukrel/reference.py` predicts it from the device tables: it finds the bias of every group from the loop equation of the core, solves the small-signal circuit of the chain from the core to OUT0 for the power gain of every noise source, and adds them. Every corner is taken twice, with the resistance that ngspice simulates and with the model card's temperature coefficients, which ngspice leaves out, and a sizing meets the row only when both do. The series devices, the start-up branch and the compensation are left out of the model, and the chain .noise runs below show that their share is below 1e-4. The STI spread term is off in every figure here.
 
 ## Model against .noise
 
-The chain netlist is typed out from the sizing file by `fukrel/block.py` (core, DAC at code 32, MNX and MNO0 with OUT0 held at 0.6 V, or one PMOS unit copying PG for the core alone) and run through ngspice's `.noise` with its per-device contributions. Note that ngspice gives no noise for the body of res_xhigh_po, whose value is an expression of its own voltage, only for its two heads, while the model counts the thermal noise of the whole resistor. The R, RX and RO rows differ for that reason.
+The chain netlist is typed out from the sizing file by `fukrel/block.py` (core, DAC at code 32, MNX and MNO0 with OUT0 held at 0.6 V, or one PMOS unit copying PG into OUT0 at 0.5 V for the core alone) and run through ngspice's `.noise` with its per-device contributions. ngspice gives no noise for the body of res_xhigh_po, whose value is an expression of its own voltage, only for its two heads. The chain therefore adds the body noise back: every segment gets a plain resistor of the body's value at the operating point, shorted by a sense source, and a current-controlled current source puts that resistor's noise current across the segment with a gain of R_body / R_segment, because no element can reach the nodes inside the kit's subcircuit. The resistor rows (R, RX and RO) hold heads and bodies, and the row of the bodies gives their part on its own.
 
 ### sizing/fukrel_core.toml at tt, 27 C
 
 | Group | Model (/Hz) | .noise (/Hz) | Model against .noise (dB) | Share of .noise |
 |---|---|---|---|---|
-| total at 100 Hz | 3e-11 | 3.06e-11 | -0.09 | 1 |
-| total at 1000 Hz | 3.26e-12 | 3.25e-12 | +0.01 | 1 |
-| MN1 | 2.22e-11 | 2.27e-11 | -0.10 | 0.741 |
+| total at 100 Hz | 3e-11 | 3.07e-11 | -0.10 | 1 |
+| total at 1000 Hz | 3.26e-12 | 3.34e-12 | -0.11 | 1 |
+| resistor bodies added back, 100 Hz | | 9.19e-14 | | 0.003 |
+| MN1 | 2.22e-11 | 2.27e-11 | -0.10 | 0.739 |
 | MP1 | 2.37e-12 | 2.45e-12 | -0.15 | 0.080 |
 | MP2 | 2.27e-12 | 2.33e-12 | -0.11 | 0.076 |
 | copy | 2.21e-12 | 2.25e-12 | -0.07 | 0.073 |
-| MN2 | 8.76e-13 | 9.04e-13 | -0.14 | 0.030 |
-| R | 9.2e-14 | 2.04e-15 | +16.54 | 0.000 |
+| MN2 | 8.76e-13 | 9.04e-13 | -0.14 | 0.029 |
+| R | 9.2e-14 | 9.39e-14 | -0.09 | 0.003 |
 | MA | 4.19e-16 | 3.31e-16 | +1.02 | 0.000 |
-| MP3 | 4.47e-17 | 3.55e-17 | +1.00 | 0.000 |
-| MS1 | not in the model | 2.89e-17 | n/a | 9.43e-07 |
-| MS2 | not in the model | 2.68e-17 | n/a | 8.76e-07 |
-| startup | not in the model | 2.53e-25 | n/a | 8.26e-15 |
+| MP3 | 4.47e-17 | 3.55e-17 | +1.01 | 0.000 |
+| MS1 | not in the model | 2.89e-17 | n/a | 9.4e-07 |
+| MS2 | not in the model | 2.68e-17 | n/a | 8.74e-07 |
+| startup | not in the model | 2.53e-25 | n/a | 8.23e-15 |
 | MC | not in the model | 3.47e-26 | n/a | 1.13e-15 |
 | output current (uA) | 1.174 | 1.166 | +0.03 | |
 
@@ -32,71 +33,307 @@ The chain netlist is typed out from the sizing file by `fukrel/block.py` (core, 
 
 | Group | Model (/Hz) | .noise (/Hz) | Model against .noise (dB) | Share of .noise |
 |---|---|---|---|---|
-| total at 100 Hz | 3.16e-11 | 3.17e-11 | -0.02 | 1 |
-| total at 1000 Hz | 3.47e-12 | 3.4e-12 | +0.09 | 1 |
-| MN1 | 2.15e-11 | 2.18e-11 | -0.06 | 0.687 |
-| copy | 3.14e-12 | 3.09e-12 | +0.07 | 0.098 |
+| total at 100 Hz | 3.16e-11 | 3.18e-11 | -0.03 | 1 |
+| total at 1000 Hz | 3.47e-12 | 3.49e-12 | -0.02 | 1 |
+| resistor bodies added back, 100 Hz | | 9.14e-14 | | 0.003 |
+| MN1 | 2.15e-11 | 2.18e-11 | -0.06 | 0.685 |
+| copy | 3.14e-12 | 3.09e-12 | +0.07 | 0.097 |
 | MP2 | 2.99e-12 | 2.96e-12 | +0.04 | 0.093 |
 | MP1 | 2.88e-12 | 2.86e-12 | +0.03 | 0.090 |
-| MN2 | 9.72e-13 | 9.99e-13 | -0.12 | 0.032 |
-| R | 9.19e-14 | 1.98e-15 | +16.67 | 0.000 |
-| MS2 | not in the model | 3.13e-16 | n/a | 9.88e-06 |
-| MS1 | not in the model | 3.02e-16 | n/a | 9.53e-06 |
+| MN2 | 9.72e-13 | 9.99e-13 | -0.12 | 0.031 |
+| R | 9.19e-14 | 9.34e-14 | -0.07 | 0.003 |
+| MS2 | not in the model | 3.13e-16 | n/a | 9.85e-06 |
+| MS1 | not in the model | 3.02e-16 | n/a | 9.5e-06 |
 | MA | 4.53e-16 | 2.62e-16 | +2.37 | 0.000 |
 | MP3 | 6.08e-17 | 3.57e-17 | +2.31 | 0.000 |
-| startup | not in the model | 5.13e-26 | n/a | 1.62e-15 |
-| MC | not in the model | 3.15e-26 | n/a | 9.95e-16 |
+| startup | not in the model | 5.13e-26 | n/a | 1.61e-15 |
+| MC | not in the model | 3.15e-26 | n/a | 9.92e-16 |
 | output current (uA) | 0.986 | 0.979 | +0.03 | |
 
 ### sizing/noise_bound.toml at tt, 27 C
 
 | Group | Model (/Hz) | .noise (/Hz) | Model against .noise (dB) | Share of .noise |
 |---|---|---|---|---|
-| total at 100 Hz | 6.1e-13 | 5.84e-13 | +0.19 | 1 |
-| total at 1000 Hz | 1.72e-13 | 1.4e-13 | +0.90 | 1 |
-| MN1 | 3.18e-13 | 3.18e-13 | -0.01 | 0.545 |
-| MP2 | 9e-14 | 9.12e-14 | -0.05 | 0.156 |
-| MNO0 | 8.18e-14 | 8.56e-14 | -0.20 | 0.147 |
-| MP1 | 3.87e-14 | 3.96e-14 | -0.10 | 0.068 |
-| MNX | 2.45e-14 | 2.53e-14 | -0.14 | 0.043 |
-| MN2 | 1.16e-14 | 1.16e-14 | -0.00 | 0.020 |
-| DAC | 1.13e-14 | 1.06e-14 | +0.30 | 0.018 |
-| R | 2.65e-14 | 1.13e-15 | +13.69 | 0.002 |
-| RO | 5.87e-15 | 2.57e-16 | +13.59 | 0.000 |
-| RX | 1.92e-15 | 8.28e-17 | +13.65 | 0.000 |
-| MS2 | not in the model | 5.09e-18 | n/a | 8.72e-06 |
+| total at 100 Hz | 6.1e-13 | 6.16e-13 | -0.04 | 1 |
+| total at 1000 Hz | 1.72e-13 | 1.72e-13 | -0.01 | 1 |
+| resistor bodies added back, 100 Hz | | 3.26e-14 | | 0.053 |
+| MN1 | 3.18e-13 | 3.18e-13 | -0.01 | 0.517 |
+| MP2 | 9e-14 | 9.12e-14 | -0.05 | 0.148 |
+| MNO0 | 8.18e-14 | 8.56e-14 | -0.20 | 0.139 |
+| MP1 | 3.87e-14 | 3.96e-14 | -0.10 | 0.064 |
+| R | 2.65e-14 | 2.62e-14 | +0.05 | 0.043 |
+| MNX | 2.45e-14 | 2.53e-14 | -0.14 | 0.041 |
+| MN2 | 1.16e-14 | 1.16e-14 | +0.00 | 0.019 |
+| DAC | 1.13e-14 | 1.06e-14 | +0.30 | 0.017 |
+| RO | 5.87e-15 | 5.95e-15 | -0.06 | 0.010 |
+| RX | 1.92e-15 | 1.92e-15 | +0.01 | 0.003 |
+| MS2 | not in the model | 5.09e-18 | n/a | 8.26e-06 |
 | MA | 6.03e-18 | 5e-18 | +0.81 | 0.000 |
-| MS1 | not in the model | 2.66e-18 | n/a | 4.56e-06 |
-| MP3 | 1.12e-18 | 9.69e-19 | +0.64 | 0.000 |
-| DAC series | not in the model | 7.07e-22 | n/a | 1.21e-09 |
-| startup | not in the model | 5.39e-23 | n/a | 9.24e-11 |
-| MC | not in the model | 2.54e-27 | n/a | 4.36e-15 |
+| MS1 | not in the model | 2.67e-18 | n/a | 4.32e-06 |
+| MP3 | 1.12e-18 | 9.81e-19 | +0.59 | 0.000 |
+| DAC series | not in the model | 7.07e-22 | n/a | 1.15e-09 |
+| startup | not in the model | 5.53e-23 | n/a | 8.98e-11 |
+| MC | not in the model | 2.54e-27 | n/a | 4.13e-15 |
 | output current (uA) | 9.799 | 9.703 | +0.04 | |
 
 ### sizing/noise_bound.toml at ss, -40 C
 
 | Group | Model (/Hz) | .noise (/Hz) | Model against .noise (dB) | Share of .noise |
 |---|---|---|---|---|
-| total at 100 Hz | 7.07e-13 | 6.74e-13 | +0.20 | 1 |
-| total at 1000 Hz | 1.81e-13 | 1.47e-13 | +0.91 | 1 |
-| MN1 | 3.46e-13 | 3.51e-13 | -0.06 | 0.520 |
-| MP2 | 1.22e-13 | 1.19e-13 | +0.14 | 0.176 |
-| MNO0 | 9.42e-14 | 9.68e-14 | -0.12 | 0.144 |
-| MP1 | 5.16e-14 | 5.03e-14 | +0.11 | 0.075 |
-| MNX | 2.84e-14 | 2.92e-14 | -0.11 | 0.043 |
-| DAC | 1.66e-14 | 1.58e-14 | +0.23 | 0.023 |
-| MN2 | 1.14e-14 | 1.15e-14 | -0.07 | 0.017 |
-| R | 2.71e-14 | 1.14e-15 | +13.75 | 0.002 |
-| RO | 6.83e-15 | 2.88e-16 | +13.75 | 0.000 |
-| RX | 2.24e-15 | 9.4e-17 | +13.77 | 0.000 |
-| MS2 | not in the model | 2.46e-17 | n/a | 3.65e-05 |
-| MS1 | not in the model | 1.06e-17 | n/a | 1.57e-05 |
+| total at 100 Hz | 7.07e-13 | 7.09e-13 | -0.01 | 1 |
+| total at 1000 Hz | 1.81e-13 | 1.81e-13 | -0.01 | 1 |
+| resistor bodies added back, 100 Hz | | 3.46e-14 | | 0.049 |
+| MN1 | 3.46e-13 | 3.51e-13 | -0.06 | 0.495 |
+| MP2 | 1.22e-13 | 1.19e-13 | +0.14 | 0.167 |
+| MNO0 | 9.42e-14 | 9.68e-14 | -0.12 | 0.137 |
+| MP1 | 5.16e-14 | 5.03e-14 | +0.11 | 0.071 |
+| MNX | 2.84e-14 | 2.92e-14 | -0.11 | 0.041 |
+| R | 2.71e-14 | 2.71e-14 | -0.00 | 0.038 |
+| DAC | 1.66e-14 | 1.58e-14 | +0.23 | 0.022 |
+| MN2 | 1.14e-14 | 1.15e-14 | -0.07 | 0.016 |
+| RO | 6.83e-15 | 6.84e-15 | -0.00 | 0.010 |
+| RX | 2.24e-15 | 2.23e-15 | +0.02 | 0.003 |
+| MS2 | not in the model | 2.46e-17 | n/a | 3.47e-05 |
+| MS1 | not in the model | 1.06e-17 | n/a | 1.49e-05 |
 | MA | 7.29e-18 | 6.14e-18 | +0.75 | 0.000 |
 | MP3 | 1.69e-18 | 1.49e-18 | +0.54 | 0.000 |
-| DAC series | not in the model | 2.19e-21 | n/a | 3.25e-09 |
-| startup | not in the model | 1.92e-25 | n/a | 2.84e-13 |
-| MC | not in the model | 2.44e-27 | n/a | 3.61e-15 |
+| DAC series | not in the model | 2.19e-21 | n/a | 3.09e-09 |
+| startup | not in the model | 1.92e-25 | n/a | 2.7e-13 |
+| MC | not in the model | 2.44e-27 | n/a | 3.44e-15 |
 | output current (uA) | 7.997 | 7.984 | +0.01 | |
+
+### sizing/trial_ratio.toml at tt, 27 C
+
+| Group | Model (/Hz) | .noise (/Hz) | Model against .noise (dB) | Share of .noise |
+|---|---|---|---|---|
+| total at 100 Hz | 8.44e-12 | 8.61e-12 | -0.09 | 1 |
+| total at 1000 Hz | 1.43e-12 | 1.46e-12 | -0.08 | 1 |
+| resistor bodies added back, 100 Hz | | 1.38e-13 | | 0.016 |
+| MP2 | 4.44e-12 | 4.53e-12 | -0.09 | 0.526 |
+| copy | 1.8e-12 | 1.82e-12 | -0.06 | 0.212 |
+| MN1 | 1.7e-12 | 1.74e-12 | -0.11 | 0.202 |
+| MN2 | 2.14e-13 | 2.22e-13 | -0.16 | 0.026 |
+| MP1 | 1.49e-13 | 1.54e-13 | -0.15 | 0.018 |
+| R | 1.37e-13 | 1.39e-13 | -0.06 | 0.016 |
+| MA | 1.26e-16 | 1e-16 | +0.98 | 0.000 |
+| MS2 | not in the model | 4.63e-17 | n/a | 5.38e-06 |
+| MP3 | 1.1e-17 | 8.87e-18 | +0.95 | 0.000 |
+| MS1 | not in the model | 1.59e-18 | n/a | 1.85e-07 |
+| startup | not in the model | 1.9e-25 | n/a | 2.21e-14 |
+| MC | not in the model | 3.73e-28 | n/a | 4.33e-17 |
+| output current (uA) | 1.582 | 1.577 | +0.01 | |
+
+### sizing/trial_ratio.toml at ss, -40 C
+
+| Group | Model (/Hz) | .noise (/Hz) | Model against .noise (dB) | Share of .noise |
+|---|---|---|---|---|
+| total at 100 Hz | 1.06e-11 | 1.05e-11 | +0.07 | 1 |
+| total at 1000 Hz | 1.75e-12 | 1.73e-12 | +0.05 | 1 |
+| resistor bodies added back, 100 Hz | | 1.38e-13 | | 0.013 |
+| MP2 | 5.93e-12 | 5.8e-12 | +0.09 | 0.554 |
+| copy | 2.56e-12 | 2.5e-12 | +0.11 | 0.238 |
+| MN1 | 1.6e-12 | 1.62e-12 | -0.05 | 0.154 |
+| MN2 | 2.42e-13 | 2.51e-13 | -0.16 | 0.024 |
+| MP1 | 1.78e-13 | 1.75e-13 | +0.07 | 0.017 |
+| R | 1.37e-13 | 1.38e-13 | -0.04 | 0.013 |
+| MS2 | not in the model | 6.14e-16 | n/a | 5.86e-05 |
+| MA | 1.27e-16 | 7.35e-17 | +2.38 | 0.000 |
+| MS1 | not in the model | 1.84e-17 | n/a | 1.75e-06 |
+| MP3 | 1.41e-17 | 8.34e-18 | +2.30 | 0.000 |
+| startup | not in the model | 1.67e-25 | n/a | 1.59e-14 |
+| MC | not in the model | 3.25e-28 | n/a | 3.1e-17 |
+| output current (uA) | 1.342 | 1.336 | +0.02 | |
+
+### sizing/trial_long_pmos.toml at tt, 27 C
+
+| Group | Model (/Hz) | .noise (/Hz) | Model against .noise (dB) | Share of .noise |
+|---|---|---|---|---|
+| total at 100 Hz | 2.81e-12 | 2.89e-12 | -0.12 | 1 |
+| total at 1000 Hz | 5.87e-13 | 6e-13 | -0.09 | 1 |
+| resistor bodies added back, 100 Hz | | 1.38e-13 | | 0.048 |
+| MN1 | 1.68e-12 | 1.73e-12 | -0.13 | 0.599 |
+| MP2 | 5.42e-13 | 5.56e-13 | -0.11 | 0.192 |
+| copy | 2.2e-13 | 2.25e-13 | -0.08 | 0.078 |
+| MN2 | 2.13e-13 | 2.22e-13 | -0.17 | 0.077 |
+| R | 1.36e-13 | 1.38e-13 | -0.06 | 0.048 |
+| MP1 | 1.81e-14 | 1.89e-14 | -0.19 | 0.007 |
+| MA | 8.6e-17 | 7.82e-17 | +0.41 | 0.000 |
+| MS2 | not in the model | 7.33e-18 | n/a | 2.54e-06 |
+| MP3 | 9.25e-19 | 8.8e-19 | +0.22 | 0.000 |
+| MS1 | not in the model | 2.44e-19 | n/a | 8.43e-08 |
+| startup | not in the model | 1.9e-25 | n/a | 6.57e-14 |
+| MC | not in the model | 3.71e-28 | n/a | 1.28e-16 |
+| output current (uA) | 1.582 | 1.576 | +0.02 | |
+
+### sizing/trial_long_pmos.toml at ss, -40 C
+
+| Group | Model (/Hz) | .noise (/Hz) | Model against .noise (dB) | Share of .noise |
+|---|---|---|---|---|
+| total at 100 Hz | 3e-12 | 3.03e-12 | -0.04 | 1 |
+| total at 1000 Hz | 6.31e-13 | 6.35e-13 | -0.03 | 1 |
+| resistor bodies added back, 100 Hz | | 1.38e-13 | | 0.045 |
+| MN1 | 1.58e-12 | 1.62e-12 | -0.10 | 0.534 |
+| MP2 | 7.15e-13 | 7e-13 | +0.09 | 0.231 |
+| copy | 3.09e-13 | 3.01e-13 | +0.11 | 0.100 |
+| MN2 | 2.41e-13 | 2.51e-13 | -0.17 | 0.083 |
+| R | 1.36e-13 | 1.38e-13 | -0.06 | 0.046 |
+| MP1 | 2.12e-14 | 2.11e-14 | +0.03 | 0.007 |
+| MS2 | not in the model | 1.06e-16 | n/a | 3.51e-05 |
+| MA | 8.36e-17 | 6.93e-17 | +0.82 | 0.000 |
+| MS1 | not in the model | 3.18e-18 | n/a | 1.05e-06 |
+| MP3 | 1.12e-18 | 9.71e-19 | +0.63 | 0.000 |
+| startup | not in the model | 1.67e-25 | n/a | 5.51e-14 |
+| MC | not in the model | 3.24e-28 | n/a | 1.07e-16 |
+| output current (uA) | 1.342 | 1.336 | +0.02 | |
+
+### sizing/trial_pmos_pair.toml at tt, 27 C
+
+| Group | Model (/Hz) | .noise (/Hz) | Model against .noise (dB) | Share of .noise |
+|---|---|---|---|---|
+| total at 100 Hz | 4.37e-11 | 4.51e-11 | -0.14 | 1 |
+| total at 1000 Hz | 4.12e-12 | 4.24e-12 | -0.13 | 1 |
+| resistor bodies added back, 100 Hz | | 9e-14 | | 0.002 |
+| MN2 | 3.2e-11 | 3.3e-11 | -0.14 | 0.732 |
+| MN1 | 8.26e-12 | 8.52e-12 | -0.14 | 0.189 |
+| copy | 1.83e-12 | 1.85e-12 | -0.05 | 0.041 |
+| MP1 | 1.45e-12 | 1.55e-12 | -0.28 | 0.034 |
+| MP2 | 8.92e-14 | 9.5e-14 | -0.28 | 0.002 |
+| R | 8.89e-14 | 9.03e-14 | -0.07 | 0.002 |
+| MN3 | 2.18e-15 | 2.09e-15 | +0.19 | 0.000 |
+| MA | 3.83e-16 | 3.8e-16 | +0.04 | 0.000 |
+| MC | not in the model | 2.5e-27 | n/a | 5.53e-17 |
+| output current (uA) | 1.851 | 1.868 | -0.04 | |
+
+### sizing/trial_pmos_pair.toml at ss, -40 C
+
+| Group | Model (/Hz) | .noise (/Hz) | Model against .noise (dB) | Share of .noise |
+|---|---|---|---|---|
+| total at 100 Hz | 4.86e-11 | 5.01e-11 | -0.14 | 1 |
+| total at 1000 Hz | 4.67e-12 | 4.8e-12 | -0.12 | 1 |
+| resistor bodies added back, 100 Hz | | 1.13e-13 | | 0.002 |
+| MN2 | 3.44e-11 | 3.55e-11 | -0.14 | 0.709 |
+| MN1 | 8.86e-12 | 9.16e-12 | -0.15 | 0.183 |
+| copy | 2.91e-12 | 2.8e-12 | +0.17 | 0.056 |
+| MP1 | 2.16e-12 | 2.35e-12 | -0.37 | 0.047 |
+| MP2 | 1.33e-13 | 1.42e-13 | -0.30 | 0.003 |
+| R | 1.12e-13 | 1.14e-13 | -0.06 | 0.002 |
+| MN3 | 1.97e-15 | 2.16e-15 | -0.40 | 0.000 |
+| MA | 4.81e-16 | 5.27e-16 | -0.39 | 0.000 |
+| MC | not in the model | 2.65e-27 | n/a | 5.29e-17 |
+| output current (uA) | 1.390 | 1.385 | +0.01 | |
+
+## Resistor bodies against 4kT/R
+
+One res_xhigh_po_1p41 segment of 24 um at tt and 27 C, with 0.1 V across it and both terminals held, has a body of 35363 ohm of its 35499 ohm. The noise current that its body copy adds at a terminal is 4.652e-25 A2/Hz, and 4kT R_body / R_segment^2 gives 4.652e-25 A2/Hz by hand, a ratio of 1.000001.
+
+## Trial sizings against the chain
+
+Two trial sizings of the replica core put the larger current into the MN1 branch (MN1 4 units, MN2 16 units, MP1 : MP2 = 4 : 1, K = 16, R of two 24-um segments), with PMOS units of 10/4 um and 10/16 um. The third, `sizing/trial_pmos_pair.toml`, is the PMOS pair of the section on the other core variants at the same areas: MP2 (16 units of pfet_01v8_lvt 5/4 um) is the diode on PG with R from VDD to its source, MP1 (4 units) copies PG into xd, MA (4 units of 5/4 um) has its gate on xd and feeds the NMOS diode MN3, and MN1, MN2 and MN3 (nfet_01v8_lvt 10/4 um at 4 : 1 : 4) on NG sink the pair, so K = 16. Its chain has no start-up branch, because the model leaves it out and the nodeset starts the core. Each trial's model is checked against the chain here for mismatch, headroom and line sensitivity, and against .noise above.
+
+### sizing/trial_ratio.toml
+
+Mismatch at tt and 27 C, against 40 samples of the chain with two PMOS copies of PG in the kit's mismatch corner (seeds 1 to 40). The chi-square bounds of 40 samples accept a sample sigma between 0.779 and 1.221 times the model's.
+
+| Figure | Model (%) | Chain Monte Carlo (%) | Ratio | Within the bounds |
+|---|---|---|---|---|
+| OUT0 sigma | 2.930 | 3.000 | 1.024 | yes |
+| leg ratio sigma | 2.088 | 2.106 | 1.009 | yes |
+
+The line sensitivity at tt and 27 C is +0.067 %/V in the model, the change of OUT0 for 1 V more supply at 1.2 V, and -0.054 %/V from the chain's operating points at 1.1 V and 1.3 V.
+
+Headroom at sf, -40 C, 1.1 V with the simulated resistance, as VDS - VDSAT of each group:
+
+| Group | Model (mV) | Chain (mV) | Model less chain (mV) |
+|---|---|---|---|
+| MN1 | 450 | 453 | -3 |
+| MN2 | 394 | 394 | -0 |
+| MA | 192 | 190 | +2 |
+| MP1 | 280 | 267 | +12 |
+| MP2 | 280 | 268 | +12 |
+| MP3 | 726 | 727 | -0 |
+| copy | 280 | 269 | +10 |
+
+Headroom at fs, 85 C, 1.1 V with the simulated resistance, as VDS - VDSAT of each group:
+
+| Group | Model (mV) | Chain (mV) | Model less chain (mV) |
+|---|---|---|---|
+| MN1 | 408 | 406 | +2 |
+| MN2 | 349 | 348 | +1 |
+| MA | 569 | 571 | -2 |
+| MP1 | 364 | 358 | +6 |
+| MP2 | 364 | 356 | +8 |
+| MP3 | 203 | 203 | +0 |
+| copy | 396 | 387 | +9 |
+
+### sizing/trial_long_pmos.toml
+
+Mismatch at tt and 27 C, against 40 samples of the chain with two PMOS copies of PG in the kit's mismatch corner (seeds 1 to 40). The chi-square bounds of 40 samples accept a sample sigma between 0.779 and 1.221 times the model's.
+
+| Figure | Model (%) | Chain Monte Carlo (%) | Ratio | Within the bounds |
+|---|---|---|---|---|
+| OUT0 sigma | 1.193 | 1.312 | 1.100 | yes |
+| leg ratio sigma | 0.574 | 0.577 | 1.005 | yes |
+
+The line sensitivity at tt and 27 C is +0.046 %/V in the model, the change of OUT0 for 1 V more supply at 1.2 V, and -0.038 %/V from the chain's operating points at 1.1 V and 1.3 V.
+
+Headroom at sf, -40 C, 1.1 V with the simulated resistance, as VDS - VDSAT of each group:
+
+| Group | Model (mV) | Chain (mV) | Model less chain (mV) |
+|---|---|---|---|
+| MN1 | 450 | 455 | -4 |
+| MN2 | 394 | 394 | -0 |
+| MA | 46 | 44 | +2 |
+| MP1 | 199 | 187 | +12 |
+| MP2 | 199 | 187 | +12 |
+| MP3 | 791 | 791 | +0 |
+| copy | 199 | 189 | +10 |
+
+Headroom at fs, 85 C, 1.1 V with the simulated resistance, as VDS - VDSAT of each group:
+
+| Group | Model (mV) | Chain (mV) | Model less chain (mV) |
+|---|---|---|---|
+| MN1 | 408 | 409 | -1 |
+| MN2 | 349 | 348 | +1 |
+| MA | 327 | 328 | -1 |
+| MP1 | 208 | 199 | +8 |
+| MP2 | 208 | 200 | +8 |
+| MP3 | 289 | 288 | +0 |
+| copy | 239 | 230 | +9 |
+
+### sizing/trial_pmos_pair.toml
+
+Mismatch at tt and 27 C, against 40 samples of the chain with two PMOS copies of PG in the kit's mismatch corner (seeds 1 to 40). The chi-square bounds of 40 samples accept a sample sigma between 0.779 and 1.221 times the model's.
+
+| Figure | Model (%) | Chain Monte Carlo (%) | Ratio | Within the bounds |
+|---|---|---|---|---|
+| OUT0 sigma | 3.685 | 3.960 | 1.075 | yes |
+| leg ratio sigma | 2.010 | 2.249 | 1.119 | yes |
+
+The line sensitivity at tt and 27 C is +3.749 %/V in the model, the change of OUT0 for 1 V more supply at 1.2 V, and +3.239 %/V from the chain's operating points at 1.1 V and 1.3 V.
+
+Headroom at sf, -40 C, 1.1 V with the simulated resistance, as VDS - VDSAT of each group:
+
+| Group | Model (mV) | Chain (mV) | Model less chain (mV) |
+|---|---|---|---|
+| MN1 | 156 | 151 | +5 |
+| MN2 | 156 | 155 | +1 |
+| MN3 | 429 | 430 | -1 |
+| MP1 | 741 | 745 | -4 |
+| MP2 | 695 | 693 | +1 |
+| MA | 468 | 463 | +5 |
+| copy | 242 | 232 | +10 |
+
+Headroom at fs, 85 C, 1.1 V with the simulated resistance, as VDS - VDSAT of each group:
+
+| Group | Model (mV) | Chain (mV) | Model less chain (mV) |
+|---|---|---|---|
+| MN1 | 449 | 447 | +2 |
+| MN2 | 449 | 446 | +3 |
+| MN3 | 393 | 394 | -0 |
+| MP1 | 240 | 239 | +1 |
+| MP2 | 196 | 194 | +2 |
+| MA | 295 | 293 | +2 |
+| copy | 291 | 276 | +15 |
 
 ## Every corner
 
@@ -152,17 +389,100 @@ The chain netlist is typed out from the sizing file by `fukrel/block.py` (core, 
 | tt_rlow | 27 | 5.99e-13 | 5.99e-13 | MN1 (0.54) |
 | tt_rlow | 85 | 5.35e-13 | 5.34e-13 | MN1 (0.54) |
 
+`sizing/trial_ratio.toml` at 1.2 V:
+
+| Corner | Temp (C) | Simulated R (/Hz) | Card R (/Hz) | Worst group |
+|---|---|---|---|---|
+| ff | -40 | 8.8e-12 | 9.63e-12 | MP2 (0.55) |
+| ff | 27 | 7.8e-12 | 7.8e-12 | MP2 (0.51) |
+| ff | 85 | 7.08e-12 | 6.72e-12 | MP2 (0.50) |
+| fs | -40 | 8.26e-12 | 9.02e-12 | MP2 (0.54) |
+| fs | 27 | 7.4e-12 | 7.4e-12 | MP2 (0.50) |
+| fs | 85 | 6.76e-12 | 6.44e-12 | MP2 (0.49) |
+| sf | -40 | 1.13e-11 | 1.23e-11 | MP2 (0.57) |
+| sf | 27 | 9.53e-12 | 9.53e-12 | MP2 (0.55) |
+| sf | 85 | 8.42e-12 | 7.98e-12 | MP2 (0.53) |
+| ss | -40 | 1.06e-11 | 1.16e-11 | MP2 (0.57) |
+| ss | 27 | 9.1e-12 | 9.1e-12 | MP2 (0.54) |
+| ss | 85 | 8.1e-12 | 7.69e-12 | MP2 (0.52) |
+| tt | -40 | 9.69e-12 | 1.06e-11 | MP2 (0.56) |
+| tt | 27 | 8.44e-12 | 8.44e-12 | MP2 (0.53) |
+| tt | 85 | 7.58e-12 | 7.2e-12 | MP2 (0.51) |
+| tt_rhigh | -40 | 1.04e-11 | 1.15e-11 | MP2 (0.57) |
+| tt_rhigh | 27 | 9.01e-12 | 9.01e-12 | MP2 (0.54) |
+| tt_rhigh | 85 | 8.03e-12 | 7.54e-12 | MP2 (0.53) |
+| tt_rlow | -40 | 8.93e-12 | 9.65e-12 | MP2 (0.55) |
+| tt_rlow | 27 | 7.87e-12 | 7.87e-12 | MP2 (0.51) |
+| tt_rlow | 85 | 7.16e-12 | 6.88e-12 | MP2 (0.49) |
+
+`sizing/trial_long_pmos.toml` at 1.2 V:
+
+| Corner | Temp (C) | Simulated R (/Hz) | Card R (/Hz) | Worst group |
+|---|---|---|---|---|
+| ff | -40 | 2.77e-12 | 2.86e-12 | MN1 (0.51) |
+| ff | 27 | 2.72e-12 | 2.72e-12 | MN1 (0.61) |
+| ff | 85 | 2.58e-12 | 2.64e-12 | MN1 (0.68) |
+| fs | -40 | 2.72e-12 | 2.8e-12 | MN1 (0.53) |
+| fs | 27 | 2.7e-12 | 2.7e-12 | MN1 (0.62) |
+| fs | 85 | 2.58e-12 | 2.65e-12 | MN1 (0.70) |
+| sf | -40 | 3.05e-12 | 3.17e-12 | MN1 (0.47) |
+| sf | 27 | 2.92e-12 | 2.92e-12 | MN1 (0.57) |
+| sf | 85 | 2.74e-12 | 2.78e-12 | MN1 (0.65) |
+| ss | -40 | 3e-12 | 3.12e-12 | MN1 (0.48) |
+| ss | 27 | 2.9e-12 | 2.9e-12 | MN1 (0.59) |
+| ss | 85 | 2.74e-12 | 2.79e-12 | MN1 (0.67) |
+| tt | -40 | 2.88e-12 | 2.99e-12 | MN1 (0.49) |
+| tt | 27 | 2.81e-12 | 2.81e-12 | MN1 (0.60) |
+| tt | 85 | 2.66e-12 | 2.72e-12 | MN1 (0.67) |
+| tt_rhigh | -40 | 2.97e-12 | 3.13e-12 | MN1 (0.45) |
+| tt_rhigh | 27 | 2.84e-12 | 2.84e-12 | MN1 (0.55) |
+| tt_rhigh | 85 | 2.65e-12 | 2.66e-12 | MN1 (0.63) |
+| tt_rlow | -40 | 2.83e-12 | 2.88e-12 | MN1 (0.54) |
+| tt_rlow | 27 | 2.82e-12 | 2.82e-12 | MN1 (0.65) |
+| tt_rlow | 85 | 2.73e-12 | 2.83e-12 | MN1 (0.72) |
+
+`sizing/trial_pmos_pair.toml` at 1.2 V:
+
+| Corner | Temp (C) | Simulated R (/Hz) | Card R (/Hz) | Worst group |
+|---|---|---|---|---|
+| ff | -40 | 4.94e-11 | 4.92e-11 | MN2 (0.73) |
+| ff | 27 | 4.38e-11 | 4.38e-11 | MN2 (0.74) |
+| ff | 85 | 4.07e-11 | 4.08e-11 | MN2 (0.75) |
+| fs | -40 | 5.02e-11 | 5e-11 | MN2 (0.74) |
+| fs | 27 | 4.42e-11 | 4.42e-11 | MN2 (0.75) |
+| fs | 85 | 4.08e-11 | 4.09e-11 | MN2 (0.75) |
+| sf | -40 | 4.81e-11 | 4.79e-11 | MN2 (0.70) |
+| sf | 27 | 4.33e-11 | 4.33e-11 | MN2 (0.72) |
+| sf | 85 | 4.04e-11 | 4.09e-11 | MN2 (0.73) |
+| ss | -40 | 4.86e-11 | 4.83e-11 | MN2 (0.71) |
+| ss | 27 | 4.36e-11 | 4.36e-11 | MN2 (0.72) |
+| ss | 85 | 4.06e-11 | 4.1e-11 | MN2 (0.74) |
+| tt | -40 | 4.89e-11 | 4.86e-11 | MN2 (0.72) |
+| tt | 27 | 4.37e-11 | 4.37e-11 | MN2 (0.73) |
+| tt | 85 | 4.06e-11 | 4.08e-11 | MN2 (0.74) |
+| tt_rhigh | -40 | 4.87e-11 | 4.85e-11 | MN2 (0.71) |
+| tt_rhigh | 27 | 4.34e-11 | 4.34e-11 | MN2 (0.72) |
+| tt_rhigh | 85 | 4.03e-11 | 4.07e-11 | MN2 (0.74) |
+| tt_rlow | -40 | 4.92e-11 | 4.89e-11 | MN2 (0.73) |
+| tt_rlow | 27 | 4.41e-11 | 4.41e-11 | MN2 (0.74) |
+| tt_rlow | 85 | 4.09e-11 | 4.1e-11 | MN2 (0.75) |
+
 ## Least area
 
-`fukrel noisebound` searches with SciPy's differential evolution over the unit W and L of the core NMOS, the PMOS, the DAC and the mirror groups, the unit counts, K, the core resistor, the DAC base B (code 32), the MNX units and its degeneration, with MNO0 sized for 10 uA at tt and 27 C. It keeps the worst noise 1 dB below the limit (7.94e-13 /Hz), at least 50 mV of VDS - VDSAT for every group at sf and ss, -40 C and 1.1 V, and for MNO0 with its output at 0.4 V at every corner, and the output within 5 % of 10 uA. The gate area counts the core, every DAC unit and its switch (63 switched units and B), the compensation and MNX with the four output legs.
+`fukrel noisebound` searches with SciPy's differential evolution over the unit W and L of the core NMOS, the PMOS, the DAC and the mirror groups, the unit counts, K, the core resistor, the DAC base B (code 32), the MNX units and its degeneration, with MNO0 sized for 10 uA at tt and 27 C. It keeps the worst noise 1 dB below the limit (7.94e-13 /Hz), at least 50 mV of VDS - VDSAT for every group, and the output within 5 % of 10 uA. The gate area counts the core, every DAC unit and its switch (63 switched units and B), the compensation and MNX with the four output legs.
 
-The least gate area found is 25584 um2, in `sizing/noise_bound.toml`.
+The search ran at commit 90df6386e2c5, when the model took the headroom at sf and ss, -40 C and 1.1 V only. The table gives the least headroom of each sizing as the model now takes it, at 1.1 V at every corner, temperature and resistor mode, so a searched sizing can miss it. The search will be run again by the optimiser.
+
+The least gate area found meeting the noise target is 25584 um2, in `sizing/noise_bound.toml`.
 
 | Sizing | Gate area (um2) | Scaled area (um2) | Worst noise (/Hz) | Where | Least headroom (mV) | OUT0 at tt, 27 C (uA) |
 |---|---|---|---|---|---|---|
-| `sizing/fukrel_core.toml` | 1405 | 2808 | 3.2e-11 | sf, -40 C, card resistance | 221 (MA at sf, -40 C, 1.1 V, simulated resistance) | 1.17 |
-| `sizing/noise_bound.toml` | 25584 | 51125 | 7.61e-13 | sf, -40 C, card resistance | 62 (MA at sf, -40 C, 1.1 V, simulated resistance) | 9.80 |
-| `sizing/noise_capped.toml` | 9112 | 18209 | 2.09e-12 | sf, -40 C, card resistance | 52 (MA at sf, -40 C, 1.1 V, simulated resistance) | 9.76 |
+| `sizing/fukrel_core.toml` | 1405 | 2808 | 3.2e-11 | sf, -40 C, card resistance | 192 (MP3 at fs, 85 C, simulated resistance, 1.1 V) | 1.17 |
+| `sizing/noise_bound.toml` | 25584 | 51125 | 7.61e-13 | sf, -40 C, card resistance | -111 (DAC at fs, 85 C, card resistance, 1.1 V) | 9.80 |
+| `sizing/noise_capped.toml` | 9112 | 18209 | 2.09e-12 | sf, -40 C, card resistance | -90 (DAC at fs, 85 C, card resistance, 1.1 V) | 9.76 |
+| `sizing/trial_ratio.toml` | 1465 | 2928 | 1.23e-11 | sf, -40 C, card resistance | 192 (MA at sf, -40 C, simulated resistance, 1.1 V) | 1.58 |
+| `sizing/trial_long_pmos.toml` | 2545 | 5086 | 3.17e-12 | sf, -40 C, card resistance | 46 (MA at sf, -40 C, simulated resistance, 1.1 V) | 1.58 |
+| `sizing/trial_pmos_pair.toml` | 1440 | 2878 | 5.02e-11 | fs, -40 C, simulated resistance | 156 (MN1 at sf, -40 C, simulated resistance, 1.1 V) | 1.85 |
 
 The scaled area multiplies the gate area by 2.00, the ratio of the laid-out fukrel_core (3547 um2) to its gate area with dummies. The area limit of the specification is 20000 um2.
 
@@ -187,6 +507,187 @@ At the worst point of `sizing/noise_capped.toml` the core (MN1, MN2, MA, MP1 to 
 | MA | 0.000 |
 | MP3 | 0.000 |
 
-The largest share is the flicker noise of MN1, the NMOS of the core pair. The device tables give pfet_01v8_lvt of the same unit (10/4 um) at the currents of MN1 and MN2 0.242 and 0.772 times the flicker noise of nfet_01v8_lvt at sf and -40 C. A core whose pair is PMOS, with the NMOS mirror and amplifier that this asks for, would then reach about 1.22e-12 /Hz at that point (+0.9 dB from the limit), if the gains of the pair stay as they are. That is an estimate from the tables, not a model of that core, which the block model does not hold yet. With the mirror devices then NMOS, their flicker noise grows by the inverse ratio, so the change pays only if the mirror is degenerated or large.
+The largest share is the flicker noise of MN1, the NMOS of the core pair. A core whose pair is PMOS moves that share to its NMOS mirror: the PMOS pair at the areas of the MN1-branch trial (`sizing/trial_pmos_pair.toml`) gives 5.02e-11 /Hz at fs, -40 C, simulated resistance in the model, against 1.23e-11 /Hz for the trial itself. The section below gives the headroom and noise of both other variants.
+
+## Other core variants
+
+Both variants are computed from the device tables at |VDS| = 0.6 V, at the corners tt, ss, ff, sf, fs, tt_rhigh, tt_rlow, at -40, 27 and 85 C, and with the simulated and the card resistance of res_xhigh_po. Every device must keep 50 mV of VDS - VDSAT at 1.1 V. The series devices in the drains of the PMOS units are left out of both stacks.
+
+### PMOS pair
+
+The PMOS pair mirrors the replica core. MP2 (16 units of pfet_01v8_lvt 5/4 um) is the diode on PGp with R from VDD to its source and its n-well on VDD, MP1 (4 units) copies PGp into xdp, MA' (4 units of the pair unit) has its gate on xdp and feeds MN3, and the NMOS mirror on NGn (nfet_01v8_lvt 10/4 um, MN1 : MN2 : MN3 = 4 : 1 : 4) sinks the currents of MP1 and MP2, so K = 16. In the same tables the second trial's replica core carries 1.58 uA per PMOS unit at tt, 27 C with 112 mV across R. The PMOS pair cannot hold that drop at K = 16. Its loop holds at least 126 mV at the lowest current that the tables reach (202 nA in MP2), where the pfet unit has a gm/ID of 19.5 /V against 28.7 /V for the nfet pair unit at the same current, so its drop per decade of K is larger. R is therefore drawn for the trial's current, 1.58 uA in MP2 at tt, 27 C, which takes 118.9 kohm and 188 mV. R follows res_xhigh_po at every corner, temperature and resistor mode, and the sweep below covers the trial's drop at other ratios.
+
+The least VDS - VDSAT at 1.1 V is 172 mV (MN1 at sf, -40 C, simulated resistance), so the pair leaves 50 mV on every device at every corner and temperature. MA' is a replica of MP1 (one unit and one density), so xdp sits at PGp and MN1 keeps the margin of MN2. The replica core of the second trial keeps 192 mV (MA at sf, -40 C, simulated resistance) in the same model, which leaves out its series devices. Each figure below is the lower of the simulated and the card resistance.
+
+| Corner | Temp (C) | I2 (uA) | Drop (mV) | MN2 (mV) | MN1 (mV) | MA' (mV) | MP1 (mV) | MP2 (mV) | MN3 (mV) | Least (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.26 | 149 | 288 | 288 | 431 | 590 | 544 | 449 | 288 (MN2) |
+| tt | 27 | 1.58 | 188 | 336 | 336 | 413 | 478 | 429 | 401 | 336 (MN2) |
+| tt | 85 | 1.82 | 216 | 342 | 342 | 361 | 374 | 325 | 358 | 325 (MP2) |
+| ss | -40 | 1.20 | 142 | 218 | 218 | 426 | 675 | 626 | 467 | 218 (MN2) |
+| ss | 27 | 1.51 | 180 | 268 | 268 | 410 | 562 | 511 | 419 | 268 (MN1) |
+| ss | 85 | 2.14 | 220 | 277 | 277 | 362 | 458 | 406 | 377 | 277 (MN2) |
+| ff | -40 | 1.33 | 159 | 355 | 355 | 432 | 506 | 462 | 431 | 355 (MN2) |
+| ff | 27 | 1.66 | 198 | 402 | 402 | 413 | 394 | 347 | 383 | 347 (MP2) |
+| ff | 85 | 1.91 | 228 | 403 | 403 | 357 | 290 | 243 | 340 | 243 (MP2) |
+| sf | -40 | 1.16 | 138 | 172 | 172 | 483 | 730 | 679 | 420 | 172 (MN1) |
+| sf | 27 | 1.46 | 174 | 225 | 225 | 470 | 616 | 564 | 372 | 225 (MN2) |
+| sf | 85 | 2.06 | 212 | 238 | 238 | 424 | 512 | 459 | 329 | 238 (MN2) |
+| fs | -40 | 1.41 | 168 | 398 | 398 | 368 | 447 | 404 | 479 | 368 (MA') |
+| fs | 27 | 1.75 | 209 | 442 | 442 | 347 | 336 | 290 | 431 | 290 (MP2) |
+| fs | 85 | 2.01 | 239 | 438 | 438 | 285 | 232 | 186 | 389 | 186 (MP2) |
+| tt_rhigh | -40 | 1.04 | 143 | 309 | 309 | 451 | 584 | 536 | 444 | 309 (MN1) |
+| tt_rhigh | 27 | 1.30 | 178 | 365 | 365 | 439 | 470 | 419 | 396 | 365 (MN2) |
+| tt_rhigh | 85 | 1.49 | 204 | 377 | 377 | 393 | 365 | 314 | 353 | 314 (MP2) |
+| tt_rlow | -40 | 1.58 | 159 | 260 | 260 | 405 | 597 | 553 | 455 | 260 (MN1) |
+| tt_rlow | 27 | 1.99 | 202 | 299 | 299 | 379 | 487 | 441 | 407 | 299 (MN1) |
+| tt_rlow | 85 | 2.81 | 248 | 294 | 294 | 318 | 384 | 338 | 365 | 294 (MN2) |
+
+The sweep holds the mirror at the trial's current and draws MP2 for the density in the header and MP1 for the drop in the first column at tt, 27 C, with unit counts that need not be whole. Each cell gives the least VDS - VDSAT over every corner, temperature and resistor mode at 1.1 V, the device that sets it and the K that the design needs.
+
+| Drop at tt, 27 C (mV) | MP2 at 20 nA | MP2 at 50 nA | MP2 at 100 nA | MP2 at 200 nA | MP2 at 500 nA | MP2 at 1000 nA | MP2 at 2000 nA |
+|---|---|---|---|---|---|---|---|
+| 40 | 62 (MP2, K = 2.55) | 104 (MP2, K = 2.35) | 134 (MP2, K = 2.17) | 161 (MP2, K = 1.96) | 176 (MN1, K = 1.69) | 180 (MN1, K = 1.52) | 128 (MN2, K = 1.39) |
+| 80 | no state at tt, -40 C | 118 (MP2, K = 4.99) | 147 (MP2, K = 4.2) | 171 (MN1, K = 3.47) | 178 (MN1, K = 2.65) | 150 (MN2, K = 2.19) | 77 (MN2, K = 1.85) |
+| 120 | no state at tt, -40 C | 132 (MP2, K = 9.51) | 162 (MP2, K = 7.37) | 173 (MN1, K = 5.6) | 160 (MN2, K = 3.89) | 117 (MN2, K = 3.02) | 17 (MN2, K = 2.41) |
+| 160 | no state at tt, -40 C | 147 (MP2, K = 16.4) | 171 (MN1, K = 11.9) | 168 (MN2, K = 8.49) | 126 (MN2, K = 5.46) | 61 (MN2, K = 4.03) | -55 (MN2, K = 3.06) |
+| 200 | no state at tt, -40 C | 162 (MP2, K = 26) | 162 (MN2, K = 17.8) | 135 (MN2, K = 12.1) | 82 (MN2, K = 7.39) | -3 (MN2, K = 5.23) | no state at fs, 85 C |
+| 250 | no state at tt, -40 C | 143 (MN2, K = 42.4) | 119 (MN2, K = 27.6) | 90 (MN2, K = 17.9) | 5 (MN2, K = 10.3) | no state at tt, 85 C | no state at tt, 85 C |
+| 300 | no state at sf, -40 C | 100 (MN2, K = 64) | 67 (MN2, K = 40.3) | 12 (MN2, K = 25.3) | no state at tt, 85 C | no state at tt, 85 C | no state at tt, 85 C |
+
+5 of 37 swept designs with a state inside the tables miss 50 mV: 120 mV at 2000 nA, 160 mV at 2000 nA, 200 mV at 1000 nA, 250 mV at 500 nA, 300 mV at 200 nA. 12 cells have no state inside the current range of the tables at some corner, the first of which is named in the cell.
+
+At the trial's areas and current, other units of the same gate area give:
+
+| Pair unit (um) | Mirror unit (um) | R (kohm) | Least VDS - VDSAT |
+|---|---|---|---|
+| 5/4 | 10/4 | 118.9 | 172 mV (MN1 at sf, -40 C, simulated resistance) |
+| 5/4 | 20/2 | 118.9 | 186 mV (MP2 at fs, 85 C, simulated resistance) |
+| 10/2 | 10/4 | 84.7 | 99 mV (MP2 at fs, 85 C, simulated resistance) |
+| 10/2 | 20/2 | 84.7 | 99 mV (MP2 at fs, 85 C, simulated resistance) |
+| 20/1 | 10/4 | 76.2 | -8 mV (MP2 at fs, 85 C, simulated resistance) |
+| 20/1 | 20/2 | 76.2 | -8 mV (MP2 at fs, 85 C, simulated resistance) |
+
+The noise is the relative noise at 100 Hz of one NMOS mirror unit on NGn, which plays the part of the trial's PMOS copy of PG. One PMOS pair unit on PGp (undegenerated, at MP1's density) would instead give 4.35e-11 /Hz at tt, 27 C and 4.79e-11 /Hz at sf, -40 C. The pair (MP1, MP2 and R) carries 0.011 and 0.015 of the noise at these points, and the mirror (MN1, MN2, MN3 and the copy) 0.989 and 0.985. The trial's replica core gives 8.44e-12 /Hz at tt, 27 C and 1.13e-11 /Hz at sf, -40 C in the same model, with the thermal noise of R as 4kT/R. Every noise figure is taken with the simulated resistance. The tables are at |VDS| = 0.6 V, so the noise does not depend on the supply here.
+
+| Group | PMOS pair, tt, 27 C (/Hz) | Share | PMOS pair, sf, -40 C (/Hz) | Share |
+|---|---|---|---|---|
+| MN2 | 3.25e-11 | 0.721 | 3.4e-11 | 0.705 |
+| copy | 1.05e-11 | 0.233 | 1.21e-11 | 0.250 |
+| MN1 | 1.56e-12 | 0.035 | 1.43e-12 | 0.030 |
+| MP1 | 3.06e-13 | 0.007 | 4.27e-13 | 0.009 |
+| MP2 | 1.01e-13 | 0.002 | 1.57e-13 | 0.003 |
+| R | 1.09e-13 | 0.002 | 1.39e-13 | 0.003 |
+| MN3 | 3.94e-16 | 8.7e-06 | 2.92e-16 | 6.1e-06 |
+| MA' | 7.73e-17 | 1.7e-06 | 8.72e-17 | 1.8e-06 |
+| total | 4.51e-11 | 1 | 4.82e-11 | 1 |
+
+| Group | Second trial, tt, 27 C (/Hz) | Share | Second trial, sf, -40 C (/Hz) | Share |
+|---|---|---|---|---|
+| MP2 | 4.44e-12 | 0.526 | 6.38e-12 | 0.565 |
+| copy | 1.8e-12 | 0.213 | 2.76e-12 | 0.244 |
+| MN1 | 1.7e-12 | 0.201 | 1.58e-12 | 0.140 |
+| MN2 | 2.14e-13 | 0.025 | 2.41e-13 | 0.021 |
+| MP1 | 1.49e-13 | 0.018 | 1.91e-13 | 0.017 |
+| R | 1.37e-13 | 0.016 | 1.37e-13 | 0.012 |
+| MA | 1.26e-16 | 1.5e-05 | 1.27e-16 | 1.1e-05 |
+| MP3 | 1.1e-17 | 1.3e-06 | 1.53e-17 | 1.4e-06 |
+| total | 8.44e-12 | 1 | 1.13e-11 | 1 |
+
+#### Verdict
+
+The PMOS pair leaves room. At the trial's areas every device keeps at least 172 mV at 1.1 V and 4 of 6 unit choices hold. In the sweep the margin closes only where a large drop meets a dense MP2, set by MN2. It is therefore modelled like the replica core, as the variant pmos_pair of the block model, and checked against the chain in the trial sizings above. Its noise at the trial's areas is 4.82e-11 /Hz at worst (sf, -40 C), against 1.13e-11 /Hz for the trial, because the NMOS mirror, not the pair, now carries the noise. MN1 and MN2 keep 122 mV beyond the 50 mV at every point, which is the room that a degeneration of the NMOS mirror may take. Its effect on the noise was not computed here.
+
+### Amplifier
+
+The amplifier variant keeps the pair and the PMOS units of the second trial (MN1 4 and MN2 16 units of 5/4, MP1 : MP2 = 4 : 1 units of 10/4, R of 2 segments of res_xhigh_po_1p41 with l = 24 um). MN1 is the diode on NG, MN2 with R feeds xd, and an amplifier from xd and NG drives PG in place of MA and MP3, so that xd is held at NG. Its inputs then sit at the VGS of MN1, and PG must reach VDD less the VSG of a PMOS unit at 1.1 V, which ranges from 0.265 V (sf, -40 C) to 0.693 V (fs, 85 C). The core devices themselves keep at least 293 mV (MN2 at sf, 85 C, simulated resistance).
+
+The amplifier's tail carries the current of one MN1 unit, and each side has 4 input units of 5/4 and one load unit, as in the study deck. The NMOS-input pair has a tail of 5/4 and loads of 10/4. The PMOS-input pair has a tail of 10/4, pfet inputs of 5/4 in an n-well on their common source (no body effect, its best case) and loads of 5/4. The folded cascode takes the NMOS pair into PMOS sources (at the tail current) and PMOS cascodes (at half of it) of 10/4, over an NMOS mirror of 5/4 that drives PG. Its fold nodes are placed 50 mV above the saturation of the sources, the best case for the inputs. The forms named "inputs 102 mV up" have both inputs raised by that much, the least rise that leaves the NMOS tail 50 mV at every point.
+
+- NMOS-input pair: least -34 mV (tail at tt_rlow, 85 C, card resistance), misses the PG level at 42 of 42 points.
+- PMOS-input pair: least -275 mV (tail at sf, -40 C, simulated resistance), misses the PG level at 41 of 42 points.
+- NMOS-input pair, inputs 102 mV up: least 51 mV (tail at tt_rlow, 85 C, card resistance), reaches the PG level at every point.
+- Folded cascode: least -34 mV (tail at tt_rlow, 85 C, card resistance), misses the PG level at 42 of 42 points.
+- Folded cascode, inputs 102 mV up: least 51 mV (tail at tt_rlow, 85 C, card resistance), misses the PG level at 2 of 42 points.
+- Folded cascode, inputs 102 mV up, 4-unit sources and cascodes: least 51 mV (tail at tt_rlow, 85 C, card resistance), reaches the PG level at every point.
+
+Each figure below is at 1.1 V and is the worse of the simulated and the card resistance. The output range is where the output devices keep 50 mV. It is in parentheses where the tail or the inputs miss 50 mV, so that the form cannot reach it.
+
+| Corner | Temp (C) | PG needed (V) | NMOS-input pair, tail (mV) | NMOS-input pair, inputs (mV) | NMOS-input pair, load (mV) | NMOS-input pair, output (V) | PMOS-input pair, tail (mV) | PMOS-input pair, inputs (mV) | PMOS-input pair, load (mV) | PMOS-input pair, output (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.395 to 0.409 | 1 | 331 | 560 | (0.163 to 0.959) | -180 | 563 | 457 | (0.107 to 1.023) |
+| tt | 27 | 0.487 | -11 | 408 | 434 | (0.190 to 0.933) | -73 | 444 | 406 | (0.127 to 0.877) |
+| tt | 85 | 0.543 to 0.564 | -28 | 448 | 325 | (0.220 to 0.899) | -33 | 339 | 362 | (0.151 to 0.746) |
+| ss | -40 | 0.316 to 0.330 | 1 | 250 | 645 | (0.163 to 0.964) | -274 | 649 | 477 | (0.107 to 1.129) |
+| ss | 27 | 0.409 | -11 | 328 | 520 | (0.191 to 0.939) | -167 | 530 | 426 | (0.127 to 0.983) |
+| ss | 85 | 0.466 to 0.486 | -28 | 367 | 411 | (0.221 to 0.906) | -126 | 426 | 382 | (0.152 to 0.854) |
+| ff | -40 | 0.472 to 0.487 | 1 | 411 | 474 | (0.163 to 0.953) | -86 | 477 | 437 | (0.107 to 0.917) |
+| ff | 27 | 0.564 | -11 | 488 | 348 | (0.190 to 0.926) | 20 | 358 | 386 | (0.127 to 0.770) |
+| ff | 85 | 0.619 to 0.641 | -27 | 527 | 239 | (0.220 to 0.892) | 60 | 253 | 342 | 0.151 to 0.639 |
+| sf | -40 | 0.265 to 0.279 | 1 | 198 | 701 | (0.163 to 0.968) | -275 | 705 | 429 | (0.107 to 1.138) |
+| sf | 27 | 0.359 | -11 | 277 | 576 | (0.190 to 0.943) | -166 | 586 | 378 | (0.127 to 0.991) |
+| sf | 85 | 0.417 to 0.437 | -28 | 318 | 467 | (0.220 to 0.911) | -122 | 482 | 334 | (0.151 to 0.861) |
+| fs | -40 | 0.526 to 0.542 | 1 | 467 | 412 | (0.163 to 0.948) | -83 | 415 | 484 | (0.107 to 0.903) |
+| fs | 27 | 0.617 | -11 | 543 | 287 | (0.190 to 0.920) | 21 | 296 | 434 | (0.127 to 0.757) |
+| fs | 85 | 0.670 to 0.693 | -28 | 581 | 177 | (0.221 to 0.885) | 57 | 191 | 390 | 0.152 to 0.626 |
+| tt_rhigh | -40 | 0.407 to 0.421 | 3 | 344 | 555 | (0.160 to 0.965) | -155 | 557 | 452 | (0.104 to 1.010) |
+| tt_rhigh | 27 | 0.503 | -8 | 426 | 429 | (0.185 to 0.940) | -41 | 436 | 401 | (0.123 to 0.860) |
+| tt_rhigh | 85 | 0.562 to 0.583 | -23 | 469 | 319 | (0.214 to 0.908) | 5 | 331 | 357 | (0.146 to 0.728) |
+| tt_rlow | -40 | 0.379 to 0.394 | -3 | 315 | 565 | (0.167 to 0.952) | -210 | 570 | 462 | (0.111 to 1.039) |
+| tt_rlow | 27 | 0.466 | -16 | 386 | 441 | (0.196 to 0.923) | -114 | 453 | 411 | (0.132 to 0.897) |
+| tt_rlow | 85 | 0.519 to 0.540 | -34 | 419 | 332 | (0.229 to 0.887) | -82 | 349 | 367 | (0.159 to 0.769) |
+
+| Corner | Temp (C) | PG needed (V) | NMOS-input pair, inputs 102 mV up, least (mV) | NMOS-input pair, inputs 102 mV up, output (V) | Folded cascode, least (mV) | Folded cascode, output (V) | Folded cascode, inputs 102 mV up, least (mV) | Folded cascode, inputs 102 mV up, output (V) | Folded cascode, inputs 102 mV up, 4-unit sources and cascodes, least (mV) | Folded cascode, inputs 102 mV up, 4-unit sources and cascodes, output (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.395 to 0.409 | 86 (tail) | 0.248 to 0.959 | 1 (tail) | (0.107 to 0.788) | 86 (tail) | 0.107 to 0.788 | 86 (tail) | 0.107 to 0.876 |
+| tt | 27 | 0.487 | 74 (tail) | 0.275 to 0.933 | -11 (tail) | (0.127 to 0.727) | 74 (tail) | 0.127 to 0.727 | 74 (tail) | 0.127 to 0.840 |
+| tt | 85 | 0.543 to 0.564 | 57 (tail) | 0.305 to 0.899 | -28 (tail) | (0.151 to 0.649) | 57 (tail) | 0.151 to 0.649 | 57 (tail) | 0.151 to 0.795 |
+| ss | -40 | 0.316 to 0.330 | 86 (tail) | 0.249 to 0.964 | 1 (tail) | (0.107 to 0.801) | 86 (tail) | 0.107 to 0.801 | 86 (tail) | 0.107 to 0.883 |
+| ss | 27 | 0.409 | 74 (tail) | 0.276 to 0.939 | -11 (tail) | (0.127 to 0.741) | 74 (tail) | 0.127 to 0.741 | 74 (tail) | 0.127 to 0.847 |
+| ss | 85 | 0.466 to 0.486 | 56 (tail) | 0.306 to 0.906 | -28 (tail) | (0.152 to 0.665) | 56 (tail) | 0.152 to 0.665 | 56 (tail) | 0.152 to 0.804 |
+| ff | -40 | 0.472 to 0.487 | 86 (tail) | 0.248 to 0.953 | 1 (tail) | (0.107 to 0.774) | 86 (tail) | 0.107 to 0.774 | 86 (tail) | 0.107 to 0.869 |
+| ff | 27 | 0.564 | 74 (tail) | 0.275 to 0.926 | -11 (tail) | (0.127 to 0.712) | 74 (tail) | 0.127 to 0.712 | 74 (tail) | 0.127 to 0.832 |
+| ff | 85 | 0.619 to 0.641 | 57 (tail) | 0.304 to 0.892 | -27 (tail) | (0.151 to 0.632) | 57 (tail) | 0.151 to 0.632 | 57 (tail) | 0.151 to 0.786 |
+| sf | -40 | 0.265 to 0.279 | 86 (tail) | 0.248 to 0.968 | 1 (tail) | (0.107 to 0.810) | 86 (tail) | 0.107 to 0.810 | 86 (tail) | 0.107 to 0.887 |
+| sf | 27 | 0.359 | 74 (tail) | 0.275 to 0.943 | -11 (tail) | (0.127 to 0.751) | 74 (tail) | 0.127 to 0.751 | 74 (tail) | 0.127 to 0.852 |
+| sf | 85 | 0.417 to 0.437 | 57 (tail) | 0.305 to 0.911 | -28 (tail) | (0.151 to 0.677) | 57 (tail) | 0.151 to 0.677 | 57 (tail) | 0.151 to 0.810 |
+| fs | -40 | 0.526 to 0.542 | 86 (tail) | 0.248 to 0.948 | 1 (tail) | (0.107 to 0.761) | 86 (tail) | 0.107 to 0.761 | 86 (tail) | 0.107 to 0.862 |
+| fs | 27 | 0.617 | 74 (tail) | 0.275 to 0.920 | -11 (tail) | (0.127 to 0.698) | 74 (tail) | 0.127 to 0.698 | 74 (tail) | 0.127 to 0.825 |
+| fs | 85 | 0.670 to 0.693 | 57 (tail) | 0.305 to 0.885 | -28 (tail) | (0.152 to 0.615) | 57 (tail) | 0.152 to 0.615 | 57 (tail) | 0.152 to 0.778 |
+| tt_rhigh | -40 | 0.407 to 0.421 | 89 (tail) | 0.245 to 0.965 | 3 (tail) | (0.104 to 0.802) | 89 (tail) | 0.104 to 0.802 | 89 (tail) | 0.104 to 0.883 |
+| tt_rhigh | 27 | 0.503 | 77 (tail) | 0.270 to 0.940 | -8 (tail) | (0.123 to 0.745) | 77 (tail) | 0.123 to 0.745 | 77 (tail) | 0.123 to 0.849 |
+| tt_rhigh | 85 | 0.562 to 0.583 | 61 (tail) | 0.299 to 0.908 | -23 (tail) | (0.146 to 0.671) | 61 (tail) | 0.146 to 0.671 | 61 (tail) | 0.146 to 0.807 |
+| tt_rlow | -40 | 0.379 to 0.394 | 83 (tail) | 0.252 to 0.952 | -3 (tail) | (0.111 to 0.771) | 83 (tail) | 0.111 to 0.771 | 83 (tail) | 0.111 to 0.867 |
+| tt_rlow | 27 | 0.466 | 69 (tail) | 0.281 to 0.923 | -16 (tail) | (0.132 to 0.704) | 69 (tail) | 0.132 to 0.704 | 69 (tail) | 0.132 to 0.828 |
+| tt_rlow | 85 | 0.519 to 0.540 | 51 (tail) | 0.314 to 0.887 | -34 (tail) | (0.159 to 0.620) | 51 (tail) | 0.159 to 0.620 | 51 (tail) | 0.159 to 0.780 |
+
+The noise of the amplifier's input pair is taken as an ideal transconductor from xd and NG into PG, two devices of opposite gm in the small-signal circuit, with the gm of one side of the pair and its output conductance, and with the drain current noise of both input sides injected into PG. The load's noise enters at the same place and is listed on its own. The tail's noise is common to both sides and is left out. The core devices, R (4kT/R) and one PMOS copy of PG give the rest, with the simulated resistance.
+
+| Group | NMOS inputs, tt, 27 C (/Hz) | Share | NMOS inputs, sf, -40 C (/Hz) | Share |
+|---|---|---|---|---|
+| MP2 | 4.44e-12 | 0.528 | 6.38e-12 | 0.567 |
+| copy | 1.8e-12 | 0.214 | 2.76e-12 | 0.245 |
+| MN1 | 1.67e-12 | 0.199 | 1.55e-12 | 0.138 |
+| MN2 | 2.14e-13 | 0.025 | 2.41e-13 | 0.021 |
+| MP1 | 1.47e-13 | 0.017 | 1.87e-13 | 0.017 |
+| R | 1.37e-13 | 0.016 | 1.37e-13 | 0.012 |
+| amplifier input pair | 3.81e-16 | 4.5e-05 | 5.12e-16 | 4.5e-05 |
+| amplifier load | 1.86e-16 | 2.2e-05 | 3.24e-16 | 2.9e-05 |
+| total | 8.4e-12 | 1 | 1.13e-11 | 1 |
+
+The input noise voltage reaches OUT0 through xd, the drain of MN2 and MP2. Their output conductances (that of MN2 degenerated by R) are given for comparison with the gain that the small-signal circuit solves.
+
+| Inputs | Point | Input noise voltage (V2/Hz) | Gain to OUT0 (A/V) | gds of MN2, degenerated (S) | gds of MP2 (S) | Input pair (/Hz) | Total (/Hz) |
+|---|---|---|---|---|---|---|---|
+| nfet | tt, 27 C | 2.19e-14 | 2.09e-07 | 6.88e-08 | 6.41e-08 | 3.81e-16 | 8.4e-12 |
+| nfet | sf, -40 C | 1.9e-14 | 2.2e-07 | 7.55e-08 | 6.9e-08 | 5.12e-16 | 1.13e-11 |
+| pfet | tt, 27 C | 2.04e-14 | 2.09e-07 | 6.88e-08 | 6.41e-08 | 3.56e-16 | 8.41e-12 |
+| pfet | sf, -40 C | 1.8e-14 | 2.2e-07 | 7.55e-08 | 6.9e-08 | 4.86e-16 | 1.13e-11 |
+
+#### Verdict
+
+Neither plain pair drives PG to the level the core needs with 50 mV on every device, because the tail has no room at the inputs' level (the NMOS tail misses 50 mV at 42 and the PMOS tail at 38 of 42 points). A folded cascode without a shift keeps the NMOS tail's problem. With the inputs 102 mV up, the plain NMOS-input pair keeps 50 mV on every device and reaches PG at every point. With the inputs 102 mV up, the folded cascode with one-unit sources and cascodes misses 50 mV or the PG level at fs at 85 C. With the inputs 102 mV up, the folded cascode with 4-unit sources and cascodes keeps 50 mV on every device and reaches PG at every point. How the inputs are raised (the level shifter's own devices and headroom), the cascode gate bias and the phase margin were not checked for any form.
+
+The input pair carries at most 4.5e-05 of the noise at the trial's areas, because its noise voltage only moves xd, and the core with the amplifier gives 1.13e-11 /Hz at worst (sf, -40 C). The variant leaves room only with its inputs raised, with the plain NMOS-input pair or the folded cascode with 4-unit sources and cascodes, and no level shifter was drawn, so the variant is not modelled yet and this analysis is its result until the shifter is drawn and checked.
 
 The noise row therefore stays open in `signoff/pending`.
