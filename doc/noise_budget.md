@@ -1,6 +1,6 @@
 # Noise budget of fukrel_iref
 
-Made by `python scripts/noise_budget.py` at commit 15bcbd329bd7.
+Made by `python scripts/noise_budget.py` at commit 7367698bdaaa.
 
 The noise row asks for at most 1e-12 /Hz of relative current noise on OUT0 at 100 Hz, at every corner, at -40, 27 and 85 C. The block model in `fukrel/reference.py` predicts it from the device tables: it finds the bias of every group from the loop equation of the core, solves the small-signal circuit of the chain from the core to OUT0 for the power gain of every noise source, and adds them. Every corner is taken twice, with the resistance that ngspice simulates and with the model card's temperature coefficients, which ngspice leaves out, and a sizing meets the row only when both do. The series devices, the start-up branch and the compensation are left out of the model, and the chain .noise runs below show that their share is below 1e-4. The STI spread term is off in every figure here.
 
@@ -228,7 +228,7 @@ One res_xhigh_po_1p41 segment of 24 um at tt and 27 C, with 0.1 V across it and 
 
 ## Trial sizings against the chain
 
-Two trial sizings of the replica core put the larger current into the MN1 branch (MN1 4 units, MN2 16 units, MP1 : MP2 = 4 : 1, K = 16, R of two 24-um segments), with PMOS units of 10/4 um and 10/16 um. The third, `sizing/trial_pmos_pair.toml`, is the PMOS pair of the section on the other core variants at the same areas: MP2 (16 units of pfet_01v8_lvt 5/4 um) is the diode on PG with R from VDD to its source, MP1 (4 units) copies PG into xd, MA (4 units of 5/4 um) has its gate on xd and feeds the NMOS diode MN3, and MN1, MN2 and MN3 (nfet_01v8_lvt 10/4 um at 4 : 1 : 4) on NG sink the pair, so K = 16. Its chain has no start-up branch, because the model leaves it out and the nodeset starts the core. Each trial's model is checked against the chain here for mismatch, headroom and line sensitivity, and against .noise above.
+Two trial sizings of the replica core put the larger current into the MN1 branch (MN1 4 units, MN2 16 units, MP1 : MP2 = 4 : 1, K = 16, R of two 24-um segments), with PMOS units of 10/4 um and 10/16 um. The third, `sizing/trial_pmos_pair.toml`, is the PMOS pair of the section on the other core variants at the same areas, with R of three 24-um segments: MP2 (16 units of pfet_01v8_lvt 5/4 um) is the diode on PG with R from VDD to its source, MP1 (4 units) copies PG into xd, MA (4 units of 5/4 um) has its gate on xd and feeds the NMOS diode MN3, and MN1, MN2 and MN3 (nfet_01v8_lvt 10/4 um at 4 : 1 : 4) on NG sink the pair, so K = 16. Its chain has no start-up branch, because the model leaves it out and the nodeset starts the core. Each trial's model is checked against the chain here for mismatch, headroom and line sensitivity, and against .noise above.
 
 ### sizing/trial_ratio.toml
 
