@@ -1,5 +1,7 @@
 # Chain netlists against ngspice
 
+import math
+import statistics
 from pathlib import Path
 
 import pytest
@@ -117,3 +119,19 @@ def test_a_missing_output_current_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "execute", lambda run: "".join(f"FUKREL device {name} 0.3 0.1\n" for name in names))
     with pytest.raises(spice.SpiceError, match="no output current"):
         block.run_operating_point(sizing, KIT, "sf", -40.0, 1.1, tmp_path)
+
+
+def test_the_model_sigma_within_the_bounds_of_40_samples(tmp_path):
+    sizing = block.load(LONG_PMOS)
+    corners = [reference.corner_by_name("tt")]
+    _, kit, tables, values, card = reference.context(LONG_PMOS, corners, jobs=2)
+    circuit = reference.biased(sizing, tables, values, card, corners[0], 27.0)
+    samples = block.run_mismatch(sizing, KIT, range(1, 41), tmp_path, jobs=2)
+    outputs = [sample[0][0] for sample in samples]
+    ratios = [sample[0][1] / sample[0][0] for sample in samples]
+    figures = (("OUT0", budget.output_sigma(circuit, kit, sizing), statistics.stdev(outputs) / statistics.mean(outputs)),
+               ("leg ratio", math.sqrt(2) * budget.output_sigma(circuit, kit, sizing, {"copy"}),
+                statistics.stdev(ratios) / statistics.mean(ratios)))
+    for name, model, sampled in figures:
+        print(f"check {name} sigma: model {model * 100:.3f} %, 40 samples {sampled * 100:.3f} %")
+        assert budget.sigma_agrees(model, sampled, 40)
