@@ -1,6 +1,6 @@
 # Block budget of fukrel_iref
 
-Made by `python scripts/block_budget.py` at commit bdf65a8d599e.
+Made by `python scripts/block_budget.py` at commit f25db7f04c93.
 
 `fukrel budget SIZING` computes, from the same device tables and small-signal circuit as the noise model, the mismatch of OUT0 and of the legs, the line sensitivity, the headroom, the trim codes, the carry step, the quiescent current and an area estimate, each at its worst corner and temperature. Mismatch is the sum of every device's and resistor's current sigma, from the kit's coefficients, through its gain to OUT0. The line sensitivity is the change of OUT0 for 1 V more supply in the small-signal circuit. The headroom counts the drop of the series devices, whose body bias is taken in through gmbs/gm, and holds every device but the series switches, as the core study does.
 
