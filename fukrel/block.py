@@ -368,7 +368,7 @@ def body_noise_lines(found):
 def body_check(kit, library, temp, unit, folder, drop=0.1):
     """Run one segment with both terminals held and return its body and whole resistance, the noise
     current that the body copy adds at a terminal (A2/Hz) and 4kT R_body / R_segment^2 by hand."""
-    from fukrel import spice
+    from fukrel import reference, spice
 
     netlist, control = body_noise_lines([("R", "r_0", "a", "VSS")])
     lines = [f"* res_xhigh_po body noise at {library}, {temp:g} C", f".lib {kit.model_lib} {library}", "",
@@ -388,7 +388,7 @@ def body_check(kit, library, temp, unit, folder, drop=0.1):
     if "onoise_rnb_r_0" not in data:
         raise spice.SpiceError(f"{run.log}: the noise output has no body copy")
     added = data["onoise_rnb_r_0"][0] ** 2
-    hand = 4 * 1.380649e-23 * (temp + 273.15) * body / whole ** 2
+    hand = 4 * reference.BOLTZMANN * (temp + reference.KELVIN) * body / whole ** 2
     return body, whole, added, hand
 
 
