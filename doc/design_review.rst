@@ -217,6 +217,11 @@ Findings of the project's own runs
      - medium
      - The bias solver scans the loop across every table it reaches and refuses a sizing with no intended state, or more than one, and an intended state with MP1, MP2 or MP3 out of saturation. Every chosen sizing goes through the core study's transients, which look for the second state itself.
      - ``tests/test_reference.py`` (``tests/cases/reference/triode_state.toml`` refused, ``just_saturated.toml`` biased with 11 mV). The study of the chosen sizing waits in ``fukrel:optimise:least_area``.
+   * - P11
+     - The amplifier of the core study (an NMOS pair of 4 units of 5/4 um a side with a tail of the MN1 unit) leaves its tail below 50 mV of VDS - VDSAT at 1.1 V at every corner, because its inputs sit at the VGS of MN1 and run at a density close to it.
+     - medium
+     - The amplifier variant of the block model takes its own input, tail and load units. Inputs far below MN1's current density (one unit of 20/1 um a side, tail 1/5 um, the smallest design that fits in the sweep of ``fukrel/variants.py``) keep at least 55 mV on every device at 1.1 V in ``fukrel budget sizing/trial_amplifier.toml``.
+     - ``tests/test_chain.py`` (the model's headroom against the chain's operating point at sf, -40 C, 1.1 V), ``tests/test_reference.py`` (noise) and ``doc/noise_budget.md``. The phase margin of the amplifier loop is not checked yet, and waits in ``fukrel:optimise:least_area``.
 
 Third round of the review
 -------------------------

@@ -12,6 +12,9 @@ SECTIONS = {
     "core": ({"variant", "k"}, True),
     "nmos_unit": ({"model", "w", "l"}, True),
     "ma_unit": ({"model", "w", "l"}, False),
+    "input_unit": ({"model", "w", "l"}, False),
+    "tail_unit": ({"model", "w", "l"}, False),
+    "load_unit": ({"model", "w", "l"}, False),
     "pmos_unit": ({"model", "w", "l"}, True),
     "series_unit": ({"model", "w", "l"}, True),
     "units": ({"mn1", "mn2", "ma", "mp1", "mp2", "nmos_dummies", "pmos_dummies", "series_dummies"}, True),
@@ -29,13 +32,18 @@ SECTIONS = {
 }
 VARIANT = "replica_degenerated_diode"
 PMOS_PAIR = "pmos_pair"
+AMPLIFIER = "amplifier"
 CODE_BITS = 6
 PMOS_LMIN = 0.35
 
-# Unit counts of the core and the tables that each variant needs besides the common ones.
-# The PMOS pair has no start-up branch yet, so its sizing needs none.
-CORE_GROUPS = {VARIANT: ("mn1", "mn2", "ma", "mp1", "mp2", "mp3"), PMOS_PAIR: ("mp1", "mp2", "ma", "mn1", "mn2", "mn3")}
-VARIANT_TABLES = {VARIANT: ("startup", "startup_pullup", "startup_cutoff"), PMOS_PAIR: ("ma_unit",)}
+# Unit counts of the core, and the tables that each variant needs or has no device for.
+# The PMOS pair and the amplifier core have no start-up branch yet.
+CORE_GROUPS = {VARIANT: ("mn1", "mn2", "ma", "mp1", "mp2", "mp3"), PMOS_PAIR: ("mp1", "mp2", "ma", "mn1", "mn2", "mn3"),
+               AMPLIFIER: ("mn1", "mn2", "mp1", "mp2", "mi", "ml", "mt")}
+STARTUP = ("startup", "startup_pullup", "startup_cutoff")
+AMPLIFIER_UNITS = ("input_unit", "tail_unit", "load_unit")
+VARIANT_TABLES = {VARIANT: STARTUP, PMOS_PAIR: ("ma_unit",), AMPLIFIER: AMPLIFIER_UNITS}
+FOREIGN_TABLES = {VARIANT: AMPLIFIER_UNITS, PMOS_PAIR: STARTUP + AMPLIFIER_UNITS, AMPLIFIER: STARTUP + ("ma_unit",)}
 
 
 class SizingError(FukrelError):
@@ -141,6 +149,9 @@ def load(path):
         unknown = sorted(set(table) - keys_of[section] - {"nf"})
         if unknown:
             raise SizingError(f"{path}: [{section}] has unknown key(s) {', '.join(unknown)}")
+    for section in FOREIGN_TABLES[variant]:
+        if section in data:
+            raise SizingError(f"{path}: the {variant} core has no device for [{section}]")
     for section, (_, required) in SECTIONS.items():
         if section not in data:
             if required or section in VARIANT_TABLES[variant]:
@@ -156,7 +167,7 @@ def load(path):
 
     sizing = Sizing(str(path), data)
     for section in ("nmos_unit", "ma_unit", "pmos_unit", "series_unit", "compensation", "startup", "startup_pullup",
-                    "startup_cutoff", "mirror_unit", "dac_unit"):
+                    "startup_cutoff", "mirror_unit", "dac_unit", *AMPLIFIER_UNITS):
         if section in data:
             sizing.units[section] = _unit(path, data, section)
     sizing.units.setdefault("ma_unit", sizing.units["nmos_unit"])
@@ -187,9 +198,12 @@ def load(path):
         if sizing.counts[key] < 1:
             raise SizingError(f"{path}: [units] {key} = {sizing.counts[key]}, but every group of the core needs at "
                               f"least one unit, so no ratio of the core may be zero")
-    expected = (sizing.units["ma_unit"].device.startswith("pfet")) == (variant == PMOS_PAIR)
-    if not expected:
-        raise SizingError(f"{path}: [ma_unit] {sizing.units['ma_unit'].device} is of the wrong type for the {variant} core")
+    kinds = {"ma_unit": "pfet" if variant == PMOS_PAIR else "nfet", "input_unit": "nfet", "tail_unit": "nfet",
+             "load_unit": "pfet"}
+    for section, kind in kinds.items():
+        if section in sizing.units and not sizing.units[section].device.startswith(kind):
+            raise SizingError(f"{path}: [{section}] {sizing.units[section].device} is of the wrong type for the "
+                              f"{variant} core")
     if abs(sizing.k - data["core"]["k"]) > 1e-9:
         formula = "mp2 mn1 / (mp1 mn2)" if variant == PMOS_PAIR else "mn2 mp1 / (mn1 mp2)"
         raise SizingError(f"{path}: [core] k = {data['core']['k']} but the units give {formula} = {sizing.k:g}")
@@ -214,8 +228,36 @@ def elements(sizing, code=None, switched=False, outputs=1):
 
 
 def core_elements(sizing):
-    """The devices of the core of either variant, with its start-up branch where it has one."""
-    return pair_elements(sizing) if sizing.variant == PMOS_PAIR else replica_elements(sizing)
+    """The devices of the core of any variant, with its start-up branch where it has one."""
+    found = {PMOS_PAIR: pair_elements, AMPLIFIER: amplifier_elements}.get(sizing.variant, replica_elements)
+    return found(sizing)
+
+
+def amplifier_elements(sizing):
+    """MN1 the diode on NG, MN2 with R into xd, and an NMOS-input amplifier from xd and NG driving PG.
+
+    The amplifier's tail has its gate on NG, so it carries a copy of MN1's current scaled by its own unit.
+    """
+    units, counts = sizing.units, sizing.counts
+    nmos, pmos, series = units["nmos_unit"], units["pmos_unit"], units["series_unit"]
+    inputs, tail, load = units["input_unit"], units["tail_unit"], units["load_unit"]
+    compensation = units["compensation"]
+    rail = "VDD" if compensation.device.startswith("pfet") else "VSS"
+    return [
+        Element("MP1", "MP1", "mos", pmos, ("ps1", "PG", "VDD", "VDD"), counts["mp1"]),
+        Element("MP2", "MP2", "mos", pmos, ("ps2", "PG", "VDD", "VDD"), counts["mp2"]),
+        Element("MS1", "MS1", "series", series, ("NG", "VSS", "ps1", "VDD"), counts["mp1"]),
+        Element("MS2", "MS2", "series", series, ("xd", "VSS", "ps2", "VDD"), counts["mp2"]),
+        Element("MN1", "MN1", "mos", nmos, ("NG", "NG", "VSS", "VSS"), counts["mn1"]),
+        Element("MN2", "MN2", "mos", nmos, ("xd", "NG", "ns", "VSS"), counts["mn2"]),
+        Element("R", "R", "resistor", units["resistor"], ("ns", "VSS"), counts["segments"]),
+        Element("MI1", "MI1", "mos", inputs, ("ad", "xd", "cs", "VSS"), counts["mi"]),
+        Element("MI2", "MI2", "mos", inputs, ("PG", "NG", "cs", "VSS"), counts["mi"]),
+        Element("ML1", "ML1", "mos", load, ("ad", "ad", "VDD", "VDD"), counts["ml"]),
+        Element("ML2", "ML2", "mos", load, ("PG", "ad", "VDD", "VDD"), counts["ml"]),
+        Element("MT", "MT", "mos", tail, ("cs", "NG", "VSS", "VSS"), counts["mt"]),
+        Element("MC", "MC", "capacitor", compensation, (rail, "PG", rail, rail), counts["compensation_devices"]),
+    ]
 
 
 def pair_elements(sizing):
@@ -266,8 +308,8 @@ def output_elements(sizing, code=None, switched=False, outputs=1):
         for leg in range(outputs):
             suffix = "" if leg == 0 else str(leg)
             found += [
-                Element(f"MPO{suffix}", f"copy{suffix}", "mos", pmos, (f"cs{suffix}", "PG", "VDD", "VDD")),
-                Element(f"MSO{suffix}", f"copy{suffix}", "series", series, (f"OUT{leg}", "VSS", f"cs{suffix}", "VDD")),
+                Element(f"MPO{suffix}", f"copy{suffix}", "mos", pmos, (f"co{suffix}", "PG", "VDD", "VDD")),
+                Element(f"MSO{suffix}", f"copy{suffix}", "series", series, (f"OUT{leg}", "VSS", f"co{suffix}", "VDD")),
             ]
         return found
 
@@ -416,16 +458,17 @@ def chain_netlist(sizing, kit, library, temp, vdd, code=None, out_voltage=None, 
 
 def core_nodes(sizing):
     """The nodes of the core that start an operating point."""
-    return ("PG", "NG", "xd", "rs") if sizing.variant == PMOS_PAIR else ("PG", "NG", "xd", "ns")
+    return {PMOS_PAIR: ("PG", "NG", "xd", "rs"), AMPLIFIER: ("PG", "NG", "xd", "ns", "cs", "ad")}.get(
+        sizing.variant, ("PG", "NG", "xd", "ns"))
 
 
 def nodeset(sizing, nodes=None):
     """The nodeset line of the chain, from the core's node voltages where they are given."""
-    pair = sizing.variant == PMOS_PAIR
+    startup = sizing.variant == VARIANT
     if not nodes:
-        return ".nodeset v(PG)=0.5 v(NG)=0.5 v(xd)=0.5" if pair else NODESET
+        return NODESET if startup else ".nodeset v(PG)=0.5 v(NG)=0.5 v(xd)=0.5"
     line = ".nodeset " + " ".join(f"v({name})={nodes[name]:.4f}" for name in core_nodes(sizing))
-    return line if pair else line + " v(su)=0"
+    return line + " v(su)=0" if startup else line
 
 
 def headroom_netlist(sizing, kit, library, temp, vdd, code=None, out_voltage=None, nodes=None):

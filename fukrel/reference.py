@@ -130,9 +130,11 @@ class Tables:
 
 
 def mos_units(sizing):
-    units = [sizing.units["nmos_unit"], sizing.units["ma_unit"], sizing.units["pmos_unit"], sizing.units["series_unit"]]
-    if sizing.full:
-        units += [sizing.units["mirror_unit"], sizing.units.get("dac_unit", sizing.units["pmos_unit"])]
+    """Every unit whose table the model reads: the devices it holds and the series devices."""
+    units = []
+    for element in block.elements(sizing):
+        if element.kind in ("mos", "series") and element.group not in LEFT_OUT and element.unit not in units:
+            units.append(element.unit)
     return units
 
 
@@ -299,10 +301,9 @@ def _loop_root(loop, feeds, where):
     return scan_root(loop, low, high, where)
 
 
-def replica_bias(sizing, tables, process, temp, vdd, total, where):
-    """Unit current, node voltages and unit currents of the replica on the degenerated diode."""
-    counts = sizing.counts
-    nmos, ma_unit, pmos = sizing.units["nmos_unit"], sizing.units["ma_unit"], sizing.units["pmos_unit"]
+def nmos_loop(sizing, tables, process, temp, total):
+    """Loop equation of an NMOS pair, VGS of MN1 less VGS of MN2 and the drop across R, of log(unit current)."""
+    counts, nmos = sizing.counts, sizing.units["nmos_unit"]
 
     def loop(log_current):
         unit_current = math.exp(log_current)
@@ -310,7 +311,15 @@ def replica_bias(sizing, tables, process, temp, vdd, total, where):
         return (tables.at(nmos, process, temp, counts["mp1"] * unit_current / counts["mn1"])["vgs"]
                 - _vgs_degenerated(tables, nmos, process, temp, counts["mp2"] * unit_current / counts["mn2"], drop)
                 - drop)
+    return loop
 
+
+def replica_bias(sizing, tables, process, temp, vdd, total, where):
+    """Unit current, node voltages and unit currents of the replica on the degenerated diode."""
+    counts = sizing.counts
+    nmos, ma_unit, pmos = sizing.units["nmos_unit"], sizing.units["ma_unit"], sizing.units["pmos_unit"]
+
+    loop = nmos_loop(sizing, tables, process, temp, total)
     feeds = ((nmos, counts["mp1"] / counts["mn1"]), (nmos, counts["mp2"] / counts["mn2"]),
              (ma_unit, counts["mp3"] / counts["ma"]), (pmos, 1.0))
     unit_current = _loop_root(loop, feeds, where)
@@ -323,6 +332,41 @@ def replica_bias(sizing, tables, process, temp, vdd, total, where):
                 "MN1": counts["mp1"] * unit_current / counts["mn1"], "MN2": counts["mp2"] * unit_current / counts["mn2"],
                 "MA": counts["mp3"] * unit_current / counts["ma"], "R": counts["mp2"] * unit_current,
                 "supply": (counts["mp1"] + counts["mp2"] + counts["mp3"]) * unit_current}
+    return unit_current, voltages, currents
+
+
+def amplifier_bias(sizing, tables, process, temp, vdd, total, where):
+    """Unit current, node voltages and unit currents of the amplifier core.
+
+    The pair's loop is that of the replica core, with MN1 the diode. The
+    amplifier is taken to hold xd at NG, and its tail to copy NG through its
+    own unit. The input devices' body sits at VSS, so their source voltage is
+    solved with the body term linearised through gmbs/gm.
+    """
+    counts, units = sizing.counts, sizing.units
+    nmos, pmos = units["nmos_unit"], units["pmos_unit"]
+
+    loop = nmos_loop(sizing, tables, process, temp, total)
+    feeds = ((nmos, counts["mp1"] / counts["mn1"]), (nmos, counts["mp2"] / counts["mn2"]), (pmos, 1.0))
+    unit_current = _loop_root(loop, feeds, where)
+    ng = tables.at(nmos, process, temp, counts["mp1"] * unit_current / counts["mn1"])["vgs"]
+
+    # amplifier: tail from NG, half of it in each input and load
+    tail = tables.current_at(units["tail_unit"], process, temp, ng)
+    side = counts["mt"] * tail / 2
+    inputs = tables.at(units["input_unit"], process, temp, side / counts["mi"])
+    body = inputs["gmbs"] / inputs["gm"]
+    cs = (ng - inputs["vgs"]) / (1 + body)
+    if cs <= 0:
+        raise ModelError(f"the amplifier's inputs need {inputs['vgs'] * 1e3:.0f} mV, more than NG at {where}")
+    ad = vdd - tables.at(units["load_unit"], process, temp, side / counts["ml"])["vgs"]
+    voltages = {"VDD": vdd, "VSS": 0.0, "PG": vdd - tables.at(pmos, process, temp, unit_current)["vgs"], "NG": ng,
+                "xd": ng, "ns": counts["mp2"] * unit_current * total, "cs": cs, "ad": ad}
+    currents = {"MP1": unit_current, "MP2": unit_current, "MPO": unit_current,
+                "MN1": counts["mp1"] * unit_current / counts["mn1"], "MN2": counts["mp2"] * unit_current / counts["mn2"],
+                "MI1": side / counts["mi"], "MI2": side / counts["mi"], "ML1": side / counts["ml"],
+                "ML2": side / counts["ml"], "MT": tail, "R": counts["mp2"] * unit_current,
+                "supply": (counts["mp1"] + counts["mp2"]) * unit_current + 2 * side}
     return unit_current, voltages, currents
 
 
@@ -364,7 +408,7 @@ def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=
     pmos = sizing.units["pmos_unit"]
     process = corner.process
     where = f"{corner.name}, {temp:g} C, {vdd:g} V"
-    core = pair_bias if sizing.variant == block.PMOS_PAIR else replica_bias
+    core = {block.PMOS_PAIR: pair_bias, block.AMPLIFIER: amplifier_bias}.get(sizing.variant, replica_bias)
     unit_current, voltages, currents = core(sizing, tables, process, temp, vdd, resistance * counts["segments"], where)
     pg = voltages["PG"]
     out_current = unit_current
@@ -407,9 +451,10 @@ def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=
 
 def model_devices(sizing, code=None):
     """The devices and resistors that the small-signal circuit holds, with series devices shorted."""
-    alias = {"ps1": "xd", "ps2": "NG", "cs": "OUT0", "ds": "dx"}
+    elements = block.elements(sizing, code)
+    alias = {element.nodes[2]: element.nodes[0] for element in elements if element.kind == "series"}
     found = []
-    for element in block.elements(sizing, code):
+    for element in elements:
         if element.group in LEFT_OUT or element.kind in ("series", "capacitor"):
             continue
         nodes = tuple(alias.get(node, node) for node in element.nodes)
@@ -613,6 +658,12 @@ def core_pmos_margins(sizing, tables, corner, temp, vdd, voltages, currents):
     if sizing.variant == block.PMOS_PAIR:
         drains = {"MP1": (pmos, vdd - v["xd"]), "MP2": (pmos, v["rs"] - v["PG"]),
                   "MA": (sizing.units["ma_unit"], vdd - v["NG"])}
+    elif sizing.variant == block.AMPLIFIER:
+        ps1 = series_source(tables, series, corner, temp, vdd, currents["MP1"], v["NG"])
+        ps2 = series_source(tables, series, corner, temp, vdd, currents["MP2"], v["xd"])
+        load = sizing.units["load_unit"]
+        drains = {"MP1": (pmos, vdd - ps1), "MP2": (pmos, vdd - ps2), "ML1": (load, vdd - v["ad"]),
+                  "ML2": (load, vdd - v["PG"])}
     else:
         ps1 = series_source(tables, series, corner, temp, vdd, currents["MP1"], v["xd"])
         ps2 = series_source(tables, series, corner, temp, vdd, currents["MP2"], v["NG"])
@@ -628,6 +679,10 @@ def headroom_margins(sizing, tables, corner, temp, vdd, voltages, currents, outp
     v = voltages
     if sizing.variant == block.PMOS_PAIR:
         drains = {"MN1": (nmos, v["xd"], "MN1"), "MN2": (nmos, v["PG"], "MN2"), "MN3": (nmos, v["NG"], "MN3")}
+    elif sizing.variant == block.AMPLIFIER:
+        inputs, tail = sizing.units["input_unit"], sizing.units["tail_unit"]
+        drains = {"MN1": (nmos, v["NG"], "MN1"), "MN2": (nmos, v["xd"] - v["ns"], "MN2"), "MT": (tail, v["cs"], "MT"),
+                  "MI1": (inputs, v["ad"] - v["cs"], "MI1"), "MI2": (inputs, v["PG"] - v["cs"], "MI2")}
     else:
         drains = {"MN1": (nmos, v["xd"], "MN1"), "MN2": (nmos, v["NG"] - v["ns"], "MN2"), "MA": (ma_unit, v["PG"], "MA")}
     margins = {}

@@ -25,7 +25,11 @@ PMOS_PAIR = Unit("pfet_01v8_lvt", 5.0, 4.0)
 NMOS_MIRROR = Unit("nfet_01v8_lvt", 10.0, 4.0)
 PAIR_CHOICES = (PMOS_PAIR, Unit("pfet_01v8_lvt", 10.0, 2.0), Unit("pfet_01v8_lvt", 20.0, 1.0))
 MIRROR_CHOICES = (NMOS_MIRROR, Unit("nfet_01v8_lvt", 20.0, 2.0))
-UNITS = (NMOS_PAIR, PMOS_UNIT, PMOS_PAIR, NMOS_MIRROR, *PAIR_CHOICES[1:], *MIRROR_CHOICES[1:])
+TAIL_CHOICES = tuple(Unit("nfet_01v8_lvt", w, l) for w, l in ((1.0, 20.0), (1.0, 10.0), (1.0, 5.0), (2.0, 4.0),
+                                                               (5.0, 4.0)))
+INPUT_CHOICES = tuple(Unit("nfet_01v8_lvt", w, l) for w, l in ((5.0, 4.0), (10.0, 2.0), (10.0, 1.0), (20.0, 1.0)))
+UNITS = tuple(dict.fromkeys((NMOS_PAIR, PMOS_UNIT, PMOS_PAIR, NMOS_MIRROR, *PAIR_CHOICES[1:], *MIRROR_CHOICES[1:],
+                             *TAIL_CHOICES, *INPUT_CHOICES)))
 RESISTOR = Unit("res_xhigh_po_1p41", 1.41, 24.0)
 SEGMENTS = 2
 
@@ -41,8 +45,8 @@ MIRROR_GROUPS = ("MN1", "MN2", "MN3", "copy")
 SWEEP_DROPS = (0.04, 0.08, 0.12, 0.16, 0.2, 0.25, 0.3)
 SWEEP_DENSITIES = (2e-8, 5e-8, 1e-7, 2e-7, 5e-7, 1e-6, 2e-6)
 
-# Units of each PMOS source and cascode of the wider folded cascode
-WIDE_FOLD = 4
+# Sweep of the NMOS-input amplifier, one tail unit and one load unit a side
+INPUT_COUNTS = (1, 2, 4, 8, 16)
 
 
 @dataclass
@@ -502,27 +506,114 @@ def amplifier_core(context, corner, temp, mode="simulated", vdd=LOW_SUPPLY, coun
     return Point(corner.name, temp, mode, vdd, unit_current, drop, {"NG": ng, "xd": ng, "PG": pg}, currents, margins)
 
 
+def aspect(unit):
+    return unit.w / unit.l
+
+
+@dataclass(frozen=True)
+class AmplifierDesign:
+    """NMOS-input amplifier with its tail on NG, counts in units (the inputs and the load a side)."""
+    tail: Unit
+    tail_count: int
+    inputs: Unit
+    input_count: int
+    load: Unit = PMOS_UNIT
+    load_count: int = 1
+
+    @property
+    def area(self):
+        """Gate area of the amplifier (um2)."""
+        devices = ((self.tail, self.tail_count), (self.inputs, 2 * self.input_count), (self.load, 2 * self.load_count))
+        return sum(count * unit.w * unit.l for unit, count in devices)
+
+    @property
+    def nominal_ratio(self):
+        """How far below MN1's density the inputs run if the tail current follows its W/L at NG."""
+        return 2 * self.input_count * aspect(self.inputs) / (self.tail_count * aspect(self.tail))
+
+
+STUDY_DECK = AmplifierDesign(NMOS_PAIR, 1, NMOS_PAIR, 4)
+
+
+def amplifier_designs():
+    return [AmplifierDesign(tail, 1, inputs, count) for tail in TAIL_CHOICES for inputs in INPUT_CHOICES
+            for count in INPUT_COUNTS]
+
+
+class OutsideTables(ModelError):
+    """An amplifier device whose bias lies outside its device table."""
+
+    def __init__(self, message, device, where):
+        super().__init__(message)
+        self.device = device
+        self.where = where
+
+
+def inside(tables, unit, process, temp, current, device, where):
+    """Table values of a device, refusing a current outside its table as OutsideTables."""
+    _, logs, _, _ = tables.curve(unit, process, temp)
+    if not (math.isfinite(current) and current > 0):
+        raise ModelError(f"{device} current {current!r} at {where}")
+    if not logs[0] <= math.log(current) <= logs[-1]:
+        raise OutsideTables(f"{device} ({size(unit)}) at {current:.3g} A per unit is outside its table, "
+                            f"{math.exp(logs[0]):.3g} A to {math.exp(logs[-1]):.3g} A, at {where}", device, where)
+    return tables.at(unit, process, temp, current)
+
+
+def tail_current(tables, design, process, temp, level, where):
+    """Current of the tail with its gate on NG, read from its own table."""
+    _, _, values, _ = tables.curve(design.tail, process, temp)
+    if not math.isfinite(level):
+        raise ModelError(f"NG level {level!r} at {where}")
+    if not values["vgs"][0] <= level <= values["vgs"][-1]:
+        raise OutsideTables(f"tail ({size(design.tail)}) at VGS {level:.3f} V is outside its table, "
+                            f"{values['vgs'][0]:.3f} V to {values['vgs'][-1]:.3f} V, at {where}", "tail", where)
+    return design.tail_count * tables.current_at(design.tail, process, temp, level)
+
+
 @dataclass
 class Stack:
     """An amplifier's VDS - VDSAT and the output range that keeps every device 50 mV in saturation."""
     margins: dict
     low: float
     high: float
+    currents: dict = field(default_factory=dict)
 
     def reaches(self, level):
         return holds(self.margins) and self.low <= level <= self.high
 
+    def room(self, level):
+        """Distance of the output level inside the range, negative outside."""
+        return min(level - self.low, self.high - level)
 
-def nmos_input(tables, process, temp, vdd, level, tail, shift=0.0):
-    """NMOS pair of 4 units a side with its body on VSS, NMOS tail of one unit, PMOS mirror load."""
-    inputs = tables.at(NMOS_PAIR, process, temp, tail / 8)
-    source = (level + shift - inputs["vgs"]) / (1 + inputs["gmbs"] / inputs["gm"])
-    bottom = tables.at(NMOS_PAIR, process, temp, tail)
-    load = tables.at(PMOS_UNIT, process, temp, tail / 2)
+
+def nmos_stack(vdd, level, inputs, bottom, load):
+    """NMOS pair with its body on VSS over a tail, PMOS mirror load, from the table values of each device."""
+    source = (level - inputs["vgs"]) / (1 + inputs["gmbs"] / inputs["gm"])
     margins = {"tail": stack_margin(source, bottom["vdsat"]),
                "inputs": stack_margin(vdd - load["vgs"] - source, inputs["vdsat"]),
                "load": stack_margin(load["vgs"], load["vdsat"])}
     return Stack(margins, source + inputs["vdsat"] + HEADROOM, vdd - load["vdsat"] - HEADROOM)
+
+
+def nmos_input(tables, process, temp, vdd, level, tail):
+    """NMOS pair of the study deck: 4 units a side, a tail of one unit at MN1's current, one PMOS load unit."""
+    return nmos_stack(vdd, level, tables.at(NMOS_PAIR, process, temp, tail / 8),
+                      tables.at(NMOS_PAIR, process, temp, tail), tables.at(PMOS_UNIT, process, temp, tail / 2))
+
+
+def sized_input(tables, process, temp, vdd, level, design, where=None):
+    """NMOS pair of a design, its tail current set by the tail's own table at VGS = NG."""
+    where = where or point_title(process, temp)
+    tail = tail_current(tables, design, process, temp, level, where)
+    currents = {"tail": tail / design.tail_count, "inputs": tail / (2 * design.input_count),
+                "load": tail / (2 * design.load_count)}
+    bottom = inside(tables, design.tail, process, temp, currents["tail"], "tail", where)
+    inputs = inside(tables, design.inputs, process, temp, currents["inputs"], "inputs", where)
+    load = inside(tables, design.load, process, temp, currents["load"], "load", where)
+    stack = nmos_stack(vdd, level, inputs, bottom, load)
+    stack.currents = {**currents, "total": tail}
+    return stack
 
 
 def pmos_input(tables, process, temp, vdd, level, tail):
@@ -537,17 +628,17 @@ def pmos_input(tables, process, temp, vdd, level, tail):
     return Stack(margins, load["vdsat"] + HEADROOM, source - inputs["vdsat"] - HEADROOM)
 
 
-def folded_input(tables, process, temp, vdd, level, tail, shift=0.0, units=1):
-    """NMOS pair folded into PMOS sources and PMOS cascodes of units each, over an NMOS mirror that drives the output.
+def folded_input(tables, process, temp, vdd, level, tail):
+    """NMOS pair folded into PMOS sources and cascodes of one unit each, over an NMOS mirror that drives the output.
 
     The fold nodes are taken at the highest level that leaves the PMOS sources 50 mV, which is the best
     case for the input devices; the cascode gate bias is not part of the stack.
     """
     inputs = tables.at(NMOS_PAIR, process, temp, tail / 8)
-    source = (level + shift - inputs["vgs"]) / (1 + inputs["gmbs"] / inputs["gm"])
+    source = (level - inputs["vgs"]) / (1 + inputs["gmbs"] / inputs["gm"])
     bottom = tables.at(NMOS_PAIR, process, temp, tail)
-    fold = tables.at(PMOS_UNIT, process, temp, tail / units)
-    cascode = tables.at(PMOS_UNIT, process, temp, tail / 2 / units)
+    fold = tables.at(PMOS_UNIT, process, temp, tail)
+    cascode = tables.at(PMOS_UNIT, process, temp, tail / 2)
     mirror = tables.at(NMOS_PAIR, process, temp, tail / 2)
     node = vdd - fold["vdsat"] - HEADROOM
     margins = {"tail": stack_margin(source, bottom["vdsat"]), "inputs": stack_margin(node - source, inputs["vdsat"]),
@@ -556,45 +647,126 @@ def folded_input(tables, process, temp, vdd, level, tail, shift=0.0, units=1):
     return Stack(margins, mirror["vdsat"] + HEADROOM, node - cascode["vdsat"] - HEADROOM)
 
 
-def least_shift(tables, process, temp, level, tail):
-    """Rise of the inputs that leaves the NMOS tail exactly 50 mV."""
-    inputs = tables.at(NMOS_PAIR, process, temp, tail / 8)
-    bottom = tables.at(NMOS_PAIR, process, temp, tail)
-    return (bottom["vdsat"] + HEADROOM) * (1 + inputs["gmbs"] / inputs["gm"]) + inputs["vgs"] - level
-
-
 @dataclass
 class AmplifierPoint:
     core: Point
     stacks: dict
 
 
-def amplifier_point(context, corner, temp, mode="simulated", vdd=LOW_SUPPLY, shift=0.0):
+def amplifier_point(context, corner, temp, mode="simulated", vdd=LOW_SUPPLY):
     core = amplifier_core(context, corner, temp, mode, vdd)
     tables, process, level, tail = context.tables, corner.process, core.voltages["NG"], core.currents["MN1"]
     stacks = {"nmos": nmos_input(tables, process, temp, vdd, level, tail),
               "pmos": pmos_input(tables, process, temp, vdd, level, tail),
-              "nmos shifted": nmos_input(tables, process, temp, vdd, level, tail, shift),
-              "folded": folded_input(tables, process, temp, vdd, level, tail),
-              "shifted": folded_input(tables, process, temp, vdd, level, tail, shift),
-              "wide": folded_input(tables, process, temp, vdd, level, tail, shift, WIDE_FOLD)}
+              "folded": folded_input(tables, process, temp, vdd, level, tail)}
     return AmplifierPoint(core, stacks)
 
 
-def amplifier_circuit(context, corner_name, temp, inputs="nmos"):
-    """Small-signal core with an ideal amplifier from xd and NG to PG, which carries its input pair's noise."""
-    corner = context.corner(corner_name)
+def density_below(core, design, current):
+    """How far below the density of an MN1 unit, per W/L, inputs of a design at current per unit run."""
+    return (core.currents["MN1"] / aspect(NMOS_PAIR)) / (current / aspect(design.inputs))
+
+
+@dataclass
+class DesignResult:
+    """A design's stack at every point, or the point where it leaves the tables."""
+    design: AmplifierDesign
+    points: list = field(default_factory=list)
+    outside: OutsideTables = None
+    ratios: tuple = None
+
+    @property
+    def fits(self):
+        return self.outside is None and all(stack.reaches(core.voltages["PG"]) for core, stack in self.points)
+
+    @property
+    def least(self):
+        """Least VDS - VDSAT over every point, its device and its core point."""
+        found = [(*least(stack.margins), core) for core, stack in self.points]
+        if not found:
+            raise ModelError(f"design {design_title(self.design)} has no points inside the tables")
+        return min(found, key=lambda item: item[1])
+
+    @property
+    def room(self):
+        """Least room of the output range around the PG level, its core point and stack."""
+        if not self.points:
+            raise ModelError(f"design {design_title(self.design)} has no points inside the tables")
+        return min(((stack.room(core.voltages["PG"]), core, stack) for core, stack in self.points),
+                   key=lambda item: item[0])
+
+    @property
+    def slack(self):
+        """The lower of the margin beyond 50 mV and the output room, which is negative where the design misses."""
+        return min(self.least[1] - HEADROOM, self.room[0])
+
+
+def design_ratios(context, design, core):
+    """Tail current against an MN1 unit and the inputs' density below MN1's at one core point, or None."""
+    process = context.corner(core.corner).process
+    try:
+        tail = tail_current(context.tables, design, process, core.temp, core.voltages["NG"],
+                            point_title(core.corner, core.temp))
+    except OutsideTables:
+        return None
+    return tail / core.currents["MN1"], density_below(core, design, tail / (2 * design.input_count))
+
+
+def evaluate_design(context, design, cores):
+    """Stack of a design at each core point, or the first point that leaves the tables.
+
+    The ratios of the tail current to an MN1 unit and of MN1's density to the inputs' are kept for the
+    core at tt, 27 C, and are None where the tail's table does not reach NG there.
+    """
+    design_core = next((core for core in cores if (core.corner, core.temp, core.mode)
+                        == (DESIGN_POINT[0], DESIGN_POINT[1], "simulated")), None)
+    ratios = design_ratios(context, design, design_core) if design_core else None
+    points = []
+    for core in cores:
+        process = context.corner(core.corner).process
+        try:
+            stack = sized_input(context.tables, process, core.temp, core.vdd, core.voltages["NG"], design,
+                                point_title(core.corner, core.temp))
+        except OutsideTables as exc:
+            return DesignResult(design, [], exc, ratios)
+        points.append((core, stack))
+    return DesignResult(design, points, None, ratios)
+
+
+def smallest(results):
+    """The fitting design of least gate area, the one with more margin first among equal areas, or None."""
+    fitting = [result for result in results if result.fits]
+    if not fitting:
+        return None
+    return min(fitting, key=lambda result: (result.design.area, -result.least[1]))
+
+
+def best_miss(results):
+    evaluated = [result for result in results if result.outside is None]
+    if not evaluated:
+        raise ModelError("no amplifier design of the sweep stays inside the tables")
+    return max(evaluated, key=lambda result: result.slack)
+
+
+def core_circuit(context, corner, temp):
+    """Small-signal core without MA and MP3, with one PMOS copy of PG into OUT0."""
     core = amplifier_core(context, corner, temp)
     tables, process, currents = context.tables, corner.process, core.currents
     circuit = Circuit()
-
-    # core without MA and MP3
     circuit.mos(tables, process, temp, "MP1", PMOS_UNIT, ("NG", "PG", "VDD", "VDD"), TRIAL["mp1"], currents["MP"])
     circuit.mos(tables, process, temp, "MP2", PMOS_UNIT, ("xd", "PG", "VDD", "VDD"), TRIAL["mp2"], currents["MP"])
     circuit.mos(tables, process, temp, "MN1", NMOS_PAIR, ("NG", "NG", "VSS", "VSS"), TRIAL["mn1"], currents["MN1"])
     circuit.mos(tables, process, temp, "MN2", NMOS_PAIR, ("xd", "NG", "ns", "VSS"), TRIAL["mn2"], currents["MN2"])
     circuit.resistor("R", ("ns", "VSS"), core.drop / (currents["MN2"] * TRIAL["mn2"]), temp)
     circuit.mos(tables, process, temp, "copy", PMOS_UNIT, ("OUT0", "PG", "VDD", "VDD"), 1, currents["MP"])
+    return circuit, core
+
+
+def amplifier_circuit(context, corner_name, temp, inputs="nmos"):
+    """Small-signal core with an ideal amplifier from xd and NG to PG, which carries its input pair's noise."""
+    corner = context.corner(corner_name)
+    circuit, core = core_circuit(context, corner, temp)
+    tables, process, currents = context.tables, corner.process, core.currents
 
     # amplifier of the study deck: tail at MN1's density, 4 input units a side, one load unit a side
     tail = currents["MN1"]
@@ -614,46 +786,98 @@ def amplifier_circuit(context, corner_name, temp, inputs="nmos"):
     return circuit, core, extra
 
 
+def design_circuit(context, design, corner_name, temp):
+    """Small-signal core with the amplifier of a design drawn device by device, its tail included."""
+    corner = context.corner(corner_name)
+    circuit, core = core_circuit(context, corner, temp)
+    tables, process = context.tables, corner.process
+    stack = sized_input(tables, process, temp, core.vdd, core.voltages["NG"], design, point_title(corner_name, temp))
+    currents = stack.currents
+
+    # xd on the diode side of the load, so that xd above NG raises PG
+    circuit.mos(tables, process, temp, "tail", design.tail, ("tail", "NG", "VSS", "VSS"), design.tail_count,
+                currents["tail"], "amplifier tail")
+    pair = circuit.mos(tables, process, temp, "input on xd", design.inputs, ("mirror", "xd", "tail", "VSS"),
+                       design.input_count, currents["inputs"], "amplifier input pair")
+    circuit.mos(tables, process, temp, "input on NG", design.inputs, ("PG", "NG", "tail", "VSS"),
+                design.input_count, currents["inputs"], "amplifier input pair")
+    circuit.mos(tables, process, temp, "load diode", design.load, ("mirror", "mirror", "VDD", "VDD"),
+                design.load_count, currents["load"], "amplifier load")
+    circuit.mos(tables, process, temp, "load on PG", design.load, ("PG", "mirror", "VDD", "VDD"),
+                design.load_count, currents["load"], "amplifier load")
+    transconductance = design.input_count * pair["gm"]
+    pair_noise = 2 * design.input_count * (pair["thermal"] + pair["flicker_100"])
+    extra = {"transconductance": transconductance, "pair_noise": pair_noise,
+             "input_voltage_noise": pair_noise / transconductance ** 2}
+    return circuit, core, extra
+
+
+def output_conductances(circuit, core, extra, gain):
+    """Gain from the input noise voltage to OUT0, against the output conductances of MN2 and MP2."""
+    mn2 = next(device for device in circuit.devices if device.name == "MN2")
+    mp2 = next(device for device in circuit.devices if device.name == "MP2")
+    resistance = core.drop / (core.currents["MN2"] * TRIAL["mn2"])
+    degenerated = mn2.values["gds"] / (1 + (mn2.values["gm"] + mn2.values["gmbs"] + mn2.values["gds"]) * resistance)
+    extra.update(voltage_gain=abs(gain) * extra["transconductance"], mn2_gds=degenerated, mp2_gds=mp2.values["gds"])
+    return extra
+
+
 def amplifier_noise(context, corner_name, temp, inputs="nmos"):
     circuit, core, extra = amplifier_circuit(context, corner_name, temp, inputs)
+
     # split the amplifier's part into its input pair and its load
     found = relative_noise(circuit, corner_name, temp, core.current)
     gain = found.gains["amplifier"]
     found.shares["amplifier input pair"] = found.shares.pop("amplifier")
     found.shares["amplifier load"] = extra["load_noise"] * abs(gain) ** 2 / core.current ** 2
     found.total = sum(found.shares.values())
+    found.extra = output_conductances(circuit, core, extra, gain)
+    return found
 
-    # gain from the input noise voltage to OUT0, against the output conductances of MN2 and MP2
-    mn2 = next(device for device in circuit.devices if device.name == "MN2")
-    mp2 = next(device for device in circuit.devices if device.name == "MP2")
-    resistance = core.drop / (core.currents["MN2"] * TRIAL["mn2"])
-    degenerated = mn2.values["gds"] / (1 + (mn2.values["gm"] + mn2.values["gmbs"] + mn2.values["gds"]) * resistance)
-    extra.update(voltage_gain=abs(gain) * extra["transconductance"], mn2_gds=degenerated, mp2_gds=mp2.values["gds"])
-    found.extra = extra
+
+def design_noise(context, design, corner_name, temp):
+    circuit, core, extra = design_circuit(context, design, corner_name, temp)
+    found = relative_noise(circuit, corner_name, temp, core.current)
+
+    # a noise current across one input is its gate noise voltage times that side's gm
+    found.extra = output_conductances(circuit, core, extra, found.gains["input on NG"])
     return found
 
 
 @dataclass
 class AmplifierAnalysis:
     points: list
-    shift: float
     noise: dict
+    sweep: list
+    design: AmplifierDesign
+    best: DesignResult
 
 
 def analyse_amplifier(context, say=print):
-    """Stacks of the amplifier forms at every corner and temperature at 1.1 V, and the amplifier core's noise."""
-    # find the least rise of the inputs over every point first
+    """Stacks of the amplifier forms and the sweep of the NMOS-input pair at 1.1 V, and the amplifier core's noise.
+
+    The design field holds the smallest NMOS-input pair that fits at every point, or None; best holds its
+    result, or that of the design that misses by least.
+    """
     say("variants: amplifier stacks")
-    shifts = []
-    for corner, temp, mode in context.points():
-        core = amplifier_core(context, corner, temp, mode)
-        shifts.append(least_shift(context.tables, corner.process, temp, core.voltages["NG"], core.currents["MN1"]))
-    shift = math.ceil(max(shifts) * 1e3) / 1e3
-    points = [amplifier_point(context, corner, temp, mode, shift=shift) for corner, temp, mode in context.points()]
+    points = [amplifier_point(context, corner, temp, mode) for corner, temp, mode in context.points()]
+    cores = [point.core for point in points]
+
+    # sweep the NMOS-input pair and keep the smallest that fits
+    designs = amplifier_designs()
+    say(f"variants: amplifier sweep of {len(designs)} NMOS-input pairs")
+    sweep = [evaluate_design(context, design, cores) for design in designs]
+    chosen = smallest(sweep)
+    best = chosen or best_miss(sweep)
+    for point, (_, stack) in zip(points, best.points):
+        point.stacks["sized"] = stack
+
     say("variants: amplifier noise")
     noise = {inputs: [amplifier_noise(context, corner, temp, inputs) for corner, temp in NOISE_POINTS]
              for inputs in ("nmos", "pmos")}
-    return AmplifierAnalysis(points, shift, noise)
+    noise["sized"] = [design_noise(context, best.design, corner, temp) for corner, temp in NOISE_POINTS]
+    noise["study"] = [design_noise(context, STUDY_DECK, corner, temp) for corner, temp in NOISE_POINTS]
+    return AmplifierAnalysis(points, noise, sweep, chosen.design if chosen else None, best)
 
 
 # Markdown
@@ -836,12 +1060,19 @@ def pair_lines(analysis):
     return lines
 
 
-def amplifier_forms(shift):
-    return (("nmos", "NMOS-input pair"), ("pmos", "PMOS-input pair"),
-            ("nmos shifted", f"NMOS-input pair, inputs {millivolts(shift)} mV up"),
-            ("folded", "Folded cascode"),
-            ("shifted", f"Folded cascode, inputs {millivolts(shift)} mV up"),
-            ("wide", f"Folded cascode, inputs {millivolts(shift)} mV up, {WIDE_FOLD}-unit sources and cascodes"))
+def counted(count, noun):
+    words = {1: "one", 2: "two", 3: "three", 4: "four", 8: "eight"}
+    return f"{words.get(count, count)} {noun}{'' if count == 1 else 's'}"
+
+
+def design_title(design):
+    return (f"tail {design.tail_count} x {size(design.tail)}, inputs {design.input_count} x {size(design.inputs)} "
+            f"a side")
+
+
+def amplifier_forms(design):
+    return (("nmos", "NMOS-input pair"), ("pmos", "PMOS-input pair"), ("folded", "Folded cascode"),
+            ("sized", f"NMOS-input pair, {design_title(design)}"))
 
 
 def form_summary(points, key):
@@ -849,6 +1080,13 @@ def form_summary(points, key):
     worst = min(points, key=lambda point: least(point.stacks[key].margins)[1])
     missed = [point for point in points if not point.stacks[key].reaches(point.core.voltages["PG"])]
     return worst, least(worst.stacks[key].margins), missed
+
+
+def spread(values, digits=3, scale=1.0):
+    """A value, or the range of values that differ in the digits shown."""
+    low, high = min(values) * scale, max(values) * scale
+    text = f"{low:.{digits}f}"
+    return text if f"{high:.{digits}f}" == text else f"{text} to {high:.{digits}f}"
 
 
 def form_table(rows, forms, detail=()):
@@ -859,8 +1097,7 @@ def form_table(rows, forms, detail=()):
         heads.append(f"{title}, output (V)")
     lines = ["| Corner | Temp (C) | PG needed (V) | " + " | ".join(heads) + " |", "|---" * (3 + len(heads)) + "|"]
     for (corner, temp), found in rows.items():
-        levels = sorted(point.core.voltages["PG"] for point in found)
-        cells = [f"{levels[0]:.3f}" if levels[-1] - levels[0] < 5e-4 else f"{levels[0]:.3f} to {levels[-1]:.3f}"]
+        cells = [spread([point.core.voltages["PG"] for point in found])]
         for key, _ in forms:
             stacks = [point.stacks[key] for point in found]
             if detail:
@@ -879,12 +1116,55 @@ def form_table(rows, forms, detail=()):
     return lines
 
 
+def sweep_lines(analysis):
+    """One row a swept design, at the point of least margin and the point of least output room."""
+    lines = ["| Tail (um) | Inputs (um) | Units a side | Tail / MN1 unit | Inputs below MN1 | Least (mV) | "
+             "Output (V) | PG needed (V) | Gate area (um2) | Fits |", "|---" * 10 + "|"]
+    for result in analysis.sweep:
+        design = result.design
+        ratios = result.ratios
+        cells = [size(design.tail), size(design.inputs), str(design.input_count)]
+        cells += [f"{ratios[0]:.3f}", f"{ratios[1]:.0f}"] if ratios else ["outside", "outside"]
+        if result.outside is not None:
+            cells += [f"outside the tables ({result.outside.device} at {result.outside.where})", "-", "-",
+                      f"{design.area:g}", "no"]
+        else:
+            device, value, core = result.least
+            _, room_core, stack = result.room
+            cells += [f"{millivolts(value)} ({device} at {point_title(core.corner, core.temp)})",
+                      f"{stack.low:.3f} to {stack.high:.3f} ({point_title(room_core.corner, room_core.temp)})",
+                      f"{room_core.voltages['PG']:.3f}", f"{design.area:g}", "yes" if result.fits else "no"]
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def design_lines(analysis):
+    """One row a corner and temperature for the design of analysis.best, the worse resistor mode."""
+    design = analysis.best.design
+    lines = ["| Corner | Temp (C) | PG needed (V) | MN1 unit (nA) | Tail (nA) | Inputs below MN1 | Tail (mV) | "
+             "Inputs (mV) | Load (mV) | Output (V) |", "|---" * 10 + "|"]
+    for (corner, temp), found in by_row(analysis.points).items():
+        stacks = [point.stacks["sized"] for point in found]
+        ratios = [density_below(point.core, design, stack.currents["inputs"]) for point, stack in zip(found, stacks)]
+        cells = [spread([point.core.voltages["PG"] for point in found]),
+                 spread([point.core.currents["MN1"] for point in found], 0, 1e9),
+                 spread([stack.currents["total"] for stack in stacks], 0, 1e9), spread(ratios, 0)]
+        cells += [millivolts(min(stack.margins[device] for stack in stacks)) for device in ("tail", "inputs", "load")]
+        low, high = max(stack.low for stack in stacks), min(stack.high for stack in stacks)
+        cells.append(f"{low:.3f} to {high:.3f}" if low <= high else "none")
+        lines.append(f"| {corner} | {temp:g} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def amplifier_lines(analysis):
     """Markdown of the amplifier variant."""
-    points = analysis.points
+    points, best = analysis.points, analysis.best
     rows = by_row(points)
-    nmos_noise, pmos_noise = analysis.noise["nmos"], analysis.noise["pmos"]
-    forms = amplifier_forms(analysis.shift)
+    nmos_noise, pmos_noise, sized_noise = analysis.noise["nmos"], analysis.noise["pmos"], analysis.noise["sized"]
+    agreement = max(abs(drawn.shares[group] / ideal.shares[group] - 1)
+                    for drawn, ideal in zip(analysis.noise["study"], nmos_noise)
+                    for group in ("amplifier input pair", "amplifier load"))
+    forms = amplifier_forms(best.design)
     titles = dict(forms)
     summary = {key: form_summary(points, key) for key, _ in forms}
     core_worst = worst_point([point.core for point in points])
@@ -899,9 +1179,21 @@ def amplifier_lines(analysis):
             return text + ", reaches the PG level at every point"
         return text + f", misses the PG level at {len(missed)} of {len(points)} points"
 
-    def missed_text(key):
-        keys = sorted({(point.core.corner, point.core.temp) for point in summary[key][2]})
-        return ", ".join(f"{corner} at {temp:g} C" for corner, temp in keys)
+    # sweep coverage
+    sweep = analysis.sweep
+    evaluated = [result for result in sweep if result.outside is None]
+    fitting = [result for result in evaluated if result.fits]
+    outside = [result for result in sweep if result.outside is not None]
+    nominal = [result.design.nominal_ratio for result in sweep]
+    reached = [result.ratios[1] for result in evaluated if result.ratios]
+    leaving = {}
+    for result in outside:
+        leaving[result.outside.device] = leaving.get(result.outside.device, 0) + 1
+    tails = {}
+    for result in sweep:
+        if result.ratios and result.design.tail not in tails:
+            tails[result.design.tail] = result.ratios[0] / result.design.tail_count
+    departs = max(tails, key=lambda unit: abs(tails[unit] / (aspect(unit) / aspect(NMOS_PAIR)) - 1))
 
     lines = ["## Amplifier", "",
              "The amplifier variant keeps the pair and the PMOS units of the second trial (MN1 4 and MN2 16 units of "
@@ -913,15 +1205,33 @@ def amplifier_lines(analysis):
              f"{pg_high.core.voltages['PG']:.3f} V ({pg_high.core.corner}, {pg_high.core.temp:g} C). The core devices "
              f"themselves keep at least {where(core_worst)}.",
              "",
-             f"The amplifier's tail carries the current of one MN1 unit, and each side has 4 input units of "
-             f"{size(NMOS_PAIR)} and one load unit, as in the study deck. The NMOS-input pair has a tail of "
-             f"{size(NMOS_PAIR)} and loads of {size(PMOS_UNIT)}. The PMOS-input pair has a tail of {size(PMOS_UNIT)}, pfet inputs of "
+             f"In the study deck the amplifier's tail carries the current of one MN1 unit, and each side has 4 input "
+             f"units of {size(NMOS_PAIR)} and one load unit. The NMOS-input pair has a tail of {size(NMOS_PAIR)} and "
+             f"loads of {size(PMOS_UNIT)}. The PMOS-input pair has a tail of {size(PMOS_UNIT)}, pfet inputs of "
              f"{size(PMOS_PAIR)} in an n-well on their common source (no body effect, its best case) and loads of "
              f"{size(NMOS_PAIR)}. The folded cascode takes the NMOS pair into PMOS sources (at the tail current) and "
-             f"PMOS cascodes (at half of it) of {size(PMOS_UNIT)}, over an NMOS mirror of {size(NMOS_PAIR)} that drives "
-             f"PG. Its fold nodes are placed 50 mV above the saturation of the sources, the best case for the inputs. "
-             f"The forms named \"inputs {millivolts(analysis.shift)} mV up\" have both inputs raised by that much, the "
-             f"least rise that leaves the NMOS tail 50 mV at every point.",
+             f"PMOS cascodes (at half of it) of {size(PMOS_UNIT)}, over an NMOS mirror of {size(NMOS_PAIR)} that "
+             "drives PG. Its fold nodes are placed 50 mV above the saturation of the sources, the best case for the "
+             "inputs.",
+             "",
+             "The sized NMOS-input pair keeps the circuit of the study deck (a tail with its gate on NG and its source "
+             "on VSS, an input pair with its body on VSS, a PMOS mirror load with PG on the side of the input on NG) "
+             "and sizes its own devices. Its tail current is read from the tail's own table at VGS = NG. The inputs "
+             "run below the density of MN1 (current per W/L), and each e-fold lower takes about n UT off their VGS, "
+             "which leaves the tail more room. The sweep takes one tail unit of "
+             + ", ".join(size(unit) for unit in TAIL_CHOICES[:-1]) + f" or {size(TAIL_CHOICES[-1])}, input units of "
+             + ", ".join(size(unit) for unit in INPUT_CHOICES[:-1]) + f" or {size(INPUT_CHOICES[-1])} with "
+             + ", ".join(f"{count}" for count in INPUT_COUNTS[:-1]) + f" or {INPUT_COUNTS[-1]} units a side, and one "
+             f"load unit of {size(PMOS_UNIT)} a side. By W/L alone this puts the inputs {min(nominal):g} to "
+             f"{max(nominal):g} times below the density of MN1. A design is outside the tables where any of its "
+             "devices leaves its table at any point, and it is then not evaluated. "
+             f"{len(outside)} of the {len(sweep)} designs are outside ("
+             + " and ".join(f"{count} by their {device}" for device, count in sorted(leaving.items(),
+                                                                                      key=lambda item: -item[1]))
+             + f"), so the evaluated designs reach from {min(reached):.0f} to "
+             f"{max(reached):.0f} times below MN1 at tt, 27 C. The tail's own table departs from W/L most for "
+             f"{size(departs)}, which carries {tails[departs]:.3f} of an MN1 unit at tt, 27 C against "
+             f"{aspect(departs) / aspect(NMOS_PAIR):.3f} by W/L.",
              "",
              *[f"- {form_text(key)}." for key, _ in forms],
              "",
@@ -930,17 +1240,32 @@ def amplifier_lines(analysis):
              "50 mV, so that the form cannot reach it.",
              ""]
     lines += form_table(rows, forms[:2], ("tail", "inputs", "load"))
-    lines += [""] + form_table(rows, forms[2:])
+    lines += [""] + form_table(rows, forms[2:3])
 
     lines += ["",
-              "The noise of the amplifier's input pair is taken as an ideal transconductor from xd and NG into PG, "
+              "The sweep gives each design's tail current against an MN1 unit and the inputs' density below that of "
+              "MN1, both at tt, 27 C, the least VDS - VDSAT over every point and the device that sets it, and the "
+              "output range at the point where it leaves PG the least room. The gate area counts the tail, both "
+              "input sides and both load units.",
+              ""]
+    lines += sweep_lines(analysis)
+    chosen = "The smallest design that fits" if analysis.design else "The design that misses by the least"
+    lines += ["", f"{len(fitting)} of the {len(evaluated)} evaluated designs fit. {chosen} "
+              f"({design_title(best.design)}, load {best.design.load_count} x {size(best.design.load)} a side, "
+              f"{best.design.area:g} um2) gives at each corner and temperature:", ""]
+    lines += design_lines(analysis)
+
+    lines += ["",
+              "The noise of the study deck's input pair is taken as an ideal transconductor from xd and NG into PG, "
               "two devices of opposite gm in the small-signal circuit, with the gm of one side of the pair and its "
-              "output conductance, and with the drain current noise of both input sides injected into PG. The load's "
-              "noise enters at the same place and is listed on its own. The tail's noise is common to both sides and "
-              "is left out. The core devices, R (4kT/R) and one PMOS copy of PG give the rest, with the simulated "
-              "resistance.", ""]
-    lines += share_table(nmos_noise, [f"NMOS inputs, {point_title(figure.corner, figure.temp)}"
-                                      for figure in nmos_noise])
+              "output conductance, and with the drain current noise of both input sides injected into PG. The "
+              "load's noise enters at the same place. The sized pair is drawn device by device instead, with xd on "
+              "the input of the diode side of the load, so that its tail's noise is included. Drawn the same way, "
+              "the study deck's pair gives input pair and load figures within "
+              f"{agreement * 100:.2g} % of the transconductor's. The core devices, R (4kT/R) and one PMOS copy of "
+              "PG give the rest, with the simulated resistance.", ""]
+    lines += share_table(sized_noise, [f"Sized inputs, {point_title(figure.corner, figure.temp)}"
+                                       for figure in sized_noise])
     lines += ["",
               "The input noise voltage reaches OUT0 through xd, the drain of MN2 and MP2. Their output conductances "
               "(that of MN2 degenerated by R) are given for comparison with the gain that the small-signal circuit "
@@ -948,7 +1273,8 @@ def amplifier_lines(analysis):
               "",
               "| Inputs | Point | Input noise voltage (V2/Hz) | Gain to OUT0 (A/V) | gds of MN2, degenerated (S) | "
               "gds of MP2 (S) | Input pair (/Hz) | Total (/Hz) |", "|---|---|---|---|---|---|---|---|"]
-    for inputs, figures in (("nfet", nmos_noise), ("pfet", pmos_noise)):
+    for inputs, figures in (("study deck, nfet", nmos_noise), ("study deck, pfet", pmos_noise),
+                            (f"sized, {size(best.design.inputs)}", sized_noise)):
         for figure in figures:
             extra = figure.extra
             lines.append(f"| {inputs} | {point_title(figure.corner, figure.temp)} | "
@@ -956,43 +1282,50 @@ def amplifier_lines(analysis):
                          f"{extra['mp2_gds']:.3g} | {figure.shares['amplifier input pair']:.3g} | "
                          f"{figure.total:.3g} |")
 
-    fits = [key for key, _ in forms if not summary[key][2]]
-    pair_share = max(figure.shares["amplifier input pair"] / figure.total for figure in nmos_noise + pmos_noise)
-    worst_total = max(nmos_noise + pmos_noise, key=lambda figure: figure.total)
-    plain = [key for key in ("nmos", "pmos") if key in fits]
-    shift = millivolts(analysis.shift)
+    # verdict
+    plain = [key for key in ("nmos", "pmos") if not summary[key][2]]
     if plain:
-        text = f"The {titles[plain[0]]} drives PG to the level the core needs at every point. "
+        text = f"The {titles[plain[0]]} of the study deck drives PG to the level the core needs at every point. "
     else:
-        tails = {key: sum(not holds({"tail": point.stacks[key].margins["tail"]}) for point in points)
-                 for key in ("nmos", "pmos")}
-        text = (f"Neither plain pair drives PG to the level the core needs with 50 mV on every device, because the "
-                f"tail has no room at the inputs' level (the NMOS tail misses 50 mV at {tails['nmos']} and the PMOS "
-                f"tail at {tails['pmos']} of {len(points)} points). ")
-    text += ("A folded cascode without a shift holds every device. " if "folded" in fits else
-             "A folded cascode without a shift keeps the NMOS tail's problem. ")
-    described = {"nmos shifted": "the plain NMOS-input pair",
-                 "shifted": "the folded cascode with one-unit sources and cascodes",
-                 "wide": f"the folded cascode with {WIDE_FOLD}-unit sources and cascodes"}
-    for key, words in described.items():
-        if key in fits:
-            text += f"With the inputs {shift} mV up, {words} keeps 50 mV on every device and reaches PG at every point. "
-        else:
-            text += f"With the inputs {shift} mV up, {words} misses 50 mV or the PG level at {missed_text(key)}. "
-    text += ("How the inputs are raised (the level shifter's own devices and headroom), the cascode gate bias and "
-             "the phase margin were not checked for any form.")
-    noise = (f"The input pair carries at most {share_text(pair_share)} of the noise at the trial's areas, because "
-             f"its noise voltage only moves xd, and the core with the amplifier gives {worst_total.total:.3g} /Hz at "
-             f"worst ({point_title(worst_total.corner, worst_total.temp)}). ")
-    if plain or "folded" in fits:
-        noise += "The variant leaves room and should be modelled like the replica core in a later step."
-    elif any(key in fits for key in described):
-        chosen = " or ".join(described[key] for key in described if key in fits)
-        noise += (f"The variant leaves room only with its inputs raised, with {chosen}, and no level shifter was drawn, "
-                  "so the variant is not modelled yet and this analysis is its result until the shifter is drawn and "
-                  "checked.")
+        misses = {key: sum(not holds({"tail": point.stacks[key].margins["tail"]}) for point in points)
+                  for key in ("nmos", "pmos")}
+        text = (f"Neither plain pair of the study deck drives PG to the level the core needs with 50 mV on every "
+                f"device, because the tail has no room at the inputs' level (the NMOS tail misses 50 mV at "
+                f"{misses['nmos']} and the PMOS tail at {misses['pmos']} of {len(points)} points). ")
+    text += ("The folded cascode holds every device. " if not summary["folded"][2] else
+             "The folded cascode at the study deck's density keeps the NMOS tail's problem. ")
+    device, value, core = best.least
+    _, room_core, stack = best.room
+    figures = (f"It keeps at least {millivolts(value)} mV ({device} at {point_title(core.corner, core.temp)}) and "
+               f"its output reaches from {stack.low:.3f} V to {stack.high:.3f} V where PG must sit at "
+               f"{room_core.voltages['PG']:.3f} V ({point_title(room_core.corner, room_core.temp)}), its closest "
+               f"point. ")
+    worst_noise = max(sized_noise, key=lambda figure: figure.total)
+    pair_share = max(figure.shares["amplifier input pair"] / figure.total for figure in sized_noise)
+    tail_share = max(figure.shares["amplifier tail"] / figure.total for figure in sized_noise)
+    units = (f"a tail of {counted(best.design.tail_count, 'unit')} of {name(best.design.tail)} on NG, "
+             f"{counted(best.design.input_count, 'input unit')} of {name(best.design.inputs)} a side and "
+             f"{counted(best.design.load_count, 'load unit')} of {name(best.design.load)} a side")
+    equal = [result for result in fitting if result.design.area == best.design.area and result.design != best.design]
+    if equal:
+        units += (" (" + " and ".join(f"{design_title(result.design)}, which keeps {millivolts(result.least[1])} mV,"
+                                      for result in equal)
+                  + f" {'takes' if len(equal) == 1 else 'take'} the same area)")
+    if analysis.design:
+        text += (f"Sized on its own, the NMOS-input pair fits in {len(fitting)} of the {len(evaluated)} evaluated "
+                 f"designs. The smallest has {units}, {best.design.area:g} um2 of gate of which the loads take "
+                 f"{2 * best.design.load_count * best.design.load.w * best.design.load.l:g}. {figures}"
+                 f"The variant therefore leaves room with this design, so it is modelled like the replica core, "
+                 f"as the variant amplifier of the block model, and checked against the chain in the trial sizings "
+                 f"above.")
     else:
-        noise += "No form checked here leaves room, so this analysis is the variant's result."
+        text += (f"No swept design of the NMOS-input pair fits. The closest has {units}, and misses by "
+                 f"{millivolts(-best.slack)} mV. {figures}This analysis is therefore the variant's result.")
+    noise = (f"With that design the input pair carries at most {share_text(pair_share)} and the tail "
+             f"{share_text(tail_share)} of the noise, because the input noise voltage only moves xd and the tail's "
+             f"noise is common to both inputs, and the core with the amplifier gives {worst_noise.total:.3g} /Hz at "
+             f"worst ({point_title(worst_noise.corner, worst_noise.temp)}). The input offset, the tail's current at "
+             "its own VDS (the tables are at 0.6 V) and the phase margin were not checked.")
     lines += ["", "### Verdict", "", text, "", noise]
     return lines
 

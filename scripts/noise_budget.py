@@ -14,7 +14,8 @@ CORE_LAYOUT_AREA = 3547.0
 AREA_LIMIT = 20000.0
 POINTS = (("tt", 27.0), ("ss", -40.0))
 CORE_GROUPS = ("MN1", "MN2", "MA", "MP1", "MP2", "MP3", "R", "copy")
-TRIALS = ("sizing/trial_ratio.toml", "sizing/trial_long_pmos.toml", "sizing/trial_pmos_pair.toml")
+TRIALS = ("sizing/trial_ratio.toml", "sizing/trial_long_pmos.toml", "sizing/trial_pmos_pair.toml",
+          "sizing/trial_amplifier.toml")
 HEADROOM_POINTS = (("sf", -40.0), ("fs", 85.0))
 LOW_SUPPLY = 1.1
 SAMPLES = 40
@@ -215,9 +216,15 @@ def main(argv=None):
               "third, `sizing/trial_pmos_pair.toml`, is the PMOS pair of the section on the other core variants at the "
               "same areas, with R of three 24-um segments: MP2 (16 units of pfet_01v8_lvt 5/4 um) is the diode on PG with R from VDD to its source, MP1 "
               "(4 units) copies PG into xd, MA (4 units of 5/4 um) has its gate on xd and feeds the NMOS diode MN3, and "
-              "MN1, MN2 and MN3 (nfet_01v8_lvt 10/4 um at 4 : 1 : 4) on NG sink the pair, so K = 16. Its chain has no "
-              "start-up branch, because the model leaves it out and the nodeset starts the core. Each trial's model is "
-              "checked against the chain here for mismatch, headroom and line sensitivity, and against .noise above."]
+              "MN1, MN2 and MN3 (nfet_01v8_lvt 10/4 um at 4 : 1 : 4) on NG sink the pair, so K = 16. The fourth, "
+              "`sizing/trial_amplifier.toml`, keeps the pair and the PMOS units of the first trial with MN1 as the "
+              "diode on NG, and an NMOS-input amplifier from xd and NG drives PG in place of MA and MP3. It is the "
+              "smallest design that fits in the sweep of the section on the other core variants: its inputs (one "
+              "unit of 20/1 um a side) run far below MN1's current density, so that their VGS leaves the tail "
+              "(1/5 um, gate on NG) room at 1.1 V, and its loads are 10/4 um. The chains of the "
+              "last two have no start-up branch, because the model leaves it out and the nodeset starts the core. "
+              "Each trial's model is checked against the chain here for mismatch, headroom and line sensitivity, and "
+              "against .noise above."]
     for name, sizing in trials.items():
         lines += trial_checks(name, sizing, kit, tables, values, card, work, SAMPLES, args.jobs)
 

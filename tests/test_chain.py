@@ -55,9 +55,10 @@ def test_a_missing_body_copy_fails():
 
 
 PAIR = ROOT / "sizing" / "trial_pmos_pair.toml"
+AMPLIFIER = ROOT / "sizing" / "trial_amplifier.toml"
 
 
-@pytest.fixture(scope="module", params=[LONG_PMOS, PAIR], ids=["long_pmos", "pmos_pair"])
+@pytest.fixture(scope="module", params=[LONG_PMOS, PAIR, AMPLIFIER], ids=["long_pmos", "pmos_pair", "amplifier"])
 def trial(request):
     corners = [reference.corner_by_name("sf"), reference.corner_by_name("tt")]
     return reference.context(request.param, corners, jobs=2)

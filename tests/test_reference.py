@@ -88,7 +88,8 @@ def test_a_bad_noise_output_fails(case, message):
 # Model against the chain .noise run
 
 SIZINGS = {"core": SIZING, "ratio": ROOT / "sizing" / "trial_ratio.toml",
-           "long_pmos": ROOT / "sizing" / "trial_long_pmos.toml", "pmos_pair": ROOT / "sizing" / "trial_pmos_pair.toml"}
+           "long_pmos": ROOT / "sizing" / "trial_long_pmos.toml", "pmos_pair": ROOT / "sizing" / "trial_pmos_pair.toml",
+           "amplifier": ROOT / "sizing" / "trial_amplifier.toml"}
 
 
 @pytest.fixture(scope="module", params=list(SIZINGS))
@@ -258,3 +259,39 @@ def test_a_pmos_pair_with_replica_counts_fails(tmp_path):
     (tmp_path / "pair.toml").write_text(text)
     with pytest.raises(block.SizingError, match=r"\[units\] has unknown key\(s\) mp3"):
         block.load(tmp_path / "pair.toml")
+
+
+def test_the_amplifier_core_reads_back():
+    sizing = block.load(SIZINGS["amplifier"])
+    names = [element.name for element in block.elements(sizing)]
+    print(f"check amplifier core: K = {sizing.k:g}, devices {names}")
+    assert sizing.k == 16 and {"MI1", "MI2", "ML1", "ML2", "MT"} <= set(names) and "MA" not in names
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[core]", "[ma_unit]\nmodel = \"sky130_fd_pr__nfet_01v8_lvt\"\nw = 5.0\nl = 4.0\n\n[core]",
+     "the amplifier core has no device for [ma_unit]"),
+    ('[load_unit]\nmodel = "sky130_fd_pr__pfet_01v8_lvt"', '[load_unit]\nmodel = "sky130_fd_pr__nfet_01v8_lvt"',
+     "[load_unit] nfet_01v8_lvt is of the wrong type"),
+    ("mt = 1", "mt = 0", "[units] mt = 0, but every group of the core")])
+def test_a_garbled_amplifier_core_fails(tmp_path, old, new, message):
+    text = SIZINGS["amplifier"].read_text()
+    assert old in text
+    (tmp_path / "amplifier.toml").write_text(text.replace(old, new, 1))
+    with pytest.raises(block.SizingError) as caught:
+        block.load(tmp_path / "amplifier.toml")
+    print(f"check garbled amplifier: {caught.value}")
+    assert message in str(caught.value)
+
+
+def test_amplifier_inputs_denser_than_mn1_fail(tmp_path):
+    text = SIZINGS["amplifier"].read_text().replace('[input_unit]\nmodel = "sky130_fd_pr__nfet_01v8_lvt"\nw = 20.0\nl = 1.0',
+                                                   '[input_unit]\nmodel = "sky130_fd_pr__nfet_01v8_lvt"\nw = 1.0\nl = 20.0')
+    assert "w = 1.0\nl = 20.0" in text
+    (tmp_path / "dense.toml").write_text(text)
+    corners = [reference.corner_by_name("tt")]
+    sizing, kit, tables, values, card = reference.context(tmp_path / "dense.toml", corners, jobs=2)
+    with pytest.raises(reference.ModelError) as caught:
+        reference.biased(sizing, tables, values, card, corners[0], 27.0)
+    print(f"check dense amplifier inputs: {caught.value}")
+    assert "the amplifier's inputs need" in str(caught.value)

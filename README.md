@@ -90,9 +90,17 @@ The chain netlist is checked against ngspice for every kind of figure of the mod
 
 Note that ngspice's `.noise` gives the body of res_xhigh_po no noise, because its value is an expression of its own voltage. Every chain deck therefore adds it back. Each segment gets a plain resistor of the body's value at the operating point, shorted by a sense source, and a current-controlled current source puts its noise current across the segment with a gain of R_body / R_segment, which is the same source seen from the terminals. `fukrel noise --spice` prints that part as `rel_resistor_body_100hz`, and `tests/test_chain.py` compares one segment's added noise with 4kT R_body / R_segment^2 by hand.
 
-The model holds two variants of the core, named by `[core] variant`. `replica_degenerated_diode` is the core of `fukrel_core`. `pmos_pair` mirrors it: MP2 is the degenerated diode on PG with R from VDD to its source, MP1 copies PG into xd, MA (a PMOS `[ma_unit]`) has its gate on xd and feeds the NMOS diode MN3, and MN1, MN2 and MN3 on NG sink the pair. Its `[units]` are mp1, mp2, ma, mn1, mn2 and mn3, K is mp2 mn1 / (mp1 mn2), and it has no start-up branch yet.
+The model holds three variants of the core, named by `[core] variant`:
 
-`sizing/trial_ratio.toml` and `sizing/trial_long_pmos.toml` are hand-written trial sizings of the replica core whose MN1 branch carries the larger current (MN1 4 units, MN2 16, MP1 : MP2 = 4 : 1, K = 16, R of two 24-um segments), with PMOS units of 10/4 um and 10/16 um. `sizing/trial_pmos_pair.toml` is a hand-written PMOS pair at the same areas. `fukrel/variants.py` (`python -m fukrel.variants`) works out from the device tables the headroom and noise of the PMOS pair and of the amplifier variant, whose plain amplifiers leave no room at 1.1 V.
+| Variant | Core | `[units]` | Own tables |
+|---|---|---|---|
+| `replica_degenerated_diode` | the core of `fukrel_core` | mn1, mn2, ma, mp1, mp2, mp3 | `[ma_unit]` (NMOS, optional) and the start-up branch |
+| `pmos_pair` | MP2 the degenerated diode on PG with R from VDD to its source, MP1 copying PG into xd, MA on xd feeding the NMOS diode MN3, and MN1, MN2 and MN3 on NG sinking the pair | mp1, mp2, ma, mn1, mn2, mn3 | `[ma_unit]` (PMOS) |
+| `amplifier` | MN1 the diode on NG, MN2 with R feeding xd, and an NMOS-input amplifier (MI1 on xd, MI2 on NG, loads ML1 and ML2, tail MT with its gate on NG) driving PG | mn1, mn2, mp1, mp2, mi, ml, mt | `[input_unit]`, `[tail_unit]`, `[load_unit]` |
+
+K is mn2 mp1 / (mn1 mp2), or mp2 mn1 / (mp1 mn2) for the PMOS pair. The two new variants have no start-up branch yet, and a table that a variant has no device for is refused.
+
+`sizing/trial_ratio.toml` and `sizing/trial_long_pmos.toml` are hand-written trial sizings of the replica core whose MN1 branch carries the larger current (MN1 4 units, MN2 16, MP1 : MP2 = 4 : 1, K = 16, R of two 24-um segments), with PMOS units of 10/4 um and 10/16 um. `sizing/trial_pmos_pair.toml` and `sizing/trial_amplifier.toml` are hand-written sizings of the other two variants at the same areas. `fukrel/variants.py` (`python -m fukrel.variants`) works out from the device tables the headroom and noise of both other variants over their own sizings.
 
 ### STI spread term
 
