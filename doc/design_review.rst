@@ -222,6 +222,11 @@ Findings of the project's own runs
      - medium
      - The amplifier variant of the block model takes its own input, tail and load units. Inputs far below MN1's current density (one unit of 20/1 um a side, tail 1/5 um, the smallest design that fits in the sweep of ``fukrel/variants.py``) keep at least 55 mV on every device at 1.1 V in ``fukrel budget sizing/trial_amplifier.toml``.
      - ``tests/test_chain.py`` (the model's headroom against the chain's operating point at sf, -40 C, 1.1 V), ``tests/test_reference.py`` (noise) and ``doc/noise_budget.md``. The phase margin of the amplifier loop is not checked yet, and waits in ``fukrel:optimise:least_area``.
+   * - P12
+     - The model's OUT0 sigma of the trial cores at K = 16 reads about a tenth below the chain's Monte Carlo over 200 samples, and the 40-sample figure of the amplifier trial falls just outside the chi-square bounds of 40 samples. The device tables' drain-current sigma reads 8.5 % below 200 samples of single devices in the kit's mismatch corner (``tests/test_device_checks.py``), which accounts for most of it.
+     - low
+     - None in the model yet. The optimiser keeps the leg ratio sigma of the model at 0.8 %, a fifth under the 1 % limit.
+     - ``doc/noise_budget.md`` (40 and 200 samples of every trial sizing).
 
 Third round of the review
 -------------------------

@@ -19,6 +19,7 @@ TRIALS = ("sizing/trial_ratio.toml", "sizing/trial_long_pmos.toml", "sizing/tria
 HEADROOM_POINTS = (("sf", -40.0), ("fs", 85.0))
 LOW_SUPPLY = 1.1
 SAMPLES = 40
+LONG_SAMPLES = 200
 FIRST_SEED = 1
 CHAIN_DEVICE = {"copy": "MPO"}
 SEARCH_COMMIT = "90df6386e2c5"
@@ -78,25 +79,29 @@ def body_check(kit, work):
 
 def trial_checks(name, sizing, kit, tables, values, card, work, samples, jobs):
     """OUT0 and leg ratio sigma against the chain's Monte Carlo, and the headroom against its operating point."""
-    print(f"budget: {name}, {samples} samples of the chain")
-    found = block.run_mismatch(sizing, kit, range(FIRST_SEED, FIRST_SEED + samples), work / f"{Path(name).stem}_mc", jobs)
-    outputs = [sample[0][0] for sample in found]
-    ratios = [sample[0][1] / sample[0][0] for sample in found]
-    sampled_out = statistics.stdev(outputs) / statistics.mean(outputs)
-    sampled_legs = statistics.stdev(ratios) / statistics.mean(ratios)
+    print(f"budget: {name}, {LONG_SAMPLES} samples of the chain")
+    found = block.run_mismatch(sizing, kit, range(FIRST_SEED, FIRST_SEED + LONG_SAMPLES), work / f"{Path(name).stem}_mc",
+                               jobs)
     circuit = reference.biased(sizing, tables, values, card, reference.corner_by_name("tt"), 27.0)
     model_out = budget.output_sigma(circuit, kit, sizing)
     model_legs = math.sqrt(2) * budget.output_sigma(circuit, kit, sizing, {"copy"})
-    low, high = budget.sigma_bounds(samples)
     lines = ["", f"### {name}", "",
-             f"Mismatch at tt and 27 C, against {samples} samples of the chain with two PMOS copies of PG in the "
-             f"kit's mismatch corner (seeds {FIRST_SEED} to {FIRST_SEED + samples - 1}). The chi-square bounds of "
-             f"{samples} samples accept a sample sigma between {low:.3f} and {high:.3f} times the model's.", "",
-             "| Figure | Model (%) | Chain Monte Carlo (%) | Ratio | Within the bounds |", "|---|---|---|---|---|"]
-    for label, model, sampled in (("OUT0 sigma", model_out, sampled_out), ("leg ratio sigma", model_legs, sampled_legs)):
-        agrees = budget.sigma_agrees(model, sampled, samples)
-        lines.append(f"| {label} | {model * 100:.3f} | {sampled * 100:.3f} | {sampled / model:.3f} | "
-                     f"{'yes' if agrees else 'no'} |")
+             f"Mismatch at tt and 27 C, against samples of the chain with two PMOS copies of PG in the kit's "
+             f"mismatch corner, the first {samples} and all {LONG_SAMPLES} of seeds {FIRST_SEED} to "
+             f"{FIRST_SEED + LONG_SAMPLES - 1}. A row is within the bounds when the chi-square bounds of its sample "
+             f"count (95 %) accept its sigma.", "",
+             "| Figure | Samples | Model (%) | Chain Monte Carlo (%) | Ratio | Within the bounds |",
+             "|---|---|---|---|---|---|"]
+    for count in (samples, LONG_SAMPLES):
+        outputs = [sample[0][0] for sample in found[:count]]
+        ratios = [sample[0][1] / sample[0][0] for sample in found[:count]]
+        sampled_out = statistics.stdev(outputs) / statistics.mean(outputs)
+        sampled_legs = statistics.stdev(ratios) / statistics.mean(ratios)
+        for label, model, sampled in (("OUT0 sigma", model_out, sampled_out),
+                                      ("leg ratio sigma", model_legs, sampled_legs)):
+            agrees = budget.sigma_agrees(model, sampled, count)
+            lines.append(f"| {label} | {count} | {model * 100:.3f} | {sampled * 100:.3f} | {sampled / model:.3f} | "
+                         f"{'yes' if agrees else 'no'} |")
 
     # line of the model against two operating points of the chain
     tt = reference.corner_by_name("tt")
