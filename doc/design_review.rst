@@ -225,7 +225,7 @@ Findings of the project's own runs
    * - P12
      - The model's OUT0 sigma of the trial cores at K = 16 reads about a tenth below the chain's Monte Carlo over 200 samples, and the 40-sample figure of the amplifier trial falls just outside the chi-square bounds of 40 samples. The device tables' drain-current sigma reads 8.5 % below 200 samples of single devices in the kit's mismatch corner (``tests/test_device_checks.py``), which accounts for most of it.
      - low
-     - None in the model yet. The optimiser keeps the leg ratio sigma of the model at 0.8 %, a fifth under the 1 % limit.
+     - None in the model yet. The architecture's constraint for the optimiser holds the model's leg ratio sigma to 0.8 %, a fifth under the 1 % limit, which is more than this error.
      - ``doc/noise_budget.md`` (40 and 200 samples of every trial sizing).
 
 Third round of the review
