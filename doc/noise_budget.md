@@ -1,6 +1,6 @@
 # Noise budget of fukrel_iref
 
-Made by `python scripts/noise_budget.py` at commit 7367698bdaaa.
+Made by `python scripts/noise_budget.py` at commit ab5f4260c0c8.
 
 The noise row asks for at most 1e-12 /Hz of relative current noise on OUT0 at 100 Hz, at every corner, at -40, 27 and 85 C. The block model in `fukrel/reference.py` predicts it from the device tables: it finds the bias of every group from the loop equation of the core, solves the small-signal circuit of the chain from the core to OUT0 for the power gain of every noise source, and adds them. Every corner is taken twice, with the resistance that ngspice simulates and with the model card's temperature coefficients, which ngspice leaves out, and a sizing meets the row only when both do. The series devices, the start-up branch and the compensation are left out of the model, and the chain .noise runs below show that their share is below 1e-4. The STI spread term is off in every figure here.
 
@@ -222,22 +222,70 @@ The chain netlist is typed out from the sizing file by `fukrel/block.py` (core, 
 | MC | not in the model | 2.65e-27 | n/a | 5.29e-17 |
 | output current (uA) | 1.390 | 1.385 | +0.01 | |
 
+### sizing/trial_amplifier.toml at tt, 27 C
+
+| Group | Model (/Hz) | .noise (/Hz) | Model against .noise (dB) | Share of .noise |
+|---|---|---|---|---|
+| total at 100 Hz | 8.41e-12 | 8.59e-12 | -0.09 | 1 |
+| total at 1000 Hz | 1.43e-12 | 1.46e-12 | -0.08 | 1 |
+| resistor bodies added back, 100 Hz | | 1.38e-13 | | 0.016 |
+| MP2 | 4.44e-12 | 4.53e-12 | -0.09 | 0.528 |
+| copy | 1.8e-12 | 1.82e-12 | -0.06 | 0.212 |
+| MN1 | 1.67e-12 | 1.72e-12 | -0.12 | 0.200 |
+| MN2 | 2.14e-13 | 2.22e-13 | -0.17 | 0.026 |
+| MP1 | 1.47e-13 | 1.52e-13 | -0.16 | 0.018 |
+| R | 1.37e-13 | 1.39e-13 | -0.06 | 0.016 |
+| MI2 | 4.91e-16 | 3.35e-16 | +1.67 | 0.000 |
+| MI1 | 4.91e-16 | 3.29e-16 | +1.74 | 0.000 |
+| ML2 | 2.02e-16 | 1.35e-16 | +1.76 | 0.000 |
+| ML1 | 1.93e-16 | 1.27e-16 | +1.82 | 0.000 |
+| MS2 | not in the model | 4.95e-17 | n/a | 5.76e-06 |
+| MS1 | not in the model | 1.55e-18 | n/a | 1.81e-07 |
+| MT | 1.13e-18 | 5.44e-19 | +3.19 | 0.000 |
+| MC | not in the model | 1.49e-28 | n/a | 1.74e-17 |
+| output current (uA) | 1.582 | 1.576 | +0.02 | |
+
+### sizing/trial_amplifier.toml at ss, -40 C
+
+| Group | Model (/Hz) | .noise (/Hz) | Model against .noise (dB) | Share of .noise |
+|---|---|---|---|---|
+| total at 100 Hz | 1.06e-11 | 1.05e-11 | +0.06 | 1 |
+| total at 1000 Hz | 1.75e-12 | 1.73e-12 | +0.05 | 1 |
+| resistor bodies added back, 100 Hz | | 1.38e-13 | | 0.013 |
+| MP2 | 5.93e-12 | 5.81e-12 | +0.09 | 0.555 |
+| copy | 2.56e-12 | 2.5e-12 | +0.11 | 0.239 |
+| MN1 | 1.57e-12 | 1.6e-12 | -0.07 | 0.153 |
+| MN2 | 2.42e-13 | 2.51e-13 | -0.16 | 0.024 |
+| MP1 | 1.75e-13 | 1.73e-13 | +0.05 | 0.017 |
+| R | 1.37e-13 | 1.38e-13 | -0.04 | 0.013 |
+| MS2 | not in the model | 6.2e-16 | n/a | 5.92e-05 |
+| MI2 | 5.5e-16 | 2.16e-16 | +4.06 | 0.000 |
+| MI1 | 5.5e-16 | 2.12e-16 | +4.14 | 0.000 |
+| ML2 | 2.54e-16 | 9.68e-17 | +4.19 | 0.000 |
+| ML1 | 2.41e-16 | 9.16e-17 | +4.21 | 0.000 |
+| MS1 | not in the model | 1.83e-17 | n/a | 1.75e-06 |
+| MT | 1.37e-18 | 5.33e-19 | +4.10 | 0.000 |
+| MC | not in the model | 7.39e-29 | n/a | 7.06e-18 |
+| output current (uA) | 1.342 | 1.336 | +0.02 | |
+
 ## Resistor bodies against 4kT/R
 
 One res_xhigh_po_1p41 segment of 24 um at tt and 27 C, with 0.1 V across it and both terminals held, has a body of 35363 ohm of its 35499 ohm. The noise current that its body copy adds at a terminal is 4.652e-25 A2/Hz, and 4kT R_body / R_segment^2 gives 4.652e-25 A2/Hz by hand, a ratio of 1.000001.
 
 ## Trial sizings against the chain
 
-Two trial sizings of the replica core put the larger current into the MN1 branch (MN1 4 units, MN2 16 units, MP1 : MP2 = 4 : 1, K = 16, R of two 24-um segments), with PMOS units of 10/4 um and 10/16 um. The third, `sizing/trial_pmos_pair.toml`, is the PMOS pair of the section on the other core variants at the same areas, with R of three 24-um segments: MP2 (16 units of pfet_01v8_lvt 5/4 um) is the diode on PG with R from VDD to its source, MP1 (4 units) copies PG into xd, MA (4 units of 5/4 um) has its gate on xd and feeds the NMOS diode MN3, and MN1, MN2 and MN3 (nfet_01v8_lvt 10/4 um at 4 : 1 : 4) on NG sink the pair, so K = 16. Its chain has no start-up branch, because the model leaves it out and the nodeset starts the core. Each trial's model is checked against the chain here for mismatch, headroom and line sensitivity, and against .noise above.
+Two trial sizings of the replica core put the larger current into the MN1 branch (MN1 4 units, MN2 16 units, MP1 : MP2 = 4 : 1, K = 16, R of two 24-um segments), with PMOS units of 10/4 um and 10/16 um. The third, `sizing/trial_pmos_pair.toml`, is the PMOS pair of the section on the other core variants at the same areas, with R of three 24-um segments: MP2 (16 units of pfet_01v8_lvt 5/4 um) is the diode on PG with R from VDD to its source, MP1 (4 units) copies PG into xd, MA (4 units of 5/4 um) has its gate on xd and feeds the NMOS diode MN3, and MN1, MN2 and MN3 (nfet_01v8_lvt 10/4 um at 4 : 1 : 4) on NG sink the pair, so K = 16. The fourth, `sizing/trial_amplifier.toml`, keeps the pair and the PMOS units of the first trial with MN1 as the diode on NG, and an NMOS-input amplifier from xd and NG drives PG in place of MA and MP3. It is the smallest design that fits in the sweep of the section on the other core variants: its inputs (one unit of 20/1 um a side) run far below MN1's current density, so that their VGS leaves the tail (1/5 um, gate on NG) room at 1.1 V, and its loads are 10/4 um. The chains of the last two have no start-up branch, because the model leaves it out and the nodeset starts the core. Each trial's model is checked against the chain here for mismatch, headroom and line sensitivity, and against .noise above.
 
 ### sizing/trial_ratio.toml
 
-Mismatch at tt and 27 C, against 40 samples of the chain with two PMOS copies of PG in the kit's mismatch corner (seeds 1 to 40). The chi-square bounds of 40 samples accept a sample sigma between 0.779 and 1.221 times the model's.
+Mismatch at tt and 27 C, against samples of the chain with two PMOS copies of PG in the kit's mismatch corner, the first 40 and all 200 of seeds 1 to 200. A row is within the bounds when the chi-square bounds of its sample count (95 %) accept its sigma.
 
-| Figure | Model (%) | Chain Monte Carlo (%) | Ratio | Within the bounds |
-|---|---|---|---|---|
-| OUT0 sigma | 2.930 | 3.000 | 1.024 | yes |
-| leg ratio sigma | 2.088 | 2.106 | 1.009 | yes |
+| Figure | Samples | Model (%) | Chain Monte Carlo (%) | Ratio | Within the bounds |
+|---|---|---|---|---|---|
+| OUT0 sigma | 40 | 2.930 | 3.000 | 1.024 | yes |
+| leg ratio sigma | 40 | 2.088 | 2.106 | 1.009 | yes |
+| OUT0 sigma | 200 | 2.930 | 3.233 | 1.103 | no |
+| leg ratio sigma | 200 | 2.088 | 2.155 | 1.032 | yes |
 
 The line sensitivity at tt and 27 C is +0.067 %/V in the model, the change of OUT0 for 1 V more supply at 1.2 V, and -0.054 %/V from the chain's operating points at 1.1 V and 1.3 V.
 
@@ -267,12 +315,14 @@ Headroom at fs, 85 C, 1.1 V with the simulated resistance, as VDS - VDSAT of eac
 
 ### sizing/trial_long_pmos.toml
 
-Mismatch at tt and 27 C, against 40 samples of the chain with two PMOS copies of PG in the kit's mismatch corner (seeds 1 to 40). The chi-square bounds of 40 samples accept a sample sigma between 0.779 and 1.221 times the model's.
+Mismatch at tt and 27 C, against samples of the chain with two PMOS copies of PG in the kit's mismatch corner, the first 40 and all 200 of seeds 1 to 200. A row is within the bounds when the chi-square bounds of its sample count (95 %) accept its sigma.
 
-| Figure | Model (%) | Chain Monte Carlo (%) | Ratio | Within the bounds |
-|---|---|---|---|---|
-| OUT0 sigma | 1.193 | 1.312 | 1.100 | yes |
-| leg ratio sigma | 0.574 | 0.577 | 1.005 | yes |
+| Figure | Samples | Model (%) | Chain Monte Carlo (%) | Ratio | Within the bounds |
+|---|---|---|---|---|---|
+| OUT0 sigma | 40 | 1.193 | 1.312 | 1.100 | yes |
+| leg ratio sigma | 40 | 0.574 | 0.577 | 1.005 | yes |
+| OUT0 sigma | 200 | 1.193 | 1.253 | 1.051 | yes |
+| leg ratio sigma | 200 | 0.574 | 0.592 | 1.032 | yes |
 
 The line sensitivity at tt and 27 C is +0.046 %/V in the model, the change of OUT0 for 1 V more supply at 1.2 V, and -0.038 %/V from the chain's operating points at 1.1 V and 1.3 V.
 
@@ -302,12 +352,14 @@ Headroom at fs, 85 C, 1.1 V with the simulated resistance, as VDS - VDSAT of eac
 
 ### sizing/trial_pmos_pair.toml
 
-Mismatch at tt and 27 C, against 40 samples of the chain with two PMOS copies of PG in the kit's mismatch corner (seeds 1 to 40). The chi-square bounds of 40 samples accept a sample sigma between 0.779 and 1.221 times the model's.
+Mismatch at tt and 27 C, against samples of the chain with two PMOS copies of PG in the kit's mismatch corner, the first 40 and all 200 of seeds 1 to 200. A row is within the bounds when the chi-square bounds of its sample count (95 %) accept its sigma.
 
-| Figure | Model (%) | Chain Monte Carlo (%) | Ratio | Within the bounds |
-|---|---|---|---|---|
-| OUT0 sigma | 3.685 | 3.960 | 1.075 | yes |
-| leg ratio sigma | 2.010 | 2.249 | 1.119 | yes |
+| Figure | Samples | Model (%) | Chain Monte Carlo (%) | Ratio | Within the bounds |
+|---|---|---|---|---|---|
+| OUT0 sigma | 40 | 3.685 | 3.960 | 1.075 | yes |
+| leg ratio sigma | 40 | 2.010 | 2.249 | 1.119 | yes |
+| OUT0 sigma | 200 | 3.685 | 3.810 | 1.034 | yes |
+| leg ratio sigma | 200 | 2.010 | 2.007 | 0.998 | yes |
 
 The line sensitivity at tt and 27 C is +3.749 %/V in the model, the change of OUT0 for 1 V more supply at 1.2 V, and +3.239 %/V from the chain's operating points at 1.1 V and 1.3 V.
 
@@ -334,6 +386,49 @@ Headroom at fs, 85 C, 1.1 V with the simulated resistance, as VDS - VDSAT of eac
 | MP2 | 196 | 194 | +2 |
 | MA | 295 | 293 | +2 |
 | copy | 291 | 276 | +15 |
+
+### sizing/trial_amplifier.toml
+
+Mismatch at tt and 27 C, against samples of the chain with two PMOS copies of PG in the kit's mismatch corner, the first 40 and all 200 of seeds 1 to 200. A row is within the bounds when the chi-square bounds of its sample count (95 %) accept its sigma.
+
+| Figure | Samples | Model (%) | Chain Monte Carlo (%) | Ratio | Within the bounds |
+|---|---|---|---|---|---|
+| OUT0 sigma | 40 | 2.929 | 3.579 | 1.222 | no |
+| leg ratio sigma | 40 | 2.088 | 2.059 | 0.986 | yes |
+| OUT0 sigma | 200 | 2.929 | 3.239 | 1.106 | no |
+| leg ratio sigma | 200 | 2.088 | 2.127 | 1.019 | yes |
+
+The line sensitivity at tt and 27 C is +0.001 %/V in the model, the change of OUT0 for 1 V more supply at 1.2 V, and -0.063 %/V from the chain's operating points at 1.1 V and 1.3 V.
+
+Headroom at sf, -40 C, 1.1 V with the simulated resistance, as VDS - VDSAT of each group:
+
+| Group | Model (mV) | Chain (mV) | Model less chain (mV) |
+|---|---|---|---|
+| MN1 | 450 | 450 | -0 |
+| MN2 | 394 | 391 | +3 |
+| MT | 56 | 53 | +3 |
+| MI1 | 256 | 262 | -6 |
+| MI2 | 106 | 106 | -1 |
+| MP1 | 280 | 268 | +12 |
+| MP2 | 280 | 268 | +12 |
+| ML1 | 643 | 639 | +4 |
+| ML2 | 793 | 794 | -2 |
+| copy | 280 | 269 | +10 |
+
+Headroom at fs, 85 C, 1.1 V with the simulated resistance, as VDS - VDSAT of each group:
+
+| Group | Model (mV) | Chain (mV) | Model less chain (mV) |
+|---|---|---|---|
+| MN1 | 408 | 408 | -0 |
+| MN2 | 349 | 344 | +5 |
+| MT | 73 | 75 | -2 |
+| MI1 | 695 | 691 | +4 |
+| MI2 | 458 | 454 | +4 |
+| MP1 | 364 | 357 | +8 |
+| MP2 | 364 | 361 | +4 |
+| ML1 | 98 | 97 | +1 |
+| ML2 | 334 | 334 | +0 |
+| copy | 396 | 387 | +9 |
 
 ## Every corner
 
@@ -467,6 +562,32 @@ Headroom at fs, 85 C, 1.1 V with the simulated resistance, as VDS - VDSAT of eac
 | tt_rlow | 27 | 4.41e-11 | 4.41e-11 | MN2 (0.74) |
 | tt_rlow | 85 | 4.09e-11 | 4.1e-11 | MN2 (0.75) |
 
+`sizing/trial_amplifier.toml` at 1.2 V:
+
+| Corner | Temp (C) | Simulated R (/Hz) | Card R (/Hz) | Worst group |
+|---|---|---|---|---|
+| ff | -40 | 8.78e-12 | 9.6e-12 | MP2 (0.55) |
+| ff | 27 | 7.77e-12 | 7.77e-12 | MP2 (0.52) |
+| ff | 85 | 7.05e-12 | 6.69e-12 | MP2 (0.51) |
+| fs | -40 | 8.24e-12 | 9e-12 | MP2 (0.54) |
+| fs | 27 | 7.37e-12 | 7.37e-12 | MP2 (0.50) |
+| fs | 85 | 6.73e-12 | 6.41e-12 | MP2 (0.49) |
+| sf | -40 | 1.13e-11 | 1.23e-11 | MP2 (0.58) |
+| sf | 27 | 9.5e-12 | 9.5e-12 | MP2 (0.55) |
+| sf | 85 | 8.39e-12 | 7.95e-12 | MP2 (0.54) |
+| ss | -40 | 1.06e-11 | 1.16e-11 | MP2 (0.57) |
+| ss | 27 | 9.07e-12 | 9.07e-12 | MP2 (0.54) |
+| ss | 85 | 8.07e-12 | 7.66e-12 | MP2 (0.53) |
+| tt | -40 | 9.66e-12 | 1.06e-11 | MP2 (0.56) |
+| tt | 27 | 8.41e-12 | 8.41e-12 | MP2 (0.53) |
+| tt | 85 | 7.55e-12 | 7.17e-12 | MP2 (0.52) |
+| tt_rhigh | -40 | 1.04e-11 | 1.15e-11 | MP2 (0.57) |
+| tt_rhigh | 27 | 8.98e-12 | 8.98e-12 | MP2 (0.54) |
+| tt_rhigh | 85 | 8.01e-12 | 7.51e-12 | MP2 (0.53) |
+| tt_rlow | -40 | 8.9e-12 | 9.62e-12 | MP2 (0.55) |
+| tt_rlow | 27 | 7.83e-12 | 7.83e-12 | MP2 (0.51) |
+| tt_rlow | 85 | 7.12e-12 | 6.84e-12 | MP2 (0.50) |
+
 ## Least area
 
 `fukrel noisebound` searches with SciPy's differential evolution over the unit W and L of the core NMOS, the PMOS, the DAC and the mirror groups, the unit counts, K, the core resistor, the DAC base B (code 32), the MNX units and its degeneration, with MNO0 sized for 10 uA at tt and 27 C. It keeps the worst noise 1 dB below the limit (7.94e-13 /Hz), at least 50 mV of VDS - VDSAT for every group, and the output within 5 % of 10 uA. The gate area counts the core, every DAC unit and its switch (63 switched units and B), the compensation and MNX with the four output legs.
@@ -483,6 +604,7 @@ The least gate area found meeting the noise target is 25584 um2, in `sizing/nois
 | `sizing/trial_ratio.toml` | 1465 | 2928 | 1.23e-11 | sf, -40 C, card resistance | 192 (MA at sf, -40 C, simulated resistance, 1.1 V) | 1.58 |
 | `sizing/trial_long_pmos.toml` | 2545 | 5086 | 3.17e-12 | sf, -40 C, card resistance | 46 (MA at sf, -40 C, simulated resistance, 1.1 V) | 1.58 |
 | `sizing/trial_pmos_pair.toml` | 1440 | 2878 | 5.02e-11 | fs, -40 C, simulated resistance | 156 (MN1 at sf, -40 C, simulated resistance, 1.1 V) | 1.85 |
+| `sizing/trial_amplifier.toml` | 1350 | 2698 | 1.23e-11 | sf, -40 C, card resistance | 55 (MT at ff, -40 C, simulated resistance, 1.1 V) | 1.58 |
 
 The scaled area multiplies the gate area by 2.00, the ratio of the laid-out fukrel_core (3547 um2) to its gate area with dummies. The area limit of the specification is 20000 um2.
 
@@ -602,14 +724,14 @@ The PMOS pair leaves room. At the trial's areas every device keeps at least 172 
 
 The amplifier variant keeps the pair and the PMOS units of the second trial (MN1 4 and MN2 16 units of 5/4, MP1 : MP2 = 4 : 1 units of 10/4, R of 2 segments of res_xhigh_po_1p41 with l = 24 um). MN1 is the diode on NG, MN2 with R feeds xd, and an amplifier from xd and NG drives PG in place of MA and MP3, so that xd is held at NG. Its inputs then sit at the VGS of MN1, and PG must reach VDD less the VSG of a PMOS unit at 1.1 V, which ranges from 0.265 V (sf, -40 C) to 0.693 V (fs, 85 C). The core devices themselves keep at least 293 mV (MN2 at sf, 85 C, simulated resistance).
 
-The amplifier's tail carries the current of one MN1 unit, and each side has 4 input units of 5/4 and one load unit, as in the study deck. The NMOS-input pair has a tail of 5/4 and loads of 10/4. The PMOS-input pair has a tail of 10/4, pfet inputs of 5/4 in an n-well on their common source (no body effect, its best case) and loads of 5/4. The folded cascode takes the NMOS pair into PMOS sources (at the tail current) and PMOS cascodes (at half of it) of 10/4, over an NMOS mirror of 5/4 that drives PG. Its fold nodes are placed 50 mV above the saturation of the sources, the best case for the inputs. The forms named "inputs 102 mV up" have both inputs raised by that much, the least rise that leaves the NMOS tail 50 mV at every point.
+In the study deck the amplifier's tail carries the current of one MN1 unit, and each side has 4 input units of 5/4 and one load unit. The NMOS-input pair has a tail of 5/4 and loads of 10/4. The PMOS-input pair has a tail of 10/4, pfet inputs of 5/4 in an n-well on their common source (no body effect, its best case) and loads of 5/4. The folded cascode takes the NMOS pair into PMOS sources (at the tail current) and PMOS cascodes (at half of it) of 10/4, over an NMOS mirror of 5/4 that drives PG. Its fold nodes are placed 50 mV above the saturation of the sources, the best case for the inputs.
+
+The sized NMOS-input pair keeps the circuit of the study deck (a tail with its gate on NG and its source on VSS, an input pair with its body on VSS, a PMOS mirror load with PG on the side of the input on NG) and sizes its own devices. Its tail current is read from the tail's own table at VGS = NG. The inputs run below the density of MN1 (current per W/L), and each e-fold lower takes about n UT off their VGS, which leaves the tail more room. The sweep takes one tail unit of 1/20, 1/10, 1/5, 2/4 or 5/4, input units of 5/4, 10/2, 10/1 or 20/1 with 1, 2, 4, 8 or 16 units a side, and one load unit of 10/4 a side. By W/L alone this puts the inputs 2 to 12800 times below the density of MN1. A design is outside the tables where any of its devices leaves its table at any point, and it is then not evaluated. 53 of the 100 designs are outside (52 by their inputs and 1 by their load), so the evaluated designs reach from 2 to 512 times below MN1 at tt, 27 C. The tail's own table departs from W/L most for 1/5, which carries 0.130 of an MN1 unit at tt, 27 C against 0.160 by W/L.
 
 - NMOS-input pair: least -34 mV (tail at tt_rlow, 85 C, card resistance), misses the PG level at 42 of 42 points.
 - PMOS-input pair: least -275 mV (tail at sf, -40 C, simulated resistance), misses the PG level at 41 of 42 points.
-- NMOS-input pair, inputs 102 mV up: least 51 mV (tail at tt_rlow, 85 C, card resistance), reaches the PG level at every point.
 - Folded cascode: least -34 mV (tail at tt_rlow, 85 C, card resistance), misses the PG level at 42 of 42 points.
-- Folded cascode, inputs 102 mV up: least 51 mV (tail at tt_rlow, 85 C, card resistance), misses the PG level at 2 of 42 points.
-- Folded cascode, inputs 102 mV up, 4-unit sources and cascodes: least 51 mV (tail at tt_rlow, 85 C, card resistance), reaches the PG level at every point.
+- NMOS-input pair, tail 1 x 1/5, inputs 1 x 20/1 a side: least 55 mV (tail at ff, -40 C, simulated resistance), reaches the PG level at every point.
 
 Each figure below is at 1.1 V and is the worse of the simulated and the card resistance. The output range is where the output devices keep 50 mV. It is in parentheses where the tail or the inputs miss 50 mV, so that the form cannot reach it.
 
@@ -637,57 +759,191 @@ Each figure below is at 1.1 V and is the worse of the simulated and the card res
 | tt_rlow | 27 | 0.466 | -16 | 386 | 441 | (0.196 to 0.923) | -114 | 453 | 411 | (0.132 to 0.897) |
 | tt_rlow | 85 | 0.519 to 0.540 | -34 | 419 | 332 | (0.229 to 0.887) | -82 | 349 | 367 | (0.159 to 0.769) |
 
-| Corner | Temp (C) | PG needed (V) | NMOS-input pair, inputs 102 mV up, least (mV) | NMOS-input pair, inputs 102 mV up, output (V) | Folded cascode, least (mV) | Folded cascode, output (V) | Folded cascode, inputs 102 mV up, least (mV) | Folded cascode, inputs 102 mV up, output (V) | Folded cascode, inputs 102 mV up, 4-unit sources and cascodes, least (mV) | Folded cascode, inputs 102 mV up, 4-unit sources and cascodes, output (V) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 0.395 to 0.409 | 86 (tail) | 0.248 to 0.959 | 1 (tail) | (0.107 to 0.788) | 86 (tail) | 0.107 to 0.788 | 86 (tail) | 0.107 to 0.876 |
-| tt | 27 | 0.487 | 74 (tail) | 0.275 to 0.933 | -11 (tail) | (0.127 to 0.727) | 74 (tail) | 0.127 to 0.727 | 74 (tail) | 0.127 to 0.840 |
-| tt | 85 | 0.543 to 0.564 | 57 (tail) | 0.305 to 0.899 | -28 (tail) | (0.151 to 0.649) | 57 (tail) | 0.151 to 0.649 | 57 (tail) | 0.151 to 0.795 |
-| ss | -40 | 0.316 to 0.330 | 86 (tail) | 0.249 to 0.964 | 1 (tail) | (0.107 to 0.801) | 86 (tail) | 0.107 to 0.801 | 86 (tail) | 0.107 to 0.883 |
-| ss | 27 | 0.409 | 74 (tail) | 0.276 to 0.939 | -11 (tail) | (0.127 to 0.741) | 74 (tail) | 0.127 to 0.741 | 74 (tail) | 0.127 to 0.847 |
-| ss | 85 | 0.466 to 0.486 | 56 (tail) | 0.306 to 0.906 | -28 (tail) | (0.152 to 0.665) | 56 (tail) | 0.152 to 0.665 | 56 (tail) | 0.152 to 0.804 |
-| ff | -40 | 0.472 to 0.487 | 86 (tail) | 0.248 to 0.953 | 1 (tail) | (0.107 to 0.774) | 86 (tail) | 0.107 to 0.774 | 86 (tail) | 0.107 to 0.869 |
-| ff | 27 | 0.564 | 74 (tail) | 0.275 to 0.926 | -11 (tail) | (0.127 to 0.712) | 74 (tail) | 0.127 to 0.712 | 74 (tail) | 0.127 to 0.832 |
-| ff | 85 | 0.619 to 0.641 | 57 (tail) | 0.304 to 0.892 | -27 (tail) | (0.151 to 0.632) | 57 (tail) | 0.151 to 0.632 | 57 (tail) | 0.151 to 0.786 |
-| sf | -40 | 0.265 to 0.279 | 86 (tail) | 0.248 to 0.968 | 1 (tail) | (0.107 to 0.810) | 86 (tail) | 0.107 to 0.810 | 86 (tail) | 0.107 to 0.887 |
-| sf | 27 | 0.359 | 74 (tail) | 0.275 to 0.943 | -11 (tail) | (0.127 to 0.751) | 74 (tail) | 0.127 to 0.751 | 74 (tail) | 0.127 to 0.852 |
-| sf | 85 | 0.417 to 0.437 | 57 (tail) | 0.305 to 0.911 | -28 (tail) | (0.151 to 0.677) | 57 (tail) | 0.151 to 0.677 | 57 (tail) | 0.151 to 0.810 |
-| fs | -40 | 0.526 to 0.542 | 86 (tail) | 0.248 to 0.948 | 1 (tail) | (0.107 to 0.761) | 86 (tail) | 0.107 to 0.761 | 86 (tail) | 0.107 to 0.862 |
-| fs | 27 | 0.617 | 74 (tail) | 0.275 to 0.920 | -11 (tail) | (0.127 to 0.698) | 74 (tail) | 0.127 to 0.698 | 74 (tail) | 0.127 to 0.825 |
-| fs | 85 | 0.670 to 0.693 | 57 (tail) | 0.305 to 0.885 | -28 (tail) | (0.152 to 0.615) | 57 (tail) | 0.152 to 0.615 | 57 (tail) | 0.152 to 0.778 |
-| tt_rhigh | -40 | 0.407 to 0.421 | 89 (tail) | 0.245 to 0.965 | 3 (tail) | (0.104 to 0.802) | 89 (tail) | 0.104 to 0.802 | 89 (tail) | 0.104 to 0.883 |
-| tt_rhigh | 27 | 0.503 | 77 (tail) | 0.270 to 0.940 | -8 (tail) | (0.123 to 0.745) | 77 (tail) | 0.123 to 0.745 | 77 (tail) | 0.123 to 0.849 |
-| tt_rhigh | 85 | 0.562 to 0.583 | 61 (tail) | 0.299 to 0.908 | -23 (tail) | (0.146 to 0.671) | 61 (tail) | 0.146 to 0.671 | 61 (tail) | 0.146 to 0.807 |
-| tt_rlow | -40 | 0.379 to 0.394 | 83 (tail) | 0.252 to 0.952 | -3 (tail) | (0.111 to 0.771) | 83 (tail) | 0.111 to 0.771 | 83 (tail) | 0.111 to 0.867 |
-| tt_rlow | 27 | 0.466 | 69 (tail) | 0.281 to 0.923 | -16 (tail) | (0.132 to 0.704) | 69 (tail) | 0.132 to 0.704 | 69 (tail) | 0.132 to 0.828 |
-| tt_rlow | 85 | 0.519 to 0.540 | 51 (tail) | 0.314 to 0.887 | -34 (tail) | (0.159 to 0.620) | 51 (tail) | 0.159 to 0.620 | 51 (tail) | 0.159 to 0.780 |
+| Corner | Temp (C) | PG needed (V) | Folded cascode, least (mV) | Folded cascode, output (V) |
+|---|---|---|---|---|
+| tt | -40 | 0.395 to 0.409 | 1 (tail) | (0.107 to 0.788) |
+| tt | 27 | 0.487 | -11 (tail) | (0.127 to 0.727) |
+| tt | 85 | 0.543 to 0.564 | -28 (tail) | (0.151 to 0.649) |
+| ss | -40 | 0.316 to 0.330 | 1 (tail) | (0.107 to 0.801) |
+| ss | 27 | 0.409 | -11 (tail) | (0.127 to 0.741) |
+| ss | 85 | 0.466 to 0.486 | -28 (tail) | (0.152 to 0.665) |
+| ff | -40 | 0.472 to 0.487 | 1 (tail) | (0.107 to 0.774) |
+| ff | 27 | 0.564 | -11 (tail) | (0.127 to 0.712) |
+| ff | 85 | 0.619 to 0.641 | -27 (tail) | (0.151 to 0.632) |
+| sf | -40 | 0.265 to 0.279 | 1 (tail) | (0.107 to 0.810) |
+| sf | 27 | 0.359 | -11 (tail) | (0.127 to 0.751) |
+| sf | 85 | 0.417 to 0.437 | -28 (tail) | (0.151 to 0.677) |
+| fs | -40 | 0.526 to 0.542 | 1 (tail) | (0.107 to 0.761) |
+| fs | 27 | 0.617 | -11 (tail) | (0.127 to 0.698) |
+| fs | 85 | 0.670 to 0.693 | -28 (tail) | (0.152 to 0.615) |
+| tt_rhigh | -40 | 0.407 to 0.421 | 3 (tail) | (0.104 to 0.802) |
+| tt_rhigh | 27 | 0.503 | -8 (tail) | (0.123 to 0.745) |
+| tt_rhigh | 85 | 0.562 to 0.583 | -23 (tail) | (0.146 to 0.671) |
+| tt_rlow | -40 | 0.379 to 0.394 | -3 (tail) | (0.111 to 0.771) |
+| tt_rlow | 27 | 0.466 | -16 (tail) | (0.132 to 0.704) |
+| tt_rlow | 85 | 0.519 to 0.540 | -34 (tail) | (0.159 to 0.620) |
 
-The noise of the amplifier's input pair is taken as an ideal transconductor from xd and NG into PG, two devices of opposite gm in the small-signal circuit, with the gm of one side of the pair and its output conductance, and with the drain current noise of both input sides injected into PG. The load's noise enters at the same place and is listed on its own. The tail's noise is common to both sides and is left out. The core devices, R (4kT/R) and one PMOS copy of PG give the rest, with the simulated resistance.
+The sweep gives each design's tail current against an MN1 unit and the inputs' density below that of MN1, both at tt, 27 C, the least VDS - VDSAT over every point and the device that sets it, and the output range at the point where it leaves PG the least room. The gate area counts the tail, both input sides and both load units.
 
-| Group | NMOS inputs, tt, 27 C (/Hz) | Share | NMOS inputs, sf, -40 C (/Hz) | Share |
+| Tail (um) | Inputs (um) | Units a side | Tail / MN1 unit | Inputs below MN1 | Least (mV) | Output (V) | PG needed (V) | Gate area (um2) | Fits |
+|---|---|---|---|---|---|---|---|---|---|
+| 1/20 | 5/4 | 1 | 0.038 | 53 | outside the tables (load at tt_rhigh, -40 C) | - | - | 140 | no |
+| 1/20 | 5/4 | 2 | 0.038 | 106 | outside the tables (inputs at tt, -40 C) | - | - | 180 | no |
+| 1/20 | 5/4 | 4 | 0.038 | 211 | outside the tables (inputs at tt, -40 C) | - | - | 260 | no |
+| 1/20 | 5/4 | 8 | 0.038 | 423 | outside the tables (inputs at tt, -40 C) | - | - | 420 | no |
+| 1/20 | 5/4 | 16 | 0.038 | 846 | outside the tables (inputs at tt, -40 C) | - | - | 740 | no |
+| 1/20 | 10/2 | 1 | 0.038 | 211 | outside the tables (inputs at tt_rhigh, -40 C) | - | - | 140 | no |
+| 1/20 | 10/2 | 2 | 0.038 | 423 | outside the tables (inputs at tt, -40 C) | - | - | 180 | no |
+| 1/20 | 10/2 | 4 | 0.038 | 846 | outside the tables (inputs at tt, -40 C) | - | - | 260 | no |
+| 1/20 | 10/2 | 8 | 0.038 | 1691 | outside the tables (inputs at tt, -40 C) | - | - | 420 | no |
+| 1/20 | 10/2 | 16 | 0.038 | 3383 | outside the tables (inputs at tt, -40 C) | - | - | 740 | no |
+| 1/20 | 10/1 | 1 | 0.038 | 423 | outside the tables (inputs at tt_rhigh, -40 C) | - | - | 120 | no |
+| 1/20 | 10/1 | 2 | 0.038 | 846 | outside the tables (inputs at tt, -40 C) | - | - | 140 | no |
+| 1/20 | 10/1 | 4 | 0.038 | 1691 | outside the tables (inputs at tt, -40 C) | - | - | 180 | no |
+| 1/20 | 10/1 | 8 | 0.038 | 3383 | outside the tables (inputs at tt, -40 C) | - | - | 260 | no |
+| 1/20 | 10/1 | 16 | 0.038 | 6766 | outside the tables (inputs at tt, -40 C) | - | - | 420 | no |
+| 1/20 | 20/1 | 1 | 0.038 | 846 | outside the tables (inputs at tt_rhigh, -40 C) | - | - | 140 | no |
+| 1/20 | 20/1 | 2 | 0.038 | 1691 | outside the tables (inputs at tt, -40 C) | - | - | 180 | no |
+| 1/20 | 20/1 | 4 | 0.038 | 3383 | outside the tables (inputs at tt, -40 C) | - | - | 260 | no |
+| 1/20 | 20/1 | 8 | 0.038 | 6766 | outside the tables (inputs at tt, -40 C) | - | - | 420 | no |
+| 1/20 | 20/1 | 16 | 0.038 | 13531 | outside the tables (inputs at tt, -40 C) | - | - | 740 | no |
+| 1/10 | 5/4 | 1 | 0.072 | 28 | 18 (tail at tt_rlow, 85 C) | 0.191 to 1.013 (sf, -40 C) | 0.265 | 130 | no |
+| 1/10 | 5/4 | 2 | 0.072 | 55 | 44 (tail at tt_rlow, 85 C) | 0.208 to 1.013 (sf, -40 C) | 0.265 | 170 | no |
+| 1/10 | 5/4 | 4 | 0.072 | 111 | outside the tables (inputs at tt, -40 C) | - | - | 250 | no |
+| 1/10 | 5/4 | 8 | 0.072 | 222 | outside the tables (inputs at tt, -40 C) | - | - | 410 | no |
+| 1/10 | 5/4 | 16 | 0.072 | 444 | outside the tables (inputs at tt, -40 C) | - | - | 730 | no |
+| 1/10 | 10/2 | 1 | 0.072 | 111 | 54 (tail at tt_rlow, 85 C) | 0.212 to 1.013 (sf, -40 C) | 0.265 | 130 | yes |
+| 1/10 | 10/2 | 2 | 0.072 | 222 | outside the tables (inputs at ss, -40 C) | - | - | 170 | no |
+| 1/10 | 10/2 | 4 | 0.072 | 444 | outside the tables (inputs at tt, -40 C) | - | - | 250 | no |
+| 1/10 | 10/2 | 8 | 0.072 | 887 | outside the tables (inputs at tt, -40 C) | - | - | 410 | no |
+| 1/10 | 10/2 | 16 | 0.072 | 1775 | outside the tables (inputs at tt, -40 C) | - | - | 730 | no |
+| 1/10 | 10/1 | 1 | 0.072 | 222 | 48 (tail at tt_rlow, -40 C) | 0.207 to 1.013 (sf, -40 C) | 0.265 | 110 | no |
+| 1/10 | 10/1 | 2 | 0.072 | 444 | outside the tables (inputs at ss, -40 C) | - | - | 130 | no |
+| 1/10 | 10/1 | 4 | 0.072 | 887 | outside the tables (inputs at tt, -40 C) | - | - | 170 | no |
+| 1/10 | 10/1 | 8 | 0.072 | 1775 | outside the tables (inputs at tt, -40 C) | - | - | 250 | no |
+| 1/10 | 10/1 | 16 | 0.072 | 3550 | outside the tables (inputs at tt, -40 C) | - | - | 410 | no |
+| 1/10 | 20/1 | 1 | 0.072 | 444 | 64 (tail at tt_rlow, -40 C) | 0.223 to 1.013 (sf, -40 C) | 0.265 | 130 | yes |
+| 1/10 | 20/1 | 2 | 0.072 | 887 | outside the tables (inputs at ss, -40 C) | - | - | 170 | no |
+| 1/10 | 20/1 | 4 | 0.072 | 1775 | outside the tables (inputs at tt, -40 C) | - | - | 250 | no |
+| 1/10 | 20/1 | 8 | 0.072 | 3550 | outside the tables (inputs at tt, -40 C) | - | - | 410 | no |
+| 1/10 | 20/1 | 16 | 0.072 | 7099 | outside the tables (inputs at tt, -40 C) | - | - | 730 | no |
+| 1/5 | 5/4 | 1 | 0.130 | 15 | -0 (tail at tt_rlow, 85 C) | 0.177 to 1.008 (sf, -40 C) | 0.265 | 125 | no |
+| 1/5 | 5/4 | 2 | 0.130 | 31 | 26 (tail at tt_rlow, 85 C) | 0.194 to 1.008 (sf, -40 C) | 0.265 | 165 | no |
+| 1/5 | 5/4 | 4 | 0.130 | 61 | 51 (tail at tt_rlow, 85 C) | 0.211 to 1.008 (sf, -40 C) | 0.265 | 245 | yes |
+| 1/5 | 5/4 | 8 | 0.130 | 123 | outside the tables (inputs at tt, -40 C) | - | - | 405 | no |
+| 1/5 | 5/4 | 16 | 0.130 | 245 | outside the tables (inputs at tt, -40 C) | - | - | 725 | no |
+| 1/5 | 10/2 | 1 | 0.130 | 61 | 37 (tail at tt_rlow, 85 C) | 0.198 to 1.008 (sf, -40 C) | 0.265 | 125 | no |
+| 1/5 | 10/2 | 2 | 0.130 | 123 | 61 (tail at tt_rlow, 85 C) | 0.214 to 1.008 (sf, -40 C) | 0.265 | 165 | yes |
+| 1/5 | 10/2 | 4 | 0.130 | 245 | outside the tables (inputs at tt, -40 C) | - | - | 245 | no |
+| 1/5 | 10/2 | 8 | 0.130 | 491 | outside the tables (inputs at tt, -40 C) | - | - | 405 | no |
+| 1/5 | 10/2 | 16 | 0.130 | 982 | outside the tables (inputs at tt, -40 C) | - | - | 725 | no |
+| 1/5 | 10/1 | 1 | 0.130 | 123 | 38 (tail at tt_rlow, -40 C) | 0.193 to 1.008 (sf, -40 C) | 0.265 | 105 | no |
+| 1/5 | 10/1 | 2 | 0.130 | 245 | 55 (tail at tt_rlow, -40 C) | 0.210 to 1.008 (sf, -40 C) | 0.265 | 125 | yes |
+| 1/5 | 10/1 | 4 | 0.130 | 491 | outside the tables (inputs at tt, -40 C) | - | - | 165 | no |
+| 1/5 | 10/1 | 8 | 0.130 | 982 | outside the tables (inputs at tt, -40 C) | - | - | 245 | no |
+| 1/5 | 10/1 | 16 | 0.130 | 1964 | outside the tables (inputs at tt, -40 C) | - | - | 405 | no |
+| 1/5 | 20/1 | 1 | 0.130 | 245 | 55 (tail at ff, -40 C) | 0.210 to 1.008 (sf, -40 C) | 0.265 | 125 | yes |
+| 1/5 | 20/1 | 2 | 0.130 | 491 | 71 (tail at ff, -40 C) | 0.225 to 1.008 (sf, -40 C) | 0.265 | 165 | yes |
+| 1/5 | 20/1 | 4 | 0.130 | 982 | outside the tables (inputs at tt, -40 C) | - | - | 245 | no |
+| 1/5 | 20/1 | 8 | 0.130 | 1964 | outside the tables (inputs at tt, -40 C) | - | - | 405 | no |
+| 1/5 | 20/1 | 16 | 0.130 | 3928 | outside the tables (inputs at tt, -40 C) | - | - | 725 | no |
+| 2/4 | 5/4 | 1 | 0.349 | 6 | -45 (tail at tt_rlow, 85 C) | 0.155 to 0.994 (sf, -40 C) | 0.265 | 128 | no |
+| 2/4 | 5/4 | 2 | 0.349 | 11 | -15 (tail at tt_rlow, 85 C) | 0.171 to 0.994 (sf, -40 C) | 0.265 | 168 | no |
+| 2/4 | 5/4 | 4 | 0.349 | 23 | 12 (tail at tt_rlow, 85 C) | 0.188 to 0.994 (sf, -40 C) | 0.265 | 248 | no |
+| 2/4 | 5/4 | 8 | 0.349 | 46 | 37 (tail at tt_rlow, 85 C) | 0.205 to 0.994 (sf, -40 C) | 0.265 | 408 | no |
+| 2/4 | 5/4 | 16 | 0.349 | 92 | outside the tables (inputs at tt, -40 C) | - | - | 728 | no |
+| 2/4 | 10/2 | 1 | 0.349 | 23 | -3 (tail at tt_rlow, 85 C) | 0.175 to 0.994 (sf, -40 C) | 0.265 | 128 | no |
+| 2/4 | 10/2 | 2 | 0.349 | 46 | 23 (tail at tt_rlow, 85 C) | 0.192 to 0.994 (sf, -40 C) | 0.265 | 168 | no |
+| 2/4 | 10/2 | 4 | 0.349 | 92 | 48 (tail at tt_rlow, 85 C) | 0.209 to 0.994 (sf, -40 C) | 0.265 | 248 | no |
+| 2/4 | 10/2 | 8 | 0.349 | 184 | outside the tables (inputs at tt_rhigh, -40 C) | - | - | 408 | no |
+| 2/4 | 10/2 | 16 | 0.349 | 367 | outside the tables (inputs at tt, -40 C) | - | - | 728 | no |
+| 2/4 | 10/1 | 1 | 0.349 | 46 | -1 (tail at tt_rlow, 85 C) | 0.171 to 0.994 (sf, -40 C) | 0.265 | 108 | no |
+| 2/4 | 10/1 | 2 | 0.349 | 92 | 25 (tail at tt_rlow, 85 C) | 0.188 to 0.994 (sf, -40 C) | 0.265 | 128 | no |
+| 2/4 | 10/1 | 4 | 0.349 | 184 | 48 (tail at tt_rlow, -40 C) | 0.204 to 0.994 (sf, -40 C) | 0.265 | 168 | no |
+| 2/4 | 10/1 | 8 | 0.349 | 367 | outside the tables (inputs at tt_rhigh, -40 C) | - | - | 248 | no |
+| 2/4 | 10/1 | 16 | 0.349 | 734 | outside the tables (inputs at tt, -40 C) | - | - | 408 | no |
+| 2/4 | 20/1 | 1 | 0.349 | 92 | 25 (tail at tt_rlow, 85 C) | 0.187 to 0.994 (sf, -40 C) | 0.265 | 128 | no |
+| 2/4 | 20/1 | 2 | 0.349 | 184 | 48 (tail at tt_rlow, -40 C) | 0.204 to 0.994 (sf, -40 C) | 0.265 | 168 | no |
+| 2/4 | 20/1 | 4 | 0.349 | 367 | 64 (tail at tt_rlow, -40 C) | 0.220 to 0.994 (sf, -40 C) | 0.265 | 248 | yes |
+| 2/4 | 20/1 | 8 | 0.349 | 734 | outside the tables (inputs at tt_rhigh, -40 C) | - | - | 408 | no |
+| 2/4 | 20/1 | 16 | 0.349 | 1469 | outside the tables (inputs at tt, -40 C) | - | - | 728 | no |
+| 5/4 | 5/4 | 1 | 1.000 | 2 | -100 (tail at tt_rlow, 85 C) | 0.135 to 0.968 (sf, -40 C) | 0.265 | 140 | no |
+| 5/4 | 5/4 | 2 | 1.000 | 4 | -65 (tail at tt_rlow, 85 C) | 0.148 to 0.968 (sf, -40 C) | 0.265 | 180 | no |
+| 5/4 | 5/4 | 4 | 1.000 | 8 | -34 (tail at tt_rlow, 85 C) | 0.163 to 0.968 (sf, -40 C) | 0.265 | 260 | no |
+| 5/4 | 5/4 | 8 | 1.000 | 16 | -6 (tail at tt_rlow, 85 C) | 0.180 to 0.968 (sf, -40 C) | 0.265 | 420 | no |
+| 5/4 | 5/4 | 16 | 1.000 | 32 | 20 (tail at tt_rlow, 85 C) | 0.197 to 0.968 (sf, -40 C) | 0.265 | 740 | no |
+| 5/4 | 10/2 | 1 | 1.000 | 8 | -49 (tail at tt_rlow, 85 C) | 0.150 to 0.968 (sf, -40 C) | 0.265 | 140 | no |
+| 5/4 | 10/2 | 2 | 1.000 | 16 | -21 (tail at tt_rlow, 85 C) | 0.166 to 0.968 (sf, -40 C) | 0.265 | 180 | no |
+| 5/4 | 10/2 | 4 | 1.000 | 32 | 6 (tail at tt_rlow, 85 C) | 0.184 to 0.968 (sf, -40 C) | 0.265 | 260 | no |
+| 5/4 | 10/2 | 8 | 1.000 | 64 | 31 (tail at tt_rlow, 85 C) | 0.200 to 0.968 (sf, -40 C) | 0.265 | 420 | no |
+| 5/4 | 10/2 | 16 | 1.000 | 128 | 55 (tail at tt_rlow, 85 C) | 0.217 to 0.968 (sf, -40 C) | 0.265 | 740 | yes |
+| 5/4 | 10/1 | 1 | 1.000 | 16 | -46 (tail at tt_rlow, 85 C) | 0.145 to 0.968 (sf, -40 C) | 0.265 | 120 | no |
+| 5/4 | 10/1 | 2 | 1.000 | 32 | -19 (tail at tt_rlow, 85 C) | 0.162 to 0.968 (sf, -40 C) | 0.265 | 140 | no |
+| 5/4 | 10/1 | 4 | 1.000 | 64 | 8 (tail at tt_rlow, 85 C) | 0.179 to 0.968 (sf, -40 C) | 0.265 | 180 | no |
+| 5/4 | 10/1 | 8 | 1.000 | 128 | 33 (tail at tt_rlow, 85 C) | 0.196 to 0.968 (sf, -40 C) | 0.265 | 260 | no |
+| 5/4 | 10/1 | 16 | 1.000 | 256 | 53 (tail at fs, -40 C) | 0.212 to 0.968 (sf, -40 C) | 0.265 | 420 | yes |
+| 5/4 | 20/1 | 1 | 1.000 | 32 | -18 (tail at tt_rlow, 85 C) | 0.162 to 0.968 (sf, -40 C) | 0.265 | 140 | no |
+| 5/4 | 20/1 | 2 | 1.000 | 64 | 8 (tail at tt_rlow, 85 C) | 0.179 to 0.968 (sf, -40 C) | 0.265 | 180 | no |
+| 5/4 | 20/1 | 4 | 1.000 | 128 | 33 (tail at tt_rlow, 85 C) | 0.196 to 0.968 (sf, -40 C) | 0.265 | 260 | no |
+| 5/4 | 20/1 | 8 | 1.000 | 256 | 54 (tail at fs, -40 C) | 0.212 to 0.968 (sf, -40 C) | 0.265 | 420 | yes |
+| 5/4 | 20/1 | 16 | 1.000 | 512 | 70 (tail at fs, -40 C) | 0.228 to 0.968 (sf, -40 C) | 0.265 | 740 | yes |
+
+12 of the 47 evaluated designs fit. The smallest design that fits (tail 1 x 1/5, inputs 1 x 20/1 a side, load 1 x 10/4 a side, 125 um2) gives at each corner and temperature:
+
+| Corner | Temp (C) | PG needed (V) | MN1 unit (nA) | Tail (nA) | Inputs below MN1 | Tail (mV) | Inputs (mV) | Load (mV) | Output (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.395 to 0.409 | 1109 to 1339 | 146 to 176 | 242 to 243 | 56 | 396 | 495 | 0.208 to 1.005 |
+| tt | 27 | 0.487 | 1582 | 206 | 245 | 64 | 484 | 360 | 0.248 to 0.992 |
+| tt | 85 | 0.543 to 0.564 | 1797 to 2147 | 233 to 281 | 245 to 247 | 69 | 534 | 245 | 0.290 to 0.977 |
+| ss | -40 | 0.316 to 0.330 | 1111 to 1342 | 135 to 163 | 263 to 264 | 58 | 316 | 576 | 0.209 to 1.008 |
+| ss | 27 | 0.409 | 1587 | 192 | 265 | 67 | 404 | 442 | 0.250 to 0.996 |
+| ss | 85 | 0.466 to 0.486 | 1804 to 2156 | 217 to 263 | 262 to 266 | 71 | 453 | 328 | 0.292 to 0.981 |
+| ff | -40 | 0.472 to 0.487 | 1106 to 1336 | 158 to 190 | 224 | 55 | 475 | 413 | 0.208 to 1.002 |
+| ff | 27 | 0.564 | 1577 | 221 | 229 | 62 | 564 | 278 | 0.247 to 0.989 |
+| ff | 85 | 0.619 to 0.641 | 1789 to 2138 | 248 to 299 | 229 to 230 | 66 | 614 | 163 | 0.289 to 0.973 |
+| sf | -40 | 0.265 to 0.279 | 1109 to 1339 | 155 to 186 | 230 | 56 | 256 | 636 | 0.210 to 1.008 |
+| sf | 27 | 0.359 | 1582 | 215 | 235 | 64 | 344 | 502 | 0.249 to 0.995 |
+| sf | 85 | 0.417 to 0.437 | 1795 to 2145 | 241 to 290 | 236 to 238 | 68 | 394 | 387 | 0.291 to 0.981 |
+| fs | -40 | 0.526 to 0.542 | 1108 to 1338 | 138 to 167 | 256 | 57 | 541 | 347 | 0.207 to 1.002 |
+| fs | 27 | 0.617 | 1582 | 198 | 256 | 65 | 629 | 213 | 0.247 to 0.989 |
+| fs | 85 | 0.670 to 0.693 | 1798 to 2149 | 224 to 271 | 253 to 257 | 69 | 678 | 98 | 0.289 to 0.973 |
+| tt_rhigh | -40 | 0.407 to 0.421 | 935 to 1139 | 123 to 151 | 242 to 243 | 58 | 406 | 488 | 0.205 to 1.007 |
+| tt_rhigh | 27 | 0.503 | 1338 | 173 | 247 | 67 | 497 | 353 | 0.245 to 0.995 |
+| tt_rhigh | 85 | 0.562 to 0.583 | 1516 to 1829 | 195 to 237 | 247 to 249 | 72 | 549 | 238 | 0.286 to 0.981 |
+| tt_rlow | -40 | 0.379 to 0.394 | 1350 to 1618 | 178 to 213 | 243 | 55 | 383 | 502 | 0.212 to 1.003 |
+| tt_rlow | 27 | 0.466 | 1931 | 254 | 243 | 61 | 467 | 368 | 0.253 to 0.989 |
+| tt_rlow | 85 | 0.519 to 0.540 | 2196 to 2612 | 287 to 347 | 241 to 245 | 64 | 514 | 254 | 0.297 to 0.972 |
+
+The noise of the study deck's input pair is taken as an ideal transconductor from xd and NG into PG, two devices of opposite gm in the small-signal circuit, with the gm of one side of the pair and its output conductance, and with the drain current noise of both input sides injected into PG. The load's noise enters at the same place. The sized pair is drawn device by device instead, with xd on the input of the diode side of the load, so that its tail's noise is included. Drawn the same way, the study deck's pair gives input pair and load figures within 0.035 % of the transconductor's. The core devices, R (4kT/R) and one PMOS copy of PG give the rest, with the simulated resistance.
+
+| Group | Sized inputs, tt, 27 C (/Hz) | Share | Sized inputs, sf, -40 C (/Hz) | Share |
 |---|---|---|---|---|
 | MP2 | 4.44e-12 | 0.528 | 6.38e-12 | 0.567 |
 | copy | 1.8e-12 | 0.214 | 2.76e-12 | 0.245 |
-| MN1 | 1.67e-12 | 0.199 | 1.55e-12 | 0.138 |
+| MN1 | 1.67e-12 | 0.199 | 1.56e-12 | 0.138 |
 | MN2 | 2.14e-13 | 0.025 | 2.41e-13 | 0.021 |
 | MP1 | 1.47e-13 | 0.017 | 1.87e-13 | 0.017 |
 | R | 1.37e-13 | 0.016 | 1.37e-13 | 0.012 |
-| amplifier input pair | 3.81e-16 | 4.5e-05 | 5.12e-16 | 4.5e-05 |
-| amplifier load | 1.86e-16 | 2.2e-05 | 3.24e-16 | 2.9e-05 |
-| total | 8.4e-12 | 1 | 1.13e-11 | 1 |
+| amplifier input pair | 9.83e-16 | 0.00012 | 1.11e-15 | 9.9e-05 |
+| amplifier load | 3.95e-16 | 4.7e-05 | 5.04e-16 | 4.5e-05 |
+| amplifier tail | 1.13e-18 | 1.3e-07 | 1.36e-18 | 1.2e-07 |
+| total | 8.41e-12 | 1 | 1.13e-11 | 1 |
 
 The input noise voltage reaches OUT0 through xd, the drain of MN2 and MP2. Their output conductances (that of MN2 degenerated by R) are given for comparison with the gain that the small-signal circuit solves.
 
 | Inputs | Point | Input noise voltage (V2/Hz) | Gain to OUT0 (A/V) | gds of MN2, degenerated (S) | gds of MP2 (S) | Input pair (/Hz) | Total (/Hz) |
 |---|---|---|---|---|---|---|---|
-| nfet | tt, 27 C | 2.19e-14 | 2.09e-07 | 6.88e-08 | 6.41e-08 | 3.81e-16 | 8.4e-12 |
-| nfet | sf, -40 C | 1.9e-14 | 2.2e-07 | 7.55e-08 | 6.9e-08 | 5.12e-16 | 1.13e-11 |
-| pfet | tt, 27 C | 2.04e-14 | 2.09e-07 | 6.88e-08 | 6.41e-08 | 3.56e-16 | 8.41e-12 |
-| pfet | sf, -40 C | 1.8e-14 | 2.2e-07 | 7.55e-08 | 6.9e-08 | 4.86e-16 | 1.13e-11 |
+| study deck, nfet | tt, 27 C | 2.19e-14 | 2.09e-07 | 6.88e-08 | 6.41e-08 | 3.81e-16 | 8.4e-12 |
+| study deck, nfet | sf, -40 C | 1.9e-14 | 2.2e-07 | 7.55e-08 | 6.9e-08 | 5.12e-16 | 1.13e-11 |
+| study deck, pfet | tt, 27 C | 2.04e-14 | 2.09e-07 | 6.88e-08 | 6.41e-08 | 3.56e-16 | 8.41e-12 |
+| study deck, pfet | sf, -40 C | 1.8e-14 | 2.2e-07 | 7.55e-08 | 6.9e-08 | 4.86e-16 | 1.13e-11 |
+| sized, 20/1 | tt, 27 C | 5.65e-14 | 2.09e-07 | 6.88e-08 | 6.41e-08 | 9.83e-16 | 8.41e-12 |
+| sized, 20/1 | sf, -40 C | 4.12e-14 | 2.2e-07 | 7.55e-08 | 6.9e-08 | 1.11e-15 | 1.13e-11 |
 
 #### Verdict
 
-Neither plain pair drives PG to the level the core needs with 50 mV on every device, because the tail has no room at the inputs' level (the NMOS tail misses 50 mV at 42 and the PMOS tail at 38 of 42 points). A folded cascode without a shift keeps the NMOS tail's problem. With the inputs 102 mV up, the plain NMOS-input pair keeps 50 mV on every device and reaches PG at every point. With the inputs 102 mV up, the folded cascode with one-unit sources and cascodes misses 50 mV or the PG level at fs at 85 C. With the inputs 102 mV up, the folded cascode with 4-unit sources and cascodes keeps 50 mV on every device and reaches PG at every point. How the inputs are raised (the level shifter's own devices and headroom), the cascode gate bias and the phase margin were not checked for any form.
+Neither plain pair of the study deck drives PG to the level the core needs with 50 mV on every device, because the tail has no room at the inputs' level (the NMOS tail misses 50 mV at 42 and the PMOS tail at 38 of 42 points). The folded cascode at the study deck's density keeps the NMOS tail's problem. Sized on its own, the NMOS-input pair fits in 12 of the 47 evaluated designs. The smallest has a tail of one unit of nfet_01v8_lvt 1/5 um on NG, one input unit of nfet_01v8_lvt 20/1 um a side and one load unit of pfet_01v8_lvt 10/4 um a side (tail 1 x 1/5, inputs 2 x 10/1 a side, which keeps 55 mV, takes the same area), 125 um2 of gate of which the loads take 80. It keeps at least 55 mV (tail at ff, -40 C) and its output reaches from 0.210 V to 1.008 V where PG must sit at 0.265 V (sf, -40 C), its closest point. The variant therefore leaves room with this design, so it is modelled like the replica core, as the variant amplifier of the block model, and checked against the chain in the trial sizings above.
 
-The input pair carries at most 4.5e-05 of the noise at the trial's areas, because its noise voltage only moves xd, and the core with the amplifier gives 1.13e-11 /Hz at worst (sf, -40 C). The variant leaves room only with its inputs raised, with the plain NMOS-input pair or the folded cascode with 4-unit sources and cascodes, and no level shifter was drawn, so the variant is not modelled yet and this analysis is its result until the shifter is drawn and checked.
+With that design the input pair carries at most 0.00012 and the tail 1.3e-07 of the noise, because the input noise voltage only moves xd and the tail's noise is common to both inputs, and the core with the amplifier gives 1.13e-11 /Hz at worst (sf, -40 C). The input offset, the tail's current at its own VDS (the tables are at 0.6 V) and the phase margin were not checked.
 
 The noise row therefore stays open in `signoff/pending`.
