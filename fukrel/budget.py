@@ -266,10 +266,8 @@ def budget(sizing, kit, tables, values, card, corners):
                 code = codes[corner.name, mode]
                 point = reference.biased(sizing, tables, values, card, corner, temp, 1.2, mode, code)
                 spreads.append((output_sigma(point, kit, sizing) * 100, where))
-                if sizing.full:
-                    leg_spreads.append((math.sqrt(2) * output_sigma(point, kit, sizing, {"MNO0", "RO"}) * 100, where))
-                if not sizing.full:
-                    leg_spreads.append((math.sqrt(2) * output_sigma(point, kit, sizing, {"copy"}) * 100, where))
+                legs = {"MNO0", "RO"} if sizing.full else {"copy"}
+                leg_spreads.append((math.sqrt(2) * output_sigma(point, kit, sizing, legs) * 100, where))
                 change = line(point)
                 lines.append((abs(change), change, where))
                 drawn = point.currents["supply"]

@@ -81,7 +81,7 @@ def to_sizing(data, source="search point"):
     sizing = block.Sizing(source, data)
     for section in ("nmos_unit", "ma_unit", "pmos_unit", "series_unit", "compensation", "startup", "startup_pullup",
                     "startup_cutoff", "mirror_unit", "dac_unit"):
-        table = data.get(section, data["nmos_unit"] if section == "ma_unit" else None)
+        table = data[section]
         sizing.units[section] = block.Unit(table["model"][len(block.PREFIX):], float(table["w"]), float(table["l"]),
                                            int(table.get("nf", 1)))
     for key, value in data["units"].items():

@@ -266,7 +266,6 @@ def _vgs_degenerated(tables, unit, corner, temp, current, drop):
 
 
 SCAN_POINTS = 60
-PMOS_GROUPS = ("MP1", "MP2", "MP3")
 
 
 class NoState(ModelError):
