@@ -30,6 +30,9 @@ SECTIONS = {
     "mirror_resistor": ({"model", "w", "l"}, False),
     "tool": ({"made_by"}, False),
 }
+# The search's record in [tool], which a sizing written by hand does without
+SEARCH_RECORD = {"commit", "seed", "generations", "evaluations", "local_steps", "seconds", "dropped_no_state",
+                 "dropped_missing_table", "dropped_failed_solve"}
 VARIANT = "replica_degenerated_diode"
 PMOS_PAIR = "pmos_pair"
 AMPLIFIER = "amplifier"
@@ -85,6 +88,7 @@ class Sizing:
     data: dict
     units: dict = field(default_factory=dict)
     counts: dict = field(default_factory=dict)
+    cache: dict = field(default_factory=dict, repr=False, compare=False)
 
     @property
     def full(self):
@@ -96,15 +100,18 @@ class Sizing:
 
     @property
     def k(self):
-        """Ratio of the current densities of the undegenerated and the degenerated device of the pair."""
-        counts = self.counts
-        if self.variant == PMOS_PAIR:
-            return counts["mp2"] * counts["mn1"] / (counts["mp1"] * counts["mn2"])
-        return counts["mn2"] * counts["mp1"] / (counts["mn1"] * counts["mp2"])
+        return density_ratio(self.variant, self.counts)
 
     def dac_units(self, code=None):
         code = self.counts["code"] if code is None else code
         return self.counts["base"] + code
+
+
+def density_ratio(variant, counts):
+    """Ratio of the current densities of the undegenerated and the degenerated device of the pair."""
+    if variant == PMOS_PAIR:
+        return counts["mp2"] * counts["mn1"] / (counts["mp1"] * counts["mn2"])
+    return counts["mn2"] * counts["mp1"] / (counts["mn1"] * counts["mp2"])
 
 
 def _number(path, section, key, value, kind):
@@ -130,7 +137,11 @@ def _unit(path, data, section):
 def load(path):
     """Read a sizing file, refusing unknown or missing tables and keys."""
     path = Path(path)
-    data = read_toml(path, "sizing file", SizingError)
+    return parse(read_toml(path, "sizing file", SizingError), path)
+
+
+def parse(data, path):
+    """Check the tables of a sizing and build it, naming path in every refusal."""
 
     # check every table and key
     for section, table in data.items():
@@ -146,7 +157,7 @@ def load(path):
     keys_of = dict((section, keys) for section, (keys, _) in SECTIONS.items())
     keys_of["units"] = (keys_of["units"] - set(CORE_GROUPS[VARIANT])) | set(CORE_GROUPS[variant])
     for section, table in data.items():
-        unknown = sorted(set(table) - keys_of[section] - {"nf"})
+        unknown = sorted(set(table) - keys_of[section] - {"nf"} - (SEARCH_RECORD if section == "tool" else set()))
         if unknown:
             raise SizingError(f"{path}: [{section}] has unknown key(s) {', '.join(unknown)}")
     for section in FOREIGN_TABLES[variant]:

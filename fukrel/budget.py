@@ -1,8 +1,12 @@
 # Block budgets
 
 import math
+import os
 import re
+import subprocess
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 from fukrel import FukrelError, block, geometry, reference
 
@@ -118,7 +122,10 @@ def line(circuit):
 
 
 def output_at(sizing, tables, values, card, corner, temp, vdd, mode, code):
-    return reference.biased(sizing, tables, values, card, corner, temp, vdd, mode, code).out_current
+    key = ("output", corner.name, float(temp), float(vdd), mode, code)
+    if key not in sizing.cache:
+        sizing.cache[key] = reference.biased(sizing, tables, values, card, corner, temp, vdd, mode, code).out_current
+    return sizing.cache[key]
 
 
 def trim_code(sizing, tables, values, card, corner, mode, scale=1.0):
@@ -160,13 +167,31 @@ def carry_steps(base, unit_sigma):
 
 # Area
 
+# Largest relative difference of the model from a laid-out cell
+AREA_TOLERANCE = 0.10
 
-def device_footprint(unit, kit, nf=1):
-    """Area (um2) of one device with its share of the spacing around it."""
-    shape = geometry.compute(unit.candidate(), kit)
-    length = unit.nf * unit.l + (unit.nf - 1) * shape.inner_length + 2 * shape.end_length
-    width = unit.w / unit.nf
-    return (length + 2 * DEVICE_MARGIN) * (width + POLY_PAD + 2 * DEVICE_MARGIN)
+
+def candidate_footprint(candidate, kit):
+    """Area (um2) of one drawn device with its share of the spacing around it.
+
+    Fingers with split drains are drawn apart, so each one is taken as a device of its own.
+    """
+    if candidate.drains == "split":
+        finger = geometry.Candidate(candidate.device, candidate.l, candidate.finger_width, 1, candidate.extension)
+        return candidate.nf * candidate_footprint(finger, kit)
+    shape = geometry.compute(candidate, kit)
+    length = candidate.nf * candidate.l + (candidate.nf - 1) * shape.inner_length + 2 * shape.end_length
+    return (length + 2 * DEVICE_MARGIN) * (candidate.finger_width + POLY_PAD + 2 * DEVICE_MARGIN)
+
+
+def device_footprint(unit, kit):
+    """Area (um2) of one unit device of a sizing with its share of the spacing around it."""
+    return candidate_footprint(unit.candidate(), kit)
+
+
+def ringed(blocks):
+    """Area (um2) of blocks of devices, each taken as a square in a ring of its own."""
+    return sum(blocks) + sum(4 * RING * math.sqrt(part) + 4 * RING * RING for part in blocks)
 
 
 def area(sizing, kit):
@@ -198,8 +223,69 @@ def area(sizing, kit):
             (units["mirror_resistor"].l + 2 + 2 * DEVICE_MARGIN)
 
     # a ring round each of the three blocks
-    blocks = [nmos, pmos + series, other]
-    return sum(blocks) + sum(4 * RING * math.sqrt(part) + 4 * RING * RING for part in blocks)
+    return ringed([nmos, pmos + series, other])
+
+
+def testcell_area(kit, devices=None):
+    """Layout area estimate of fukrel_geometry: its NMOS devices in one p-tap ring, its PMOS devices in one n-well ring."""
+    from fukrel import testcell
+
+    blocks = {"nfet": 0.0, "pfet": 0.0}
+    for name, candidate in testcell.devices() if devices is None else devices:
+        kind = candidate.device.split("_")[0]
+        if kind not in blocks:
+            raise BudgetError(f"{name}: {candidate.device} is neither an nfet nor a pfet")
+        blocks[kind] += candidate_footprint(candidate, kit)
+    return ringed([part for part in blocks.values() if part > 0])
+
+
+# Print the bounding box (um) of one cell of a layout file, run in KLayout's Python
+MEASURE = """
+import sys
+import klayout.db as db
+
+layout = db.Layout()
+layout.read(sys.argv[1])
+cell = layout.cell(sys.argv[2])
+if cell is None:
+    sys.exit(f"no cell {sys.argv[2]}")
+box = cell.dbbox()
+if box.empty():
+    sys.exit(f"cell {sys.argv[2]} holds no shape")
+print(f"size {box.width():.6f} {box.height():.6f}")
+"""
+
+
+def laid_out_size(path, cell):
+    """Width and height (um) of the bounding box of a cell in a GDS file, measured with KLayout.
+
+    The tool's own environment has no klayout module, so the measurement runs in the
+    interpreter that PYTHON_EXE names, as the layout scripts do.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"{path}: GDS file missing, make layout writes it")
+    python = os.environ.get("PYTHON_EXE") or sys.executable
+    try:
+        result = subprocess.run([python, "-c", MEASURE, str(path), cell], capture_output=True, text=True)
+    except OSError as exc:
+        raise BudgetError(f"{python}: KLayout's Python cannot be run ({exc})") from None
+    found = re.fullmatch(r"size (\S+) (\S+)\n", result.stdout)
+    if result.returncode != 0 or not found:
+        lines = result.stderr.strip().splitlines() or [f"exit code {result.returncode}, output '{result.stdout.strip()}'"]
+        raise BudgetError(f"{path}: {cell} cannot be measured ({lines[-1]})")
+    return float(found[1]), float(found[2])
+
+
+def area_error(model, laid_out):
+    """Relative error of a model area against a laid-out area."""
+    if not (0 < model < math.inf and 0 < laid_out < math.inf):
+        raise BudgetError(f"area {model!r} against {laid_out!r} um2 cannot be compared")
+    return model / laid_out - 1
+
+
+def area_agrees(model, laid_out, tolerance=AREA_TOLERANCE):
+    return abs(area_error(model, laid_out)) <= tolerance
 
 
 # Headroom

@@ -408,7 +408,13 @@ def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=
     process = corner.process
     where = f"{corner.name}, {temp:g} C, {vdd:g} V"
     core = {block.PMOS_PAIR: pair_bias, block.AMPLIFIER: amplifier_bias}.get(sizing.variant, replica_bias)
-    unit_current, voltages, currents = core(sizing, tables, process, temp, vdd, resistance * counts["segments"], where)
+
+    # solve the core once a point, because the code moves only the DAC and the mirror
+    key = ("core", process, float(temp), float(vdd), resistance)
+    if key not in sizing.cache:
+        sizing.cache[key] = core(sizing, tables, process, temp, vdd, resistance * counts["segments"], where)
+    unit_current, voltages, currents = sizing.cache[key]
+    voltages, currents = dict(voltages), dict(currents)
     pg = voltages["PG"]
     out_current = unit_current
     if sizing.full:
@@ -466,7 +472,7 @@ GROUNDS = {"VDD", "VSS", "OUT0"}
 
 def stamp(devices, frequency, supply="VDD"):
     """Return the nodal matrix, node index, output row, and the drive and output terms of 1 V on the supply."""
-    nodes = sorted({node for device in devices for node in device.nodes if node not in GROUNDS})
+    nodes = sorted({node for device in devices for node in device.nodes if node not in GROUNDS and node != supply})
     index = {node: number for number, node in enumerate(nodes)}
     size = len(nodes)
     matrix = np.zeros((size, size), dtype=complex)
@@ -485,7 +491,7 @@ def stamp(devices, frequency, supply="VDD"):
     for device in devices:
         if device.unit is None:
             d, s = device.nodes
-            conductance = device.values["conductance"]
+            conductance = device.values["conductance"] + omega * device.values.get("capacitance", 0.0)
             for a, b, sign in ((d, d, 1), (d, s, -1), (s, d, -1), (s, s, 1)):
                 add(a, b, sign * conductance)
             continue
@@ -599,8 +605,15 @@ def evaluate(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode=
              sti_spread=False):
     """Bias the chain from the tables and return the relative noise of OUT0 with each group's part."""
     circuit = biased(sizing, tables, resistor_values, card, corner, temp, vdd, mode, code)
+    total, flicker, thermal, shares = circuit_noise(circuit, temp, sti_spread)
+    headroom = headroom_margins(sizing, tables, corner, temp, vdd, circuit.voltages, circuit.currents)
+    return Result(corner.name, temp, vdd, mode, circuit.out_current, total, flicker, thermal, shares, headroom,
+                  circuit.voltages)
+
+
+def circuit_noise(circuit, temp, sti_spread=False):
+    """Relative noise of OUT0 at each frequency, its flicker and thermal parts, and each group's part."""
     devices, out_current = circuit.devices, circuit.out_current
-    voltages, currents = circuit.voltages, circuit.currents
 
     # noise of every device, with the STI term where asked; sizings draw every device without an extension
     kelvin = temp + KELVIN
@@ -630,11 +643,8 @@ def evaluate(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode=
             thermal_sum += thermal
         rel_flicker.append(flicker_sum)
         rel_thermal.append(thermal_sum)
-
-    headroom = headroom_margins(sizing, tables, corner, temp, vdd, voltages, currents)
-    return Result(corner.name, temp, vdd, mode, out_current,
-                  tuple(a + b for a, b in zip(rel_flicker, rel_thermal)), tuple(rel_flicker), tuple(rel_thermal),
-                  shares, headroom, voltages)
+    total = tuple(a + b for a, b in zip(rel_flicker, rel_thermal))
+    return total, tuple(rel_flicker), tuple(rel_thermal), shares
 
 
 def series_source(tables, unit, corner, temp, vdd, current, drain):

@@ -7,13 +7,10 @@ import statistics
 import sys
 from pathlib import Path
 
-from fukrel import block, budget, kit as kit_module, noisebound, provenance, reference, variants
+from fukrel import block, budget, kit as kit_module, provenance, reference, variants
 
 ROOT = Path(__file__).resolve().parent.parent
-CORE_LAYOUT_AREA = 3547.0
-AREA_LIMIT = 20000.0
 POINTS = (("tt", 27.0), ("ss", -40.0))
-CORE_GROUPS = ("MN1", "MN2", "MA", "MP1", "MP2", "MP3", "R", "copy")
 TRIALS = ("sizing/trial_ratio.toml", "sizing/trial_long_pmos.toml", "sizing/trial_pmos_pair.toml",
           "sizing/trial_amplifier.toml")
 HEADROOM_POINTS = (("sf", -40.0), ("fs", 85.0))
@@ -22,7 +19,6 @@ SAMPLES = 40
 LONG_SAMPLES = 200
 FIRST_SEED = 1
 CHAIN_DEVICE = {"copy": "MPO"}
-SEARCH_COMMIT = "90df6386e2c5"
 
 
 def decibels(ratio):
@@ -146,11 +142,13 @@ def corner_table(results):
     return lines
 
 
+def where(result):
+    return f"{result.corner}, {result.temp:g} C, {result.mode} resistance"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/noise_budget.md")
     parser.add_argument("--core", default="sizing/fukrel_core.toml")
-    parser.add_argument("--bound", default="sizing/noise_bound.toml")
-    parser.add_argument("--capped", default="sizing/noise_capped.toml")
     parser.add_argument("--out", default="doc/noise_budget.md")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
@@ -159,10 +157,8 @@ def main(argv=None):
     corners = reference.spec_corners()
     work = ROOT / "build" / "noise_budget"
     core = block.load(args.core)
-    bound = block.load(args.bound)
-    capped = block.load(args.capped)
     trials = {name: block.load(name) for name in TRIALS}
-    sizings = [core, bound, capped, *trials.values()]
+    sizings = [core, *trials.values()]
     units = [unit for sizing in sizings for unit in reference.mos_units(sizing)]
     tables = reference.build_tables(units, sorted({corner.process for corner in corners}), kit, jobs=args.jobs,
                                     say=lambda line: None)
@@ -176,17 +172,11 @@ def main(argv=None):
     _, _, variant_lines = variants.report(kit, jobs=args.jobs, say=lambda line: None)
 
     # every corner of the sizings
-    outcomes = {}
-    for name, sizing in ((args.core, core), (args.bound, bound), (args.capped, capped), *trials.items()):
-        outcomes[name] = noisebound.assess(sizing, tables, values, card, corners)
-        print(f"budget: {name} worst {outcomes[name].noise:.3g} /Hz at {outcomes[name].where}")
-    ratio = CORE_LAYOUT_AREA / noisebound.gate_area(core, dummies=True)
-    core_outcome, bound_outcome, capped_outcome = outcomes[args.core], outcomes[args.bound], outcomes[args.capped]
-    meets_noise = bound_outcome.noise <= noisebound.NOISE_TARGET
-
-    # what a noiseless core would leave
-    worst = reference.worst(capped_outcome.results)
-    rest = worst.rel_noise[0] - sum(total(worst.shares[group]) for group in CORE_GROUPS if group in worst.shares)
+    outcomes, worsts = {}, {}
+    for name, sizing in ((args.core, core), *trials.items()):
+        outcomes[name] = reference.evaluate_all(sizing, tables, values, card, corners)
+        worsts[name] = reference.worst(outcomes[name])
+        print(f"budget: {name} worst {worsts[name].rel_noise[0]:.3g} /Hz at {where(worsts[name])}")
 
     lines = [
         "# Noise budget of fukrel_iref", "",
@@ -210,7 +200,6 @@ def main(argv=None):
         "resistor rows (R, RX and RO) hold heads and bodies, and the row of the bodies gives their part on its own.",
     ]
     lines += comparison(args.core, core, kit, tables, values, card, work)
-    lines += comparison(args.bound, bound, kit, tables, values, card, work)
     for name, sizing in trials.items():
         lines += comparison(name, sizing, kit, tables, values, card, work)
     lines += body_check(kit, work)
@@ -235,69 +224,18 @@ def main(argv=None):
 
     lines += ["", "## Every corner", "",
               f"`{args.core}` (the core alone, one PMOS unit copying PG) at 1.2 V:", ""]
-    lines += corner_table(core_outcome.results)
-    lines += ["", f"`{args.bound}` at 1.2 V:", ""]
-    lines += corner_table(bound_outcome.results)
+    lines += corner_table(outcomes[args.core])
     for name in trials:
         lines += ["", f"`{name}` at 1.2 V:", ""]
-        lines += corner_table(outcomes[name].results)
+        lines += corner_table(outcomes[name])
 
-    lines += ["", "## Least area", "",
-              f"`fukrel noisebound` searches with SciPy's differential evolution over the unit W and L of the core NMOS, "
-              f"the PMOS, the DAC and the mirror groups, the unit counts, K, the core resistor, the DAC base B (code 32), "
-              f"the MNX units and its degeneration, with MNO0 sized for 10 uA at tt and 27 C. It keeps the worst noise "
-              f"{noisebound.MARGIN_DB:g} dB below the limit ({noisebound.NOISE_TARGET:.3g} /Hz), at least "
-              f"{noisebound.HEADROOM * 1e3:g} mV of VDS - VDSAT for every group, and the output "
-              f"within {noisebound.OUTPUT_TOLERANCE * 100:g} % of 10 uA. The gate area counts the core, every DAC unit and "
-              f"its switch ({noisebound.MSB_LEGS} switched units and B), the compensation and MNX with the four output legs.", ""]
-    lines.append(f"The search ran at commit {SEARCH_COMMIT}, when the model took the headroom at sf and ss, -40 C and "
-                 f"{noisebound.LOW_SUPPLY:g} V only. The table gives the least headroom of each sizing as the model now "
-                 f"takes it, at {noisebound.LOW_SUPPLY:g} V at every corner, temperature and resistor mode, so a searched "
-                 "sizing can miss it. The search will be run again by the optimiser.")
-    if meets_noise:
-        lines.append("")
-        lines.append(f"The least gate area found meeting the noise target is {bound_outcome.area:.0f} um2, in "
-                     f"`{args.bound}`.")
-    else:
-        lines.append("")
-        lines.append(f"The search found no sizing that meets the noise target. `{args.bound}` holds the best point "
-                     f"it ended on.")
-    lines += ["", "| Sizing | Gate area (um2) | Scaled area (um2) | Worst noise (/Hz) | Where | Least headroom (mV) | OUT0 at tt, 27 C (uA) |",
-              "|---|---|---|---|---|---|---|"]
-    for name, outcome in outcomes.items():
-        lines.append(f"| `{name}` | {outcome.area:.0f} | {outcome.area * ratio:.0f} | {outcome.noise:.3g} | {outcome.where} "
-                     f"| {outcome.headroom * 1e3:.0f} ({outcome.headroom_where}) | {outcome.current * 1e6:.2f} |")
-    lines += ["", f"The scaled area multiplies the gate area by {ratio:.2f}, the ratio of the laid-out fukrel_core "
-              f"({CORE_LAYOUT_AREA:g} um2) to its gate area with dummies. The area limit of the specification is "
-              f"{AREA_LIMIT:g} um2."]
-
-    # the verdict and the change it needs
-    lines += ["", "## Can the block meet the noise and the area", ""]
-    bound_text = (f"The least gate area that the search found meeting the noise row is {bound_outcome.area:.0f} um2 "
-                  f"({bound_outcome.area * ratio:.0f} um2 scaled, "
-                  f"{'inside' if bound_outcome.area * ratio <= AREA_LIMIT else 'over'} the area limit)."
-                  if meets_noise else "The search found no sizing that meets the noise row.")
-    capped_text = (f"The least noise it found inside the area limit (`{args.capped}`, {capped_outcome.area:.0f} um2 of "
-                   f"gate, {capped_outcome.area * ratio:.0f} um2 scaled) is {capped_outcome.noise:.3g} /Hz at "
-                   f"{capped_outcome.where}, {decibels(capped_outcome.noise / reference.NOISE_LIMIT):+.1f} dB from the limit.")
-    both = meets_noise and bound_outcome.area * ratio <= AREA_LIMIT
-    lines.append(f"{'Yes' if both else 'No, not with this topology as the model has it'}. {bound_text} {capped_text} "
-                 "The search is SciPy's differential evolution from a fixed seed over a fixed number of generations, so "
-                 "these are the best points it found, not proven optima.")
-    lines += ["", f"At the worst point of `{args.capped}` the core (MN1, MN2, MA, MP1 to MP3 and R) carries "
-              f"{(worst.rel_noise[0] - rest) / worst.rel_noise[0] * 100:.0f} % of the noise. With those groups "
-              f"noiseless the model leaves {rest:.3g} /Hz from the DAC and the output mirror, so a change of the core "
-              f"alone can gain at most {decibels(worst.rel_noise[0] / rest):.1f} dB there. The shares at that point are:", "",
-              "| Group | Share |", "|---|---|"]
-    for group in sorted(worst.shares, key=lambda name: -total(worst.shares[name])):
-        lines.append(f"| {group} | {total(worst.shares[group]) / worst.rel_noise[0]:.3f} |")
-
-    pair = outcomes["sizing/trial_pmos_pair.toml"]
-    lines += ["", "The largest share is the flicker noise of MN1, the NMOS of the core pair. A core whose pair is PMOS "
-              "moves that share to its NMOS mirror: the PMOS pair at the areas of the MN1-branch trial "
-              f"(`sizing/trial_pmos_pair.toml`) gives {pair.noise:.3g} /Hz at {pair.where} in the model, against "
-              f"{outcomes['sizing/trial_ratio.toml'].noise:.3g} /Hz for the trial itself. The section below gives the "
-              "headroom and noise of both other variants.", ""]
+    pair, ratio = worsts["sizing/trial_pmos_pair.toml"], worsts["sizing/trial_ratio.toml"]
+    lines += ["", "## Other core variants", "",
+              "The largest share of the replica core's noise is the flicker noise of MN1, the NMOS of the core pair. A "
+              "core whose pair is PMOS moves that share to its NMOS mirror: the PMOS pair at the areas of the MN1-branch "
+              f"trial (`sizing/trial_pmos_pair.toml`) gives {pair.rel_noise[0]:.3g} /Hz at {where(pair)} in the model, "
+              f"against {ratio.rel_noise[0]:.3g} /Hz for the trial itself. The least-area search over every variant is "
+              "in the optimiser's record (doc/optimiser.md).", ""]
     lines += [("#" + line if line.startswith("#") else line) for line in variant_lines]
     lines += ["", "The noise row therefore stays open in `signoff/pending`."]
     Path(args.out).write_text("\n".join(lines) + "\n")
