@@ -23,9 +23,10 @@ HEADROOM = 0.05
 STARTUP_SHARE_MAX = 1e-3
 STARTUP_POINT = (85.0, 1.3)
 PHASE_MARGIN_MIN = 45.0
-# The model's loop leaves out the series devices and the layout's wiring, and read 9.4 degrees above the core
-# study on fukrel_core (80.7 against 71.3 at tt, -40 C), so its phase margin is taken this much lower.
-PHASE_MARGIN_MODEL_ERROR = 10.0
+# The model's loop leaves out the series devices, the start-up branch and the layout's wiring. Against the
+# core study's double injection at tt, 27 C it read 2.5 degrees high on fukrel_core (73.9 against 71.4) and
+# 13.3 degrees high on the earlier noise-capped sizing (-21.6 against -34.9), so its margin is taken this much lower.
+PHASE_MARGIN_MODEL_ERROR = 15.0
 AREA_LIMIT = 20000.0
 INSTANCE_MAX = 500
 OUTPUT_CURRENT = 10e-6
@@ -54,8 +55,9 @@ DAC_DUMMIES = 4
 INVERTER_DEVICES = 12
 STARTUP_DEVICES = 4
 
-# Loop gain: MOS capacitor per gate area, wiring per net, and the frequency grid
-GATE_CAPACITANCE = 8.3e-3
+# Loop gain: MOS capacitor per gate area (cgg of nfet_01v8_lvt 10/15 um at 0.48 V, tt, 27 C), wiring per net,
+# and the frequency grid
+GATE_CAPACITANCE = 6.3e-3
 WIRE_CAPACITANCE = 100e-15
 LOOP_FREQUENCIES = np.logspace(0, 9, 73)
 
@@ -262,9 +264,9 @@ def loop_gain(sizing, circuit, frequencies=LOOP_FREQUENCIES):
             continue
         d, _, s, b = device.nodes
         devices.append(reference.Device(device.name, device.group, device.unit, (d, "test", s, b), device.count,
-                                        device.current, dict(device.values, cgs=0.0)))
+                                        device.current, dict(device.values, cgs=0.0, cgg=device.values["cgd"])))
         devices.append(reference.Device(f"{device.name}_load", device.group, None, (node, s), 1, 0.0,
-                                        {"conductance": 0.0, "capacitance": device.values["cgs"] + device.values["cgd"]}))
+                                        {"conductance": 0.0, "capacitance": device.values["cgg"]}))
     compensation = sizing.units["compensation"]
     gate = [element.nodes[1] for element in block.core_elements(sizing) if element.kind == "capacitor"]
     load = compensation.w * compensation.l * 1e-12 * GATE_CAPACITANCE * sizing.counts["compensation_devices"]

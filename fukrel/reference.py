@@ -79,11 +79,11 @@ def corner_by_name(name, path=LIMITS):
 class Tables:
     """Device tables of the unit devices, interpolated in the log of the current."""
 
-    FIELDS = ("vgs", "gm", "gmbs", "gds", "vdsat", "cgs", "cgd", "cdb", "thermal", "flicker_100", "flicker_1k",
+    FIELDS = ("vgs", "gm", "gmbs", "gds", "vdsat", "cgg", "cgs", "cgd", "cdb", "thermal", "flicker_100", "flicker_1k",
               "sigma_id")
 
     # voltages and capacitances are interpolated as they are, the rest in their log
-    LINEAR = ("vgs", "vdsat", "cgs", "cgd", "cdb")
+    LINEAR = ("vgs", "vdsat", "cgg", "cgs", "cgd", "cdb")
 
     def __init__(self, records):
         at = {name: index for index, name in enumerate(characterise.COLUMNS)}
@@ -503,7 +503,8 @@ def stamp(devices, frequency, supply="VDD"):
             add(s, node, -weight)
         add(d, s, -(v["gm"] + v["gmbs"] + v["gds"]))
         add(s, s, v["gm"] + v["gmbs"] + v["gds"])
-        for a, c, capacitance in ((g, s, v["cgs"]), (g, d, v["cgd"]), (d, b, v["cdb"])):
+        gate_body = max(v.get("cgg", 0.0) - v["cgs"] - v["cgd"], 0.0)
+        for a, c, capacitance in ((g, s, v["cgs"]), (g, d, v["cgd"]), (d, b, v["cdb"]), (g, b, gate_body)):
             admittance = omega * capacitance
             for x, y, sign in ((a, a, 1), (a, c, -1), (c, a, -1), (c, c, 1)):
                 add(x, y, sign * admittance)
@@ -597,7 +598,8 @@ def biased(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode="s
             continue
         device.current = currents[device.name]
         units[device.name] = tables.at(device.unit, corner.process, temp, device.current)
-        device.values = {name: device.count * units[device.name][name] for name in ("gm", "gmbs", "gds", "cgs", "cgd", "cdb")}
+        device.values = {name: device.count * units[device.name][name]
+                         for name in ("gm", "gmbs", "gds", "cgg", "cgs", "cgd", "cdb")}
     return Circuit(devices, unit_current, out_current, voltages, currents, resistance, mirror_resistance, units)
 
 

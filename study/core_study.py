@@ -10,12 +10,13 @@ import subprocess
 import sys
 import threading
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from fukrel import loopgain, oppoints
+from fukrel import FukrelError, block, geometry, loopgain, oppoints, spice
+from fukrel import kit as kit_module
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "study"
@@ -47,6 +48,16 @@ DIFFUSION_LENGTH = 0.29
 
 PMOS = "sky130_fd_pr__pfet_01v8_lvt"
 NMOS = "sky130_fd_pr__nfet_01v8_lvt"
+
+# Copy branch of every deck: PMOS unit and series unit on PG into an NMOS unit diode,
+# each as a model and the parameters of every finger
+COPY_UNITS = {"pmos": (PMOS, ["w=10 l=4 nf=1"]), "series": (PMOS, ["w=10 l=0.5 nf=1"]), "nmos": (NMOS, ["w=5 l=4 nf=1"])}
+
+# The DAC units of a block sizing load PG in the loop gain decks. Their series
+# devices end on one node held near the gate voltage of MNX.
+DAC_DRAIN = 0.55
+DAC_GROUPS = ("DAC", "DAC series")
+
 STATE_NODES = ("pg", "ng", "xd")
 DEVICE_PARAMETERS = ("id", "vgs", "vth", "vds", "vdsat")
 OFF_OVERDRIVE = -0.15
@@ -61,7 +72,7 @@ AC_START = 0.1
 AC_STOP = 1e9
 
 TOKEN = re.compile(r"""[^\s=]+=(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S+)|\S+""")
-GROUP = re.compile(r"^x(.+?)(?:_\d+|\[\d+\])?$", re.IGNORECASE)
+GROUP = re.compile(r"^x(.+?)(?:_\d+)*(?:\[\d+\])?$", re.IGNORECASE)
 UNRELIABLE = re.compile(r"^Error: \S+, \S+ out of range for \^|source stepping failed|Transient op started", re.MULTILINE)
 RESCUES = ("itl1=1000 itl2=2000", "noopiter gminsteps=1 itl2=2000")
 
@@ -141,6 +152,8 @@ class Variant:
     candidate: bool
     include: Path = None
     loop_include: Path = None
+    copy: dict = field(default_factory=lambda: dict(COPY_UNITS))
+    pg_load: list = field(default_factory=list)
 
 
 @dataclass
@@ -256,6 +269,107 @@ def write_wrapped(netlist, target):
     target.write_text("\n".join(text))
 
 
+# Core from a sizing
+
+
+def read_sizing(path):
+    try:
+        sizing = block.load(path)
+    except block.SizingError as error:
+        raise StudyError(str(error)) from None
+    if sizing.variant != block.VARIANT:
+        raise StudyError(f"{path}: the {sizing.variant} core has no start-up branch, so the study runs only a "
+                         f"{block.VARIANT} sizing")
+    return sizing
+
+
+def element_lines(element, kit):
+    """One instance a finger, or one segment, of a group that the chain netlist does not type out."""
+    unit = element.unit
+    stem = element.name.lower()
+    if element.kind == "resistor":
+        return [f"X{stem}_{index} {element.nodes[0]} {element.nodes[1]} VSS {block.PREFIX}{unit.device} l={unit.l:g}"
+                for index in range(element.count)]
+    fingers = geometry.instances(unit.candidate(), kit)
+    model = kit.device(unit.device).model
+    return [spice.instance(block.instance_name(element, number, finger), element.nodes, model, params)
+            for number in range(element.count) for finger, params in enumerate(fingers)]
+
+
+def core_lines(sizing, kit):
+    """The core's lines of the chain netlist, without the devices that copy PG."""
+    wanted = set()
+    for element in block.core_elements(sizing):
+        if element.kind == "resistor":
+            wanted |= {name for group, name, _, _ in block.segments(sizing) if group == element.group}
+            continue
+        fingers = len(geometry.instances(element.unit.candidate(), kit))
+        wanted |= {block.instance_name(element, number, finger)
+                   for number in range(element.count) for finger in range(fingers)}
+    found = [line for line in block.chain_devices(sizing, kit)
+             if not line.startswith("*") and line.split()[0][1:].lower() in wanted]
+    missing = sorted(wanted - {line.split()[0][1:].lower() for line in found})
+    if missing or len(found) != len(wanted):
+        raise StudyError(f"{sizing.source}: the chain netlist types {len(found)} of the core's {len(wanted)} "
+                         f"instances, missing {', '.join(missing[:4]) or 'none'}")
+    return found
+
+
+def dummy_elements(sizing):
+    """The dummies that the core schematic draws: PMOS and series units on VDD, NMOS units and segments on VSS."""
+    units, counts = sizing.units, sizing.counts
+    return [
+        block.Element("MDP", "dummy", "mos", units["pmos_unit"], ("VDD",) * 4, counts["pmos_dummies"]),
+        block.Element("MDS", "dummy", "series", units["series_unit"], ("VDD",) * 4, counts["series_dummies"]),
+        block.Element("MDN", "dummy", "mos", units["nmos_unit"], ("VSS",) * 4, counts["nmos_dummies"]),
+        block.Element("RD", "dummy", "resistor", units["resistor"], ("VSS", "VSS"), counts["dummies"]),
+    ]
+
+
+def write_sizing_core(sizing, kit, target):
+    lines = [f"* fukrel_core from {sizing.source}", ".subckt fukrel_core VDD VSS PG NG", *core_lines(sizing, kit)]
+    for element in dummy_elements(sizing):
+        lines += element_lines(element, kit)
+    target.write_text("\n".join([*lines, ".ends", ""]))
+
+
+def copy_units(sizing, kit):
+    """The copy branch drawn from the sizing's PMOS, series and NMOS units, with the geometry of the core's fingers."""
+    found = {}
+    for role, section in (("pmos", "pmos_unit"), ("series", "series_unit"), ("nmos", "nmos_unit")):
+        unit = sizing.units[section]
+        fingers = [" ".join(f"{key}={value:.6g}" for key, value in params.items())
+                   for params in geometry.instances(unit.candidate(), kit)]
+        found[role] = (kit.device(unit.device).model, fingers)
+    return found
+
+
+def dac_load_lines(sizing, kit):
+    """Every unit of the trim DAC on PG at the design code, with its series device.
+
+    A leg that the code turns off has its switch gate at VDD, so its units sit
+    in triode with their drains near VDD, as in the block.
+    """
+    code = sizing.counts["code"]
+    nodes = {"dx": "dac_drain", "ds": "dac_s"}
+    for bit in range(block.CODE_BITS):
+        nodes[f"sw{bit}"] = "VSS" if code >> bit & 1 else "VDD"
+        nodes[f"ds{bit}"] = f"dac_s{bit}"
+    elements = [element for element in block.output_elements(sizing, switched=True) if element.group in DAC_GROUPS]
+
+    # check that every unit is there once
+    expected = sizing.counts["base"] + 2 ** block.CODE_BITS - 1
+    for group in DAC_GROUPS:
+        count = sum(element.count for element in elements if element.group == group)
+        if count != expected:
+            raise StudyError(f"{sizing.source}: {count} units of group {group}, expected {expected}")
+
+    lines = [f"Vdac_drain dac_drain VSS {DAC_DRAIN:g}"]
+    for element in elements:
+        lines += element_lines(replace(element, nodes=tuple(nodes.get(node, node) for node in element.nodes)), kit)
+    return lines
+
+
 def junction_params(device):
     try:
         width = float(device.params["w"])
@@ -299,6 +413,7 @@ def write_loop_netlist(variant, target):
         text.append(device.line(nodes, extra))
     if moved != set(variant.loop_break):
         raise StudyError(f"{netlist.path}: no {sorted(set(variant.loop_break) - moved)} to open the loop at")
+    text += variant.pg_load
 
     # add wiring capacitance
     for net in netlist.nets:
@@ -328,17 +443,18 @@ def deck_header(title, corner, temperature, includes, options):
     return lines
 
 
-def core_copy(k, subckt, ports, supply):
+def core_copy(k, subckt, ports, supply, copy=COPY_UNITS):
     """Instance k of the core with its own supply and copy branch."""
     mapping = {"vdd": f"vdd{k}", "vss": "0", "pg": f"pg{k}", "ng": f"ng{k}", "xd": f"xd{k}", "xa": f"xa{k}"}
-    return [
-        f"V{k} vdd{k} 0 {supply}",
-        f"X{k} {' '.join(mapping[port.lower()] for port in ports)} {subckt}",
-        f"XCP{k} cs{k} pg{k} vdd{k} vdd{k} {PMOS} w=10 l=4 nf=1",
-        f"XCS{k} cm{k} 0 cs{k} vdd{k} {PMOS} w=10 l=0.5 nf=1",
-        f"VCI{k} cm{k} cd{k} 0",
-        f"XCN{k} cd{k} cd{k} 0 0 {NMOS} w=5 l=4 nf=1",
-    ]
+    lines = [f"V{k} vdd{k} 0 {supply}", f"X{k} {' '.join(mapping[port.lower()] for port in ports)} {subckt}"]
+    for stem, nodes, role in (("XCP", f"cs{k} pg{k} vdd{k} vdd{k}", "pmos"), ("XCS", f"cm{k} 0 cs{k} vdd{k}", "series"),
+                              ("XCN", f"cd{k} cd{k} 0 0", "nmos")):
+        model, fingers = copy[role]
+        for finger, params in enumerate(fingers):
+            name = f"{stem}{k}" if len(fingers) == 1 else f"{stem}{k}_{finger}"
+            lines.append(f"{name} {nodes} {model} {params}")
+    lines.append(f"VCI{k} cm{k} cd{k} 0")
+    return lines
 
 
 def state_vectors(k, xd_port=False):
@@ -401,7 +517,7 @@ def op_job(variant, corner, temperature, case, supply, guess):
     netlist = variant.netlist
     lines = deck_header(f"{variant.name} operating point from the {case} nodeset, {corner}, {temperature} C, {supply} V",
                         corner, temperature, [variant.include], "reltol=1e-5 abstol=1e-14 vntol=1e-9")
-    lines += core_copy(1, netlist.name, netlist.ports, supply)
+    lines += core_copy(1, netlist.name, netlist.ports, supply, variant.copy)
     lines.append(nodeset(case, 1, supply, netlist, guess))
     vectors = {**state_vectors(1), **{f"net_{net}": node_vector(1, net) for net in all_nets(netlist)}}
     control, names = print_lines("o1", vectors)
@@ -428,7 +544,7 @@ def sweep_job(variant, corner, temperature):
                         temperature, [variant.include], "itl1=500 itl2=500")
 
     # supply rises to the top and falls back as sw runs to twice the top
-    copy = core_copy(1, netlist.name, netlist.ports, 0)
+    copy = core_copy(1, netlist.name, netlist.ports, 0, variant.copy)
     copy[0] = f"Bsupply vdd1 0 V = {SWEEP_TOP} - abs(v(sw) - {SWEEP_TOP})"
     lines += ["Vsw sw 0 0", *copy]
     vectors = {"vdd": "v(vdd1)", **state_vectors(1)}
@@ -454,7 +570,7 @@ def ac_job(variant, corner, temperature, supply, guess):
     control = []
     names = []
     for k, (vac, iac) in ((1, (1, 0)), (2, (0, 1))):
-        lines += core_copy(k, f"{netlist.name}_loop", loop_ports(variant), supply)
+        lines += core_copy(k, f"{netlist.name}_loop", loop_ports(variant), supply, variant.copy)
         lines += [f"Vi{k} xa{k} {net}{k} dc 0 ac {vac}", f"Ii{k} 0 {net}{k} dc 0 ac {iac}"]
         vectors = state_vectors(k, xd_port=net == "xd")
         sets = {node_vector(k, node, ("pg", "ng", net)): value for node, value in guess.items() if node in nets}
@@ -506,7 +622,7 @@ def tran_job(variant, corner, temperature, supply, second_states):
     names = []
     cases = tran_cases(second_states)
     for k, (case, holds) in enumerate(cases, 1):
-        copy = core_copy(k, netlist.name, netlist.ports, supply)
+        copy = core_copy(k, netlist.name, netlist.ports, supply, variant.copy)
         copy[0] = f"V{k} vdd{k} 0 PWL(0 0 {RAMP:.3g} {supply})"
         lines += copy
         for node, target in holds:
@@ -825,9 +941,7 @@ def run_batch(variant, batch, workers):
 
 
 def study(variant, workers, corners, temperatures):
-    path = variant.netlist.path
-    shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-    say(f"[{variant.name}] netlist {shown}, " + ("full grid" if variant.candidate else "stops at its first failing point"))
+    say(f"[{variant.name}] netlist {shown(variant.netlist.path)}, " + ("full grid" if variant.candidate else "stops at its first failing point"))
     groups = [(corner, temperature) for corner in corners for temperature in temperatures]
     batches = [groups] if variant.candidate else [[group] for group in groups]
     points, states, devices = [], [], []
@@ -950,7 +1064,19 @@ def markdown(variant, points, tc):
     return "\n".join(lines) + "\n"
 
 
-def load_variants(names, core_netlist):
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def load_variants(names, core_netlist, sizing_path=None):
+    """Read the variants, the candidate from its netlist or written from a sizing file."""
+    sizing = kit = None
+    if sizing_path is not None:
+        sizing = read_sizing(sizing_path)
+        kit = kit_module.load()
+        core_netlist = BUILD / f"{Path(sizing_path).stem}_core.spice"
+        write_sizing_core(sizing, kit, core_netlist)
     candidate = read_netlist(core_netlist)
     replica = read_netlist(ROOT / "study" / "variants" / "replica.spice")
     amplifier = read_netlist(ROOT / "study" / "variants" / "amplifier.spice")
@@ -964,6 +1090,21 @@ def load_variants(names, core_netlist):
         "replica_degenerated_diode": Variant("replica_degenerated_diode", candidate, core, "xd", ("MA",), True),
         "ctat": Variant("ctat", ctat, core, "xd", ("MA",), False),
     }
+    if sizing is not None:
+        variant = variants["replica_degenerated_diode"]
+        variant.copy = copy_units(sizing, kit)
+        counts = {}
+        for device in candidate.devices:
+            counts[device.group] = counts.get(device.group, 0) + 1
+        say(f"[{variant.name}] {shown(core_netlist)} written from {shown(sizing_path)}: "
+            + ", ".join(f"{group} {count}" for group, count in counts.items()))
+        if sizing.full:
+            variant.pg_load = dac_load_lines(sizing, kit)
+            code = sizing.counts["code"]
+            say(f"[{variant.name}] loop gain with the DAC on PG: {sizing.counts['base']} base and "
+                f"{2 ** block.CODE_BITS - 1} leg units, code {code} ({code} leg units on, "
+                f"{2 ** block.CODE_BITS - 1 - code} off), drains held at {DAC_DRAIN:g} V")
+
     chosen = [variants[name] for name in names]
     for variant in chosen:
         netlist = variant.netlist
@@ -981,30 +1122,44 @@ def load_variants(names, core_netlist):
 def main():
     parser = argparse.ArgumentParser(description="Core topology study of fukrel_iref")
     parser.add_argument("--variant", action="append", choices=["replica", "amplifier", "replica_degenerated_diode", "ctat"],
-                        help="variant to study, repeatable (default all four)")
-    parser.add_argument("--netlist", type=Path, default=CORE_NETLIST, help="netlist of the candidate core")
+                        help="variant to study, repeatable (default all four, or the candidate alone with --sizing)")
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--netlist", type=Path, help=f"netlist of the candidate core (default {shown(CORE_NETLIST)})")
+    source.add_argument("--sizing", type=Path,
+                        help="sizing file of a replica_degenerated_diode core or block, written out as the candidate")
     parser.add_argument("--corner", action="append", choices=list(CORNERS),
                         help="restrict the grid to this corner, repeatable; results then go under build/study")
     parser.add_argument("--temperature", action="append", type=int, choices=TEMPERATURES,
                         help="restrict the grid to this temperature, repeatable")
     parser.add_argument("--workers", type=int, default=MAX_WORKERS, help=f"ngspice runs at once, at most {MAX_WORKERS}")
+    parser.add_argument("--results", type=Path,
+                        help="folder of the tables (default study/results for the whole grid of the netlist, "
+                             "else build/study/results)")
+    parser.add_argument("--work", type=Path, help="folder of the decks and logs (default build/study)")
     args = parser.parse_args()
     if not 1 <= args.workers <= MAX_WORKERS:
         parser.error(f"--workers must be 1 to {MAX_WORKERS}")
     if "PDK_ROOT" not in os.environ:
         parser.error("PDK_ROOT is not set")
     order = ["replica_degenerated_diode", "replica", "amplifier", "ctat"]
-    names = [name for name in order if not args.variant or name in args.variant]
+    chosen = args.variant or (["replica_degenerated_diode"] if args.sizing else order)
+    names = [name for name in order if name in chosen]
 
+    global BUILD
+    if args.work:
+        BUILD = args.work.resolve()
     corners = [corner for corner in CORNERS if not args.corner or corner in args.corner]
     temperatures = [t for t in TEMPERATURES if not args.temperature or t in args.temperature]
-    results = RESULTS if args.corner is None and args.temperature is None else BUILD / "results"
+
+    # A sizing run checks a sizing, so by default its tables stay out of the record in study/results.
+    whole = args.corner is None and args.temperature is None and args.sizing is None
+    results = args.results.resolve() if args.results else RESULTS if whole else BUILD / "results"
 
     BUILD.mkdir(parents=True, exist_ok=True)
     results.mkdir(parents=True, exist_ok=True)
     candidate_failures = 0
     try:
-        for variant in load_variants(names, args.netlist):
+        for variant in load_variants(names, args.netlist or CORE_NETLIST, args.sizing):
             points, states, devices = study(variant, args.workers, corners, temperatures)
             tc = box_tc(points)
 
@@ -1019,11 +1174,11 @@ def main():
             if variant.candidate:
                 candidate_failures = len(failing)
             say(f"[{variant.name}] {len(points)} points, {len(failing)} failing; results in "
-                f"{results.relative_to(ROOT)}/{variant.name}_*.csv")
-    except (StudyError, oppoints.OutputError, loopgain.LoopGainError) as error:
+                f"{shown(results)}/{variant.name}_*.csv")
+    except (StudyError, FukrelError, oppoints.OutputError, loopgain.LoopGainError) as error:
         say(f"study failed: {error}")
         return 1
-    say(f"tables in {results.relative_to(ROOT)}/*_table.md")
+    say(f"tables in {shown(results)}/*_table.md")
     if candidate_failures:
         say(f"the candidate breaks a rule at {candidate_failures} point(s)")
         return 2

@@ -61,6 +61,85 @@ def test_unreliable_solutions_are_recognised(line, unreliable):
     assert bool(core_study.UNRELIABLE.search(f"Note: before\n{line}\nNote: after\n")) is unreliable
 
 
+# counted by hand from sizing/trial_ratio.toml, one instance a finger and a segment
+TRIAL_RATIO_GROUPS = {
+    "MP1": 4, "MP2": 1, "MP3": 4, "MS1": 4, "MS2": 1, "MN1": 4, "MN2": 16, "MA": 4, "R": 2, "MC": 4,
+    "MSU": 1, "MPU1": 1, "MPU2": 1, "MNC": 4, "MDP": 6, "MDS": 2, "MDN": 6, "RD": 2,
+}
+
+
+def sizing_variant(path, folder, monkeypatch):
+    monkeypatch.setattr(core_study, "BUILD", folder)
+    (variant,) = core_study.load_variants(["replica_degenerated_diode"], None, path)
+    return variant
+
+
+def test_a_core_sizing_is_written_one_instance_a_finger(tmp_path, monkeypatch):
+    variant = sizing_variant(REPOSITORY / "sizing" / "trial_ratio.toml", tmp_path, monkeypatch)
+    netlist = variant.netlist
+
+    # count the instances of every group
+    counts = {}
+    for device in netlist.devices:
+        counts[device.group] = counts.get(device.group, 0) + 1
+    print(f"groups: {counts}")
+    assert counts == TRIAL_RATIO_GROUPS
+
+    # check the ports, nets and a few connections
+    assert netlist.ports == ["VDD", "VSS", "PG", "NG"]
+    assert sorted(netlist.nets) == sorted(["vdd", "vss", "pg", "ng", "ps1", "ps2", "xd", "ns", "r_1", "su", "pu"])
+    nodes = {device.group: device.nodes for device in netlist.devices}
+    assert nodes["MN2"] == ["ng", "ng", "ns", "vss"]
+    assert nodes["MA"] == ["pg", "xd", "vss", "vss"]
+    assert nodes["MS1"] == ["xd", "vss", "ps1", "vdd"]
+    assert nodes["MSU"] == ["vdd", "su", "xd", "vss"]
+    assert all(device.dummy for device in netlist.devices if device.group in ("MDP", "MDS", "MDN", "RD"))
+    assert all("ad" in device.params and "sa" in device.params for device in netlist.devices if device.mos)
+
+    # a core sizing has no DAC, and its copy branch takes the sizing's units
+    assert variant.pg_load == []
+    (pmos,) = variant.copy["pmos"][1]
+    assert pmos.startswith("l=4 w=10 nf=1 ad=") and " sa=" in pmos
+    assert "dac_drain" not in variant.loop_include.read_text()
+
+
+@pytest.mark.parametrize("code, on", [(32, 119 + 32), (31, 119 + 31)])
+def test_a_block_sizing_loads_pg_with_every_dac_unit(tmp_path, monkeypatch, code, on):
+    text = (REPOSITORY / "tests" / "cases" / "optimise" / "noise_capped.toml").read_text()
+    assert "base = 119\ncode = 32\n" in text
+    sizing = tmp_path / f"block_code{code}.toml"
+    sizing.write_text(text.replace("code = 32", f"code = {code}"))
+    variant = sizing_variant(sizing, tmp_path, monkeypatch)
+
+    # every unit on PG, every series device into the held drain, switched by the code
+    units = [line.split() for line in variant.pg_load if line.lower().startswith("xmd")]
+    series = [line.split() for line in variant.pg_load if line.lower().startswith("xmsd")]
+    print(f"code {code}: {len(units)} units, {len(series)} series devices, "
+          f"{sum(fields[2] == 'VSS' for fields in series)} switched on")
+    assert len(units) == len(series) == 119 + 63
+    assert all(fields[2] == "PG" and fields[3] == "VDD" for fields in units)
+    assert all(fields[1] == "dac_drain" for fields in series)
+    assert sum(fields[2] == "VSS" for fields in series) == on
+    assert sum(fields[2] == "VDD" for fields in series) == 119 + 63 - on
+    assert "Vdac_drain dac_drain VSS 0.55" in variant.pg_load
+
+    # the load is in the loop gain netlist only
+    assert set(variant.pg_load) <= set(variant.loop_include.read_text().splitlines())
+    assert "dac_drain" not in variant.netlist.path.read_text()
+
+
+@pytest.mark.parametrize("name, message", [
+    ("sizing/trial_pmos_pair.toml", "the pmos_pair core has no start-up branch"),
+    ("sizing/trial_amplifier.toml", "the amplifier core has no start-up branch"),
+    ("tests/cases/study/sizing_absent.toml", "sizing file missing"),
+    ("tests/cases/study/sizing_garbled.toml", "not a TOML file"),
+])
+def test_a_sizing_the_study_cannot_run_fails(tmp_path, monkeypatch, name, message):
+    monkeypatch.setattr(core_study, "BUILD", tmp_path)
+    with pytest.raises(core_study.StudyError, match=message):
+        core_study.load_variants(["replica_degenerated_diode"], None, REPOSITORY / name)
+
+
 def run(job):
     core_study.run_jobs([job], 1)
     return job

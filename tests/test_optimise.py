@@ -218,11 +218,14 @@ def test_a_written_sizing_reads_back(tmp_path):
     assert sizing.units == direct.units
 
 
-def test_the_phase_margin_against_the_core_study():
-    # the core study gives 71.3 degrees at tt, -40 C, 1.2 V for fukrel_core (study/results)
+@pytest.mark.parametrize("path, study", [(CORE, 71.4), (ROOT / "tests" / "cases" / "optimise" / "noise_capped.toml", -34.9)])
+def test_the_phase_margin_against_the_core_study(path, study):
+    # the core study's double injection at tt, 27 C, 1.2 V: study/results for fukrel_core, and a run of
+    # study/core_study.py --sizing on the noise-capped sizing
     corner = reference.corner_by_name("tt")
-    sizing, kit, tables, values, card = reference.context(CORE, [corner], say=lambda line: None)
-    circuit = reference.biased(sizing, tables, values, card, corner, -40.0, 1.2)
+    sizing, kit, tables, values, card = reference.context(path, [corner], say=lambda line: None)
+    circuit = reference.biased(sizing, tables, values, card, corner, 27.0, 1.2)
     found = optimise.phase_margin(sizing, circuit)
-    print(f"check phase margin of fukrel_core at tt, -40 C: model {found:.1f} degrees, core study 71.3")
-    assert abs(found - 71.3) < 5.0
+    print(f"check phase margin of {path.name} at tt, 27 C: model {found + optimise.PHASE_MARGIN_MODEL_ERROR:.1f} "
+          f"degrees less {optimise.PHASE_MARGIN_MODEL_ERROR:g}, core study {study}")
+    assert found <= study <= found + optimise.PHASE_MARGIN_MODEL_ERROR

@@ -1,8 +1,9 @@
-# Noise bound sizing
-# Made by `fukrel noisebound --objective area --iterations 200 --population 15` at commit 90df6386e2c5. It meets every constraint of the search. Do not edit by hand.
+# Noise-capped sizing of the earlier search
+# It is kept as a test input: the core study reads -34.9 degrees of phase margin on it at tt, 27 C, 1.2 V.
+# Made by `fukrel noisebound --objective noise --area-cap 10000 --iterations 200 --population 15` at commit 90df6386e2c5. It meets every constraint of the search. Do not edit by hand.
 
 [tool]
-made_by = "fukrel noisebound --objective area --iterations 200 --population 15"
+made_by = "fukrel noisebound --objective noise --area-cap 10000 --iterations 200 --population 15"
 
 [core]
 variant = "replica_degenerated_diode"
@@ -11,12 +12,12 @@ k = 14
 [nmos_unit]
 model = "sky130_fd_pr__nfet_01v8_lvt"
 w = 10
-l = 8
+l = 4
 
 [pmos_unit]
 model = "sky130_fd_pr__pfet_01v8_lvt"
 w = 10
-l = 16
+l = 8
 
 [series_unit]
 model = "sky130_fd_pr__pfet_01v8_lvt"
@@ -24,12 +25,12 @@ w = 10
 l = 0.5
 
 [units]
-mn1 = 4
-mn2 = 224
-ma = 7
+mn1 = 2
+mn2 = 84
+ma = 8
 mp1 = 1
-mp2 = 4
-mp3 = 1
+mp2 = 3
+mp3 = 4
 nmos_dummies = 6
 pmos_dummies = 6
 series_dummies = 2
@@ -38,7 +39,7 @@ series_dummies = 2
 model = "sky130_fd_pr__res_xhigh_po_1p41"
 w = 1.41
 l = 2.1
-segments = 4
+segments = 3
 dummies = 2
 
 [compensation]
@@ -65,7 +66,7 @@ l = 1
 nf = 4
 
 [dac]
-base = 116
+base = 119
 code = 32
 
 [dac_unit]
@@ -76,11 +77,11 @@ l = 16
 [mirror_unit]
 model = "sky130_fd_pr__nfet_01v8_lvt"
 w = 10
-l = 4
+l = 1
 
 [mirror]
-mnx = 16
-mno = 5
+mnx = 11
+mno = 4
 mnx_segments = 2
 mno_segments = 6
 
