@@ -124,7 +124,7 @@ def line(circuit):
 def output_at(sizing, tables, values, card, corner, temp, vdd, mode, code):
     key = ("output", corner.name, float(temp), float(vdd), mode, code)
     if key not in sizing.cache:
-        sizing.cache[key] = reference.biased(sizing, tables, values, card, corner, temp, vdd, mode, code).out_current
+        sizing.cache[key] = reference.output_current(sizing, tables, values, card, corner, temp, vdd, mode, code)
     return sizing.cache[key]
 
 

@@ -36,13 +36,14 @@ OUTPUT_LEGS = 4
 MNO_MAX = 64
 SEED = 7
 
-# Unit geometries the search may pick, W and L in um
-NMOS_UNITS = [(w, l) for w in (1.0, 2.0, 5.0, 10.0, 20.0) for l in (1.0, 2.0, 4.0, 8.0, 16.0)]
-PMOS_UNITS = [(w, l) for w in (2.0, 5.0, 10.0, 20.0) for l in (1.0, 2.0, 4.0, 8.0, 16.0, 20.0)]
-DAC_UNITS = [(w, l) for w in (1.0, 2.0, 5.0) for l in (2.0, 4.0, 8.0, 16.0)]
+# Unit geometries the search may pick, W and L in um, in order of gate area so that neighbouring choices are alike
+by_area = lambda units: sorted(units, key=lambda unit: (unit[0] * unit[1], unit[1]))
+NMOS_UNITS = by_area([(w, l) for w in (1.0, 2.0, 5.0, 10.0, 20.0) for l in (1.0, 2.0, 4.0, 8.0, 16.0)])
+PMOS_UNITS = by_area([(w, l) for w in (2.0, 5.0, 10.0, 20.0) for l in (1.0, 2.0, 4.0, 8.0, 16.0, 20.0)])
+DAC_UNITS = by_area([(w, l) for w in (1.0, 2.0, 5.0) for l in (2.0, 4.0, 8.0, 16.0)])
 SERIES_UNITS = [(2.0, 0.5), (5.0, 0.5), (10.0, 0.5)]
-INPUT_UNITS = [(5.0, 4.0), (10.0, 2.0), (10.0, 1.0), (20.0, 1.0)]
-TAIL_UNITS = [(1.0, 20.0), (1.0, 10.0), (1.0, 5.0), (2.0, 4.0), (5.0, 4.0)]
+INPUT_UNITS = by_area([(5.0, 4.0), (10.0, 2.0), (10.0, 1.0), (20.0, 1.0)])
+TAIL_UNITS = by_area([(1.0, 20.0), (1.0, 10.0), (1.0, 5.0), (2.0, 4.0), (5.0, 4.0)])
 
 # Resistor segments are simulated at these lengths and interpolated between them
 RESISTOR_LENGTHS = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0)
@@ -91,7 +92,7 @@ def choice(name):
 BLOCK_VARIABLES = (
     choice("dac_unit"), choice("series_unit"), choice("mirror_unit"),
     Variable("base", 100, 160), Variable("code", 16, 40), Variable("mnx", 1, 16), Variable("mnx_segments", 1, 16),
-    Variable("mirror_length", 1.0, 16.0, False), Variable("compensation", 0, 8),
+    Variable("mirror_length", 1.0, 16.0, False), Variable("compensation", 0, 32),
     Variable("segments", 1, 16), Variable("segment_length", 1.0, 32.0, False),
 )
 CORE_VARIABLES = {
@@ -278,15 +279,18 @@ def loop_gain(sizing, circuit, frequencies=LOOP_FREQUENCIES):
         devices.append(reference.Device(f"wire_{net}", "wire", None, (net, "VSS"), 1, 0.0,
                                         {"conductance": 0.0, "capacitance": WIRE_CAPACITANCE}))
 
-    found = []
-    for frequency in frequencies:
-        matrix, index, _, drive, _ = reference.stamp(devices, frequency, supply="test")
-        try:
-            voltages = np.linalg.solve(matrix, drive)
-        except np.linalg.LinAlgError:
-            raise reference.ModelError("the loop of the core is singular") from None
-        found.append(-voltages[index[node]])
-    return np.asarray(found)
+    # stamp once at DC and once at 1 rad/s, since every term is a conductance or a capacitance
+    conductance, index, _, drive, _ = reference.stamp(devices, 0.0, supply="test")
+    unit, _, _, unit_drive, _ = reference.stamp(devices, 1 / (2 * math.pi), supply="test")
+    capacitance, drive_capacitance = (unit - conductance).imag, (unit_drive - drive).imag
+    omega = 2 * math.pi * np.asarray(frequencies, dtype=float)
+    matrices = conductance.real[None, :, :] + 1j * omega[:, None, None] * capacitance[None, :, :]
+    drives = drive.real[None, :] + 1j * omega[:, None] * drive_capacitance[None, :]
+    try:
+        voltages = np.linalg.solve(matrices, drives[:, :, None])[:, :, 0]
+    except np.linalg.LinAlgError:
+        raise reference.ModelError("the loop of the core is singular") from None
+    return -voltages[:, index[node]]
 
 
 def phase_margin(sizing, circuit):
@@ -475,6 +479,7 @@ def assess(sizing, context, objective="area", area_cap=None, early=True):
 
 
 INFEASIBLE = 1e9
+LOCAL_ROUNDS = 100
 LAST_STAGE = 4
 STAGE_WEIGHT = 10.0
 UNEVALUATED = 1 + STAGE_WEIGHT * (LAST_STAGE + 1)
@@ -578,11 +583,12 @@ class Outcome:
 
 
 class Search:
-    """Differential evolution from a fixed seed, then a local search over the integer variables."""
+    """Differential evolution from a fixed seed, then a local search around the best point."""
 
-    def __init__(self, problem, generations, population, seed=SEED, workers=1, local_rounds=10, say=None):
+    def __init__(self, problem, generations, population, seed=SEED, workers=1, local_rounds=LOCAL_ROUNDS, say=None,
+                 strategy="best1bin"):
         self.problem, self.generations, self.population = problem, generations, population
-        self.seed, self.workers, self.local_rounds = seed, workers, local_rounds
+        self.seed, self.workers, self.local_rounds, self.strategy = seed, workers, local_rounds, strategy
         self.say = say or (lambda line: print(line, flush=True))
         self.seen = {}
         self.dropped = {cause: 0 for cause in CAUSES}
@@ -617,7 +623,7 @@ class Search:
                 self.report(f"generation {generation[0]}", best, start)
 
             found = optimize.differential_evolution(
-                function, bounds, integrality=integrality, seed=self.seed, maxiter=self.generations,
+                function, bounds, integrality=integrality, seed=self.seed, maxiter=self.generations, strategy=self.strategy,
                 popsize=self.population, polish=False, tol=0, atol=0, init="latinhypercube", callback=progress,
                 vectorized=True, updating="deferred")
             x, steps = self.local(self.leader(found.x), mapper, start)
@@ -644,18 +650,22 @@ class Search:
                  f"{self.evaluations} evaluations, {time.monotonic() - start:.0f} s")
 
     def local(self, x, mapper, start):
-        """Step each integer variable by one either way from the best point while that lowers the objective."""
+        """Step each variable either way from the best point while that lowers the objective.
+
+        An integer moves by one or two, a length by one or four of its grid steps. Infeasible points are
+        compared by their penalty, so the steps also walk towards the limits.
+        """
         variables = self.problem.variables
         current = self.evaluate([x], mapper)[0]
         steps = 0
         for round_number in range(self.local_rounds):
             trials = []
             for index, variable in enumerate(variables):
-                if not variable.integer:
-                    continue
-                for delta in (-1, 1):
+                moves = (-2, -1, 1, 2) if variable.integer else (-4 * LENGTH_STEP, -LENGTH_STEP, LENGTH_STEP,
+                                                                  4 * LENGTH_STEP)
+                for delta in moves:
                     trial = x.copy()
-                    trial[index] = round(trial[index]) + delta
+                    trial[index] = (round(trial[index]) if variable.integer else trial[index]) + delta
                     if variable.low <= trial[index] <= variable.high:
                         trials.append(trial)
             found = self.evaluate(trials, mapper)
@@ -721,6 +731,8 @@ def add_arguments(parser):
     parser.add_argument("--generations", type=int, default=40, help="generations of differential evolution")
     parser.add_argument("--population", type=int, default=6, help="population per variable")
     parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--strategy", default="best1bin", choices=("best1bin", "rand1bin", "currenttobest1bin"),
+                        help="differential evolution strategy")
     parser.add_argument("--bound", action="append", default=[], metavar="NAME=LOW:HIGH",
                         help="narrow one variable's range")
     parser.add_argument("--jobs", type=int, default=1, help="processes that assess search points")
@@ -755,7 +767,8 @@ def made_by(args):
     text = f"fukrel size --base {args.base} --objective {args.objective}"
     if args.area_cap:
         text += f" --area-cap {args.area_cap:g}"
-    text += f" --generations {args.generations} --population {args.population} --seed {args.seed}"
+    text += (f" --generations {args.generations} --population {args.population} --seed {args.seed}"
+             f" --strategy {args.strategy}")
     return text + "".join(f" --bound {bound}" for bound in args.bound) + f" --out {args.out}"
 
 
@@ -768,7 +781,7 @@ def command(args):
     problem = Problem(base, context, variables, args.objective, args.area_cap)
     print(f"size: {base.variant} core, {len(variables)} variables, objective {args.objective}, seed {args.seed}, "
           f"{args.generations} generations of {args.population} per variable, {args.jobs} processes")
-    outcome = Search(problem, args.generations, args.population, args.seed, args.jobs).run()
+    outcome = Search(problem, args.generations, args.population, args.seed, args.jobs, strategy=args.strategy).run()
 
     # full figures of the best point, or as far as they go
     try:

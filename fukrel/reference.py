@@ -121,12 +121,20 @@ class Tables:
         if not np.isfinite(current) or current <= 0 or not logs[0] <= math.log(current) <= logs[-1]:
             raise ModelError(f"{candidate.name} at {corner}, {temp:g} C: {current:.3g} A per unit is outside "
                              f"the table, {math.exp(logs[0]):.3g} A to {math.exp(logs[-1]):.3g} A")
-        point = math.log(current)
-        result = {}
-        for name, column in interpolated.items():
-            value = float(np.interp(point, logs, column))
-            result[name] = value if name in self.LINEAR else math.exp(value)
-        return result
+        return TablePoint(logs, interpolated, math.log(current), self.LINEAR)
+
+
+class TablePoint(dict):
+    """One unit's table read at one current, each field interpolated when it is first asked for."""
+
+    def __init__(self, logs, interpolated, point, linear):
+        super().__init__()
+        self.logs, self.interpolated, self.point, self.linear = logs, interpolated, point, linear
+
+    def __missing__(self, name):
+        value = float(np.interp(self.point, self.logs, self.interpolated[name]))
+        self[name] = value if name in self.linear else math.exp(value)
+        return self[name]
 
 
 def mos_units(sizing):
@@ -576,6 +584,16 @@ class Circuit:
     resistance: float
     mirror_resistance: float
     units: dict
+
+
+def output_current(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode="simulated", code=None):
+    """The current of OUT0 alone, without the small-signal circuit."""
+    if mode not in MODES:
+        raise ModelError(f"resistor mode '{mode}' is not one of {', '.join(MODES)}")
+    resistance = segment_resistance(resistor_values, card, sizing.units["resistor"], corner, temp, mode)
+    mirror_resistance = (segment_resistance(resistor_values, card, sizing.units["mirror_resistor"], corner, temp, mode)
+                         if sizing.full else None)
+    return solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance, code)[1]
 
 
 def biased(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode="simulated", code=None):

@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+# Optimiser record of fukrel_iref
+
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+from fukrel import block, optimise, provenance, reference
+
+ROOT = Path(__file__).resolve().parent.parent
+ATTEMPTS = (("replica", "sizing/fukrel_core.toml", "the replica core with every freedom of the block model"),
+            ("pmos_pair", "sizing/trial_pmos_pair.toml", "the PMOS pair with its NMOS mirror"),
+            ("amplifier", "sizing/trial_amplifier.toml", "the amplifier core"))
+OBJECTIVES = ("area", "noise")
+BINDING = 0.1
+ROWS = {"noise_100hz": "noise of OUT0 at 100 Hz (/Hz)", "leg_ratio_sigma_pct": "leg ratio sigma (%)",
+        "trim_room": "codes left at the nearer end of the trim", "carry_step_pct": "worst step with 3 sigma (%)",
+        "line_pct_per_v": "line sensitivity (%/V)", "headroom_mv": "least VDS - VDSAT at 1.1 V (mV)",
+        "startup_share": "start-up current over the core current", "phase_margin_deg": "phase margin less the model's error (degrees)",
+        "area_um2": "area of the geometry model (um2)", "instances": "extracted instances",
+        "tc_ppm_per_c": "TC, stretch row (ppm/C)", "quiescent_ua": "quiescent current, stretch row (uA)"}
+
+
+def record(sizing):
+    return sizing.data.get("tool", {})
+
+
+def figures(sizing, context, objective):
+    """Every check of a sizing in the model, and the shares of the noise at its worst point."""
+    problem = optimise.Problem(sizing, context, (), "noise" if objective == "noise" else "area",
+                               optimise.AREA_LIMIT if objective == "noise" else None)
+    for section in ("resistor", "mirror_resistor"):
+        optimise.add_length(context.values, sizing.units[section].device, sizing.units[section].l)
+    checks = optimise.assess(sizing, context, problem.objective, problem.area_cap, early=False)
+    noise = {check.name: check for check in checks}["noise_100hz"]
+    corner_name, temp, mode = [part.strip() for part in noise.where.split(",")]
+    corner, mode = reference.corner_by_name(corner_name), mode.split()[0]
+    code = optimise.held_codes(sizing, context, 0.0)[0][corner_name, mode]
+    result = reference.evaluate(sizing, context.tables, context.values, context.card, corner, float(temp.split()[0]),
+                                1.2, mode, code)
+    shares = {group: (parts["flicker"][0] + parts["thermal"][0]) / result.rel_noise[0]
+              for group, parts in result.shares.items()}
+    return checks, shares, noise.where
+
+
+def value_text(check):
+    if check.name in ("noise_100hz", "startup_share"):
+        return f"{check.value:.3g}"
+    if check.name in ("trim_room", "instances"):
+        return f"{check.value:.0f}"
+    return f"{check.value:.4g}"
+
+
+def margin_text(check):
+    if check.name == "noise_100hz":
+        return f"{check.margin:+.2f} dB"
+    if check.name == "startup_share":
+        return f"{check.margin:+.2f} decades"
+    scale = {"headroom_mv": "mV", "trim_room": "codes", "phase_margin_deg": "degrees", "area_um2": "um2",
+             "instances": "", "line_pct_per_v": "%/V", "carry_step_pct": "%", "leg_ratio_sigma_pct": "%",
+             "tc_ppm_per_c": "ppm/C", "quiescent_ua": "uA"}[check.name]
+    absolute = check.limit - check.value if check.sense == "max" else check.value - check.limit
+    return f"{absolute:+.4g} {scale}".strip()
+
+
+def attempt_lines(name, text, results):
+    lines = ["", f"### {text[0].upper()}{text[1:]}", ""]
+    for objective in OBJECTIVES:
+        sizing, checks, shares, where = results[objective]
+        tool = record(sizing)
+        feasible = all(check.meets for check in checks if check.bound)
+        noise = {check.name: check for check in checks}["noise_100hz"]
+        area = {check.name: check for check in checks}["area_um2"]
+        if objective == "area":
+            head = (f"The least area found that meets the noise with its margin is {area.value:.0f} um2, with "
+                    f"{noise.value:.3g} /Hz at {noise.where}." if feasible else
+                    f"No point found meets every constraint with the noise at its margin. The point of least penalty "
+                    f"has {area.value:.0f} um2 and {noise.value:.3g} /Hz at {noise.where}.")
+        else:
+            head = (f"The least noise found inside {optimise.AREA_LIMIT:g} um2 is {noise.value:.3g} /Hz at "
+                    f"{noise.where} ({10 * math.log10(noise.value / reference.NOISE_LIMIT):+.1f} dB from the limit), "
+                    f"with {area.value:.0f} um2." if feasible else
+                    f"No point found inside {optimise.AREA_LIMIT:g} um2 meets every other constraint. The point of "
+                    f"least penalty has {area.value:.0f} um2 and {noise.value:.3g} /Hz at {noise.where}.")
+        binding = [check for check in checks if check.bound and check.margin < BINDING]
+        lines += [f"**{'Least area' if objective == 'area' else 'Least noise inside the area'}.** {head} "
+                  f"It is in `{sizing.source}`, written by `{tool.get('made_by', 'unknown')}` at commit "
+                  f"{tool.get('commit', 'unknown')}, seed {tool.get('seed', '?')}, {tool.get('generations', '?')} "
+                  f"generations and {tool.get('evaluations', '?')} evaluations in {tool.get('seconds', '?')} s on this "
+                  f"machine. Points dropped: {tool.get('dropped_no_state', '?')} with no intended state, "
+                  f"{tool.get('dropped_missing_table', '?')} for a missing table and "
+                  f"{tool.get('dropped_failed_solve', '?')} for a failed solve. Binding (margin under {BINDING:g} of "
+                  f"the row's own scale): {', '.join(check.name for check in binding) or 'none'}.", "",
+                  "| Figure | Value | Limit | Margin | Where |", "|---|---|---|---|---|"]
+        for check in sorted(checks, key=lambda item: (not item.bound, item.margin)):
+            limit = f"{check.limit:.3g}" if check.bound else f"{check.limit:.3g} (reported only)"
+            lines.append(f"| {ROWS[check.name]} | {value_text(check)} | {limit} | {margin_text(check)} | {check.where} |")
+        lines += ["", f"Shares of the noise at {where}:", "", "| Group | Share |", "|---|---|"]
+        for group, share in sorted(shares.items(), key=lambda item: -item[1]):
+            if share >= 0.005:
+                lines.append(f"| {group} | {share:.3f} |")
+        lines.append("")
+    return lines
+
+
+def study_lines(path):
+    """Summary of the core study's points on the chosen core."""
+    path = Path(path)
+    if not path.is_file():
+        return ["", f"The core study's table `{path}` is missing, so its result is not given here."]
+    rows = list(csv.DictReader(path.open()))
+    if not rows:
+        return ["", f"The core study's table `{path}` holds no point."]
+    failed = [row for row in rows if row["verdict"] != "pass"]
+    states = sorted({row["states"] for row in rows})
+    least = min(rows, key=lambda row: float(row["phase_margin_deg"] or "nan"))
+    lines = ["", f"The core study ran {len(rows)} points (corner, temperature and supply). Non-zero states found per "
+             f"point: {', '.join(states)}. Transients that reach the intended state: "
+             f"{sum(int(row['transients_reached']) for row in rows)} of {sum(int(row['transients']) for row in rows)}. "
+             f"The least phase margin is {float(least['phase_margin_deg']):.1f} degrees at {least['corner']}, "
+             f"{least['temperature']} C, {least['supply']} V. {len(failed)} point(s) break a rule of the study.", "",
+             "| Corner | Temperature (C) | Supply (V) | States | Transients reached | Phase margin (degrees) | Verdict |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['corner']} | {row['temperature']} | {row['supply']} | {row['states']} | "
+                     f"{row['transients_reached']} of {row['transients']} | {row['phase_margin_deg']} | {row['verdict']} |")
+    return lines
+
+
+def intro():
+    return [
+        "`fukrel size` looks for the least area of fukrel_iref that meets every limit of the specification with the "
+        "margins below, or, with `--objective noise --area-cap A`, for the least noise of OUT0 inside an area. It runs "
+        "SciPy's differential evolution from a fixed seed for a fixed number of generations over rounded integer "
+        "variables (unit choices and counts) and continuous ones (the resistor segment lengths, on a 0.05 um grid), "
+        "then steps each integer variable by one around the best point while that helps. The result is the best point "
+        "that the search found, not a proven optimum. Each generation prints its best area, its noise and its worst "
+        "constraint with the margin.", "",
+        "## Variables", "",
+        "| Group | Variables |", "|---|---|",
+        "| Core | unit W and L of the pair, MA's own unit, the PMOS unit (L at least 0.35 um), the counts of every core "
+        "group, so MP1 to MP2 in either ratio, R's segments and segment length, the compensation devices |",
+        "| Amplifier core | its input, tail and load units and counts in place of MA and MP3 |",
+        "| PMOS pair | MA's PMOS unit, and MN1 to MN3 of the NMOS mirror |",
+        "| Trim DAC | DAC unit, series unit, base B and the design code |",
+        "| Output mirror | mirror unit, MNX count and degeneration segments and length; MNO0 is sized for 10 uA at tt, "
+        "27 C at the design code, with the same drop on its resistor |", "",
+        "## Constraints", "",
+        "Every constraint is taken at every corner of the specification, at -40, 27 and 85 C, with the resistance "
+        "that ngspice simulates and with the card's temperature coefficients. Each corner's trim code is found at "
+        "27 C and 1.2 V and held at every other temperature and supply.", "",
+        "| Constraint | Limit in the search |", "|---|---|",
+        f"| noise of OUT0 at 100 Hz, with the thermal noise of every resistor | {optimise.NOISE_TARGET:.3g} /Hz, "
+        f"{optimise.MARGIN_DB:g} dB under the limit |",
+        f"| leg ratio sigma | {optimise.LEG_SIGMA_MAX:g} % |",
+        f"| trim codes left at each end, nominal and at 3 sigma of OUT0 | at least {optimise.TRIM_ROOM} |",
+        f"| worst step between neighbouring codes with 3 sigma of the switched units | {optimise.CARRY_MAX:g} % |",
+        f"| line sensitivity | {optimise.LINE_MAX:g} %/V |",
+        f"| VDS - VDSAT of every group at 1.1 V, MNO0 with its output at 0.4 V | {optimise.HEADROOM * 1e3:g} mV |",
+        f"| start-up device's leakage over the core branch at 85 C, 1.3 V | {optimise.STARTUP_SHARE_MAX:g} |",
+        f"| phase margin of the core loop with the DAC on PG, less {optimise.PHASE_MARGIN_MODEL_ERROR:g} degrees "
+        f"| {optimise.PHASE_MARGIN_MIN:g} degrees |",
+        f"| extracted instances | {optimise.INSTANCE_MAX} |",
+        f"| area of the geometry model (noise objective only) | the cap |", "",
+        "The TC and the quiescent current are stretch rows and are reported, not constrained.", "",
+        "The area is the geometry model's footprint of every device with its dummies, every resistor segment and "
+        "dummy, and a ring round each block. It is within 2 % of both laid-out cells, fukrel_core and "
+        "fukrel_geometry (`tests/test_area.py`). The instance count takes every finger, dummy and resistor segment, "
+        f"the inverters of the trim, and the DAC base drawn as devices of up to {optimise.BASE_FINGER:g} um of "
+        "width.", "",
+        "The phase margin is the model's loop gain broken at the gates of PG (of NG in the PMOS pair), with the gate "
+        "capacitance of every broken device kept as a load, the DAC's gates on PG, the compensation devices as "
+        f"{optimise.GATE_CAPACITANCE * 1e3:g} fF/um2 and {optimise.WIRE_CAPACITANCE * 1e15:g} fF of wiring a net. "
+        "Against the core study's double injection it read 2.5 degrees high on fukrel_core and 13.3 degrees high on "
+        f"the earlier noise-capped sizing, so the search takes it {optimise.PHASE_MARGIN_MODEL_ERROR:g} degrees lower "
+        "(`tests/test_optimise.py`).", "",
+        "The start-up device's leakage is simulated once per process at 85 C and 1.3 V against its source voltage, "
+        "and read at the model's voltage of xd.", "",
+        "A point is scored in stages (area and instances, trim and carry, the noise at sf, -40 C with the card's "
+        "resistance, then every corner, then headroom and start-up), and stops at the first stage that it misses. A "
+        "point that passes more stages ranks ahead. A point that the model cannot evaluate (no intended state, a "
+        "missing table, a failed solve or a loop with positive feedback at DC) ranks behind every other and is counted "
+        "by cause.",
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write doc/optimiser.md")
+    parser.add_argument("--attempts", default="sizing/attempts")
+    parser.add_argument("--chosen", default="sizing/fukrel_iref.toml")
+    parser.add_argument("--checks", default="build/optimiser_checks.md", help="section written by optimiser_checks.py")
+    parser.add_argument("--study", default="study/results/fukrel_iref_points.csv")
+    parser.add_argument("--out", default="doc/optimiser.md")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+
+    sections = {}
+    for name, base_path, text in ATTEMPTS:
+        base = block.load(base_path)
+        print(f"optimiser_report: {name}")
+        context = optimise.build_context(base, args.jobs, say=lambda line: None)
+        results = {}
+        for objective in OBJECTIVES:
+            sizing = block.load(Path(args.attempts) / f"{name}_{objective}.toml")
+            checks, shares, where = figures(sizing, context, objective)
+            results[objective] = (sizing, checks, shares, where)
+        sections[name] = (text, results)
+
+    chosen = block.load(args.chosen)
+    context = optimise.build_context(chosen, args.jobs, say=lambda line: None)
+    chosen_checks, chosen_shares, chosen_where = figures(chosen, context, "noise")
+
+    lines = ["# Optimiser", "", provenance.stamp("python scripts/optimiser_report.py"), ""]
+    lines += intro()
+    lines += ["", "## Three attempts"]
+    for name, (text, results) in sections.items():
+        lines += attempt_lines(name, text, results)
+
+    lines += ["", "## The chosen sizing", ""]
+    met = [check for check in chosen_checks if check.bound and check.meets]
+    missed = [check for check in chosen_checks if check.bound and not check.meets]
+    lines += [f"`{args.chosen}` is written by `{record(chosen).get('made_by')}` at commit "
+              f"{record(chosen).get('commit')}. In the model it meets {', '.join(ROWS[c.name] for c in met) or 'no row'}"
+              f" and misses {', '.join(ROWS[c.name] for c in missed) or 'no row'}.", "",
+              "| Figure | Value | Limit | Margin | Where |", "|---|---|---|---|---|"]
+    for check in sorted(chosen_checks, key=lambda item: (not item.bound, item.margin)):
+        limit = f"{check.limit:.3g}" if check.bound else f"{check.limit:.3g} (reported only)"
+        lines.append(f"| {ROWS[check.name]} | {value_text(check)} | {limit} | {margin_text(check)} | {check.where} |")
+    lines += ["", f"Shares of the noise at {chosen_where}:", "", "| Group | Share |", "|---|---|"]
+    for group, share in sorted(chosen_shares.items(), key=lambda item: -item[1]):
+        if share >= 0.005:
+            lines.append(f"| {group} | {share:.3f} |")
+
+    checks = Path(args.checks)
+    lines += [""]
+    if checks.is_file():
+        lines += ["#" + line if line.startswith("#") else line for line in checks.read_text().splitlines()]
+    else:
+        lines += [f"The second simulations are missing ({checks} was not found), so none is given here."]
+    lines += ["", "## Core study of the chosen core"]
+    lines += study_lines(args.study)
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    print(f"optimiser_report: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
