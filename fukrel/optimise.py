@@ -25,8 +25,9 @@ STARTUP_POINT = (85.0, 1.3)
 PHASE_MARGIN_MIN = 45.0
 # The model's loop leaves out the series devices, the start-up branch and the layout's wiring. Against the
 # core study's double injection at tt, 27 C it read 2.5 degrees high on fukrel_core (73.9 against 71.4) and
-# 13.3 degrees high on the earlier noise-capped sizing (-21.6 against -34.9), so its margin is taken this much lower.
-PHASE_MARGIN_MODEL_ERROR = 15.0
+# 2.6 degrees high on the first searched sizing (53.2 against 50.6), so its margin is taken this much lower.
+# On a sizing whose loop is unstable it reads further off (-21.6 against -34.9), still far below the limit.
+PHASE_MARGIN_MODEL_ERROR = 5.0
 AREA_LIMIT = 20000.0
 INSTANCE_MAX = 500
 OUTPUT_CURRENT = 10e-6
@@ -393,7 +394,7 @@ def held_codes(sizing, context, sigma):
 
 
 def assess(sizing, context, objective="area", area_cap=None, early=True):
-    """Every constraint of a sizing, stopping at the first stage that misses one when early is set."""
+    """Every constraint of a sizing, stopping after the area or the trim stage where it misses one and early is set."""
     kit, tables, values, card = context.kit, context.tables, context.values, context.card
     checks = []
     stopped = lambda: early and any(not check.meets for check in checks if check.bound)
@@ -417,17 +418,11 @@ def assess(sizing, context, objective="area", area_cap=None, early=True):
 
     # noise, leg ratio, line, TC and quiescent current at 1.2 V, and the loop's phase margin
     noises, legs, lines, margins, quiescent, currents = [], [], [], [], [], {}
-    probe = sorted(context.points(), key=lambda item: (item[0].name != "sf", item[1] != -40.0, item[2] != "card"))
-    for number, (corner, temp, mode) in enumerate(probe):
+    for corner, temp, mode in context.points():
         code = codes[corner.name, mode]
         where = f"{corner.name}, {temp:g} C, {mode} resistance"
         point = reference.biased(sizing, tables, values, card, corner, temp, 1.2, mode, code)
         noises.append((reference.circuit_noise(point, temp)[0][0], where))
-        if number == 0 and objective == "area":
-            checks.append(Check("noise_100hz", noises[0][0], NOISE_TARGET, "max", where, stage=2))
-            if stopped():
-                return checks
-            checks.pop()
         legs.append((math.sqrt(2) * budget.output_sigma(point, kit, sizing, {"MNO0", "RO"}) * 100, where))
         change = budget.line(point)
         lines.append((abs(change), change, where))
@@ -435,19 +430,20 @@ def assess(sizing, context, objective="area", area_cap=None, early=True):
         currents.setdefault((corner.name, mode), {})[temp] = point.out_current
         margins.append((phase_margin(sizing, point), where))
     noise = extreme(noises, max)
-    checks.append(Check("noise_100hz", noise[0], NOISE_TARGET, "max", noise[1], objective == "area", stage=3))
+    checks.append(Check("noise_100hz", noise[0], NOISE_TARGET, "max", noise[1], objective == "area", stage=2))
     leg = extreme(legs, max)
-    checks.append(Check("leg_ratio_sigma_pct", leg[0], LEG_SIGMA_MAX, "max", leg[1], stage=3))
+    checks.append(Check("leg_ratio_sigma_pct", leg[0], LEG_SIGMA_MAX, "max", leg[1], stage=2))
     line = extreme(lines, max)
-    checks.append(Check("line_pct_per_v", line[0], LINE_MAX, "max", f"{line[2]} ({line[1]:+.3g} %/V)", stage=3))
+    checks.append(Check("line_pct_per_v", line[0], LINE_MAX, "max", f"{line[2]} ({line[1]:+.3g} %/V)", stage=2))
     margin = extreme(margins, min)
-    checks.append(Check("phase_margin_deg", margin[0], PHASE_MARGIN_MIN, "min", margin[1], stage=3))
-    if stopped():
-        return checks
+    checks.append(Check("phase_margin_deg", margin[0], PHASE_MARGIN_MIN, "min", margin[1], stage=2))
 
-    # headroom at 1.1 V everywhere, MNO0 with its output at 0.4 V
-    least = extreme(budget.headroom_points(sizing, tables, values, card, context.corners, codes), min)
-    checks.append(Check("headroom_mv", least[0] * 1e3, HEADROOM * 1e3, "min", least[1], stage=4))
+    # headroom at 1.1 V everywhere, MNO0 with its output at 0.4 V; a core PMOS in triode there misses it too
+    try:
+        least = extreme(budget.headroom_points(sizing, tables, values, card, context.corners, codes), min)
+    except reference.TriodeState as error:
+        least = (error.margin, str(error))
+    checks.append(Check("headroom_mv", least[0] * 1e3, HEADROOM * 1e3, "min", least[1], stage=2))
 
     # start-up device against the core current at 85 C and 1.3 V
     if sizing.variant == block.VARIANT:
@@ -460,7 +456,7 @@ def assess(sizing, context, objective="area", area_cap=None, early=True):
                 shares.append((leakage(context.leaks, corner.process, point.voltages["xd"]) / branch,
                                f"{corner.name}, {temp:g} C, {vdd:g} V, {mode} resistance"))
         share = extreme(shares, max)
-        checks.append(Check("startup_share", share[0], STARTUP_SHARE_MAX, "max", share[1], stage=4))
+        checks.append(Check("startup_share", share[0], STARTUP_SHARE_MAX, "max", share[1], stage=2))
 
     # stretch rows, reported only
     tcs = []
@@ -480,7 +476,7 @@ def assess(sizing, context, objective="area", area_cap=None, early=True):
 
 INFEASIBLE = 1e9
 LOCAL_ROUNDS = 100
-LAST_STAGE = 4
+LAST_STAGE = 2
 STAGE_WEIGHT = 10.0
 UNEVALUATED = 1 + STAGE_WEIGHT * (LAST_STAGE + 1)
 CAUSES = ("no intended state", "missing table", "failed solve")

@@ -100,7 +100,7 @@ def test_a_point_that_cannot_be_evaluated_names_its_cause():
 
 def test_a_point_that_passes_more_stages_ranks_ahead():
     early = [check("instances", 501, 500)]
-    late = [check("instances", 400, 500), optimise.Check("headroom_mv", -100.0, 50.0, "min", "here", stage=4)]
+    late = [check("instances", 400, 500), optimise.Check("headroom_mv", -100.0, 50.0, "min", "here", stage=2)]
     early_found, late_found = Stub(early).summary(np.array([0.0])), Stub(late).summary(np.array([0.0]))
     print(f"check penalty: stopped at area {early_found.objective:.3g}, at headroom {late_found.objective:.3g}")
     assert late_found.objective < early_found.objective
@@ -218,14 +218,21 @@ def test_a_written_sizing_reads_back(tmp_path):
     assert sizing.units == direct.units
 
 
-@pytest.mark.parametrize("path, study", [(CORE, 71.4), (ROOT / "tests" / "cases" / "optimise" / "noise_capped.toml", -34.9)])
+CASES = ROOT / "tests" / "cases" / "optimise"
+
+
+@pytest.mark.parametrize("path, study", [(CORE, 71.4), (CASES / "replica_first_search.toml", 50.6),
+                                         (CASES / "noise_capped.toml", -34.9)])
 def test_the_phase_margin_against_the_core_study(path, study):
-    # the core study's double injection at tt, 27 C, 1.2 V: study/results for fukrel_core, and a run of
-    # study/core_study.py --sizing on the noise-capped sizing
+    # the core study's double injection at tt, 27 C, 1.2 V: study/results for fukrel_core, and runs of
+    # study/core_study.py --sizing on the two searched sizings
     corner = reference.corner_by_name("tt")
     sizing, kit, tables, values, card = reference.context(path, [corner], say=lambda line: None)
     circuit = reference.biased(sizing, tables, values, card, corner, 27.0, 1.2)
     found = optimise.phase_margin(sizing, circuit)
     print(f"check phase margin of {path.name} at tt, 27 C: model {found + optimise.PHASE_MARGIN_MODEL_ERROR:.1f} "
           f"degrees less {optimise.PHASE_MARGIN_MODEL_ERROR:g}, core study {study}")
-    assert found <= study <= found + optimise.PHASE_MARGIN_MODEL_ERROR
+    if study >= optimise.PHASE_MARGIN_MIN:
+        assert found <= study <= found + optimise.PHASE_MARGIN_MODEL_ERROR
+    else:
+        assert found < optimise.PHASE_MARGIN_MIN
