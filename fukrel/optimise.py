@@ -93,13 +93,13 @@ def choice(name):
 BLOCK_VARIABLES = (
     choice("dac_unit"), choice("series_unit"), choice("mirror_unit"),
     Variable("base", 100, 160), Variable("code", 16, 40), Variable("mnx", 1, 16), Variable("mnx_segments", 1, 16),
-    Variable("mirror_length", 1.0, 16.0, False), Variable("compensation", 0, 32),
+    Variable("mirror_length", 1.0, 16.0, False), Variable("compensation", 0, 48),
     Variable("segments", 1, 16), Variable("segment_length", 1.0, 32.0, False),
 )
 CORE_VARIABLES = {
     block.VARIANT: (choice("nmos_unit"), choice("ma_unit"), choice("pmos_unit"), Variable("mn1", 1, 16),
                     Variable("mn2", 1, 96), Variable("ma", 1, 16), Variable("mp1", 1, 8), Variable("mp2", 1, 8),
-                    Variable("mp3", 1, 8)),
+                    Variable("mp3", 1, 16)),
     block.PMOS_PAIR: (choice("nmos_unit"), Variable("ma_unit", 0, len(PMOS_UNITS) - 1), choice("pmos_unit"),
                       Variable("mp1", 1, 16), Variable("mp2", 1, 96), Variable("ma", 1, 16), Variable("mn1", 1, 8),
                       Variable("mn2", 1, 8), Variable("mn3", 1, 8)),
@@ -477,7 +477,7 @@ def assess(sizing, context, objective="area", area_cap=None, early=True):
 INFEASIBLE = 1e9
 LOCAL_ROUNDS = 100
 LAST_STAGE = 2
-STAGE_WEIGHT = 10.0
+STAGE_WEIGHT = 100.0
 UNEVALUATED = 1 + STAGE_WEIGHT * (LAST_STAGE + 1)
 CAUSES = ("no intended state", "missing table", "failed solve")
 
@@ -542,8 +542,7 @@ class Problem:
         if missed:
             # a point that passes more stages ranks ahead of one that stops earlier
             stage = min(check.stage for check in missed)
-            penalty = 1 + STAGE_WEIGHT * (LAST_STAGE - stage) + sum(-check.margin / (1 - check.margin)
-                                                                    for check in missed)
+            penalty = 1 + STAGE_WEIGHT * (LAST_STAGE - stage) + sum(math.log1p(-check.margin) for check in missed)
             return Summary(key, INFEASIBLE * penalty, False, "", named.get("area_um2", math.nan),
                            named.get("noise_100hz", math.nan), worst.name, worst.margin)
         value = named["area_um2"] if self.objective == "area" else math.log10(named["noise_100hz"])
