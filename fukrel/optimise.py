@@ -385,7 +385,11 @@ def held_codes(sizing, context, sigma):
                                  ("-3 sigma", 1 - budget.SIGMAS * sigma)):
                 code, low, high = budget.trim_code(sizing, context.tables, context.values, context.card, corner, mode,
                                                    scale)
-                room = -1 if code is None else min(code, budget.CODES - 1 - code)
+
+                # out of range, the room is less than zero by the codes that it would take to reach 10 uA
+                step = (high - low) / (budget.CODES - 1)
+                short = max(budget.TRIM_CURRENT - high, low - budget.TRIM_CURRENT) / step
+                room = -short if code is None else min(code, budget.CODES - 1 - code)
                 rooms.append((room, f"{corner.name}, 27 C, 1.2 V, {mode} resistance, {label}"))
                 if label == "nominal":
                     codes[corner.name, mode] = code if code is not None else (
