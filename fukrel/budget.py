@@ -219,7 +219,7 @@ def area(sizing, kit):
         legs_total = counts["base"] + CODES - 1
         pmos += (device_footprint(units["dac_unit"], kit) + device_footprint(units["series_unit"], kit)) * legs_total
         nmos += device_footprint(units["mirror_unit"], kit) * (counts["mnx"] + 4 * counts["mno"])
-        other += (counts["mnx_segments"] + 4 * counts["mno_segments"]) * (resistor.w + 2 * DEVICE_MARGIN) * \
+        other += (counts["mnx_segments"] + 4 * counts["mno_segments"]) * (units["mirror_resistor"].w + 2 * DEVICE_MARGIN) * \
             (units["mirror_resistor"].l + 2 + 2 * DEVICE_MARGIN)
 
     # a ring round each of the three blocks

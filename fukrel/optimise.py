@@ -43,12 +43,17 @@ NMOS_UNITS = by_area([(w, l) for w in (1.0, 2.0, 5.0, 10.0, 20.0) for l in (1.0,
 PMOS_UNITS = by_area([(w, l) for w in (2.0, 5.0, 10.0, 20.0) for l in (1.0, 2.0, 4.0, 8.0, 16.0, 20.0)])
 DAC_UNITS = by_area([(w, l) for w in (1.0, 2.0, 5.0) for l in (2.0, 4.0, 8.0, 16.0)])
 SERIES_UNITS = [(2.0, 0.5), (5.0, 0.5), (10.0, 0.5)]
+MIRROR_RESISTORS = [("res_xhigh_po_1p41", 1.41), ("res_xhigh_po_2p85", 2.85), ("res_xhigh_po_5p73", 5.73)]
 INPUT_UNITS = by_area([(5.0, 4.0), (10.0, 2.0), (10.0, 1.0), (20.0, 1.0)])
 TAIL_UNITS = by_area([(1.0, 20.0), (1.0, 10.0), (1.0, 5.0), (2.0, 4.0), (5.0, 4.0)])
 
 # Resistor segments are simulated at these lengths and interpolated between them
 RESISTOR_LENGTHS = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0)
 LENGTH_STEP = 0.05
+
+# The mirror's degeneration is searched as its drop (V) at tt, 27 C, and drawn as the nearest whole segments
+DROP_STEP = 0.005
+SEGMENTS_MAX = 32
 
 # The DAC base is drawn as fewer, wider devices of at most this finger width (um)
 BASE_FINGER = 20.0
@@ -77,6 +82,7 @@ class Variable:
     low: float
     high: float
     integer: bool = True
+    step: float = 1.0
 
 
 UNIT_CHOICES = {"nmos_unit": NMOS_UNITS, "ma_unit": NMOS_UNITS, "pmos_unit": PMOS_UNITS, "dac_unit": DAC_UNITS,
@@ -92,9 +98,10 @@ def choice(name):
 
 BLOCK_VARIABLES = (
     choice("dac_unit"), choice("series_unit"), choice("mirror_unit"),
-    Variable("base", 100, 160), Variable("code", 16, 40), Variable("mnx", 1, 16), Variable("mnx_segments", 1, 16),
-    Variable("mirror_length", 1.0, 16.0, False), Variable("compensation", 0, 48),
-    Variable("segments", 1, 16), Variable("segment_length", 1.0, 32.0, False),
+    Variable("base", 100, 160), Variable("code", 16, 40), Variable("mnx", 1, 16), Variable("mirror_drop", 0.05, 0.3, False, DROP_STEP),
+    Variable("mirror_resistor", 0, len(MIRROR_RESISTORS) - 1), Variable("mirror_length", 1.0, 16.0, False, LENGTH_STEP),
+    Variable("compensation", 0, 48),
+    Variable("segments", 1, 16), Variable("segment_length", 1.0, 32.0, False, LENGTH_STEP),
 )
 CORE_VARIABLES = {
     block.VARIANT: (choice("nmos_unit"), choice("ma_unit"), choice("pmos_unit"), Variable("mn1", 1, 16),
@@ -139,13 +146,13 @@ def variables_of(variant, bounds=None):
 
 
 def decode(variables, x):
-    """Return the point of a search vector, integers rounded and lengths on their grid."""
+    """Return the point of a search vector, integers rounded and the rest on their grid."""
     point = {}
     for variable, value in zip(variables, x):
         if variable.integer:
             point[variable.name] = int(round(float(value)))
         else:
-            point[variable.name] = round(round(float(value) / LENGTH_STEP) * LENGTH_STEP, 4)
+            point[variable.name] = round(round(float(value) / variable.step) * variable.step, 4)
     return point
 
 
@@ -168,8 +175,8 @@ def sizing_data(base, point):
     data["compensation"]["devices"] = point["compensation"]
     data["dac"] = {"base": point["base"], "code": point["code"]}
     data["mirror"] = {key: point[key] for key in ("mnx", "mno", "mnx_segments", "mno_segments")}
-    data["mirror_resistor"] = {"model": data["resistor"]["model"], "w": data["resistor"]["w"],
-                               "l": point["mirror_length"]}
+    device, width = MIRROR_RESISTORS[point["mirror_resistor"]]
+    data["mirror_resistor"] = {"model": block.PREFIX + device, "w": width, "l": point["mirror_length"]}
     data["core"]["k"] = block.density_ratio(variant, data["units"])
     return data
 
@@ -364,16 +371,28 @@ class Context:
 
 
 def with_output_leg(sizing_of, point, context):
-    """Size MNO0 so that OUT0 carries 10 uA at tt and 27 C at the design code, with MNX's drop on its resistor."""
-    trial = dict(point, mno=point["mnx"], mno_segments=point["mnx_segments"])
+    """Draw MNX's resistor for its drop and size MNO0 for 10 uA, both at tt, 27 C and the design code."""
+    trial = dict(point, mno=point["mnx"], mnx_segments=1, mno_segments=1)
     sizing = sizing_of(trial)
     circuit = reference.biased(sizing, context.tables, context.values, context.card, context.nominal, 27.0)
     dac_current = sizing.dac_units() * circuit.currents["MD"]
+    segment = reference.segment_resistance(context.values, context.card, sizing.units["mirror_resistor"],
+                                           context.nominal, 27.0, "simulated")
+    segments = max(1, round(point["mirror_drop"] / (dac_current * segment)))
     mno = max(1, round(point["mnx"] * OUTPUT_CURRENT / dac_current))
-    if mno > MNO_MAX:
-        raise reference.ModelError(f"MNO0 would need {mno} units")
-    segments = max(1, round(point["mnx_segments"] * point["mnx"] / mno))
-    return dict(point, mno=mno, mno_segments=segments)
+    if mno > MNO_MAX or segments > SEGMENTS_MAX:
+        raise reference.ModelError(f"the mirror would need {mno} MNO0 units and {segments} MNX segments")
+    return dict(point, mno=mno, mnx_segments=segments, mno_segments=max(1, round(segments * point["mnx"] / mno)))
+
+
+def trim_room(code, low, high):
+    """Codes left at the nearer end, or less than zero by the codes that 10 uA lies outside the range."""
+    if not 0 < low < high:
+        raise reference.ModelError(f"a trim range of {low!r} to {high!r} A cannot be read")
+    if code is not None:
+        return min(code, budget.CODES - 1 - code)
+    step = (high - low) / (budget.CODES - 1)
+    return -max(budget.TRIM_CURRENT - high, low - budget.TRIM_CURRENT) / step
 
 
 def held_codes(sizing, context, sigma):
@@ -385,11 +404,7 @@ def held_codes(sizing, context, sigma):
                                  ("-3 sigma", 1 - budget.SIGMAS * sigma)):
                 code, low, high = budget.trim_code(sizing, context.tables, context.values, context.card, corner, mode,
                                                    scale)
-
-                # out of range, the room is less than zero by the codes that it would take to reach 10 uA
-                step = (high - low) / (budget.CODES - 1)
-                short = max(budget.TRIM_CURRENT - high, low - budget.TRIM_CURRENT) / step
-                room = -short if code is None else min(code, budget.CODES - 1 - code)
+                room = trim_room(code, low, high)
                 rooms.append((room, f"{corner.name}, 27 C, 1.2 V, {mode} resistance, {label}"))
                 if label == "nominal":
                     codes[corner.name, mode] = code if code is not None else (
@@ -651,7 +666,7 @@ class Search:
     def local(self, x, mapper, start):
         """Step each variable either way from the best point while that lowers the objective.
 
-        An integer moves by one or two, a length by one or four of its grid steps. Infeasible points are
+        An integer moves by one or two, a continuous variable by one or four of its grid steps. Infeasible points are
         compared by their penalty, so the steps also walk towards the limits.
         """
         variables = self.problem.variables
@@ -660,8 +675,7 @@ class Search:
         for round_number in range(self.local_rounds):
             trials = []
             for index, variable in enumerate(variables):
-                moves = (-2, -1, 1, 2) if variable.integer else (-4 * LENGTH_STEP, -LENGTH_STEP, LENGTH_STEP,
-                                                                  4 * LENGTH_STEP)
+                moves = [factor * variable.step for factor in ((-2, -1, 1, 2) if variable.integer else (-4, -1, 1, 4))]
                 for delta in moves:
                     trial = x.copy()
                     trial[index] = (round(trial[index]) if variable.integer else trial[index]) + delta
@@ -754,8 +768,9 @@ def build_context(base, jobs, say=print):
     tables = reference.build_tables(list(dict.fromkeys(units)), sorted({corner.process for corner in corners}), kit,
                                     jobs=jobs, say=lambda line: None)
     resistor = base.units["resistor"]
-    values = reference.resistances([block.Unit(resistor.device, resistor.w, length) for length in RESISTOR_LENGTHS],
-                                   corners, kit)
+    resistors = [(resistor.device, resistor.w)] + [item for item in MIRROR_RESISTORS if item[0] != resistor.device]
+    values = reference.resistances([block.Unit(device, width, length) for device, width in resistors
+                                    for length in RESISTOR_LENGTHS], corners, kit)
     context = Context(kit, tables, values, reference.resistor_card(kit), corners)
     if base.variant == block.VARIANT:
         context.leaks = leakage_table(base, kit, corners, reference.CACHE / "leakage")

@@ -134,7 +134,8 @@ def intro():
         "`fukrel size` looks for the least area of fukrel_iref that meets every limit of the specification with the "
         "margins below, or, with `--objective noise --area-cap A`, for the least noise of OUT0 inside an area. It runs "
         "SciPy's differential evolution from a fixed seed for a fixed number of generations over rounded integer "
-        "variables (unit choices and counts) and continuous ones (the resistor segment lengths, on a 0.05 um grid), "
+        "variables (unit choices and counts) and continuous ones (the resistor segment lengths on a 0.05 um grid, and the "
+        "drop across the mirror's degeneration on a 5 mV grid), "
         "then steps each integer variable by one around the best point while that helps. The result is the best point "
         "that the search found, not a proven optimum. Each generation prints its best area, its noise and its worst "
         "constraint with the margin.", "",
@@ -145,8 +146,9 @@ def intro():
         "| Amplifier core | its input, tail and load units and counts in place of MA and MP3 |",
         "| PMOS pair | MA's PMOS unit, and MN1 to MN3 of the NMOS mirror |",
         "| Trim DAC | DAC unit, series unit, base B and the design code |",
-        "| Output mirror | mirror unit, MNX count and degeneration segments and length; MNO0 is sized for 10 uA at tt, "
-        "27 C at the design code, with the same drop on its resistor |", "",
+        "| Output mirror | mirror unit, MNX count, the width of res_xhigh_po (1.41, 2.85 or 5.73 um), segment length "
+        "and the drop across MNX's resistor, from which its "
+        "segments follow at tt, 27 C; MNO0 is sized for 10 uA there at the design code, with the same drop |", "",
         "## Constraints", "",
         "Every constraint is taken at every corner of the specification, at -40, 27 and 85 C, with the resistance "
         "that ngspice simulates and with the card's temperature coefficients. Each corner's trim code is found at "

@@ -160,8 +160,9 @@ def test_a_bound_narrows_its_variable():
 
 
 def test_decode_rounds_integers_and_lengths():
-    variables = (optimise.Variable("mn1", 1, 8), optimise.Variable("segment_length", 1.0, 32.0, False))
-    assert optimise.decode(variables, [2.6, 3.337]) == {"mn1": 3, "segment_length": 3.35}
+    variables = (optimise.Variable("mn1", 1, 8), optimise.Variable("segment_length", 1.0, 32.0, False, 0.05),
+                 optimise.Variable("mirror_drop", 0.05, 0.3, False, 0.005))
+    assert optimise.decode(variables, [2.6, 3.337, 0.1234]) == {"mn1": 3, "segment_length": 3.35, "mirror_drop": 0.125}
 
 
 def test_resistance_between_simulated_lengths():
@@ -184,7 +185,7 @@ def point_of(base):
     n, p = optimise.NMOS_UNITS, optimise.PMOS_UNITS
     return dict(nmos_unit=n.index((5.0, 4.0)), ma_unit=n.index((5.0, 4.0)), pmos_unit=p.index((10.0, 4.0)), mn1=2,
                 mn2=16, ma=4, mp1=2, mp2=1, mp3=4, dac_unit=0, series_unit=2, mirror_unit=n.index((10.0, 1.0)),
-                base=112, code=28, mnx=4, mnx_segments=2, mirror_length=2.0, compensation=2, segments=3,
+                base=112, code=28, mnx=4, mnx_segments=2, mirror_resistor=0, mirror_length=2.0, compensation=2, segments=3,
                 segment_length=8.0, mno=8, mno_segments=1)
 
 
@@ -236,3 +237,22 @@ def test_the_phase_margin_against_the_core_study(path, study):
         assert found <= study <= found + optimise.PHASE_MARGIN_MODEL_ERROR
     else:
         assert found < optimise.PHASE_MARGIN_MIN
+
+
+@pytest.mark.parametrize("code, low, high, room", [
+    (1, 9e-6, 12e-6, 1), (62, 9e-6, 12e-6, 1), (30, 9e-6, 12e-6, 30),
+])
+def test_the_trim_room(code, low, high, room):
+    assert optimise.trim_room(code, low, high) == room
+
+
+def test_the_trim_room_outside_the_range_counts_the_missing_codes():
+    step = 0.05e-6
+    high = optimise.budget.TRIM_CURRENT - 2 * step
+    low = high - 63 * step
+    print(f"check trim room two codes short at the top: {optimise.trim_room(None, low, high):.3f}")
+    assert optimise.trim_room(None, low, high) == pytest.approx(-2.0)
+    low = optimise.budget.TRIM_CURRENT + 3 * step
+    assert optimise.trim_room(None, low, low + 63 * step) == pytest.approx(-3.0)
+    with pytest.raises(reference.ModelError):
+        optimise.trim_room(None, 12e-6, 9e-6)
