@@ -67,7 +67,7 @@ Limits, errors and mode changes
      - The high-resistance corner needs codes near the top of the range, where the large legs also mismatch.
      - medium
      - B = 112 and a range that covers every corner by hand calculation. The bench prints ``trim_code``.
-     - ``fukrel budget`` finds the code of every corner at 27 C and 1.2 V, also at three sigma of mismatch either way (``trim_code``). For ``sizing/noise_bound.toml`` no code reaches 10 uA at tt_rhigh at minus three sigma (``doc/block_budget.md``). The block rows wait in ``block:trim:dac``, ``fukrel_iref:spec:trim_error`` and ``fukrel_iref:spec:trim_error_mc``.
+     - ``fukrel budget`` finds the code of every corner at 27 C and 1.2 V, also at three sigma of mismatch either way (``trim_code``). ``fukrel size`` keeps at least two codes at each end, nominal and at three sigma of OUT0 either way, at every corner and both resistance modes, and counts the codes by which 10 uA lies outside the range where it does (``tests/test_optimise.py``). The block rows wait in ``block:trim:dac``, ``fukrel_iref:spec:trim_error`` and ``fukrel_iref:spec:trim_error_mc``.
    * - L5
      - A core that never starts settles at zero at once and passed the first start-up rule.
      - medium
@@ -95,7 +95,7 @@ Ordinary operation
      - The core current falls to about 0.78 of its 27 C value at -40 C, where the noise row binds hardest.
      - medium
      - The noise constraint is evaluated at every corner and temperature.
-     - ``fukrel noise`` without ``--corner`` evaluates every corner at -40, 27 and 85 C, with the simulated and the card's resistance, and ``fukrel noisebound`` constrains the worst of them. ``doc/noise_budget.md`` lists every corner. The block row waits in ``fukrel_iref:spec:noise_100hz``.
+     - ``fukrel noise`` without ``--corner`` evaluates every corner at -40, 27 and 85 C, with the simulated and the card's resistance, and ``fukrel size`` constrains the worst of them. ``doc/noise_budget.md`` lists every corner. The block row waits in ``fukrel_iref:spec:noise_100hz``.
    * - O3
      - The largest nominal trim step is from code 0 to 1, not at the MSB carry.
      - medium
@@ -143,17 +143,17 @@ Second review of the plan
      - The 0.4 V output compliance is never simulated, and an MNO keeps only about 0.12 V at the high-resistance corner at 85 C.
      - not built yet
      - Every MNO keeps 50 mV of VDS - VDSAT at a 0.4 V output at every corner and temperature, and the dc bench sweeps every leg from 0.4 V to VDD.
-     - ``fukrel budget`` and ``fukrel noisebound`` hold MNO0 to 50 mV of VDS - VDSAT with its output at 0.4 V at every corner and temperature. The legs and the bench wait in ``block:legs:four_outputs``, whose reason holds the rule.
+     - ``fukrel budget`` and ``fukrel size`` hold MNO0 to 50 mV of VDS - VDSAT with its output at 0.4 V at every corner and temperature. The legs and the bench wait in ``block:legs:four_outputs``, whose reason holds the rule.
    * - S3
      - Uniqueness and phase margin are proven only on the core before the optimiser resizes it and the DAC loads PG.
      - not built yet
      - The optimiser constrains the phase margin, and the core study is repeated on the final extracted block over the same grid.
-     - ``fukrel:optimise:least_area`` and ``block:study:crossings``, whose reasons hold the rule.
+     - ``fukrel size`` constrains the model's phase margin of the core loop with every DAC unit on PG, at every corner and temperature, less 5 degrees for the model's error against three core-study runs (``tests/test_optimise.py``). The core study of the chosen core is in ``doc/optimiser.md``. The crossings on the extracted block wait in ``block:study:crossings``.
    * - S4
      - A near-PTAT core with fixed copy ratios misses the 1500 ppm/C stretch row.
      - still open
-     - The core study reports the box TC of the copy current at every corner. The chosen core simulates at 2333 ppm/C to 2539 ppm/C, and about 4840 ppm/C at tt once the resistor's temperature coefficient is applied by hand (P1). A variant with CTAT resistors from NG and xd to VSS meets every rule of the core study and simulates at 1279 ppm/C to 1491 ppm/C, but about 3800 ppm/C with the card's resistor coefficients, and its line sensitivity is about nine times higher, so it was not taken. The optimiser is to take the TC as a constraint.
-     - The Core study, section Temperature coefficient, the stretch row ``core_tc`` on the extracted core, and the block's stretch row ``tc``. The optimiser constraint waits in ``fukrel:optimise:least_area``.
+     - The core study reports the box TC of the copy current at every corner. The chosen core simulates at 2333 ppm/C to 2539 ppm/C, and about 4840 ppm/C at tt once the resistor's temperature coefficient is applied by hand (P1). A variant with CTAT resistors from NG and xd to VSS meets every rule of the core study and simulates at 1279 ppm/C to 1491 ppm/C, but about 3800 ppm/C with the card's resistor coefficients, and its line sensitivity is about nine times higher, so it was not taken. ``fukrel size`` reports the TC of OUT0 in the model as a stretch row and does not constrain it.
+     - The Core study, section Temperature coefficient, the stretch row ``core_tc`` on the extracted core, and the block's stretch row ``tc``. ``doc/optimiser.md`` gives the model's TC of every searched sizing.
 
 Findings of the project's own runs
 ----------------------------------
@@ -216,12 +216,12 @@ Findings of the project's own runs
      - The device tables hold saturated devices only, so the model cannot find the second state of the core, in which the PMOS devices are in triode. A sizing with narrow PMOS units lands its loop where MP1 and MP2 keep -54 mV of VDS - VDSAT at tt, 27 C and 1.2 V.
      - medium
      - The bias solver scans the loop across every table it reaches and refuses a sizing with no intended state, or more than one, and an intended state with MP1, MP2 or MP3 out of saturation. Every chosen sizing goes through the core study's transients, which look for the second state itself.
-     - ``tests/test_reference.py`` (``tests/cases/reference/triode_state.toml`` refused, ``just_saturated.toml`` biased with 11 mV). The study of the chosen sizing waits in ``fukrel:optimise:least_area``.
+     - ``tests/test_reference.py`` (``tests/cases/reference/triode_state.toml`` refused, ``just_saturated.toml`` biased with 11 mV). The core study of the chosen sizing is in ``doc/optimiser.md``.
    * - P11
      - The amplifier of the core study (an NMOS pair of 4 units of 5/4 um a side with a tail of the MN1 unit) leaves its tail below 50 mV of VDS - VDSAT at 1.1 V at every corner, because its inputs sit at the VGS of MN1 and run at a density close to it.
      - medium
      - The amplifier variant of the block model takes its own input, tail and load units. Inputs far below MN1's current density (one unit of 20/1 um a side, tail 1/5 um, the smallest design that fits in the sweep of ``fukrel/variants.py``) keep at least 55 mV on every device at 1.1 V in ``fukrel budget sizing/trial_amplifier.toml``.
-     - ``tests/test_chain.py`` (the model's headroom against the chain's operating point at sf, -40 C, 1.1 V), ``tests/test_reference.py`` (noise) and ``doc/noise_budget.md``. The phase margin of the amplifier loop is not checked yet, and waits in ``fukrel:optimise:least_area``.
+     - ``tests/test_chain.py`` (the model's headroom against the chain's operating point at sf, -40 C, 1.1 V), ``tests/test_reference.py`` (noise) and ``doc/noise_budget.md``. ``fukrel size`` takes the phase margin of the amplifier loop from the model's loop gain. It is not compared with a simulation of the amplifier core, because the core study runs the replica core only.
    * - P12
      - The model's OUT0 sigma of the trial cores at K = 16 reads about a tenth below the chain's Monte Carlo over 200 samples, and the 40-sample figure of the amplifier trial falls just outside the chi-square bounds of 40 samples. The device tables' drain-current sigma reads 8.5 % below 200 samples of single devices in the kit's mismatch corner (``tests/test_device_checks.py``), which accounts for most of it.
      - low
@@ -244,7 +244,7 @@ Third round of the review
      - Source resistors on the DAC units need 0.5 MΩ to 1.4 MΩ a unit, far past the area limit.
      - high
      - Source resistors on the PMOS units are dropped. A longer PMOS unit gives the same noise gain, and MA has its own unit geometry for the headroom this costs.
-     - The block model takes a PMOS unit of any W and L (L at least 0.35 um) and an ``[ma_unit]`` of its own, and ``doc/noise_budget.md`` compares the long-PMOS trial with the chain. The search over them waits in ``fukrel:optimise:least_area``.
+     - The block model takes a PMOS unit of any W and L (L at least 0.35 um) and an ``[ma_unit]`` of its own, and ``doc/noise_budget.md`` compares the long-PMOS trial with the chain. ``fukrel size`` searches them (``doc/optimiser.md``).
    * - T2
      - .noise misses the thermal noise of every res_xhigh_po body.
      - high
@@ -253,15 +253,15 @@ Third round of the review
    * - T3
      - Headroom was constrained only at sf and ss, -40 C, while a DAC unit kept -108 mV at fs, 85 C with the card's resistance.
      - high
-     - The model takes the headroom at 1.1 V at every corner, temperature and resistor mode, and ``fukrel budget`` and ``fukrel noisebound`` constrain the least of them.
+     - The model takes the headroom at 1.1 V at every corner, temperature and resistor mode, and ``fukrel budget`` and ``fukrel size`` constrain the least of them.
      - ``tests/test_budget.py`` (the sweep's least point in either order, 51 mV passing and 49 mV failing), and ``tests/test_chain.py`` and ``doc/noise_budget.md`` (the model against the chain's operating point at sf, -40 C and fs, 85 C, 1.1 V, within 20 mV for every group).
    * - T4
      - Code 32 at the design point leaves too few codes at the high-resistance corner.
      - medium
      - The design code becomes a variable of the optimiser.
-     - Not built yet: ``fukrel:optimise:least_area``.
+     - ``fukrel size`` takes the design code as a variable and holds two codes at each end at three sigma (``doc/optimiser.md``, ``tests/test_optimise.py``).
    * - T5
      - Each fault reruns its whole row, which at 800 instances adds about 170 bench runs.
      - medium
      - The instance cap is 500, each fault fails a row of its own at the point of its largest predicted failure, and the CI log prints the run count with the faults' reruns.
-     - ``.ci/run`` prints the extracted device count and the bench runs of every sign-off run. The cap as a constraint waits in ``fukrel:optimise:least_area``, and the faults of the block in ``block:fault:msb_half_width``, ``block:fault:startup_removed`` and ``block:fault:output_mirror_quarter``.
+     - ``.ci/run`` prints the extracted device count and the bench runs of every sign-off run. ``fukrel size`` holds the instance count of every finger, dummy and resistor segment to 500 (``tests/test_optimise.py`` counts one sizing by hand), and the faults of the block in ``block:fault:msb_half_width``, ``block:fault:startup_removed`` and ``block:fault:output_mirror_quarter``.

@@ -14,6 +14,7 @@ ATTEMPTS = (("replica", "sizing/fukrel_core.toml", "the replica core with every 
             ("pmos_pair", "sizing/trial_pmos_pair.toml", "the PMOS pair with its NMOS mirror"),
             ("amplifier", "sizing/trial_amplifier.toml", "the amplifier core"))
 OBJECTIVES = ("area", "noise")
+CHOSEN = ("replica", "noise")
 BINDING = 0.1
 ROWS = {"noise_100hz": "noise of OUT0 at 100 Hz (/Hz)", "leg_ratio_sigma_pct": "leg ratio sigma (%)",
         "trim_room": "codes left at the nearer end of the trim", "carry_step_pct": "worst step with 3 sigma (%)",
@@ -180,11 +181,12 @@ def intro():
         "(`tests/test_optimise.py`).", "",
         "The start-up device's leakage is simulated once per process at 85 C and 1.3 V against its source voltage, "
         "and read at the model's voltage of xd.", "",
-        "A point is scored in stages (area and instances, trim and carry, the noise at sf, -40 C with the card's "
-        "resistance, then every corner, then headroom and start-up), and stops at the first stage that it misses. A "
-        "point that passes more stages ranks ahead. A point that the model cannot evaluate (no intended state, a "
-        "missing table, a failed solve or a loop with positive feedback at DC) ranks behind every other and is counted "
-        "by cause.",
+        "A point is scored in three stages (area and instances, then the trim and the carry, then every other figure "
+        "at every corner), and stops after the first stage that it misses. A point that passes more stages ranks "
+        "ahead, and within a stage each missed constraint adds the logarithm of one plus its shortfall in the row's "
+        "own scale. A core PMOS out of saturation at 1.1 V counts as a headroom miss by its margin. A point that the "
+        "model cannot evaluate (no intended state, a missing table, a failed solve or a loop with positive feedback at "
+        "DC) ranks behind every other and is counted by cause.",
     ]
 
 
@@ -198,17 +200,23 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
 
-    sections = {}
+    sections, others = {}, []
     for name, base_path, text in ATTEMPTS:
         base = block.load(base_path)
         print(f"optimiser_report: {name}")
         context = optimise.build_context(base, args.jobs, say=lambda line: None)
         results = {}
         for objective in OBJECTIVES:
-            sizing = block.load(Path(args.attempts) / f"{name}_{objective}.toml")
+            path = Path(args.chosen) if (name, objective) == CHOSEN else Path(args.attempts) / f"{name}_{objective}.toml"
+            sizing = block.load(path)
             checks, shares, where = figures(sizing, context, objective)
             results[objective] = (sizing, checks, shares, where)
         sections[name] = (text, results)
+
+        # the other runs of an attempt, from other seeds or narrower bounds
+        for path in sorted(Path(args.attempts).glob(f"{name}_noise_*.toml")):
+            sizing = block.load(path)
+            others.append((sizing, figures(sizing, context, "noise")[0]))
 
     chosen = block.load(args.chosen)
     context = optimise.build_context(chosen, args.jobs, say=lambda line: None)
@@ -219,6 +227,16 @@ def main(argv=None):
     lines += ["", "## Three attempts"]
     for name, (text, results) in sections.items():
         lines += attempt_lines(name, text, results)
+
+    lines += ["", "### Other runs", "",
+              "These runs of the replica attempt searched the least noise inside the area from other seeds, or with the "
+              "compensation held to 24 to 48 devices and MP3 to 8 to 16 units. None of them meets every constraint.", "",
+              "| Sizing | Command | Noise (/Hz) | Area (um2) | Constraints missed |", "|---|---|---|---|---|"]
+    for sizing, checks in others:
+        named = {check.name: check for check in checks}
+        missed = ", ".join(f"{check.name} ({margin_text(check)})" for check in checks if check.bound and not check.meets)
+        lines.append(f"| `{sizing.source}` | `{record(sizing).get('made_by')}` | {named['noise_100hz'].value:.3g} | "
+                     f"{named['area_um2'].value:.0f} | {missed or 'none'} |")
 
     lines += ["", "## The chosen sizing", ""]
     met = [check for check in chosen_checks if check.bound and check.meets]

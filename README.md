@@ -53,9 +53,11 @@ The Python package `fukrel` holds the sizing tool. Its command line, `fukrel` or
 | `fukrel papers` | recomputes the Table I ratios of the first reference paper and lists the gate resistance against gate-contact capacitance of every candidate | `doc/paper_checks.md` and `.csv` |
 | `fukrel noise SIZING` | predicts the relative noise of OUT0 at 100 Hz and 1 kHz with each group's share, at one corner and temperature or the worst of all (`--spice` runs .noise on the chain instead) | `name = number` lines |
 | `fukrel budget SIZING` | prints the mismatch, leg ratio, line, headroom, trim codes, carry step, quiescent current and area of a sizing, worst first, each with where it is and its margin | `name = number` lines |
-| `python scripts/block_budget.py` | compares every kind of budget figure with a second simulation and lists the budget of the noise-bound sizing | `doc/block_budget.md` |
-| `fukrel noisebound` | searches the least gate area that meets the noise row, or the least noise under an area cap | `sizing/noise_bound.toml`, `sizing/noise_capped.toml` |
-| `python scripts/noise_budget.py` | compares the model with .noise, the trial sizings with the chain's Monte Carlo and operating point, and lists every corner of the core, the searched and the trial sizings and the other core variants | `doc/noise_budget.md` |
+| `python scripts/block_budget.py` | compares every kind of budget figure with a second simulation and lists the budget of a block sizing (`sizing/fukrel_iref.toml` by default) | `doc/block_budget.md` |
+| `fukrel size` | searches the least area of the block that meets every limit with its margin, or with `--objective noise --area-cap A` the least noise inside an area | `sizing/fukrel_iref.toml`, `sizing/attempts/` |
+| `python scripts/optimiser_checks.py SIZING --out FILE` | compares a block sizing's noise, mismatch and headroom with the chain in ngspice | a markdown section |
+| `python scripts/optimiser_report.py` | records the three attempts of the search, the chosen sizing and its second simulations | `doc/optimiser.md` |
+| `python scripts/noise_budget.py` | compares the model with .noise, the trial sizings with the chain's Monte Carlo and operating point, and lists every corner of the core, the trial sizings and the other core variants | `doc/noise_budget.md` |
 
 A candidate is a device, L, finger width, nf, diffusion extension and shared or split drains. `fukrel/kit.py` reads the facts that the geometry needs from the kit's files under `$PDK_ROOT` (model names and bins, generator rules, contact and poly rules, matching coefficients) and refuses any kit but sky130A. `fukrel/geometry.py` gives AD, AS, PD, PS, nrd, nrs, sa, sb and sd of a candidate as Magic's generator draws it and Magic extracts it, and netlists it as Magic does, one nf = 1 instance a finger. Its rule for shared diffusions was learned from devices that the test generates and extracts with Magic, and every one of them matches within 0.01 %.
 
@@ -101,6 +103,19 @@ The model holds three variants of the core, named by `[core] variant`:
 K is mn2 mp1 / (mn1 mp2), or mp2 mn1 / (mp1 mn2) for the PMOS pair. The two new variants have no start-up branch yet, and a table that a variant has no device for is refused.
 
 `sizing/trial_ratio.toml` and `sizing/trial_long_pmos.toml` are hand-written trial sizings of the replica core whose MN1 branch carries the larger current (MN1 4 units, MN2 16, MP1 : MP2 = 4 : 1, K = 16, R of two 24-um segments), with PMOS units of 10/4 um and 10/16 um. `sizing/trial_pmos_pair.toml` and `sizing/trial_amplifier.toml` are hand-written sizings of the other two variants at the same areas. `fukrel/variants.py` (`python -m fukrel.variants`) works out from the device tables the headroom and noise of both other variants over their own sizings.
+
+### Optimiser
+
+`fukrel size` (`fukrel/optimise.py`) searches the block model for the least area of `fukrel_iref` that meets every limit of the specification with its margin, at every corner, at -40, 27 and 85 C, and with the simulated and the card's resistance. With `--objective noise --area-cap A` it searches for the least noise of OUT0 inside an area instead. The core variant, its start-up branch and the compensation unit come from `--base` (`sizing/fukrel_core.toml`, `sizing/trial_pmos_pair.toml` or `sizing/trial_amplifier.toml`). The search is SciPy's differential evolution from a fixed seed for a fixed number of generations, followed by a local search around the best point, and it prints a line a generation with the best area, its noise and its worst constraint. `--bound NAME=LOW:HIGH` narrows a variable, and a bound that is garbled, reversed or outside the variable's range is refused. The sizing that it writes says in its first lines which command and commit made it, and its `[tool]` table records the seed, generations, evaluations, run time and the points dropped for each cause.
+
+```
+fukrel size --base sizing/fukrel_core.toml --objective noise --area-cap 20000 --generations 120 --population 10 \
+    --bound dac_unit=6:9 --bound base=110:130 --bound code=16:30 --jobs 2 --out sizing/fukrel_iref.toml
+```
+
+RUN_FIGURES
+
+The constraints, the three recorded attempts (the replica core, the PMOS pair and the amplifier core), the chosen sizing and its second simulations are in `doc/optimiser.md`.
 
 ### STI spread term
 
