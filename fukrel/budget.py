@@ -301,7 +301,7 @@ def headroom_points(sizing, tables, values, card, corners, codes=None, temperatu
         for temp in temperatures:
             for mode in reference.MODES:
                 code = (codes or {}).get((corner.name, mode))
-                point = reference.biased(sizing, tables, values, card, corner, temp, vdd, mode, code)
+                point = reference.biased(sizing, tables, values, card, corner, temp, vdd, mode, code, refuse_triode=False)
                 where = f"{corner.name}, {temp:g} C, {mode} resistance, {vdd:g} V"
                 for group, margin in reference.headroom_margins(sizing, tables, corner, temp, vdd, point.voltages,
                                                                 point.currents).items():

@@ -369,7 +369,7 @@ def headroom_points(sizing, tables, values, card, corners, codes, vdd=budget.LOW
         for temp in reference.TEMPERATURES:
             for mode in reference.MODES:
                 code = codes.get((corner.name, mode))
-                point = reference.biased(sizing, tables, values, card, corner, temp, vdd, mode, code)
+                point = reference.biased(sizing, tables, values, card, corner, temp, vdd, mode, code, refuse_triode=False)
                 margins = reference.headroom_margins(sizing, tables, corner, temp, vdd, point.voltages, point.currents)
                 points += [(margin, (group, corner.name, temp, mode, code)) for group, margin in margins.items()]
     return points
@@ -400,7 +400,7 @@ def headroom_check(sizing, kit, tables, values, card, corners, folder, vdd=budge
     at_code = "" if code is None else f", code {code}"
     say(f"chaincheck: operating point at {name}, {temp:g} C, {mode} resistance, {vdd:g} V{at_code}")
     corner = reference.corner_by_name(name)
-    point = reference.biased(sizing, tables, values, card, corner, temp, vdd, mode, code)
+    point = reference.biased(sizing, tables, values, card, corner, temp, vdd, mode, code, refuse_triode=False)
     model = reference.headroom_margins(sizing, tables, corner, temp, vdd, point.voltages, point.currents)
     folder = Path(folder)
     chained, stretched = chain_sizing(sizing, kit, values, card, corner, temp, mode, folder)

@@ -457,11 +457,8 @@ def assess(sizing, context, objective="area", area_cap=None, early=True):
     margin = extreme(margins, min)
     checks.append(Check("phase_margin_deg", margin[0], PHASE_MARGIN_MIN, "min", margin[1], stage=2))
 
-    # headroom at 1.1 V everywhere, MNO0 with its output at 0.4 V; a core PMOS in triode there misses it too
-    try:
-        least = extreme(budget.headroom_points(sizing, tables, values, card, context.corners, codes), min)
-    except reference.TriodeState as error:
-        least = (error.margin, str(error))
+    # headroom at 1.1 V everywhere, MNO0 with its output at 0.4 V, a core PMOS in triode counted by its margin
+    least = extreme(budget.headroom_points(sizing, tables, values, card, context.corners, codes), min)
     checks.append(Check("headroom_mv", least[0] * 1e3, HEADROOM * 1e3, "min", least[1], stage=2))
 
     # start-up device against the core current at 85 C and 1.3 V

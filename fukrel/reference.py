@@ -413,7 +413,7 @@ def pair_bias(sizing, tables, process, temp, vdd, total, where):
     return unit_current, voltages, currents
 
 
-def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=None, code=None):
+def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=None, code=None, refuse_triode=True):
     """Find the unit current of PG and every device current from the loop equation of the core.
 
     The loop is scanned across every table that it reaches before it is solved,
@@ -455,8 +455,9 @@ def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=
         voltages.update(dx=dx, xs=input_drop, os=out_current * output_resistance)
         currents.update(MNX=dac_current / counts["mnx"], MNO=out_current / counts["mno"])
 
-    # refuse the state with the PMOS devices in triode, which the loop equation cannot see
-    margins = core_pmos_margins(sizing, tables, corner, temp, vdd, voltages, currents)
+    # refuse the state with the PMOS devices in triode, which the loop equation cannot see, unless the headroom
+    # is being measured
+    margins = core_pmos_margins(sizing, tables, corner, temp, vdd, voltages, currents) if refuse_triode else {}
     triode = {group: margin for group, margin in margins.items() if margin < 0}
     if triode:
         worst_group = min(triode, key=triode.get)
@@ -604,7 +605,8 @@ def output_current(sizing, tables, resistor_values, card, corner, temp, vdd=1.2,
     return solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance, code)[1]
 
 
-def biased(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode="simulated", code=None):
+def biased(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode="simulated", code=None,
+           refuse_triode=True):
     """Bias the chain from the tables and give every device its small-signal values."""
     if mode not in MODES:
         raise ModelError(f"resistor mode '{mode}' is not one of {', '.join(MODES)}")
@@ -612,7 +614,7 @@ def biased(sizing, tables, resistor_values, card, corner, temp, vdd=1.2, mode="s
     mirror_resistance = (segment_resistance(resistor_values, card, sizing.units["mirror_resistor"], corner, temp, mode)
                          if sizing.full else None)
     unit_current, out_current, voltages, currents = solve_bias(sizing, tables, corner, temp, vdd, resistance,
-                                                               mirror_resistance, code)
+                                                               mirror_resistance, code, refuse_triode)
     devices = model_devices(sizing, code)
     units = {}
     for device in devices:

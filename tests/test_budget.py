@@ -81,7 +81,7 @@ def sweep(monkeypatch, margins):
     """Run the headroom sweep over three corners whose margins are given in turn."""
     corners = [reference.Corner(name, "tt", "nom") for name in ("tt", "sf", "fs")]
     given = iter(margins)
-    monkeypatch.setattr(reference, "biased", lambda *args: reference.Circuit([], 0, 0, {}, {}, 0, 0, {}))
+    monkeypatch.setattr(reference, "biased", lambda *args, **keywords: reference.Circuit([], 0, 0, {}, {}, 0, 0, {}))
     monkeypatch.setattr(reference, "headroom_margins", lambda *args: {"MA": next(given), "MN1": 0.4})
     return budget.headroom_points(None, None, None, None, corners, temperatures=(27.0,))
 
