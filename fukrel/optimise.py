@@ -553,17 +553,22 @@ class Problem:
         except reference.ModelError as error:
             return Summary(key, INFEASIBLE * UNEVALUATED, False, cause_of(error))
         worst = worst_check(checks)
-        missed = [check for check in checks if check.bound and not check.meets]
         named = {check.name: check.value for check in checks}
-        if missed:
-            # a point that passes more stages ranks ahead of one that stops earlier
-            stage = min(check.stage for check in missed)
-            penalty = 1 + STAGE_WEIGHT * (LAST_STAGE - stage) + sum(math.log1p(-check.margin) for check in missed)
-            return Summary(key, INFEASIBLE * penalty, False, "", named.get("area_um2", math.nan),
-                           named.get("noise_100hz", math.nan), worst.name, worst.margin)
-        value = named["area_um2"] if self.objective == "area" else math.log10(named["noise_100hz"])
-        return Summary(key, value, True, "", named["area_um2"], named.get("noise_100hz", math.nan), worst.name,
-                       worst.margin)
+        value, feasible = score(checks, self.objective)
+        return Summary(key, value, feasible, "", named.get("area_um2", math.nan), named.get("noise_100hz", math.nan),
+                       worst.name, worst.margin)
+
+
+def score(checks, objective):
+    """The objective of a point and whether it meets every constraint, with a penalty in place of a miss."""
+    missed = [check for check in checks if check.bound and not check.meets]
+    named = {check.name: check.value for check in checks}
+    if missed:
+        # a point that passes more stages ranks ahead of one that stops earlier
+        stage = min(check.stage for check in missed)
+        penalty = 1 + STAGE_WEIGHT * (LAST_STAGE - stage) + sum(math.log1p(-check.margin) for check in missed)
+        return INFEASIBLE * penalty, False
+    return (named["area_um2"] if objective == "area" else math.log10(named["noise_100hz"])), True
 
 
 def best_of(summaries):

@@ -168,6 +168,12 @@ def intro():
         f"| extracted instances | {optimise.INSTANCE_MAX} |",
         f"| area of the geometry model (noise objective only) | the cap |", "",
         "The TC and the quiescent current are stretch rows and are reported, not constrained.", "",
+        "The recorded runs narrow three variables with `--bound`: the DAC unit to 2/8, 1/16, 5/4 and 2/16 um, the "
+        "base to 110 to 130 units and the design code to 16 to 30. A trim that covers every corner at three sigma "
+        "with two spare codes at each end wants a base near 112, and at such a base the worst step at three sigma "
+        "(code 7 to 8) wants a unit sigma of about 1.5 %, which the tables give only for DAC units of 16 um2 and more "
+        "at the DAC's current. Without these bounds, runs of 60 generations did not get past the trim and carry "
+        "stage.", "",
         "The area is the geometry model's footprint of every device with its dummies, every resistor segment and "
         "dummy, and a ring round each block. It is within 2 % of both laid-out cells, fukrel_core and "
         "fukrel_geometry (`tests/test_area.py`). The instance count takes every finger, dummy and resistor segment, "
@@ -230,20 +236,29 @@ def main(argv=None):
 
     lines += ["", "### Other runs", "",
               "These runs of the replica attempt searched the least noise inside the area from other seeds, or with the "
-              "compensation held to 24 to 48 devices and MP3 to 8 to 16 units. None of them meets every constraint.", "",
-              "| Sizing | Command | Noise (/Hz) | Area (um2) | Constraints missed |", "|---|---|---|---|---|"]
+              "compensation held to 24 to 48 devices and MP3 to 8 to 16 units. The search objective is the one that "
+              "the search ranks a point by: the log of the noise where every constraint is met, or the penalty of its "
+              "misses in units of 1e9. Each is evaluated here at the commit of this record.", "",
+              "| Sizing | Run at commit | Seed | Noise (/Hz) | Area (um2) | Search objective | Constraints missed |",
+              "|---|---|---|---|---|---|---|"]
     for sizing, checks in others:
         named = {check.name: check for check in checks}
         missed = ", ".join(f"{check.name} ({margin_text(check)})" for check in checks if check.bound and not check.meets)
-        lines.append(f"| `{sizing.source}` | `{record(sizing).get('made_by')}` | {named['noise_100hz'].value:.3g} | "
-                     f"{named['area_um2'].value:.0f} | {missed or 'none'} |")
+        value, _ = optimise.score(checks, "noise")
+        lines.append(f"| `{sizing.source}` | {record(sizing).get('commit')} | {record(sizing).get('seed')} | "
+                     f"{named['noise_100hz'].value:.3g} | {named['area_um2'].value:.0f} | "
+                     f"{value / optimise.INFEASIBLE:.3f} | {missed or 'none'} |")
 
     lines += ["", "## The chosen sizing", ""]
     met = [check for check in chosen_checks if check.bound and check.meets]
     missed = [check for check in chosen_checks if check.bound and not check.meets]
     lines += [f"`{args.chosen}` is written by `{record(chosen).get('made_by')}` at commit "
-              f"{record(chosen).get('commit')}. In the model it meets {', '.join(ROWS[c.name] for c in met) or 'no row'}"
-              f" and misses {', '.join(ROWS[c.name] for c in missed) or 'no row'}.", "",
+              f"{record(chosen).get('commit')}. It is the replica attempt's least noise inside the area. No run "
+              "found a point that meets every constraint. The replica core is the one variant with a start-up branch "
+              "and a core study. Of its least-noise runs at the commit of the chosen sizing (seeds 7, 11, 23, 31 and "
+              "47, under Other runs), the chosen one misses the fewest constraints and, among those, has the least "
+              f"search objective. In the model it meets {', '.join(ROWS[c.name] for c in met) or 'no row'}, and it "
+              f"misses {', '.join(ROWS[c.name] for c in missed) or 'no row'}.", "",
               "| Figure | Value | Limit | Margin | Where |", "|---|---|---|---|---|"]
     for check in sorted(chosen_checks, key=lambda item: (not item.bound, item.margin)):
         limit = f"{check.limit:.3g}" if check.bound else f"{check.limit:.3g} (reported only)"

@@ -110,10 +110,10 @@ K is mn2 mp1 / (mn1 mp2), or mp2 mn1 / (mp1 mn2) for the PMOS pair. The two new 
 
 ```
 fukrel size --base sizing/fukrel_core.toml --objective noise --area-cap 20000 --generations 120 --population 10 \
-    --bound dac_unit=6:9 --bound base=110:130 --bound code=16:30 --jobs 2 --out sizing/fukrel_iref.toml
+    --bound dac_unit=6:9 --bound base=110:130 --bound code=16:30 --jobs 6 --out sizing/fukrel_iref.toml
 ```
 
-RUN_FIGURES
+This run wrote the chosen sizing at commit 64d09986a354. It took 169 s for 25806 evaluations (120 generations and 4 local steps) with six processes on this 8-core machine, which two other searches shared at the time. Its `[tool]` table holds these figures. The bounds keep the DAC unit, the base and the design code near the values that the trim coverage and the worst step allow, and are explained in `doc/optimiser.md`.
 
 The constraints, the three recorded attempts (the replica core, the PMOS pair and the amplifier core), the chosen sizing and its second simulations are in `doc/optimiser.md`.
 
