@@ -227,6 +227,16 @@ Findings of the project's own runs
      - low
      - None in the model yet. The architecture's constraint for the optimiser holds the model's leg ratio sigma to 0.8 %, a fifth under the 1 % limit, which is more than this error.
      - ``doc/noise_budget.md`` (40 and 200 samples of every trial sizing).
+   * - P13
+     - With every DAC unit on PG, the replica core's loop has three slow nodes (xd, PG and NG), and no run of ``fukrel size`` found a sizing inside 20000 um2 that keeps 45 degrees of phase margin together with the trim, the carry step and the noise. The chosen sizing keeps 24 degrees in the model (29 before the model's error) at fs, -40 C. A run with the compensation held to 24 to 48 devices reached 71 degrees but missed the trim, the carry step and the headroom.
+     - high
+     - None yet. The compensation sits on xd, where the topology puts it, and its area competes with the DAC and the pair inside the area limit.
+     - ``fukrel:optimise:least_area`` in ``signoff/pending``, and the core study of the chosen core in ``doc/optimiser.md``.
+   * - P14
+     - The model reads the DAC unit's headroom at fs, 85 C with the card's resistance 42 mV below the chain's operating point (-52 against -10 mV for the chosen sizing), and MA and MNO0 about 20 mV above it. The chain's least headroom still misses 50 mV there.
+     - medium
+     - None in the model yet. The difference is on the safe side for the DAC, whose headroom the search holds.
+     - ``doc/optimiser.md`` (second simulations of the chosen sizing).
 
 Third round of the review
 -------------------------

@@ -109,11 +109,11 @@ K is mn2 mp1 / (mn1 mp2), or mp2 mn1 / (mp1 mn2) for the PMOS pair. The two new 
 `fukrel size` (`fukrel/optimise.py`) searches the block model for the least area of `fukrel_iref` that meets every limit of the specification with its margin, at every corner, at -40, 27 and 85 C, and with the simulated and the card's resistance. With `--objective noise --area-cap A` it searches for the least noise of OUT0 inside an area instead. The core variant, its start-up branch and the compensation unit come from `--base` (`sizing/fukrel_core.toml`, `sizing/trial_pmos_pair.toml` or `sizing/trial_amplifier.toml`). The search is SciPy's differential evolution from a fixed seed for a fixed number of generations, followed by a local search around the best point, and it prints a line a generation with the best area, its noise and its worst constraint. `--bound NAME=LOW:HIGH` narrows a variable, and a bound that is garbled, reversed or outside the variable's range is refused. The sizing that it writes says in its first lines which command and commit made it, and its `[tool]` table records the seed, generations, evaluations, run time and the points dropped for each cause.
 
 ```
-fukrel size --base sizing/fukrel_core.toml --objective noise --area-cap 20000 --generations 120 --population 10 \
-    --bound dac_unit=6:9 --bound base=110:130 --bound code=16:30 --jobs 6 --out sizing/fukrel_iref.toml
+fukrel size --base sizing/fukrel_core.toml --objective noise --area-cap 20000 --generations 120 --population 10 --seed 47 \
+    --bound dac_unit=6:9 --bound base=110:130 --bound code=16:30 --jobs 2 --out sizing/fukrel_iref.toml
 ```
 
-This run wrote the chosen sizing at commit 64d09986a354. It took 169 s for 25806 evaluations (120 generations and 4 local steps) with six processes on this 8-core machine, which two other searches shared at the time. Its `[tool]` table holds these figures. The bounds keep the DAC unit, the base and the design code near the values that the trim coverage and the worst step allow, and are explained in `doc/optimiser.md`.
+This run wrote the chosen sizing at commit 5dc11b43b0b2. It took 448 s for 26187 evaluations (120 generations and 9 local steps) with two processes on this 8-core machine, which the core study and the chain checks of `doc/optimiser.md` shared at the time. Its `[tool]` table holds these figures. The bounds keep the DAC unit, the base and the design code near the values that the trim coverage and the worst step allow, and are explained in `doc/optimiser.md`.
 
 The constraints, the three recorded attempts (the replica core, the PMOS pair and the amplifier core), the chosen sizing and its second simulations are in `doc/optimiser.md`.
 
