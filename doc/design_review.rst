@@ -228,7 +228,7 @@ Findings of the project's own runs
      - None in the model yet. The architecture's constraint for the optimiser holds the model's leg ratio sigma to 0.8 %, a fifth under the 1 % limit, which is more than this error.
      - ``doc/noise_budget.md`` (40 and 200 samples of every trial sizing).
    * - P13
-     - With every DAC unit on PG, the replica core's loop has three slow nodes (xd, PG and NG), and no run of ``fukrel size`` found a sizing inside 20000 um2 that keeps 45 degrees of phase margin together with the trim, the carry step and the noise. The chosen sizing keeps 24 degrees in the model (29 before the model's error) at fs, -40 C. A run with the compensation held to 24 to 48 devices reached 71 degrees but missed the trim, the carry step and the headroom.
+     - With every DAC unit on PG, the replica core's loop has three slow nodes (xd, PG and NG), and no run of ``fukrel size`` found a sizing inside 20000 um2 that keeps 45 degrees of phase margin together with the trim, the carry step and the noise. The chosen sizing keeps 24 degrees in the model (29 before the model's error) at fs, -40 C, and the core study reads 22 to 34 degrees over every corner, temperature and supply, where the transients do not all settle at 13 of 63 points. There the model reads 6.3 degrees above the study, more than the 5 degrees that the search allows for. A run with the compensation held to 24 to 48 devices reached 71 degrees but missed the trim, the carry step and the headroom.
      - high
      - None yet. The compensation sits on xd, where the topology puts it, and its area competes with the DAC and the pair inside the area limit.
      - ``fukrel:optimise:least_area`` in ``signoff/pending``, and the core study of the chosen core in ``doc/optimiser.md``.

@@ -115,13 +115,17 @@ def study_lines(path):
     if not rows:
         return ["", f"The core study's table `{path}` holds no point."]
     failed = [row for row in rows if row["verdict"] != "pass"]
+    unsettled = [f"{row['corner']}, {row['temperature']} C, {row['supply']} V" for row in rows
+                 if row["transients_reached"] != row["transients"]]
     states = sorted({row["states"] for row in rows})
     least = min(rows, key=lambda row: float(row["phase_margin_deg"] or "nan"))
     lines = ["", f"The core study ran {len(rows)} points (corner, temperature and supply). Non-zero states found per "
              f"point: {', '.join(states)}. Transients that reach the intended state: "
              f"{sum(int(row['transients_reached']) for row in rows)} of {sum(int(row['transients']) for row in rows)}. "
              f"The least phase margin is {float(least['phase_margin_deg']):.1f} degrees at {least['corner']}, "
-             f"{least['temperature']} C, {least['supply']} V. {len(failed)} point(s) break a rule of the study.", "",
+             f"{least['temperature']} C, {least['supply']} V. {len(failed)} point(s) break a rule of the study. "
+             f"Not every transient settles on the intended state at {len(unsettled)} point(s): "
+             f"{'; '.join(unsettled) or 'none'}.", "",
              "| Corner | Temperature (C) | Supply (V) | States | Transients reached | Phase margin (degrees) | Verdict |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -196,6 +200,28 @@ def intro():
     ]
 
 
+def model_study_lines(sizing, context, path):
+    """The model's phase margin beside the core study's at the study's least point."""
+    path = Path(path)
+    if not path.is_file():
+        return []
+    rows = [row for row in csv.DictReader(path.open()) if row["supply"] == "1.2"]
+    least = min(rows, key=lambda row: float(row["phase_margin_deg"]))
+    corner, temp = reference.corner_by_name(least["corner"]), float(least["temperature"])
+    for section in ("resistor", "mirror_resistor"):
+        optimise.add_length(context.values, sizing.units[section].device, sizing.units[section].l)
+    code = optimise.held_codes(sizing, context, 0.0)[0][corner.name, "simulated"]
+    circuit = reference.biased(sizing, context.tables, context.values, context.card, corner, temp, 1.2, "simulated",
+                               code)
+    model = optimise.phase_margin(sizing, circuit) + optimise.PHASE_MARGIN_MODEL_ERROR
+    study = float(least["phase_margin_deg"])
+    return ["", f"At 1.2 V the study's least phase margin is {study:.1f} degrees at {corner.name}, {temp:g} C. The "
+            f"model gives {model:.1f} degrees there before its error of {optimise.PHASE_MARGIN_MODEL_ERROR:g} degrees "
+            f"is taken off, {model - study:+.1f} degrees from the study"
+            + (", more than the error that the search allows for." if model - study > optimise.PHASE_MARGIN_MODEL_ERROR
+               else ", within the error that the search allows for.")]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/optimiser.md")
     parser.add_argument("--attempts", default="sizing/attempts")
@@ -222,7 +248,10 @@ def main(argv=None):
         # the other runs of an attempt, from other seeds or narrower bounds
         for path in sorted(Path(args.attempts).glob(f"{name}_noise_*.toml")):
             sizing = block.load(path)
-            others.append((sizing, figures(sizing, context, "noise")[0]))
+            try:
+                others.append((sizing, figures(sizing, context, "noise")[0]))
+            except reference.ModelError as error:
+                others.append((sizing, str(error)))
 
     chosen = block.load(args.chosen)
     context = optimise.build_context(chosen, args.jobs, say=lambda line: None)
@@ -230,7 +259,13 @@ def main(argv=None):
 
     lines = ["# Optimiser", "", provenance.stamp("python scripts/optimiser_report.py"), ""]
     lines += intro()
-    lines += ["", "## Three attempts"]
+    lines += ["", "## Three attempts", "",
+              "Each attempt ran the search for the least area that meets the noise with its margin and for the least "
+              "noise inside 20000 um2, and every figure below is the block model's at the commit of this record. Runs "
+              "whose commit is marked with uncommitted changes ran in a tree whose only changes were the sizing files "
+              "that other runs in the same tree had just written. The runs at commit 64d09986a354 took the headroom of "
+              "a state with a core PMOS in triode as the first such point only, which later commits no longer do, so "
+              "their sizings can read worse here than in their own run."]
     for name, (text, results) in sections.items():
         lines += attempt_lines(name, text, results)
 
@@ -242,6 +277,10 @@ def main(argv=None):
               "| Sizing | Run at commit | Seed | Noise (/Hz) | Area (um2) | Search objective | Constraints missed |",
               "|---|---|---|---|---|---|---|"]
     for sizing, checks in others:
+        if isinstance(checks, str):
+            lines.append(f"| `{sizing.source}` | {record(sizing).get('commit')} | {record(sizing).get('seed')} | | | | "
+                         f"the model cannot evaluate it here: {checks} |")
+            continue
         named = {check.name: check for check in checks}
         missed = ", ".join(f"{check.name} ({margin_text(check)})" for check in checks if check.bound and not check.meets)
         value, _ = optimise.score(checks, "noise")
@@ -274,8 +313,34 @@ def main(argv=None):
         lines += ["#" + line if line.startswith("#") else line for line in checks.read_text().splitlines()]
     else:
         lines += [f"The second simulations are missing ({checks} was not found), so none is given here."]
-    lines += ["", "## Core study of the chosen core"]
+    lines += ["", "## Core study of the chosen core", "",
+              "`study/core_study.py --sizing sizing/fukrel_iref.toml --workers 4` wrote the core's subcircuit from the "
+              "sizing, loaded PG with every DAC unit and its series device for the loop gain, and ran the supply sweeps "
+              "up and down, four initial-state transients and the double-injection loop gain at every corner, "
+              "temperature and supply. Its tables are `study/results/fukrel_iref_*`. The study's own rules ask for 60 "
+              "degrees of phase margin and for every transient to settle on the intended state."]
     lines += study_lines(args.study)
+    lines += model_study_lines(chosen, context, args.study)
+
+    # the verdict on the noise and the area
+    inside = [(named["noise_100hz"].value, sizing.source) for sizing, named in
+              [(item[0], {check.name: check for check in item[1]}) for item in others if not isinstance(item[1], str)]
+              if named["area_um2"].value <= optimise.AREA_LIMIT]
+    for name, (text, results) in sections.items():
+        sizing, checks = results["noise"][0], results["noise"][1]
+        named = {check.name: check for check in checks}
+        if named["area_um2"].value <= optimise.AREA_LIMIT:
+            inside.append((named["noise_100hz"].value, sizing.source))
+    least = min(inside)
+    lines += ["", "## Can the block meet the noise and the area", "",
+              f"Not in the block model, as far as these runs reach. No recorded run found a sizing that meets every "
+              f"constraint, with or without the noise. The least noise of any recorded point inside "
+              f"{optimise.AREA_LIMIT:g} um2 is {least[0]:.3g} /Hz (`{least[1]}`, "
+              f"{10 * math.log10(least[0] / reference.NOISE_LIMIT):+.1f} dB over the limit), and it misses other "
+              "constraints as listed above. The least area found that meets the noise with its margin, and every "
+              "constraint but the phase margin, is the replica attempt's. The phase margin of the core loop with "
+              "the DAC on PG is the constraint that no run inside the area met together with the trim and the "
+              "noise, so the noise rows and the optimiser's row stay open in `signoff/pending` with these figures."]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"optimiser_report: wrote {args.out}")
     return 0
