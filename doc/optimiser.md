@@ -1,6 +1,6 @@
 # Optimiser
 
-Made by `python scripts/optimiser_report.py` at commit 8de29ff36e3f with uncommitted changes.
+Made by `python scripts/optimiser_report.py` at commit 21a0a3d55d50.
 
 `fukrel size` looks for the least area of fukrel_iref that meets every limit of the specification with the margins below, or, with `--objective noise --area-cap A`, for the least noise of OUT0 inside an area. It runs SciPy's differential evolution from a fixed seed for a fixed number of generations over rounded integer variables (unit choices and counts) and continuous ones (the resistor segment lengths on a 0.05 um grid, and the drop across the mirror's degeneration on a 5 mV grid), then steps each integer variable by one around the best point while that helps. The result is the best point that the search found, not a proven optimum. Each generation prints its best area, its noise and its worst constraint with the margin.
 
@@ -44,6 +44,8 @@ The start-up device's leakage is simulated once per process at 85 C and 1.3 V ag
 A point is scored in three stages (area and instances, then the trim and the carry, then every other figure at every corner), and stops after the first stage that it misses. A point that passes more stages ranks ahead, and within a stage each missed constraint adds the logarithm of one plus its shortfall in the row's own scale. A core PMOS out of saturation at 1.1 V counts as a headroom miss by its margin. A point that the model cannot evaluate (no intended state, a missing table, a failed solve or a loop with positive feedback at DC) ranks behind every other and is counted by cause.
 
 ## Three attempts
+
+Each attempt ran the search for the least area that meets the noise with its margin and for the least noise inside 20000 um2, and every figure below is the block model's at the commit of this record. Runs whose commit is marked with uncommitted changes ran in a tree whose only changes were the sizing files that other runs in the same tree had just written. The runs at commit 64d09986a354 took the headroom of a state with a core PMOS in triode as the first such point only, which later commits no longer do, so their sizings can read worse here than in their own run.
 
 ### The replica core with every freedom of the block model
 
