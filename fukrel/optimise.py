@@ -313,12 +313,8 @@ def phase_margin(sizing, circuit):
 
 
 @dataclass
-class Check:
-    name: str
-    value: float
-    limit: float
-    sense: str
-    where: str
+class Check(budget.Figure):
+    """A figure of the budget as the search takes it: bound or only reported, and the stage that scores it."""
     bound: bool = True
     stage: int = 0
 
@@ -332,10 +328,6 @@ class Check:
         scale = {"headroom_mv": 50.0, "trim_room": float(TRIM_ROOM), "phase_margin_deg": PHASE_MARGIN_MIN}.get(
             self.name, abs(self.limit))
         return ((self.limit - self.value) if self.sense == "max" else (self.value - self.limit)) / scale
-
-    @property
-    def meets(self):
-        return self.margin >= 0
 
 
 def worst_check(checks):

@@ -276,14 +276,6 @@ def _vgs_degenerated(tables, unit, corner, temp, current, drop):
 SCAN_POINTS = 60
 
 
-class TriodeState(ModelError):
-    """An intended state with a core PMOS out of saturation, with the worst margin (V)."""
-
-    def __init__(self, message, margin):
-        super().__init__(message)
-        self.margin = margin
-
-
 class NoState(ModelError):
     """A loop equation with no state, or more than one, inside the tables."""
 
@@ -461,10 +453,10 @@ def solve_bias(sizing, tables, corner, temp, vdd, resistance, mirror_resistance=
     triode = {group: margin for group, margin in margins.items() if margin < 0}
     if triode:
         worst_group = min(triode, key=triode.get)
-        raise TriodeState(f"the core lands in the state with the PMOS devices in triode at {where}: "
+        raise ModelError(f"the core lands in the state with the PMOS devices in triode at {where}: "
                          + ", ".join(f"{group} at {margin * 1e3:.0f} mV of VDS - VDSAT"
                                      for group, margin in sorted(triode.items(), key=lambda item: item[1]))
-                         + f" (worst {worst_group})", triode[worst_group])
+                         + f" (worst {worst_group})")
     return unit_current, out_current, voltages, currents
 
 

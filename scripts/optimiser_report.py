@@ -66,7 +66,20 @@ def margin_text(check):
     return f"{absolute:+.4g} {scale}".strip()
 
 
-def attempt_lines(name, text, results):
+def table_lines(checks, shares, where):
+    """Every figure with its limit and margin, then each group's share of the noise at the worst point."""
+    lines = ["| Figure | Value | Limit | Margin | Where |", "|---|---|---|---|---|"]
+    for check in sorted(checks, key=lambda item: (not item.bound, item.margin)):
+        limit = f"{check.limit:.3g}" if check.bound else f"{check.limit:.3g} (reported only)"
+        lines.append(f"| {ROWS[check.name]} | {value_text(check)} | {limit} | {margin_text(check)} | {check.where} |")
+    lines += ["", f"Shares of the noise at {where}:", "", "| Group | Share |", "|---|---|"]
+    for group, share in sorted(shares.items(), key=lambda item: -item[1]):
+        if share >= 0.005:
+            lines.append(f"| {group} | {share:.3f} |")
+    return lines
+
+
+def attempt_lines(text, results):
     lines = ["", f"### {text[0].upper()}{text[1:]}", ""]
     for objective in OBJECTIVES:
         sizing, checks, shares, where = results[objective]
@@ -94,15 +107,8 @@ def attempt_lines(name, text, results):
                   f"{tool.get('dropped_missing_table', '?')} for a missing table and "
                   f"{tool.get('dropped_failed_solve', '?')} for a failed solve. Binding (margin under {BINDING:g} of "
                   f"the row's own scale): {', '.join(check.name for check in binding) or 'none'}.", "",
-                  "| Figure | Value | Limit | Margin | Where |", "|---|---|---|---|---|"]
-        for check in sorted(checks, key=lambda item: (not item.bound, item.margin)):
-            limit = f"{check.limit:.3g}" if check.bound else f"{check.limit:.3g} (reported only)"
-            lines.append(f"| {ROWS[check.name]} | {value_text(check)} | {limit} | {margin_text(check)} | {check.where} |")
-        lines += ["", f"Shares of the noise at {where}:", "", "| Group | Share |", "|---|---|"]
-        for group, share in sorted(shares.items(), key=lambda item: -item[1]):
-            if share >= 0.005:
-                lines.append(f"| {group} | {share:.3f} |")
-        lines.append("")
+                  ""]
+        lines += table_lines(checks, shares, where) + [""]
     return lines
 
 
@@ -266,8 +272,8 @@ def main(argv=None):
               "that other runs in the same tree had just written. The runs at commit 64d09986a354 took the headroom of "
               "a state with a core PMOS in triode as the first such point only, which later commits no longer do, so "
               "their sizings can read worse here than in their own run."]
-    for name, (text, results) in sections.items():
-        lines += attempt_lines(name, text, results)
+    for text, results in sections.values():
+        lines += attempt_lines(text, results)
 
     lines += ["", "### Other runs", "",
               "These runs of the replica attempt searched the least noise inside the area from other seeds, or with the "
@@ -297,15 +303,8 @@ def main(argv=None):
               "and a core study. Of its least-noise runs at the commit of the chosen sizing (seeds 7, 11, 23, 31 and "
               "47, under Other runs), the chosen one misses the fewest constraints and, among those, has the least "
               f"search objective. In the model it meets {', '.join(ROWS[c.name] for c in met) or 'no row'}, and it "
-              f"misses {', '.join(ROWS[c.name] for c in missed) or 'no row'}.", "",
-              "| Figure | Value | Limit | Margin | Where |", "|---|---|---|---|---|"]
-    for check in sorted(chosen_checks, key=lambda item: (not item.bound, item.margin)):
-        limit = f"{check.limit:.3g}" if check.bound else f"{check.limit:.3g} (reported only)"
-        lines.append(f"| {ROWS[check.name]} | {value_text(check)} | {limit} | {margin_text(check)} | {check.where} |")
-    lines += ["", f"Shares of the noise at {chosen_where}:", "", "| Group | Share |", "|---|---|"]
-    for group, share in sorted(chosen_shares.items(), key=lambda item: -item[1]):
-        if share >= 0.005:
-            lines.append(f"| {group} | {share:.3f} |")
+              f"misses {', '.join(ROWS[c.name] for c in missed) or 'no row'}.", ""]
+    lines += table_lines(chosen_checks, chosen_shares, chosen_where)
 
     checks = Path(args.checks)
     lines += [""]
@@ -326,7 +325,7 @@ def main(argv=None):
     inside = [(named["noise_100hz"].value, sizing.source) for sizing, named in
               [(item[0], {check.name: check for check in item[1]}) for item in others if not isinstance(item[1], str)]
               if named["area_um2"].value <= optimise.AREA_LIMIT]
-    for name, (text, results) in sections.items():
+    for _, results in sections.values():
         sizing, checks = results["noise"][0], results["noise"][1]
         named = {check.name: check for check in checks}
         if named["area_um2"].value <= optimise.AREA_LIMIT:
