@@ -106,8 +106,7 @@ def attempt_lines(text, results):
                   f"machine. Points dropped: {tool.get('dropped_no_state', '?')} with no intended state, "
                   f"{tool.get('dropped_missing_table', '?')} for a missing table and "
                   f"{tool.get('dropped_failed_solve', '?')} for a failed solve. Binding (margin under {BINDING:g} of "
-                  f"the row's own scale): {', '.join(check.name for check in binding) or 'none'}.", "",
-                  ""]
+                  f"the row's own scale): {', '.join(check.name for check in binding) or 'none'}.", ""]
         lines += table_lines(checks, shares, where) + [""]
     return lines
 
