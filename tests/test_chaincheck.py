@@ -154,7 +154,7 @@ def chain_log(sizing):
     return "\n".join(lines + [spice.END_MARKER]) + "\n"
 
 
-@pytest.mark.parametrize("raw, message", [(None, "noise output missing"), ("garbled.raw", "values for 2 points")])
+@pytest.mark.parametrize("raw, message", [(None, "noise output missing"), ("garbled_raw.txt", "values for 2 points")])
 def test_a_missing_or_garbled_raw_file_fails(raw, message, tmp_path, monkeypatch):
     model = SimpleNamespace(voltages=None, rel_noise=(1e-12, 1e-13), shares={}, out_current=1e-5)
     monkeypatch.setattr(reference, "evaluate", lambda *args, **kwargs: model)
