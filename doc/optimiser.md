@@ -1,6 +1,6 @@
 # Optimiser
 
-Made by `python scripts/optimiser_report.py` at commit 21f187e50742.
+Made by `python scripts/optimiser_report.py` at commit d4d0bd282781.
 
 `fukrel size` looks for the least area of fukrel_iref that meets every limit of the specification with the margins below, or, with `--objective noise --area-cap A`, for the least noise of OUT0 inside an area. It runs SciPy's differential evolution from a fixed seed for a fixed number of generations over rounded integer variables (unit choices and counts) and continuous ones (the resistor segment lengths on a 0.05 um grid, and the drop across the mirror's degeneration on a 5 mV grid), then steps each integer variable by one around the best point while that helps. The result is the best point that the search found, not a proven optimum. Each generation prints its best area, its noise and its worst constraint with the margin.
 
@@ -51,7 +51,6 @@ Each attempt ran the search for the least area that meets the noise with its mar
 
 **Least area.** No point found meets every constraint with the noise at its margin. The point of least penalty has 50763 um2 and 7.88e-13 /Hz at sf, -40 C, card resistance. It is in `sizing/attempts/replica_area.toml`, written by `fukrel size --base sizing/fukrel_core.toml --objective area --generations 120 --population 10 --seed 7 --strategy best1bin --bound dac_unit=6:9 --bound base=110:130 --bound code=16:30 --out sizing/attempts/replica_area.toml` at commit d8ab27f0630a with uncommitted changes, seed 7, 120 generations and 28396 evaluations in 923 s on this machine. Points dropped: 10845 with no intended state, 0 for a missing table and 5468 for a failed solve. Binding (margin under 0.1 of the row's own scale): instances, carry_step_pct, noise_100hz, phase_margin_deg.
 
-
 | Figure | Value | Limit | Margin | Where |
 |---|---|---|---|---|
 | phase margin less the model's error (degrees) | 29.15 | 45 | -15.85 degrees | fs, -40 C, card resistance |
@@ -83,7 +82,6 @@ Shares of the noise at sf, -40 C, card resistance:
 | RO | 0.011 |
 
 **Least noise inside the area.** No point found inside 20000 um2 meets every other constraint. The point of least penalty has 19912 um2 and 4.47e-12 /Hz at sf, -40 C, card resistance. It is in `sizing/fukrel_iref.toml`, written by `fukrel size --base sizing/fukrel_core.toml --objective noise --area-cap 20000 --generations 120 --population 10 --seed 47 --strategy best1bin --bound dac_unit=6:9 --bound base=110:130 --bound code=16:30 --out sizing/fukrel_iref.toml` at commit 5dc11b43b0b2, seed 47, 120 generations and 26187 evaluations in 448 s on this machine. Points dropped: 9515 with no intended state, 0 for a missing table and 8442 for a failed solve. Binding (margin under 0.1 of the row's own scale): area_um2, trim_room, carry_step_pct, leg_ratio_sigma_pct, phase_margin_deg, headroom_mv.
-
 
 | Figure | Value | Limit | Margin | Where |
 |---|---|---|---|---|
@@ -118,7 +116,6 @@ Shares of the noise at sf, -40 C, card resistance:
 
 **Least area.** No point found meets every constraint with the noise at its margin. The point of least penalty has 55691 um2 and 4.48e-12 /Hz at tt_rhigh, -40 C, card resistance. It is in `sizing/attempts/pmos_pair_area.toml`, written by `fukrel size --base sizing/trial_pmos_pair.toml --objective area --generations 120 --population 10 --seed 7 --strategy best1bin --bound dac_unit=6:9 --bound base=110:130 --bound code=16:30 --out sizing/attempts/pmos_pair_area.toml` at commit 64d09986a354, seed 7, 120 generations and 27630 evaluations in 1654 s on this machine. Points dropped: 10451 with no intended state, 0 for a missing table and 6963 for a failed solve. Binding (margin under 0.1 of the row's own scale): trim_room, carry_step_pct, noise_100hz, line_pct_per_v, phase_margin_deg, headroom_mv.
 
-
 | Figure | Value | Limit | Margin | Where |
 |---|---|---|---|---|
 | noise of OUT0 at 100 Hz (/Hz) | 4.48e-12 | 7.94e-13 | -7.51 dB | tt_rhigh, -40 C, card resistance |
@@ -147,7 +144,6 @@ Shares of the noise at tt_rhigh, -40 C, card resistance:
 | MP2 | 0.005 |
 
 **Least noise inside the area.** No point found inside 20000 um2 meets every other constraint. The point of least penalty has 17875 um2 and 9.85e-12 /Hz at sf, -40 C, card resistance. It is in `sizing/attempts/pmos_pair_noise.toml`, written by `fukrel size --base sizing/trial_pmos_pair.toml --objective noise --area-cap 20000 --generations 120 --population 10 --seed 7 --strategy best1bin --bound dac_unit=6:9 --bound base=110:130 --bound code=16:30 --out sizing/attempts/pmos_pair_noise.toml` at commit 64d09986a354, seed 7, 120 generations and 25627 evaluations in 666 s on this machine. Points dropped: 10793 with no intended state, 0 for a missing table and 7508 for a failed solve. Binding (margin under 0.1 of the row's own scale): trim_room, carry_step_pct, line_pct_per_v, phase_margin_deg, headroom_mv.
-
 
 | Figure | Value | Limit | Margin | Where |
 |---|---|---|---|---|
@@ -181,7 +177,6 @@ Shares of the noise at sf, -40 C, card resistance:
 
 **Least area.** No point found meets every constraint with the noise at its margin. The point of least penalty has 40391 um2 and 7.77e-13 /Hz at sf, -40 C, card resistance. It is in `sizing/attempts/amplifier_area.toml`, written by `fukrel size --base sizing/trial_amplifier.toml --objective area --generations 120 --population 10 --seed 7 --strategy best1bin --bound dac_unit=6:9 --bound base=110:130 --bound code=16:30 --out sizing/attempts/amplifier_area.toml` at commit d8ab27f0630a with uncommitted changes, seed 7, 120 generations and 35436 evaluations in 1629 s on this machine. Points dropped: 13298 with no intended state, 0 for a missing table and 11104 for a failed solve. Binding (margin under 0.1 of the row's own scale): trim_room, carry_step_pct, noise_100hz, phase_margin_deg, headroom_mv.
 
-
 | Figure | Value | Limit | Margin | Where |
 |---|---|---|---|---|
 | phase margin less the model's error (degrees) | 14.19 | 45 | -30.81 degrees | ss, -40 C, card resistance |
@@ -212,7 +207,6 @@ Shares of the noise at sf, -40 C, card resistance:
 | RX | 0.005 |
 
 **Least noise inside the area.** No point found inside 20000 um2 meets every other constraint. The point of least penalty has 19979 um2 and 4.68e-12 /Hz at ss, -40 C, card resistance. It is in `sizing/attempts/amplifier_noise.toml`, written by `fukrel size --base sizing/trial_amplifier.toml --objective noise --area-cap 20000 --generations 120 --population 10 --seed 7 --strategy best1bin --bound dac_unit=6:9 --bound base=110:130 --bound code=16:30 --out sizing/attempts/amplifier_noise.toml` at commit 64d09986a354, seed 7, 120 generations and 31033 evaluations in 1333 s on this machine. Points dropped: 11840 with no intended state, 0 for a missing table and 9544 for a failed solve. Binding (margin under 0.1 of the row's own scale): area_um2, trim_room, carry_step_pct, leg_ratio_sigma_pct, phase_margin_deg, headroom_mv.
-
 
 | Figure | Value | Limit | Margin | Where |
 |---|---|---|---|---|
@@ -290,15 +284,15 @@ Shares of the noise at sf, -40 C, card resistance:
 
 ### Second simulations of fukrel_iref.toml
 
-Made by `python scripts/optimiser_checks.py sizing/fukrel_iref.toml --out build/optimiser_checks.md --jobs 2` at commit 5dc11b43b0b2.
+Made by `python scripts/optimiser_checks.py sizing/fukrel_iref.toml --out build/optimiser_checks.md --jobs 2` at commit d4d0bd282781.
 
 The block model's noise, mismatch and headroom figures of the sizing are compared here with second simulations of the chain from the core to OUT0 in ngspice.
 
 | Check | Tolerance | Passed | Run time (s) |
 |---|---|---|---|
-| noise | 1 dB a group and in total | yes | 41 |
-| mismatch | chi-square bounds of 40 samples | yes | 119 |
-| headroom | 20 mV a group | no | 30 |
+| noise | 1 dB a group and in total | yes | 19 |
+| mismatch | chi-square bounds of 40 samples | yes | 83 |
+| headroom | 20 mV a group | no | 22 |
 
 #### Noise against .noise
 
