@@ -13,6 +13,13 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 all: signoff
 
+# core schematic and bench, emitted from the sizing
+SIZING = sizing/fukrel_iref.toml
+EMITTER = fukrel/schematic.py fukrel/geometry.py fukrel/block.py fukrel/kit.py
+
+xschem/fukrel_core.sch benches/core_op.sp &: $(SIZING) $(EMITTER) benches/core_op.sp.in
+	$(PYTHON) -m fukrel.cli emit $(SIZING)
+
 # schematic netlists
 netlist: build/netlist/fukrel_core.spice build/netlist/fukrel_geometry.spice
 
@@ -31,10 +38,10 @@ build/netlist/%.spice: xschem/%.sch
 # layout
 layout: build/gds/fukrel_core.gds build/gds/fukrel_geometry.gds
 
-build/gds/fukrel_core.gds: layout/devices.tcl layout/make_device.tcl layout/fukrel_core.py sizing/fukrel_core.toml
+build/gds/fukrel_core.gds: layout/devices.tcl layout/make_device.tcl layout/fukrel_core.py layout/drawing.py layout/placement.py $(SIZING)
 	mkdir -p build/gds build/devices
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null
-	$(KLAYOUT_PYTHON) layout/fukrel_core.py
+	FUKREL_SIZING=$(SIZING) FUKREL_DEVICES=build/devices magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null
+	$(KLAYOUT_PYTHON) layout/fukrel_core.py --sizing $(SIZING) --devices build/devices --out $@
 
 build/gds/fukrel_geometry.gds: layout/geometry_devices.tcl layout/make_device.tcl layout/fukrel_geometry.py fukrel/testcell.py fukrel/geometry.py
 	mkdir -p build/gds build/geometry_cell
@@ -42,7 +49,7 @@ build/gds/fukrel_geometry.gds: layout/geometry_devices.tcl layout/make_device.tc
 	$(KLAYOUT_PYTHON) layout/fukrel_geometry.py
 
 # sign-off of every cell
-signoff: netlist layout
+signoff: netlist layout benches/core_op.sp
 	signoff run signoff/fukrel_iref.toml
 
 test: netlist

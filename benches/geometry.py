@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fukrel import FukrelError, block, geometry, kit as kit_module, testcell  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CORE_SIZING = ROOT / "sizing" / "fukrel_core.toml"
+CORE_SIZING = ROOT / "sizing" / "fukrel_iref.toml"
 
 
 def compare(netlist, kit):
@@ -73,7 +73,7 @@ def compare_core(netlist, kit, sizing):
     """
     candidates = core_candidates(sizing)
     drains = {(element.nodes[1], tuple(sorted((element.nodes[0], element.nodes[2])))): element.nodes[0]
-              for element in block.elements(sizing) if element.kind != "resistor"}
+              for element in block.core_elements(sizing) if element.kind != "resistor"}
     groups = {}
     for finger in geometry.read_extracted(netlist):
         if finger.drain == finger.source:

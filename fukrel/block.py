@@ -33,6 +33,7 @@ SECTIONS = {
 # The search's record in [tool], which a sizing written by hand does without
 SEARCH_RECORD = {"commit", "seed", "generations", "evaluations", "local_steps", "seconds", "dropped_no_state",
                  "dropped_missing_table", "dropped_failed_solve"}
+BLOCK_TABLES = ("dac", "dac_unit", "mirror_unit", "mirror", "mirror_resistor")
 VARIANT = "replica_degenerated_diode"
 PMOS_PAIR = "pmos_pair"
 AMPLIFIER = "amplifier"
@@ -138,6 +139,12 @@ def load(path):
     """Read a sizing file, refusing unknown or missing tables and keys."""
     path = Path(path)
     return parse(read_toml(path, "sizing file", SizingError), path)
+
+
+def core_part(sizing):
+    """The sizing of the core alone, without the tables of the DAC, the mirror and the search's record."""
+    data = {section: table for section, table in sizing.data.items() if section not in BLOCK_TABLES + ("tool",)}
+    return parse(data, sizing.source)
 
 
 def parse(data, path):

@@ -15,6 +15,7 @@ COMMANDS = (
     ("papers", "fukrel.papers", "recompute the Table I ratios and list the finger-width trade of every candidate"),
     ("noise", "fukrel.reference", "predict the relative noise of OUT0 from the device tables, or run .noise on the chain"),
     ("budget", "fukrel.budget", "print every budget figure of a sizing at its worst point, worst first"),
+    ("emit", "fukrel.schematic", "write the core schematic and the core bench from a sizing"),
     ("size", "fukrel.optimise", "search the least area under every limit, or the least noise inside an area"),
 )
 

@@ -325,9 +325,14 @@ class Check(budget.Figure):
             return 10 * math.log10(self.limit / self.value)
         if self.name == "startup_share":
             return math.log10(self.limit / max(self.value, 1e-30))
-        scale = {"headroom_mv": 50.0, "trim_room": float(TRIM_ROOM), "phase_margin_deg": PHASE_MARGIN_MIN}.get(
+        scale = {"headroom_mv": 50.0, "core_headroom_mv": 50.0, "trim_room": float(TRIM_ROOM), "phase_margin_deg": PHASE_MARGIN_MIN}.get(
             self.name, abs(self.limit))
         return ((self.limit - self.value) if self.sense == "max" else (self.value - self.limit)) / scale
+
+
+def core_groups(sizing):
+    """The groups whose headroom is the core's own: its devices but the start-up branch, and the copy."""
+    return {element.name for element in block.core_elements(sizing) if element.group != "startup"} | {"copy"}
 
 
 def worst_check(checks):
@@ -447,11 +452,19 @@ def assess(sizing, context, objective="area", area_cap=None, early=True):
     line = extreme(lines, max)
     checks.append(Check("line_pct_per_v", line[0], LINE_MAX, "max", f"{line[2]} ({line[1]:+.3g} %/V)", stage=2))
     margin = extreme(margins, min)
-    checks.append(Check("phase_margin_deg", margin[0], PHASE_MARGIN_MIN, "min", margin[1], stage=2))
+    checks.append(Check("phase_margin_deg", margin[0], PHASE_MARGIN_MIN, "min", margin[1], stage=1))
 
     # headroom at 1.1 V everywhere, MNO0 with its output at 0.4 V, a core PMOS in triode counted by its margin
-    least = extreme(budget.headroom_points(sizing, tables, values, card, context.corners, codes), min)
-    checks.append(Check("headroom_mv", least[0] * 1e3, HEADROOM * 1e3, "min", least[1], stage=2))
+    # The core's devices are a check of their own, because a miss of the DAC would otherwise hide theirs.
+    points = budget.headroom_points(sizing, tables, values, card, context.corners, codes)
+    core = core_groups(sizing)
+    inside = [point for point in points if point[1].split(" at ")[0] in core]
+    least = extreme(inside, min)
+    checks.append(Check("core_headroom_mv", least[0] * 1e3, HEADROOM * 1e3, "min", least[1], stage=1))
+    outside = [point for point in points if point[1].split(" at ")[0] not in core]
+    if outside:
+        least = extreme(outside, min)
+        checks.append(Check("headroom_mv", least[0] * 1e3, HEADROOM * 1e3, "min", least[1], stage=2))
 
     # start-up device against the core current at 85 C and 1.3 V
     if sizing.variant == block.VARIANT:
@@ -729,7 +742,7 @@ def write_sizing(path, data, command, feasible, record=None):
 
 
 def add_arguments(parser):
-    parser.add_argument("--base", default="sizing/fukrel_core.toml",
+    parser.add_argument("--base", default="sizing/fukrel_iref.toml",
                         help="sizing whose core variant, start-up, compensation unit and dummies are kept")
     parser.add_argument("--out", default="sizing/fukrel_iref.toml", help="sizing that the search writes")
     parser.add_argument("--objective", choices=("area", "noise"), default="area",

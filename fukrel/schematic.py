@@ -6,6 +6,8 @@ from pathlib import Path
 
 from fukrel import FukrelError
 
+ROOT = Path(__file__).resolve().parent.parent
+
 KIT_LIBRARY = "sky130_fd_pr"
 KIT_PREFIX = "sky130_fd_pr__"
 XSCHEM_VERSION = "3.4.7"
@@ -156,3 +158,185 @@ def header(writer, source):
         "S {}",
         "E {}",
     ]
+
+
+# Core emission
+
+CORE_PORTS = (("VDD", "iopin"), ("VSS", "iopin"), ("PG", "opin"), ("NG", "opin"))
+PER_ROW = 16
+CORE_SCHEMATIC = "xschem/fukrel_core.sch"
+CORE_BENCH = "benches/core_op.sp"
+BENCH_TEMPLATE = "benches/core_op.sp.in"
+PARASITICS = ("ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd")
+
+
+def unit_names(stem, count):
+    if count == 1:
+        return [stem]
+    return [f"{stem}_{index}" for index in range(count)]
+
+
+def parasitics(unit, kit, drains="shared"):
+    """AD to sd of one unit from the geometry model, summed over its fingers."""
+    from fukrel import geometry
+
+    shape = geometry.compute(unit.candidate(drains), kit)
+    values = (shape.ad, shape.as_, shape.pd, shape.ps, shape.nrd, shape.nrs, shape.sa, shape.sb, shape.sd)
+    return {key: f"{value:.6g}" for key, value in zip(PARASITICS, values)}
+
+
+def mos_units(symbols, kit, stem, unit, count, nets, drains="shared"):
+    """count instances of one unit, each with the parasitics of the geometry model."""
+    found = []
+    for name in unit_names(stem, count):
+        device = symbols.mos(name, (KIT_PREFIX + unit.device, unit.w, unit.l), *nets, unit.nf)
+        device.parameters.update(parasitics(unit, kit, drains))
+        found.append(device)
+    return found
+
+
+def resistor_chain(symbols, stem, unit, count, first, last):
+    """count segments in series from first to last, named and noded as the block model's chain."""
+    nodes = [first] + [f"{stem.lower()}_{index}" for index in range(1, count)] + [last]
+    return [symbols.resistor(f"{stem}{index}", KIT_PREFIX + unit.device, unit.l, nodes[index], nodes[index + 1])
+            for index in range(count)]
+
+
+def rows_of(devices):
+    return [devices[start:start + PER_ROW] for start in range(0, len(devices), PER_ROW)] if devices else []
+
+
+def core_sections(sizing, symbols, kit):
+    """The device groups of the replica core, each a heading, its rows and its rotation."""
+    from fukrel import block
+
+    if sizing.variant != block.VARIANT:
+        raise SchematicError(f"{sizing.source}: only the {block.VARIANT} core can be emitted, not {sizing.variant}")
+    units, counts = sizing.units, sizing.counts
+    for section in block.STARTUP:
+        if section not in units:
+            raise SchematicError(f"{sizing.source}: the core needs [{section}]")
+    if counts["startup_pullup_devices"] != 2:
+        raise SchematicError(f"{sizing.source}: [startup_pullup] devices must be 2 (nets su, pu), "
+                             f"not {counts['startup_pullup_devices']}")
+    if counts["compensation_devices"] < 1:
+        raise SchematicError(f"{sizing.source}: [compensation] devices must be at least 1")
+    model = units["resistor"].device
+    fixed = re.search(r"_(\d+)p(\d+)$", model)
+    if fixed is None or float(f"{fixed.group(1)}.{fixed.group(2)}") != units["resistor"].w:
+        raise SchematicError(f"{sizing.source}: [resistor] w = {number(units['resistor'].w)} is not the fixed width "
+                             f"of {model}")
+    elements = {element.name: element for element in block.core_elements(sizing)}
+
+    def group(name, drains="shared"):
+        element = elements[name]
+        return mos_units(symbols, kit, name, element.unit, element.count, element.nodes, drains)
+
+    def dummies(stem, unit, rail, key):
+        return mos_units(symbols, kit, stem, units[unit], counts[key], (rail, rail, rail, rail))
+
+    resistor = elements["R"]
+    return [
+        ("PMOS mirror MP1, MP2, diode MP3 and dummies",
+         rows_of(group("MP1") + group("MP2") + group("MP3")) + rows_of(dummies("MDP", "pmos_unit", "VDD", "pmos_dummies")), 0),
+        ("Series devices, gates on VSS",
+         rows_of(group("MS1") + group("MS2") + dummies("MDS", "series_unit", "VDD", "series_dummies")), 0),
+        ("NMOS pair MN1, MN2 and dummies",
+         rows_of(group("MN1") + group("MN2")) + rows_of(dummies("MDN", "nmos_unit", "VSS", "nmos_dummies")), 0),
+        ("Replica amplifier MA", rows_of(group("MA")), 0),
+        ("Degeneration resistor from ns to VSS, and dummies",
+         rows_of(resistor_chain(symbols, "R", resistor.unit, resistor.count, *resistor.nodes))
+         + rows_of([symbols.resistor(name, KIT_PREFIX + resistor.unit.device, resistor.unit.l, "VSS", "VSS")
+                    for name in unit_names("RD", counts["dummies"])]), 2),
+        ("Compensation capacitors on xd", rows_of(group("MC")), 0),
+        ("Start-up device MSU, pull-up MPU1, MPU2 and cut-off MNC",
+         [group("MSU") + group("MPU1") + group("MPU2") + group("MNC", "inner")], 0),
+    ]
+
+
+def render_core(sections, source):
+    writer = Writer()
+    header(writer, source)
+    writer.text(f"fukrel_core, generated by {source}", -400, -360, 0.6)
+
+    # place the ports in symbol order
+    writer.text("Ports", -400, -260, 0.5)
+    for index, (net, kind) in enumerate(CORE_PORTS):
+        writer.instance(f"{kind}.sym", -360, -200 + 40 * index, 0, 0,
+                        f"name=p{index + 1} lab={net} sim_pinnumber={index + 1}")
+
+    # place the device groups top to bottom
+    count = 0
+    top = -200
+    for heading, rows, rotation in sections:
+        writer.text(heading, 0, top - 100, 0.5)
+        for row_index, row in enumerate(rows):
+            for column, device in enumerate(row):
+                writer.device(device, DEVICE_PITCH * column, top + ROW_PITCH * row_index, rotation)
+                count += 1
+        top += ROW_PITCH * len(rows) + SECTION_GAP
+    return "\n".join(writer.lines) + "\n", count
+
+
+def bench_values(sizing):
+    """The unit sizes and counts that the core bench's template names."""
+    units = sizing.units
+    values = {"mp2_units": str(sizing.counts["mp2"])}
+    for section, stem in (("nmos_unit", "nmos"), ("ma_unit", "ma"), ("pmos_unit", "pmos"), ("series_unit", "series"),
+                          ("startup", "startup")):
+        values[f"{stem}_w"] = number(units[section].w)
+        values[f"{stem}_l"] = number(units[section].l)
+    return values
+
+
+def render_bench(template, sizing, source):
+    """Fill the core bench's template, keeping its title line first."""
+    values = bench_values(sizing)
+    title, body = template.split("\n", 1)
+    found = set(re.findall(r"@(\w+)@", body))
+    unknown = sorted(found - set(values))
+    if unknown:
+        raise SchematicError(f"{BENCH_TEMPLATE}: unknown field(s) {', '.join(unknown)}")
+    unused = sorted(set(values) - found)
+    if unused:
+        raise SchematicError(f"{BENCH_TEMPLATE}: field(s) {', '.join(unused)} are never used")
+    body = re.sub(r"@(\w+)@", lambda match: values[match.group(1)], body)
+    return f"{title}\n* Generated by {source} from {BENCH_TEMPLATE}, do not edit\n{body}"
+
+
+def display(path):
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def emit(sizing_path, schematic_path, bench_path, template_path):
+    """Write the core schematic and bench from a sizing; return the schematic's device count."""
+    from fukrel import block, kit as kit_module
+
+    sizing = block.load(sizing_path)
+    source = f"fukrel emit {display(sizing_path)}"
+    text, count = render_core(core_sections(sizing, Kit(), kit_module.load("sky130A")), source)
+    try:
+        template = Path(template_path).read_text()
+    except OSError as error:
+        raise SchematicError(f"{display(template_path)}: cannot read ({error.strerror})") from None
+    bench = render_bench(template, sizing, source)
+    for path, content in ((schematic_path, text), (bench_path, bench)):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(content)
+    return count
+
+
+def add_arguments(parser):
+    parser.add_argument("sizing", help="sizing file (TOML) whose core is written")
+    parser.add_argument("--schematic", default=str(ROOT / CORE_SCHEMATIC), help="core schematic to write")
+    parser.add_argument("--bench", default=str(ROOT / CORE_BENCH), help="core bench deck to write")
+    parser.add_argument("--template", default=str(ROOT / BENCH_TEMPLATE), help="template of the core bench")
+
+
+def command(args):
+    count = emit(args.sizing, args.schematic, args.bench, args.template)
+    print(f"emit: wrote {display(args.schematic)} ({count} devices) and {display(args.bench)}")
+    return 0

@@ -1,8 +1,18 @@
 # fukrel_core unit devices
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set sizing [file join $root sizing fukrel_core.toml]
+
+# Take the sizing and the output folder from the environment
+# Magic's batch mode passes no arguments to a script, so FUKREL_SIZING and
+# FUKREL_DEVICES stand in for them.
+set sizing [file join $root sizing fukrel_iref.toml]
+if {[info exists ::env(FUKREL_SIZING)] && $::env(FUKREL_SIZING) ne ""} {
+    set sizing [file normalize $::env(FUKREL_SIZING)]
+}
 set out [file join $root build devices]
+if {[info exists ::env(FUKREL_DEVICES)] && $::env(FUKREL_DEVICES) ne ""} {
+    set out [file normalize $::env(FUKREL_DEVICES)]
+}
 file mkdir $out
 
 # Delete old units first, so that a failed run cannot leave a stale one behind.
@@ -35,9 +45,9 @@ proc read_toml {path} {
 if {[catch {
 set toml [read_toml $sizing]
 proc size {section key} {
-    global toml
+    global toml sizing
     if {![dict exists $toml $section $key]} {
-        error "sizing/fukrel_core.toml lacks \[$section\] $key"
+        error "$sizing lacks \[$section\] $key"
     }
     return [dict get $toml $section $key]
 }
@@ -51,6 +61,15 @@ set unit_opts {guard 0 botc 0 topc 1 full_metal 1}
 # Matched NMOS unit
 make_device fukrel_nunit [size nmos_unit model] \
     [dict merge $unit_opts [list w [size nmos_unit w] l [size nmos_unit l] nf 1]]
+
+# Amplifier unit
+# A sizing without [ma_unit] draws MA from the pair's unit.
+set ma nmos_unit
+if {[dict exists $toml ma_unit]} {
+    set ma ma_unit
+}
+make_device fukrel_maunit [size $ma model] \
+    [dict merge $unit_opts [list w [size $ma w] l [size $ma l] nf 1]]
 
 # Matched PMOS unit
 make_device fukrel_punit [size pmos_unit model] \

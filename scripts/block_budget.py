@@ -53,7 +53,7 @@ def chain_monte_carlo(sizing, kit, samples, jobs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/block_budget.md")
-    parser.add_argument("--core", default="sizing/fukrel_core.toml")
+    parser.add_argument("--core", default="sizing/fukrel_iref.toml")
     parser.add_argument("--bound", default="sizing/fukrel_iref.toml")
     parser.add_argument("--out", default="doc/block_budget.md")
     parser.add_argument("--jobs", type=int, default=8)

@@ -148,7 +148,7 @@ def where(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/noise_budget.md")
-    parser.add_argument("--core", default="sizing/fukrel_core.toml")
+    parser.add_argument("--core", default="sizing/fukrel_iref.toml")
     parser.add_argument("--out", default="doc/noise_budget.md")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)

@@ -10,7 +10,7 @@ from pathlib import Path
 from fukrel import block, optimise, provenance, reference
 
 ROOT = Path(__file__).resolve().parent.parent
-ATTEMPTS = (("replica", "sizing/fukrel_core.toml", "the replica core with every freedom of the block model"),
+ATTEMPTS = (("replica", "tests/cases/first_core.toml", "the replica core with every freedom of the block model"),
             ("pmos_pair", "sizing/trial_pmos_pair.toml", "the PMOS pair with its NMOS mirror"),
             ("amplifier", "sizing/trial_amplifier.toml", "the amplifier core"))
 OBJECTIVES = ("area", "noise")

@@ -20,8 +20,8 @@ from fukrel import kit as kit_module
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "study"
-RESULTS = ROOT / "study" / "results"
 CORE_NETLIST = ROOT / "build" / "netlist" / "fukrel_core.spice"
+SIZING = ROOT / "sizing" / "fukrel_iref.toml"
 
 CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs", "tt_rhigh": "hh", "tt_rlow": "ll"}
 TEMPERATURES = (-40, 27, 85)
@@ -49,9 +49,18 @@ DIFFUSION_LENGTH = 0.29
 PMOS = "sky130_fd_pr__pfet_01v8_lvt"
 NMOS = "sky130_fd_pr__nfet_01v8_lvt"
 
-# Copy branch of every deck: PMOS unit and series unit on PG into an NMOS unit diode,
-# each as a model and the parameters of every finger
-COPY_UNITS = {"pmos": (PMOS, ["w=10 l=4 nf=1"]), "series": (PMOS, ["w=10 l=0.5 nf=1"]), "nmos": (NMOS, ["w=5 l=4 nf=1"])}
+# Copy branch of the first study's variants in study/variants: PMOS unit and series
+# unit on PG into an NMOS unit diode, each as a model and the parameters of every
+# finger. The candidate takes its copy branch from the sizing.
+VARIANT_COPY_UNITS = {"pmos": (PMOS, ["w=10 l=4 nf=1"]), "series": (PMOS, ["w=10 l=0.5 nf=1"]),
+                      "nmos": (NMOS, ["w=5 l=4 nf=1"])}
+
+# Lengths of two devices that fit the same nets are one when within this, in um
+LENGTH_TOLERANCE = 1e-3
+
+# Node of a pattern that any net outside the core's named nets fits. Extraction
+# names the nets inside a resistor chain by their place, not as the schematic.
+INNER = "*"
 
 # The DAC units of a block sizing load PG in the loop gain decks. Their series
 # devices end on one node held near the gate voltage of MNX.
@@ -73,6 +82,8 @@ AC_STOP = 1e9
 
 TOKEN = re.compile(r"""[^\s=]+=(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S+)|\S+""")
 GROUP = re.compile(r"^x(.+?)(?:_\d+)*(?:\[\d+\])?$", re.IGNORECASE)
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.IGNORECASE)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 UNRELIABLE = re.compile(r"^Error: \S+, \S+ out of range for \^|source stepping failed|Transient op started", re.MULTILINE)
 RESCUES = ("itl1=1000 itl2=2000", "noopiter gminsteps=1 itl2=2000")
 
@@ -94,6 +105,7 @@ class Device:
     nodes: list[str]
     model: str
     params: dict[str, str]
+    swapped: bool = False
 
     @property
     def mos(self):
@@ -120,6 +132,8 @@ class Netlist:
     devices: list[Device]
     lines: list[str]
     wrapped: bool
+    capacitors: int = 0
+    capacitance: float = 0.0
 
     @property
     def nets(self):
@@ -152,8 +166,24 @@ class Variant:
     candidate: bool
     include: Path = None
     loop_include: Path = None
-    copy: dict = field(default_factory=lambda: dict(COPY_UNITS))
+    copy: dict = field(default_factory=lambda: dict(VARIANT_COPY_UNITS))
     pg_load: list = field(default_factory=list)
+    wiring: str = ""
+
+
+@dataclass(frozen=True)
+class Pattern:
+    """Model and nodes that a device of one group has in the core of a sizing.
+
+    The segments of a resistor chain name their chain's ends and length in
+    segments.
+    """
+    group: str
+    model: str
+    nodes: tuple
+    length: float
+    dummy: bool = False
+    chain: tuple = ()
 
 
 @dataclass
@@ -201,7 +231,8 @@ def say(text):
 # Netlist reading
 
 
-def read_netlist(path):
+def read_netlist(path, sizing=None, kit=None):
+    """Read a core netlist, with each device's group from its name, or from its model and nets in the sizing's core."""
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"{path}: netlist missing (make netlist writes the core's)")
@@ -251,7 +282,7 @@ def read_netlist(path):
         match = GROUP.match(positional[0])
         devices.append(Device(
             name=positional[0].lower(),
-            group=match.group(1).upper(),
+            group=match.group(1).upper() if match else "",
             nodes=[node.lower() for node in positional[1:-1]],
             model=positional[-1].lower(),
             params={key.lower(): value for key, value in params.items()},
@@ -260,7 +291,141 @@ def read_netlist(path):
         for key in ("m", "mult"):
             if key in device.params and device.params[key].strip("'{}") not in ("1", "1.0"):
                 raise StudyError(f"{path}: {device.name} has {key}={device.params[key]}, expected units")
-    return Netlist(path, name, ports, devices, body, wrapped)
+
+    # sum the parasitic capacitors of an extracted netlist
+    capacitance = 0.0
+    capacitors = [line for line in body if line[0] in "cC"]
+    for line in capacitors:
+        fields = line.split()
+        if len(fields) < 4:
+            raise StudyError(f"{path}: capacitor line without a value: {line}")
+        capacitance += spice_value(fields[3], f"{path}: {fields[0]}")
+
+    netlist = Netlist(path, name, ports, devices, body, wrapped, len(capacitors), capacitance)
+    if sizing is not None:
+        assign_groups(netlist, sizing_patterns(sizing, kit), sizing.source)
+    return netlist
+
+
+def spice_value(text, where):
+    match = VALUE.match(text)
+    if not match:
+        raise StudyError(f"{where}: value {text!r} is not a number")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def sizing_patterns(sizing, kit):
+    """Model and nodes of every group, segment and dummy of the sizing's core."""
+    patterns = []
+    for element in [*block.core_elements(sizing), *dummy_elements(sizing)]:
+        unit = element.unit
+        dummy = element.group == "dummy"
+        if element.kind == "resistor":
+            model = f"{block.PREFIX}{unit.device}"
+            if dummy:
+                patterns.append(Pattern(element.name, model, ("vss",) * 3, unit.l, True))
+                continue
+            ends = tuple(node.lower() for node in element.nodes)
+            chain = (*ends, element.count)
+            for group, _, first, second in block.segments(sizing):
+                if group == element.group:
+                    nodes = tuple(node.lower() if node.lower() in ends else INNER for node in (first, second))
+                    patterns.append(Pattern(element.name, model, (*nodes, "vss"), unit.l, chain=chain))
+            continue
+        nodes = tuple(node.lower() for node in element.nodes)
+        patterns.append(Pattern(element.name, kit.device(unit.device).model.lower(), nodes, unit.l, dummy))
+    return patterns
+
+
+def fits(device, pattern, named):
+    """None when the device does not fit the pattern, else whether it fits with drain and source exchanged."""
+    if device.model != pattern.model or len(device.nodes) != len(pattern.nodes):
+        return None
+
+    def same(nodes):
+        return all(node == wanted or (wanted == INNER and node not in named) for node, wanted in zip(nodes, pattern.nodes))
+
+    nodes = tuple(device.nodes)
+    if same(nodes):
+        return False
+    swapped = (nodes[2], nodes[1], nodes[0], nodes[3]) if device.mos else (nodes[1], nodes[0], *nodes[2:])
+    return True if same(swapped) else None
+
+
+def check_chain(where, group, devices, chain, source):
+    """Walk the segments of a resistor group from one end of its chain, which must reach the other through all."""
+    start, end, count = chain
+    remaining = list(devices)
+    node = start
+    while remaining and node != end:
+        step = [device for device in remaining if node in device.nodes[:2]]
+        if len(step) != 1:
+            break
+        remaining.remove(step[0])
+        first, second = step[0].nodes[:2]
+        node = second if first == node else first
+    if remaining or node != end or len(devices) != count:
+        raise StudyError(f"{where}: the {len(devices)} segment(s) of group {group} do not form one chain of {count} "
+                         f"from {start} to {end}, as in {source}")
+
+
+def device_length(device, where):
+    try:
+        return float(device.params["l"].strip("'{}"))
+    except (KeyError, ValueError):
+        raise StudyError(f"{where}: {device.name} has no numeric l to tell its group") from None
+
+
+def assign_groups(netlist, patterns, source):
+    """Group every device by its model and nets, checking a device whose name gives a group against it.
+
+    Extraction renumbers the devices and may exchange drain and source, so a
+    device named after no group of the sizing takes the one group that its
+    model and nets fit. Dummies of the same model on one rail are told apart by
+    their length. The nets inside a resistor chain may have any name that the
+    core does not use, and its segments must join the chain's ends in series.
+    """
+    where = str(netlist.path)
+    known = {pattern.group for pattern in patterns}
+    named_nets = {node for pattern in patterns for node in pattern.nodes} - {INNER}
+    for device in netlist.devices:
+        found = [(pattern, swapped) for pattern in patterns
+                 if (swapped := fits(device, pattern, named_nets)) is not None]
+        named = device.group in known
+        if named:
+            found = [entry for entry in found if entry[0].group == device.group]
+        described = f"{device.name} ({device.model} on {' '.join(device.nodes)})"
+        by_nets = sorted({pattern.group for pattern, _ in found})
+        if len(by_nets) > 1:
+            length = device_length(device, where)
+            found = [entry for entry in found if abs(entry[0].length - length) <= LENGTH_TOLERANCE]
+            if not found:
+                raise StudyError(f"{where}: {described} fits groups {', '.join(by_nets)} of {source} by its nets, "
+                                 f"but its l = {length:g} um is the length of none")
+
+        # refuse a device that fits no group, or more than one
+        groups = sorted({pattern.group for pattern, _ in found})
+        if named and not groups:
+            raise StudyError(f"{where}: {described} is named for group {device.group} of {source}, "
+                             f"but its model and nets do not fit that group")
+        if not groups:
+            raise StudyError(f"{where}: {described} fits no group of the core of {source}")
+        if len(groups) > 1:
+            raise StudyError(f"{where}: {described} fits groups {', '.join(groups)} of {source} at the same length")
+        device.group, device.swapped = found[0][0].group, found[0][1]
+
+    # check every resistor chain
+    chains = {pattern.group: pattern.chain for pattern in patterns if pattern.chain}
+    for group, chain in chains.items():
+        segments = [device for device in netlist.devices if device.group == group]
+        if segments:
+            check_chain(where, group, segments, chain, source)
+
+    # every group of the core must be there
+    present = {device.group for device in netlist.devices}
+    missing = sorted({pattern.group for pattern in patterns if not pattern.dummy} - present)
+    if missing:
+        raise StudyError(f"{where}: no device of group(s) {', '.join(missing)} of {source}")
 
 
 def write_wrapped(netlist, target):
@@ -394,11 +559,21 @@ def loop_ports(variant):
     return ports + ["xa"]
 
 
+def wiring_note(netlist):
+    """How the loop gain netlist holds the wiring capacitance."""
+    if netlist.capacitors:
+        return (f"the netlist's own {netlist.capacitors} parasitic capacitors ({netlist.capacitance * 1e15:.1f} fF "
+                f"in all), no lumped wiring capacitance added")
+    lumped = ", ".join(f"{value * 1e15:.0f} fF on {net}" for net, value in WIRE_CAPACITANCE.items())
+    return f"lumped wiring capacitance to VSS added ({lumped}, {WIRE_CAPACITANCE_OTHER * 1e15:.0f} fF on every other net)"
+
+
 def write_loop_netlist(variant, target):
-    """Open the loop at the gates of the break groups and add layout capacitance."""
+    """Open the loop at the gates of the break groups, with wiring capacitance where the netlist has none."""
     netlist = variant.netlist
     vss = next(port for port in netlist.ports if port.lower() == "vss")
     text = [f"* {netlist.name} opened at the gates of {' and '.join(variant.loop_break)}",
+            f"* wiring: {wiring_note(netlist)}",
             f".subckt {netlist.name}_loop {' '.join(loop_ports(variant))}"]
     text += [line for line in netlist.lines if not line.lower().startswith("x")]
     moved = set()
@@ -415,8 +590,9 @@ def write_loop_netlist(variant, target):
         raise StudyError(f"{netlist.path}: no {sorted(set(variant.loop_break) - moved)} to open the loop at")
     text += variant.pg_load
 
-    # add wiring capacitance
-    for net in netlist.nets:
+    # add wiring capacitance unless extracted
+    # An extracted netlist already holds its wiring, so lumping it again would count it twice.
+    for net in [] if netlist.capacitors else netlist.nets:
         if net in ("vdd", "vss"):
             continue
         value = WIRE_CAPACITANCE.get(net, WIRE_CAPACITANCE_OTHER)
@@ -443,7 +619,7 @@ def deck_header(title, corner, temperature, includes, options):
     return lines
 
 
-def core_copy(k, subckt, ports, supply, copy=COPY_UNITS):
+def core_copy(k, subckt, ports, supply, copy):
     """Instance k of the core with its own supply and copy branch."""
     mapping = {"vdd": f"vdd{k}", "vss": "0", "pg": f"pg{k}", "ng": f"ng{k}", "xd": f"xd{k}", "xa": f"xa{k}"}
     lines = [f"V{k} vdd{k} 0 {supply}", f"X{k} {' '.join(mapping[port.lower()] for port in ports)} {subckt}"]
@@ -717,11 +893,22 @@ def region(values, device):
     return "saturation"
 
 
+def device_figures(values, k, device):
+    figures = {parameter: values[f"o{k}_{device.name}_{parameter}"] for parameter in DEVICE_PARAMETERS}
+
+    # turn an exchanged device back
+    # ngspice gives vgs and vds against the terminal listed as source, while vth,
+    # vdsat and id follow the device's real source.
+    if device.swapped:
+        figures["vgs"] -= figures["vds"]
+        figures["vds"] = -figures["vds"]
+    return figures
+
+
 def device_rows(variant, values, k, point):
     rows = []
     for group, devices in variant.netlist.groups().items():
-        figures = [{parameter: values[f"o{k}_{device.name}_{parameter}"] for parameter in DEVICE_PARAMETERS}
-                   for device in devices]
+        figures = [device_figures(values, k, device) for device in devices]
         margins = [abs(f["vds"]) - abs(f["vdsat"]) for f in figures]
         regions = sorted({region(f, device) for f, device in zip(figures, devices)})
         rows.append({
@@ -1053,7 +1240,8 @@ def point_row(point):
 def markdown(variant, points, tc):
     head = ("| Corner | Temp (C) | VDD (V) | States | Transients at intended | Copy (uA) | Line (%/V) "
             "| PM (deg) | Min VDS - VDSAT (mV) | Start-up share (%) | TC (ppm/C) |")
-    lines = [f"### {variant}", "", head, "|" + "---|" * 11]
+    lines = [f"### {variant.name}", "", f"Netlist {shown(variant.netlist.path)}, loop gain with {variant.wiring}.", "",
+             head, "|" + "---|" * 11]
     for p in points:
         pm = f"{p.phase_margin:.1f}" if p.phase_margin is not None else f"none (T0 {p.dc_loop_gain:+.3g})"
         corner_tc = f"{tc[p.corner]['tc_ppm_per_c']:.0f}" if p.corner in tc else "n/a"
@@ -1069,15 +1257,27 @@ def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-def load_variants(names, core_netlist, sizing_path=None):
-    """Read the variants, the candidate from its netlist or written from a sizing file."""
-    sizing = kit = None
-    if sizing_path is not None:
-        sizing = read_sizing(sizing_path)
-        kit = kit_module.load()
+def size_of(fingers):
+    sizes = [token for token in fingers[0].split() if token.split("=")[0] in ("w", "l")]
+    return " ".join(sizes) + (f" x{len(fingers)} fingers" if len(fingers) > 1 else "")
+
+
+def load_variants(names, core_netlist=None, sizing_path=SIZING):
+    """Read the variants, the candidate from its netlist or written from the sizing.
+
+    The sizing gives the candidate's copy branch, the DAC load on PG and the
+    groups of a netlist whose devices are not named after them.
+    """
+    sizing = read_sizing(sizing_path)
+    kit = kit_module.load()
+    if core_netlist is None:
         core_netlist = BUILD / f"{Path(sizing_path).stem}_core.spice"
         write_sizing_core(sizing, kit, core_netlist)
-    candidate = read_netlist(core_netlist)
+        origin = f"written from {shown(sizing_path)}"
+    else:
+        core_netlist = Path(core_netlist).resolve()
+        origin = f"grouped against {shown(sizing_path)}"
+    candidate = read_netlist(core_netlist, sizing, kit)
     replica = read_netlist(ROOT / "study" / "variants" / "replica.spice")
     amplifier = read_netlist(ROOT / "study" / "variants" / "amplifier.spice")
     ctat = read_netlist(ROOT / "study" / "variants" / "ctat.spice")
@@ -1087,23 +1287,27 @@ def load_variants(names, core_netlist, sizing_path=None):
         "amplifier": Variant("amplifier", amplifier,
                              ("MN1", "MN2", "MP1", "MP2", "MI1", "MI2", "ML1", "ML2", "MT"),
                              "pg", ("MP1", "MP2"), False),
-        "replica_degenerated_diode": Variant("replica_degenerated_diode", candidate, core, "xd", ("MA",), True),
+        "replica_degenerated_diode": Variant("replica_degenerated_diode", candidate, core, "xd", ("MA",), True,
+                                             copy=copy_units(sizing, kit)),
         "ctat": Variant("ctat", ctat, core, "xd", ("MA",), False),
     }
-    if sizing is not None:
-        variant = variants["replica_degenerated_diode"]
-        variant.copy = copy_units(sizing, kit)
-        counts = {}
-        for device in candidate.devices:
-            counts[device.group] = counts.get(device.group, 0) + 1
-        say(f"[{variant.name}] {shown(core_netlist)} written from {shown(sizing_path)}: "
-            + ", ".join(f"{group} {count}" for group, count in counts.items()))
-        if sizing.full:
-            variant.pg_load = dac_load_lines(sizing, kit)
-            code = sizing.counts["code"]
-            say(f"[{variant.name}] loop gain with the DAC on PG: {sizing.counts['base']} base and "
-                f"{2 ** block.CODE_BITS - 1} leg units, code {code} ({code} leg units on, "
-                f"{2 ** block.CODE_BITS - 1 - code} off), drains held at {DAC_DRAIN:g} V")
+
+    # report the candidate's groups and loads
+    variant = variants["replica_degenerated_diode"]
+    counts = {}
+    for device in candidate.devices:
+        counts[device.group] = counts.get(device.group, 0) + 1
+    swapped = sum(device.swapped for device in candidate.devices)
+    say(f"[{variant.name}] {shown(core_netlist)} {origin}: " + ", ".join(f"{group} {count}" for group, count in counts.items())
+        + (f", {swapped} with drain and source exchanged" if swapped else ""))
+    say(f"[{variant.name}] copy branch from {shown(sizing_path)}: "
+        + ", ".join(f"{role} {model[len(block.PREFIX):]} {size_of(fingers)}" for role, (model, fingers) in variant.copy.items()))
+    if sizing.full:
+        variant.pg_load = dac_load_lines(sizing, kit)
+        code = sizing.counts["code"]
+        say(f"[{variant.name}] loop gain with the DAC on PG: {sizing.counts['base']} base and "
+            f"{2 ** block.CODE_BITS - 1} leg units, code {code} ({code} leg units on, "
+            f"{2 ** block.CODE_BITS - 1 - code} off), drains held at {DAC_DRAIN:g} V")
 
     chosen = [variants[name] for name in names]
     for variant in chosen:
@@ -1116,25 +1320,27 @@ def load_variants(names, core_netlist, sizing_path=None):
             variant.include = netlist.path
         variant.loop_include = BUILD / f"{variant.name}_loop.spice"
         write_loop_netlist(variant, variant.loop_include)
+        variant.wiring = wiring_note(netlist)
+        say(f"[{variant.name}] loop gain with {variant.wiring}")
     return chosen
 
 
 def main():
     parser = argparse.ArgumentParser(description="Core topology study of fukrel_iref")
     parser.add_argument("--variant", action="append", choices=["replica", "amplifier", "replica_degenerated_diode", "ctat"],
-                        help="variant to study, repeatable (default all four, or the candidate alone with --sizing)")
-    source = parser.add_mutually_exclusive_group()
-    source.add_argument("--netlist", type=Path, help=f"netlist of the candidate core (default {shown(CORE_NETLIST)})")
-    source.add_argument("--sizing", type=Path,
-                        help="sizing file of a replica_degenerated_diode core or block, written out as the candidate")
+                        help="variant to study, repeatable (default the candidate replica_degenerated_diode alone)")
+    parser.add_argument("--netlist", type=Path,
+                        help=f"netlist of the candidate core, such as {shown(CORE_NETLIST)} or an extracted one "
+                             "(default the core written from the sizing)")
+    parser.add_argument("--sizing", type=Path, default=SIZING,
+                        help="sizing file of a replica_degenerated_diode core or block, which gives the candidate's "
+                             f"copy branch, DAC load and groups (default {shown(SIZING)})")
     parser.add_argument("--corner", action="append", choices=list(CORNERS),
-                        help="restrict the grid to this corner, repeatable; results then go under build/study")
+                        help="restrict the grid to this corner, repeatable")
     parser.add_argument("--temperature", action="append", type=int, choices=TEMPERATURES,
                         help="restrict the grid to this temperature, repeatable")
     parser.add_argument("--workers", type=int, default=MAX_WORKERS, help=f"ngspice runs at once, at most {MAX_WORKERS}")
-    parser.add_argument("--results", type=Path,
-                        help="folder of the tables (default study/results for the whole grid of the netlist, "
-                             "else build/study/results)")
+    parser.add_argument("--results", type=Path, help="folder of the tables (default build/study/results)")
     parser.add_argument("--work", type=Path, help="folder of the decks and logs (default build/study)")
     args = parser.parse_args()
     if not 1 <= args.workers <= MAX_WORKERS:
@@ -1142,7 +1348,7 @@ def main():
     if "PDK_ROOT" not in os.environ:
         parser.error("PDK_ROOT is not set")
     order = ["replica_degenerated_diode", "replica", "amplifier", "ctat"]
-    chosen = args.variant or (["replica_degenerated_diode"] if args.sizing else order)
+    chosen = args.variant or ["replica_degenerated_diode"]
     names = [name for name in order if name in chosen]
 
     global BUILD
@@ -1151,15 +1357,14 @@ def main():
     corners = [corner for corner in CORNERS if not args.corner or corner in args.corner]
     temperatures = [t for t in TEMPERATURES if not args.temperature or t in args.temperature]
 
-    # A sizing run checks a sizing, so by default its tables stay out of the record in study/results.
-    whole = args.corner is None and args.temperature is None and args.sizing is None
-    results = args.results.resolve() if args.results else RESULTS if whole else BUILD / "results"
+    # keep the tables out of the record unless a folder is named
+    results = args.results.resolve() if args.results else BUILD / "results"
 
     BUILD.mkdir(parents=True, exist_ok=True)
     results.mkdir(parents=True, exist_ok=True)
     candidate_failures = 0
     try:
-        for variant in load_variants(names, args.netlist or CORE_NETLIST, args.sizing):
+        for variant in load_variants(names, args.netlist, args.sizing):
             points, states, devices = study(variant, args.workers, corners, temperatures)
             tc = box_tc(points)
 
@@ -1169,7 +1374,7 @@ def main():
             write_csv(results / f"{variant.name}_devices.csv", devices)
             write_csv(results / f"{variant.name}_tc.csv", [{"variant": variant.name, "corner": corner, **row}
                                                            for corner, row in tc.items()])
-            (results / f"{variant.name}_table.md").write_text(markdown(variant.name, points, tc))
+            (results / f"{variant.name}_table.md").write_text(markdown(variant, points, tc))
             failing = [point for point in points if point.failures]
             if variant.candidate:
                 candidate_failures = len(failing)

@@ -18,7 +18,7 @@ CELLS = ("fukrel_core", "fukrel_geometry")
 
 def model_area(cell):
     if cell == "fukrel_core":
-        return budget.area(block.load(ROOT / "sizing" / "fukrel_core.toml"), KIT)
+        return budget.area(block.core_part(block.load(ROOT / "sizing" / "fukrel_iref.toml")), KIT)
     return budget.testcell_area(KIT)
 
 

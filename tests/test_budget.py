@@ -58,7 +58,7 @@ def test_the_legs_at_the_carry():
 
 
 def test_the_core_budget_command(capsys):
-    assert cli.main(["budget", str(ROOT / "sizing" / "fukrel_core.toml")]) == 0
+    assert cli.main(["budget", str(ROOT / "tests" / "cases" / "first_core.toml")]) == 0
     text = capsys.readouterr().out
     names = [line.split(" = ")[0] for line in text.splitlines() if " = " in line and not line.startswith("#")]
     print(f"check core budget: {names}")

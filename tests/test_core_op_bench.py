@@ -12,7 +12,7 @@ import pytest
 REPOSITORY = Path(__file__).resolve().parent.parent
 BENCH = REPOSITORY / "benches" / "core_op.sp"
 NETLIST = REPOSITORY / "build" / "netlist" / "fukrel_core.spice"
-SIZING = REPOSITORY / "sizing" / "fukrel_core.toml"
+SIZING = REPOSITORY / "sizing" / "fukrel_iref.toml"
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -53,21 +53,21 @@ def run_bench(tmp_path, netlist_text):
 
 
 def test_bench_devices_match_the_sizing():
-    # check the copy load and replicas against the committed units
+    # check the copy load and replicas against the units of the sizing
     sizing = tomllib.loads(SIZING.read_text())
     devices = bench_devices()
-    nmos = (sizing["nmos_unit"]["model"], sizing["nmos_unit"]["w"], sizing["nmos_unit"]["l"])
-    pmos = (sizing["pmos_unit"]["model"], sizing["pmos_unit"]["w"], sizing["pmos_unit"]["l"])
-    series = (sizing["series_unit"]["model"], sizing["series_unit"]["w"], sizing["series_unit"]["l"])
-    startup = (sizing["startup"]["model"], sizing["startup"]["w"], sizing["startup"]["l"])
-    for name in ("xcopy_n", "xrep_mn1", "xrep_mn2", "xrep_ma"):
-        assert devices[name] == nmos, name
+
+    def unit(section):
+        return (sizing[section]["model"], sizing[section]["w"], sizing[section]["l"])
+
+    for name in ("xcopy_n", "xrep_mn1", "xrep_mn2"):
+        assert devices[name] == unit("nmos_unit"), name
+    assert devices["xrep_ma"] == unit("ma_unit")
     for name in ("xcopy_p", "xrep_mp1", "xrep_mp2", "xrep_mp3"):
-        assert devices[name] == pmos, name
-    assert devices["xcopy_s"] == series
-    assert devices["xrep_su"] == startup
-    assert f"(4*i_nominal)" in BENCH.read_text()
-    assert sizing["units"]["mp2"] == 4 * sizing["units"]["mp1"]
+        assert devices[name] == unit("pmos_unit"), name
+    assert devices["xcopy_s"] == unit("series_unit")
+    assert devices["xrep_su"] == unit("startup")
+    assert f"({sizing['units']['mp2']}*i_nominal)" in BENCH.read_text()
 
 
 def test_bench_figures_follow_from_its_own_values(tmp_path):

@@ -97,7 +97,7 @@ def test_the_geometry_command_takes_its_options_in_any_order(capsys):
 
 # fukrel_core against its own sizing
 
-CORE = ROOT / "sizing" / "fukrel_core.toml"
+CORE = ROOT / "sizing" / "fukrel_iref.toml"
 
 
 def core_extraction(path, swap_mnc=False):
@@ -108,8 +108,8 @@ def core_extraction(path, swap_mnc=False):
     candidates = bench.core_candidates(sizing)
     lines = ["* fukrel_core, written from the model"]
     number = 0
-    for element in block.elements(sizing):
-        if element.kind == "resistor" or element.group == "copy":
+    for element in block.core_elements(sizing):
+        if element.kind == "resistor":
             continue
         unit = element.unit
         key = (f"sky130_fd_pr__{unit.device}", round(unit.w / unit.nf, 4), unit.l)

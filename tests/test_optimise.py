@@ -9,7 +9,7 @@ import pytest
 from fukrel import block, optimise, reference
 
 ROOT = Path(__file__).resolve().parent.parent
-CORE = ROOT / "sizing" / "fukrel_core.toml"
+CORE = ROOT / "tests" / "cases" / "first_core.toml"
 
 
 def check(name, value, limit, sense="max"):
@@ -23,6 +23,8 @@ def check(name, value, limit, sense="max"):
     ("carry_step_pct", 0.99, optimise.CARRY_MAX, "max", True),
     ("headroom_mv", 49.0, 50.0, "min", False),
     ("headroom_mv", 51.0, 50.0, "min", True),
+    ("core_headroom_mv", 49.0, 50.0, "min", False),
+    ("core_headroom_mv", 51.0, 50.0, "min", True),
     ("leg_ratio_sigma_pct", 0.81, optimise.LEG_SIGMA_MAX, "max", False),
     ("leg_ratio_sigma_pct", 0.79, optimise.LEG_SIGMA_MAX, "max", True),
     ("line_pct_per_v", 2.51, optimise.LINE_MAX, "max", False),
@@ -55,6 +57,23 @@ def test_the_worst_check_in_both_orders():
     assert optimise.worst_check([high, low]) is low
     with pytest.raises(optimise.SearchError):
         optimise.worst_check([optimise.Check("tc_ppm_per_c", 1.0, 1500.0, "max", "here", bound=False)])
+
+
+def test_the_core_headroom_is_apart_from_the_block():
+    # the DAC and the output mirror are block groups, the start-up branch is neither
+    sizing = block.load(ROOT / "sizing" / "fukrel_iref.toml")
+    groups = optimise.core_groups(sizing)
+    assert {"MN1", "MN2", "MA", "MP1", "MP2", "MP3", "copy"} <= groups
+    assert not groups & {"DAC", "MNX", "MNO0", "MSU", "MNC", "MPU1"}
+
+
+def test_a_core_miss_ranks_with_the_trim():
+    # a core headroom or phase margin miss costs a stage, as a trim miss does
+    trim = [optimise.Check("trim_room", 1, 2, "min", "here", stage=1)]
+    core = [optimise.Check("core_headroom_mv", 40.0, 50.0, "min", "here", stage=1)]
+    block_only = [optimise.Check("headroom_mv", -100.0, 50.0, "min", "here", stage=2)]
+    assert optimise.score(core, "noise")[0] > optimise.score(block_only, "noise")[0]
+    assert optimise.score(trim, "noise")[0] > optimise.score(block_only, "noise")[0]
 
 
 def summary(objective, feasible=True, cause=""):

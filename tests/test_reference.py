@@ -8,7 +8,7 @@ from fukrel import block, cli, kit as kit_module, reference, spice
 
 CASES = Path(__file__).resolve().parent / "cases" / "reference"
 ROOT = Path(__file__).resolve().parent.parent
-SIZING = ROOT / "sizing" / "fukrel_core.toml"
+SIZING = ROOT / "tests" / "cases" / "first_core.toml"
 KIT = kit_module.load("sky130A")
 DECIBEL = 10 ** 0.1
 

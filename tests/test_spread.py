@@ -8,7 +8,7 @@ from pathlib import Path
 
 from fukrel import cli, spread
 
-SIZING = str(Path(__file__).resolve().parent.parent / "sizing" / "fukrel_core.toml")
+SIZING = str(Path(__file__).resolve().parent.parent / "tests" / "cases" / "first_core.toml")
 
 
 @pytest.mark.parametrize("extension, on, expected", [

@@ -1,48 +1,53 @@
-# fukrel_core sizing
+# Small replica core with mp1 above mp2
+# Turned PMOS and MA units, an odd number of resistor segments.
 
 [core]
 variant = "replica_degenerated_diode"
-k = 4
+k = 9.0
 
-# matched unit devices, one finger each
 [nmos_unit]
 model = "sky130_fd_pr__nfet_01v8_lvt"
-w = 5.0
+w = 2.0
+l = 1.0
+
+[ma_unit]
+model = "sky130_fd_pr__nfet_01v8_lvt"
+w = 1.0
 l = 4.0
 
 [pmos_unit]
 model = "sky130_fd_pr__pfet_01v8_lvt"
-w = 10.0
+w = 2.0
 l = 4.0
 
 [series_unit]
 model = "sky130_fd_pr__pfet_01v8_lvt"
-w = 10.0
+w = 2.0
 l = 0.5
 
 [units]
-mn1 = 1
-mn2 = 16
-ma = 4
-mp1 = 1
-mp2 = 4
-mp3 = 4
-nmos_dummies = 6
-pmos_dummies = 6
+mn1 = 2
+mn2 = 6
+ma = 2
+mp1 = 3
+mp2 = 1
+mp3 = 2
+nmos_dummies = 4
+pmos_dummies = 4
 series_dummies = 2
 
 [resistor]
 model = "sky130_fd_pr__res_xhigh_po_1p41"
 w = 1.41
-l = 4.2
-segments = 2
+l = 2.0
+segments = 3
 dummies = 2
 
 [compensation]
 model = "sky130_fd_pr__nfet_01v8_lvt"
-w = 10.0
-l = 15.0
-devices = 4
+w = 2.0
+l = 2.0
+devices = 3
 
 [startup]
 model = "sky130_fd_pr__nfet_03v3_nvt"

@@ -1,0 +1,5 @@
+* extracted core with an R segment ending on xd, against small_block.toml
+.subckt fukrel_core VDD VSS PG NG
+X0 ns net_40_775_57_635 VSS sky130_fd_pr__res_xhigh_po_1p41 l=4.45
+X1 net_40_775_57_635 xd VSS sky130_fd_pr__res_xhigh_po_1p41 l=4.45
+.ends

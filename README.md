@@ -19,7 +19,7 @@ Everything that `make` writes goes under `build/`, which is never committed. `.c
 
 | Target | What it does |
 |---|---|
-| `make netlist` | netlists `xschem/fukrel_core.sch` with xschem into `build/netlist/` |
+| `make netlist` | emits `xschem/fukrel_core.sch` from the sizing where it is out of date, then netlists the schematics with xschem into `build/netlist/` |
 | `make layout` | generates the devices with Magic, then places, rings and wires them with KLayout into `build/gds/` |
 | `make signoff` | runs `signoff run signoff/fukrel_iref.toml` on what was just built |
 | `make test` | runs the pytest suite in `tests/` |
@@ -29,7 +29,7 @@ Everything that `make` writes goes under `build/`, which is never committed. `.c
 
 ## The core
 
-`fukrel_core` is a beta multiplier whose degenerated device is the diode. MN2 (16 units, with the res_xhigh_po resistor R in its source) is diode-connected on NG, MN1 (1 unit) copies it into the node xd, and MA (4 units), with its gate on xd, loads the PMOS diode MP3 on PG. MA therefore holds xd at the voltage of NG, so that both NMOS devices and both PMOS mirrors see equal drain voltages at every supply. MP1 and MP2 feed xd and NG through always-on series devices MS1 and MS2, which match the switches of the later trim DAC. Four MOS capacitors on xd set the dominant pole of the loop. The start-up device MSU (nfet_03v3_nvt, L = 0.9 um) injects current into xd while the core is off, and the cut-off MNC, which carries a copy of the core current, turns it off once the core runs. The choice of this core over the other variants is explained in `doc/core_study.md`.
+`fukrel_core` is a beta multiplier whose degenerated device is the diode. MN2 (30 units, with the res_xhigh_po resistor R of seven segments in its source) is diode-connected on NG, MN1 (7 units) copies it into the node xd, and MA, one device of its own unit (W/L = 5/4 um against 5/1 um for MN1 and MN2), with its gate on xd, loads the PMOS diode MP3 (15 units) on PG. MA therefore holds xd at the voltage of NG, so that both NMOS devices and both PMOS mirrors see equal drain voltages at every supply. MP1 (6 units) and MP2 (3 units) feed xd and NG through always-on series devices MS1 and MS2, which match the switches of the trim DAC. Eleven MOS capacitors on xd set the dominant pole of the loop. The start-up device MSU (nfet_03v3_nvt, L = 0.9 um) injects current into xd while the core is off, and the cut-off MNC, which carries a copy of the core current, turns it off once the core runs. The choice of this topology over the other variants is explained in `doc/core_study.md`, and its sizes come from the optimiser (`doc/optimiser.md`).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -38,7 +38,7 @@ Everything that `make` writes goes under `build/`, which is never committed. `.c
 | PG | output | common PMOS gate, shared with the trim DAC |
 | NG | output | gate of MN1 and MN2 |
 
-The sizes are in `sizing/fukrel_core.toml`. `scripts/emit_core_schematic.py` writes them into `xschem/fukrel_core.sch`, and the layout generators in `layout/` read the same file.
+The sizes are in `sizing/fukrel_iref.toml`, the optimiser's chosen sizing of the whole block, and in no other file. `fukrel emit sizing/fukrel_iref.toml` writes the core's part into `xschem/fukrel_core.sch`, with the AD, AS, PD, PS, nrd, nrs, sa, sb and sd of the geometry model on every device, and fills the core bench `benches/core_op.sp` from its template `benches/core_op.sp.in`. `make` runs it again whenever the sizing or the emitter changes, and a test checks that both committed files are reproduced byte for byte. The layout generators in `layout/` read the same sizing. The first core, laid out before the optimiser, is kept as the test input `tests/cases/first_core.toml`, because the reference model's tests and the recorded searches of `doc/optimiser.md` start from it.
 
 ## The sizing tool
 
@@ -48,6 +48,7 @@ The Python package `fukrel` holds the sizing tool. Its command line, `fukrel` or
 |---|---|---|
 | `fukrel geometry MODEL --l L --finger-width W --nf N --extension E [--split-drains]` | prints AD, AS, PD, PS, nrd, nrs, sa, sb and sd of one device, summed over its fingers, for extensions from 0 to 1 um | `name = number` lines |
 | `fukrel testcell` | writes the schematic of the geometry test cell `fukrel_geometry` from the geometry model | `xschem/fukrel_geometry.sch` |
+| `fukrel emit SIZING` | writes the core's schematic and bench from the core part of a replica sizing | `xschem/fukrel_core.sch`, `benches/core_op.sp` |
 | `fukrel sasb` | simulates the drain current and threshold of nfet_01v8_lvt and pfet_01v8_lvt against sa = sb at tt and -40, 27 and 85 C | `doc/sa_sb_response.md` and `.csv` |
 | `fukrel characterise` | builds the device tables of every candidate of `sizing/candidates.toml` at every corner | `doc/device_tables.md`, `doc/device_tables.csv` (tt) and `build/characterise/` |
 | `fukrel papers` | recomputes the Table I ratios of the first reference paper and lists the gate resistance against gate-contact capacitance of every candidate | `doc/paper_checks.md` and `.csv` |
@@ -77,7 +78,7 @@ Note that the kit's white noise is about 1.8 times 2qID in weak inversion, and t
 
 ### Block model
 
-`fukrel/block.py` reads a sizing file (the core's tables of `sizing/fukrel_core.toml`, with `[dac]`, `[dac_unit]`, `[mirror_unit]`, `[mirror]` and `[mirror_resistor]` for the whole block) and types out the chain from the core to OUT0 as one device list, which feeds both the chain netlist and the model. MN1 and MN2 share `[nmos_unit]`, so that their thresholds match, and take any unit counts. MA is drawn from `[ma_unit]`, or from the pair's unit where the file has none. MP1 and MP2 take any ratio of unit counts in either direction, and every PMOS unit on PG must have L of at least 0.35 um. A file with an unknown table or key, a missing table, a group of zero units or a K that the counts do not give is refused with a message that names it.
+`fukrel/block.py` reads a sizing file (the core's tables, as in `tests/cases/first_core.toml`, with `[dac]`, `[dac_unit]`, `[mirror_unit]`, `[mirror]` and `[mirror_resistor]` for the whole block) and types out the chain from the core to OUT0 as one device list, which feeds both the chain netlist and the model. MN1 and MN2 share `[nmos_unit]`, so that their thresholds match, and take any unit counts. MA is drawn from `[ma_unit]`, or from the pair's unit where the file has none. MP1 and MP2 take any ratio of unit counts in either direction, and every PMOS unit on PG must have L of at least 0.35 um. A file with an unknown table or key, a missing table, a group of zero units or a K that the counts do not give is refused with a message that names it.
 
 `fukrel/reference.py` finds the bias of every group from device tables of the sizing's units (25 currents over three decades, at every corner and temperature), solving the loop equation of the core and the degenerated output leg. The loop is scanned across every table it reaches first, and a sizing with no intended state there, or with more than one, is refused. The tables hold saturated devices only, so the model cannot find the second state of the core itself. It refuses an intended state in which MP1, MP2 or MP3 would be out of saturation, and the core study's transients look for the second state. The model then solves the small-signal circuit for the power gain from every device's drain current noise and every resistor's thermal noise to OUT0, and adds them. Every corner is evaluated with the resistance that ngspice simulates and with the model card's temperature coefficients, and a sizing meets the noise row only when both do. `fukrel budget` takes the headroom at 1.1 V at every corner, temperature and resistor mode.
 
@@ -106,14 +107,14 @@ K is mn2 mp1 / (mn1 mp2), or mp2 mn1 / (mp1 mn2) for the PMOS pair. The two new 
 
 ### Optimiser
 
-`fukrel size` (`fukrel/optimise.py`) searches the block model for the least area of `fukrel_iref` that meets every limit of the specification with its margin, at every corner, at -40, 27 and 85 C, and with the simulated and the card's resistance. With `--objective noise --area-cap A` it searches for the least noise of OUT0 inside an area instead. The core variant, its start-up branch and the compensation unit come from `--base` (`sizing/fukrel_core.toml`, `sizing/trial_pmos_pair.toml` or `sizing/trial_amplifier.toml`). The search is SciPy's differential evolution from a fixed seed for a fixed number of generations, followed by a local search around the best point, and it prints a line a generation with the best area, its noise and its worst constraint. `--bound NAME=LOW:HIGH` narrows a variable, and a bound that is garbled, reversed or outside the variable's range is refused. The sizing that it writes says in its first lines which command and commit made it, and its `[tool]` table records the seed, generations, evaluations, run time and the points dropped for each cause.
+`fukrel size` (`fukrel/optimise.py`) searches the block model for the least area of `fukrel_iref` that meets every limit of the specification with its margin, at every corner, at -40, 27 and 85 C, and with the simulated and the card's resistance. With `--objective noise --area-cap A` it searches for the least noise of OUT0 inside an area instead. The core variant, its start-up branch and the compensation unit come from `--base` (`sizing/fukrel_iref.toml` by default, or `tests/cases/first_core.toml`, `sizing/trial_pmos_pair.toml` or `sizing/trial_amplifier.toml`). The search is SciPy's differential evolution from a fixed seed for a fixed number of generations, followed by a local search around the best point, and it prints a line a generation with the best area, its noise and its worst constraint. `--bound NAME=LOW:HIGH` narrows a variable, and a bound that is garbled, reversed or outside the variable's range is refused. The sizing that it writes says in its first lines which command and commit made it, and its `[tool]` table records the seed, generations, evaluations, run time and the points dropped for each cause.
 
 ```
-fukrel size --base sizing/fukrel_core.toml --objective noise --area-cap 20000 --generations 120 --population 10 --seed 47 \
+fukrel size --base tests/cases/first_core.toml --objective noise --area-cap 20000 --generations 120 --population 10 --seed 47 \
     --bound dac_unit=6:9 --bound base=110:130 --bound code=16:30 --jobs 2 --out sizing/fukrel_iref.toml
 ```
 
-This run wrote the chosen sizing at commit 5dc11b43b0b2. It took 448 s for 26187 evaluations (120 generations and 9 local steps) with two processes on this 8-core machine, which the core study and the chain checks of `doc/optimiser.md` shared at the time. Its `[tool]` table holds these figures. The bounds keep the DAC unit, the base and the design code near the values that the trim coverage and the worst step allow, and are explained in `doc/optimiser.md`.
+This run wrote the chosen sizing at commit 5dc11b43b0b2, where the first core was still `sizing/fukrel_core.toml`. It took 448 s for 26187 evaluations (120 generations and 9 local steps) with two processes on this 8-core machine, which the core study and the chain checks of `doc/optimiser.md` shared at the time. Its `[tool]` table holds these figures. The bounds keep the DAC unit, the base and the design code near the values that the trim coverage and the worst step allow, and are explained in `doc/optimiser.md`.
 
 The constraints, the three recorded attempts (the replica core, the PMOS pair and the amplifier core), the chosen sizing and its second simulations are in `doc/optimiser.md`.
 

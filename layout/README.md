@@ -1,89 +1,105 @@
 # fukrel_core layout
 
-The layout of `fukrel_core` (sky130A) is built entirely from source. It is about 49 x 72 um and contains three parts. The NMOS block is placed at the bottom, the n-well block above it on the left, and a column of start-up devices and the resistor on the right. All sizes, unit counts and dummy counts come from `sizing/fukrel_core.toml`. You do not edit the GDS by hand. Instead, you change the sizing file or the two scripts and rebuild.
+The layout of `fukrel_core` (sky130A) is drawn from a sizing file, and every form of the replica core that a sizing can hold is drawn by the same scripts. The NMOS block is placed at the bottom in one p-tap ring and the n-well block above it in one n-tap ring. The sizing that ships, `sizing/fukrel_iref.toml`, gives a cell of 60.4 x 135.4 um (8182 um2). You do not edit the GDS by hand. Instead, you change the sizing or the scripts and rebuild.
+
+## Matched arrays
+
+The NMOS pair (MN1, MN2), the PMOS mirror (MP1, MP2, MP3) and the series devices (MS1, MS2) are each placed in common centroid by `layout/placement.py`. The dummy counts of `[units]` set the rows:
+
+| Array | Rows | Dummies (every terminal on the rail) |
+|---|---|---|
+| NMOS pair | `nmos_dummies / 2` | one at each end of every row, on VSS |
+| PMOS mirror | `pmos_dummies / 2` | one at each end of every row, on VDD |
+| Series row | 1 | `series_dummies / 2` at each end, on VDD |
+
+Every cell is paired with its point reflection about the array centre, and the pairs are handed out from the centre outwards, so that each group is spread over the whole array. A group with an odd count takes the centre cell, the smallest such group first. Where there is no centre cell, or more odd groups than centre cells, the leftover units take the cells next to the centre, and the centroid of their group is off by a fraction of a pitch. Rows may differ in length by a unit. The extra units go to the middle row first and then to the rows equally far from it.
+
+The script prints the centroid offset of every group. For the sizing that ships they are:
+
+| Group | Units | Offset x (um) | Offset y (um) |
+|---|---|---|---|
+| MN1 | 7 | 0 | 0 |
+| MN2 | 30 | 0 | 0 |
+| MP1 | 6 | 0 | 0 |
+| MP2 | 3 | +0.975 | 0 |
+| MP3 | 15 | -0.195 | 0 |
+| MS1 | 6 | 0 | 0 |
+| MS2 | 3 | 0 | 0 |
+
+The 24 PMOS units fill three rows of eight, which have no centre cell, so MP2 and MP3 share the two cells next to it.
+
+The scripts refuse a sizing that breaks these rules, with a message that names the file and the key. A dummy count must be even and at least 2, and an array may not have more rows than units. The resistor needs an even number of dummy segments, at least 2, and there must be exactly two pull-ups.
+
+## Units and rows
+
+Each unit is a cell of its own, drawn by the kit's generator with one finger. A unit whose `l` is larger than its `w` is turned by 90 degrees, so that a row of long units stays short. In an upright row the source and drain tracks run over the diffusion and, when there is no room left, in a channel below the row, which the stripes reach by stretching down. The gate track runs over the gate pads. In a turned row the stripes become bars below (drain) and above (source) each unit, the gate pad lies on the left, and every track runs over the gates between the bars. The bars reach their tracks with met1 stubs. A track next to a bar only carries a net that no unit of the row has on the other bar.
+
+MA has a row of its own below the pair array, because `[ma_unit]` may differ from the pair's unit. It has no dummies. The compensation devices fill rows up to the width of the widest part of the cell, in whichever orientation stacks lower.
+
+A tap strip is placed between two rows wherever a diffusion would otherwise lie more than 13.5 um from a tap. The kit allows 15 um (LU.2 and LU.3). A matched array that needs strips gets one between every two of its rows, so that its row pitch stays even and its centroids stay where the grid puts them.
 
 ## NMOS block
 
-One p-tap ring tied to VSS encloses the block. It has tap, li and met1 all round. The matched array inside has three rows with a dummy at each end:
+The compensation rows are placed at the bottom, followed by a p-tap strip across the block. Above the strip, the MA row and the pair array form the left column, and the start-up column stands on the right. The start-up column holds MNC, MSU and the resistor, from the bottom up, each in the ring of its generator and 1 um from its neighbours, because MSU is a thick-oxide device. MNC is one device of `nf` fingers with its drains on the inner stripes.
 
-    DN N2 MA N2 N2 N2 MA N2 DN
-    DN N2 N2 N2 N1 N2 N2 N2 DN
-    DN N2 MA N2 N2 N2 MA N2 DN
-
-MN1 is placed at the centre and the MA units at point-symmetric places around it. All units have the same orientation, with the drain on the left stripe, and all terminals of a dummy are on VSS. The four compensation capacitors (MC_0 to MC_3) form a row below the array, each turned by 90 degrees. A p-tap strip runs across the ring between the capacitors and the array to meet the latch-up rule LU.2.
+The resistor is one generator cell of `segments + dummies` stripes. The live segments are chained from `ns` to VSS in a serpentine, joined alternately at their bottom and top pads, and half the dummy segments stand at each end with both pads on VSS.
 
 ## n-well block
 
-One n-well with an n-tap ring tied to VDD holds the PMOS devices. The matched PMOS array has three rows:
-
-    DP P2 P3 P2 DP
-    DP P3 P1 P3 DP
-    DP P2 P3 P2 DP
-
-An n-tap strip to the right of the array meets the latch-up rule LU.3. The series row `DS S2 S2 S1 S2 S2 DS` is placed beside the top PMOS row. The start-up pull-ups MPU1 and MPU2 are turned by a quarter turn and placed below the series row.
-
-## Right column
-
-The right column lies outside the n-well and holds three devices, each in the p-tap ring drawn by its generator. MNC is at the bottom. MSU is a thick-oxide device with an MV ring and is kept farther from the n-well and the thin devices than the kit's spacing. The resistor is at the top, arranged as `dummy R1 R2 dummy`. R1 and R2 are chained at their lower ends (net rm), and both ends of each dummy are on VSS. All three rings are tied to VSS, and a met1 line beside the n-well joins them to the NMOS ring.
+The PMOS array is placed at the bottom, with the series row and then the pull-up row (MPU1 and MPU2 side by side) above it. An n-tap strip is placed between the turned PMOS rows of the sizing that ships.
 
 ## Wiring
 
-The terminals are the met1 shapes drawn by the generators, which are vertical source/drain stripes and a gate pad above each unit. Only li1, met1 and met2 are used.
-
-| Direction | Layer | Use |
+| Layer | Direction | Use |
 |---|---|---|
-| Horizontal | met2 | Source/drain tracks over the diffusion of each row, gate tracks over the gate pads |
-| Vertical | met1 | Bus at the left edge, `ps1` and `ps2` lines, VSS line of the right column |
+| met1 | vertical | stripes, gate pads, stubs from bars and gate pads to their tracks |
+| met2 | horizontal | one track for each net of each row, tracks from the rows to the spines, joining tracks above the NMOS ring |
+| met3 | vertical | one spine for each net that leaves a row |
 
-The bus at the left edge carries `ns`, `xd`, `NG` and `PG`, in that order from the outside. The `ps1` and `ps2` lines run between the PMOS array and the series row. When a row has a second gate net, its track is reached through a short met1 stub. A via is placed only where the net of a terminal is the net of the track. Dummy gates are bridged to both stripes in met1, and the stripes reach the ring net through the tracks. The script refuses to draw two met2 tracks of different nets too close together.
+A track ends in a via2 under the spine of its net, and a rail track ends on the ring sides. The spines stand in a channel between the pair column and the start-up column. The pair and MA rows reach their spines (`ns_p`, `xd_p`, `NG_p`, `PG`) from the left, and the start-up devices reach theirs (`ns_o`, `xd_o`, `NG_o`, `su`, `VDD`) from the right, so the two groups never interleave. The nets `ns`, `xd` and `NG` are joined by met2 tracks between the NMOS ring and the n-well. The rows of the n-well block and the compensation rows are alone in their height and reach any spine. `ps1`, `ps2` and the VSS spine of the series and pull-up gates run only in the n-well block. That VSS spine is tied to the top of the NMOS ring, and the VDD spine to the bottom of the n-tap ring, by stacked vias. The script refuses to draw two met2 tracks of different nets closer than the track pitch of 0.5 um.
 
 ## Ports
 
-Each port is a met1 label with a pin shape in the top cell.
+Each port is a label with a pin shape in the top cell.
 
 | Port | Placed on |
 |---|---|
-| `VDD` | n-tap ring, top side |
-| `VSS` | NMOS ring, bottom side |
-| `PG` | its bus line |
-| `NG` | its bus line |
+| `VDD` | n-tap ring, top side, met1 |
+| `VSS` | p-tap ring, bottom side, met1 |
+| `PG` | top end of the `PG` spine, met3 |
+| `NG` | top end of the `NG_p` spine, met3 |
 
 ## Building the layout
 
-Run the following from the root of the repository:
+`make layout` runs two steps, which you can also run by hand from the root of the repository:
 
-    make layout
+    FUKREL_SIZING=sizing/fukrel_iref.toml FUKREL_DEVICES=build/devices \
+        magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/devices.tcl < /dev/null
+    $PYTHON_EXE layout/fukrel_core.py --sizing sizing/fukrel_iref.toml --devices build/devices --out build/gds/fukrel_core.gds
 
-This target (`build/gds/fukrel_core.gds` in the Makefile) runs two steps.
-
-First, Magic runs `layout/devices.tcl` with the kit's magicrc (`$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`). The script reads `sizing/fukrel_core.toml` and draws each distinct unit device with its generator from the kit (`sky130::<model>_draw`). Each unit is written as a cell of its own to a file in `build/devices/`.
+The values shown are the defaults. Magic's batch mode passes no arguments to a script, so `layout/devices.tcl` takes the sizing and the output folder from the environment. It draws each unit with the kit's generator (`sky130::<model>_draw`) and writes it as a cell of its own. It deletes the old units first, and it exits with status 1 when it fails, so that no unit of an earlier run is left behind.
 
 | Cell | Sizing section | Used for |
 |---|---|---|
-| `fukrel_nunit` | `[nmos_unit]` | MN1, MN2, MA and their dummies, one finger, no ring |
+| `fukrel_nunit` | `[nmos_unit]` | MN1, MN2 and their dummies |
+| `fukrel_maunit` | `[ma_unit]`, or `[nmos_unit]` without it | MA |
 | `fukrel_punit` | `[pmos_unit]` | MP1, MP2, MP3 and their dummies |
 | `fukrel_sunit` | `[series_unit]` | MS1, MS2 and their dummies |
-| `fukrel_mcunit` | `[compensation]` | Each MC_i |
+| `fukrel_mcunit` | `[compensation]` | each MC |
 | `fukrel_mpu` | `[startup_pullup]` | MPU1, MPU2 |
 | `fukrel_mnc` | `[startup_cutoff]` | MNC, `nf` fingers of `w/nf` each, in the p-tap ring of the generator |
 | `fukrel_msu` | `[startup]` | MSU (thick oxide), in the MV p-tap ring of the generator |
-| `fukrel_res` | `[resistor]` | `segments + dummies` res_xhigh_po stripes side by side, in the p-tap ring of the generator |
+| `fukrel_res` | `[resistor]` | `segments + dummies` stripes side by side, in the p-tap ring of the generator |
 
-The units have gate contacts on top only and full source/drain contacts up to met1. The script deletes the old unit files before it starts. If it fails, it exits with status 1, which stops `make`, and no unit from an earlier run is left behind.
-
-Second, `$PYTHON_EXE layout/fukrel_core.py` runs with the KLayout Python module. It reads the unit cells, places them, draws the rings and the wiring, labels the ports and writes `build/gds/fukrel_core.gds`. The unit cells stay as subcells of `fukrel_core`. The script prints the rows it used and the size of the bounding box.
-
-The unit counts and dummy counts come from `[units]`. The script stops with a message if they do not fit the arrangement, for instance when the NMOS units cannot be split into three rows or when the dummy count is not one at each end of each row. When you change a `w` or an `l`, nothing else needs changing, because the pitches, row spacings and ring sizes are worked out from the generated cells.
+The matched units and the capacitors have no ring of their own, gate contacts on top only and full source and drain contacts up to met1. `layout/fukrel_core.py` runs with the KLayout Python module. It reads the unit cells, places them, draws the rings, strips and wiring, labels the ports and writes the GDS, with the units kept as subcells. It prints the rows, the centroid offsets and the size of the bounding box. It stops when a unit cell was drawn with another `w` or `l` than the sizing asks for, because such a layout would pass DRC and fail only in LVS. The drawing classes are in `layout/drawing.py` and the sizing rules and the common-centroid grid in `layout/placement.py`.
 
 ## Checking the layout
 
-You can run DRC, LVS and extraction on the cell with the sign-off tool:
+You run DRC and LVS with the sign-off tool:
 
-    signoff run signoff/fukrel_iref.toml --only drc,lvs,pex -v
+    signoff run signoff/fukrel_iref.toml --only drc,lvs
 
-LVS compares the layout against `build/netlist/fukrel_core.spice`, which is the xschem netlist written by `make netlist`. For a quick match alone, run the following, which writes the extracted netlist to `build/extracted/`:
-
-    signoff extract signoff/fukrel_iref.toml fukrel_core
+LVS compares the layout against `build/netlist/fukrel_core.spice`, the xschem netlist of the schematic that `fukrel emit` writes from the same sizing. `tests/test_core_layout.py` draws the two small sizings of `tests/cases/layout/`, one with mp1 above mp2 and one below, and runs DRC and LVS on each through a copy of the sign-off configuration that names the files of the test.
 
 # fukrel_geometry test cell
 
