@@ -19,6 +19,7 @@ BINDING = 0.1
 ROWS = {"noise_100hz": "noise of OUT0 at 100 Hz (/Hz)", "leg_ratio_sigma_pct": "leg ratio sigma (%)",
         "trim_room": "codes left at the nearer end of the trim", "carry_step_pct": "worst step with 3 sigma (%)",
         "line_pct_per_v": "line sensitivity (%/V)", "headroom_mv": "least VDS - VDSAT at 1.1 V (mV)",
+        "core_headroom_mv": "least VDS - VDSAT of the core at 1.1 V (mV)",
         "startup_share": "start-up current over the core current", "phase_margin_deg": "phase margin less the model's error (degrees)",
         "area_um2": "area of the geometry model (um2)", "instances": "extracted instances",
         "tc_ppm_per_c": "TC, stretch row (ppm/C)", "quiescent_ua": "quiescent current, stretch row (uA)"}
@@ -59,7 +60,7 @@ def margin_text(check):
         return f"{check.margin:+.2f} dB"
     if check.name == "startup_share":
         return f"{check.margin:+.2f} decades"
-    scale = {"headroom_mv": "mV", "trim_room": "codes", "phase_margin_deg": "degrees", "area_um2": "um2",
+    scale = {"headroom_mv": "mV", "core_headroom_mv": "mV", "trim_room": "codes", "phase_margin_deg": "degrees", "area_um2": "um2",
              "instances": "", "line_pct_per_v": "%/V", "carry_step_pct": "%", "leg_ratio_sigma_pct": "%",
              "tc_ppm_per_c": "ppm/C", "quiescent_ua": "uA"}[check.name]
     absolute = check.limit - check.value if check.sense == "max" else check.value - check.limit
@@ -136,6 +137,44 @@ def study_lines(path):
     for row in rows:
         lines.append(f"| {row['corner']} | {row['temperature']} | {row['supply']} | {row['states']} | "
                      f"{row['transients_reached']} of {row['transients']} | {row['phase_margin_deg']} | {row['verdict']} |")
+    return lines
+
+
+def stability_lines(stable):
+    """The runs that looked for a core that is stable after extraction."""
+    lines = ["", "## Stability after extraction", "",
+             "The replica attempt's least noise inside 20000 um2 (`sizing/attempts/replica_noise_seed47.toml`, the "
+             "sizing that this record chose first) was laid out and signed off as `fukrel_core` in the tree that "
+             "became commit 69e31bd. Its extracted core oscillates. In that sign-off run the core bench's copy "
+             "current settled on different values from different initial states, up to 204.5 % of its operating "
+             "point at ff, -40 C, 1.2 V, at 7 of the 21 corner and temperature points, and a 60 us transient at tt, "
+             "-40 C, 1.2 V swung between 0.08 and 0.98 uA. The core study of that extracted core "
+             "(`study/results/extracted/` at commit 69e31bd) read 19.7 to 35.3 degrees of phase margin and a limit "
+             "cycle in the transients at 21 of 63 points. The model had given 24 degrees after its error, which the "
+             "search took as one miss among several.", "",
+             "The runs below searched again. The first four (at commit 88b13009f00a) held the compensation to at least "
+             "24 or 28 devices and MA to at least 2 units, inside 20000, 24000 or 25000 um2. Commit 69e31bd then "
+             "scored the core's headroom apart from the DAC's and put it and the phase margin in the trim's stage, "
+             "and the runs at that commit searched inside 20000 to 24000 um2, the last ones with every variable held "
+             "at the chosen sizing but those named in their command. Every figure is the model's at the commit of "
+             "this record, and the phase margin is given less the model's error.", "",
+             "| Sizing | Run at commit | Area cap (um2) | Noise (/Hz) | Area (um2) | Phase margin (degrees) "
+             "| Core headroom (mV) | Constraints missed |",
+             "|---|---|---|---|---|---|---|---|"]
+    for sizing, checks in stable:
+        tool = record(sizing)
+        if isinstance(checks, str):
+            lines.append(f"| `{sizing.source}` | {tool.get('commit')} | | | | | | the model cannot evaluate it here: "
+                         f"{checks} |")
+            continue
+        named = {check.name: check for check in checks}
+        cap = tool.get("made_by", "").split("--area-cap ")[-1].split()[0] if "--area-cap" in tool.get("made_by", "") else "none"
+        missed = ", ".join(f"{check.name} ({margin_text(check)})" for check in checks if check.bound and not check.meets)
+        margin = named.get("phase_margin_deg")
+        core = named.get("core_headroom_mv")
+        lines.append(f"| `{sizing.source}` | {tool.get('commit')} | {cap} | {named['noise_100hz'].value:.3g} | "
+                     f"{named['area_um2'].value:.0f} | {'' if margin is None else f'{margin.value:.1f}'} | "
+                     f"{'' if core is None else f'{core.value:.0f}'} | {missed or 'none'} |")
     return lines
 
 
@@ -231,24 +270,37 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/optimiser.md")
     parser.add_argument("--attempts", default="sizing/attempts")
     parser.add_argument("--chosen", default="sizing/fukrel_iref.toml")
+    parser.add_argument("--replica-noise", default="sizing/attempts/replica_noise_seed47.toml",
+                        help="the replica attempt's least noise inside the area")
     parser.add_argument("--checks", default="build/optimiser_checks.md", help="section written by optimiser_checks.py")
-    parser.add_argument("--study", default="study/results/fukrel_iref_points.csv")
+    parser.add_argument("--study", default="study/results/extracted/replica_degenerated_diode_points.csv")
     parser.add_argument("--out", default="doc/optimiser.md")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
 
-    sections, others = {}, []
+    sections, others, stable = {}, [], []
     for name, base_path, text in ATTEMPTS:
         base = block.load(base_path)
         print(f"optimiser_report: {name}")
         context = optimise.build_context(base, args.jobs, say=lambda line: None)
         results = {}
         for objective in OBJECTIVES:
-            path = Path(args.chosen) if (name, objective) == CHOSEN else Path(args.attempts) / f"{name}_{objective}.toml"
+            path = Path(args.replica_noise) if (name, objective) == CHOSEN else \
+                Path(args.attempts) / f"{name}_{objective}.toml"
             sizing = block.load(path)
             checks, shares, where = figures(sizing, context, objective)
             results[objective] = (sizing, checks, shares, where)
         sections[name] = (text, results)
+
+        # the runs that looked for a stable core after the extraction
+        if name == "replica":
+            for pattern in ("replica_stable_*.toml", "replica_core_*.toml"):
+                for path in sorted(Path(args.attempts).glob(pattern)):
+                    sizing = block.load(path)
+                    try:
+                        stable.append((sizing, figures(sizing, context, "noise")[0]))
+                    except reference.ModelError as error:
+                        stable.append((sizing, str(error)))
 
         # the other runs of an attempt, from other seeds or narrower bounds
         for path in sorted(Path(args.attempts).glob(f"{name}_noise_*.toml")):
@@ -293,16 +345,19 @@ def main(argv=None):
                      f"{named['noise_100hz'].value:.3g} | {named['area_um2'].value:.0f} | "
                      f"{value / optimise.INFEASIBLE:.3f} | {missed or 'none'} |")
 
+    lines += stability_lines(stable)
+
     lines += ["", "## The chosen sizing", ""]
     met = [check for check in chosen_checks if check.bound and check.meets]
     missed = [check for check in chosen_checks if check.bound and not check.meets]
     lines += [f"`{args.chosen}` is written by `{record(chosen).get('made_by')}` at commit "
-              f"{record(chosen).get('commit')}. It is the replica attempt's least noise inside the area. No run "
-              "found a point that meets every constraint. The replica core is the one variant with a start-up branch "
-              "and a core study. Of its least-noise runs at the commit of the chosen sizing (seeds 7, 11, 23, 31 and "
-              "47, under Other runs), the chosen one misses the fewest constraints and, among those, has the least "
-              f"search objective. In the model it meets {', '.join(ROWS[c.name] for c in met) or 'no row'}, and it "
-              f"misses {', '.join(ROWS[c.name] for c in missed) or 'no row'}.", ""]
+              f"{record(chosen).get('commit')}. It is the least noise that a search found with the core's phase "
+              "margin met in the model, inside 24000 um2, with the compensation held to 28 to 48 devices and MA to 2 "
+              "to 16 units. It replaces the replica attempt's least noise inside 20000 um2, whose core oscillates "
+              "after extraction (see Stability after extraction). The extracted core of the chosen sizing settles "
+              "from every initial state of the core bench at every corner. In the model it meets "
+              f"{', '.join(ROWS[c.name] for c in met) or 'no row'}, and it misses "
+              f"{', '.join(ROWS[c.name] for c in missed) or 'no row'}.", ""]
     lines += table_lines(chosen_checks, chosen_shares, chosen_where)
 
     checks = Path(args.checks)
@@ -312,11 +367,13 @@ def main(argv=None):
     else:
         lines += [f"The second simulations are missing ({checks} was not found), so none is given here."]
     lines += ["", "## Core study of the chosen core", "",
-              "`study/core_study.py --sizing sizing/fukrel_iref.toml --workers 4` wrote the core's subcircuit from the "
-              "sizing, loaded PG with every DAC unit and its series device for the loop gain, and ran the supply sweeps "
-              "up and down, four initial-state transients and the double-injection loop gain at every corner, "
-              "temperature and supply. Its tables are `study/results/fukrel_iref_*`. The study's own rules ask for 60 "
-              "degrees of phase margin and for every transient to settle on the intended state."]
+              "`study/core_study.py --netlist build/extracted/fukrel_core.spice --sizing sizing/fukrel_iref.toml "
+              "--results study/results/extracted --workers 4` ran the extracted core of the chosen sizing, with PG "
+              "loaded by every DAC unit and its series device for the loop gain, through the supply sweeps up and "
+              "down, four initial-state transients and the double-injection loop gain at every corner, temperature "
+              "and supply. Its tables are `study/results/extracted/`, and `doc/core_study.md` describes the run. The "
+              "study's own rules ask for 60 degrees of phase margin and for every transient to settle on the "
+              "intended state."]
     lines += study_lines(args.study)
     lines += model_study_lines(chosen, context, args.study)
 
@@ -335,10 +392,10 @@ def main(argv=None):
               f"constraint, with or without the noise. The least noise of any recorded point inside "
               f"{optimise.AREA_LIMIT:g} um2 is {least[0]:.3g} /Hz (`{least[1]}`, "
               f"{10 * math.log10(least[0] / reference.NOISE_LIMIT):+.1f} dB over the limit), and it misses other "
-              "constraints as listed above. The least area found that meets the noise with its margin, and every "
-              "constraint but the phase margin, is the replica attempt's. The phase margin of the core loop with "
-              "the DAC on PG is the constraint that no run inside the area met together with the trim and the "
-              "noise, so the noise rows and the optimiser's row stay open in `signoff/pending` with these figures."]
+              "constraints as listed above. No recorded run inside the area met the phase margin of the core loop, "
+              "and the one sizing of that kind that was laid out oscillates after extraction. The chosen sizing "
+              "keeps the core stable at the cost of the area, so the noise rows, the area row and the optimiser's "
+              "row stay open in `signoff/pending` with these figures."]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"optimiser_report: wrote {args.out}")
     return 0

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from fukrel import cli, kit as kit_module, schematic
+from fukrel import block, cli, kit as kit_module, schematic
 from fukrel.block import Unit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,17 +56,19 @@ def test_chosen_sizing_counts(tmp_path):
     # every unit, dummy and segment of the sizing is written once
     code, schematic_path, _ = emit(tmp_path, SIZING)
     assert code == 0
+    counts = block.load(SIZING).counts
     names = re.findall(r"\{name=(\w+) ", schematic_path.read_text())
     stems = {}
     for name in names:
         stem = name.split("_")[0]
         stems[stem] = stems.get(stem, 0) + 1
-    assert stems["MN1"] == 7 and stems["MN2"] == 30 and stems["MA"] == 1
-    assert stems["MP1"] == 6 and stems["MP2"] == 3 and stems["MP3"] == 15
-    assert stems["MS1"] == 6 and stems["MS2"] == 3
-    assert stems["MDN"] == 6 and stems["MDP"] == 6 and stems["MDS"] == 2
-    assert sum(1 for name in names if re.fullmatch(r"R\d+", name)) == 7
-    assert stems["RD"] == 2 and stems["MC"] == 11
+    for group in ("mn1", "mn2", "ma", "mp1", "mp2", "mp3"):
+        assert stems[group.upper()] == counts[group], group
+    assert stems["MS1"] == counts["mp1"] and stems["MS2"] == counts["mp2"]
+    assert stems["MDN"] == counts["nmos_dummies"] and stems["MDP"] == counts["pmos_dummies"]
+    assert stems["MDS"] == counts["series_dummies"]
+    assert sum(1 for name in names if re.fullmatch(r"R\d+", name)) == counts["segments"]
+    assert stems["RD"] == counts["dummies"] and stems["MC"] == counts["compensation_devices"]
 
 
 @pytest.mark.parametrize("case, message", [

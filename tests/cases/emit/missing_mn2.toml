@@ -1,4 +1,4 @@
-# Chosen sizing without the MN2 count
+# Block sizing without the MN2 count
 
 [core]
 variant = "replica_degenerated_diode"

@@ -1,4 +1,4 @@
-# Chosen sizing with a resistor of no segments
+# Block sizing with a resistor of no segments
 
 [core]
 variant = "replica_degenerated_diode"

@@ -1,4 +1,4 @@
-# Chosen sizing with no MP3 unit
+# Block sizing with no MP3 unit
 
 [core]
 variant = "replica_degenerated_diode"

@@ -29,7 +29,7 @@ Everything that `make` writes goes under `build/`, which is never committed. `.c
 
 ## The core
 
-`fukrel_core` is a beta multiplier whose degenerated device is the diode. MN2 (30 units, with the res_xhigh_po resistor R of seven segments in its source) is diode-connected on NG, MN1 (7 units) copies it into the node xd, and MA, one device of its own unit (W/L = 5/4 um against 5/1 um for MN1 and MN2), with its gate on xd, loads the PMOS diode MP3 (15 units) on PG. MA therefore holds xd at the voltage of NG, so that both NMOS devices and both PMOS mirrors see equal drain voltages at every supply. MP1 (6 units) and MP2 (3 units) feed xd and NG through always-on series devices MS1 and MS2, which match the switches of the trim DAC. Eleven MOS capacitors on xd set the dominant pole of the loop. The start-up device MSU (nfet_03v3_nvt, L = 0.9 um) injects current into xd while the core is off, and the cut-off MNC, which carries a copy of the core current, turns it off once the core runs. The choice of this topology over the other variants is explained in `doc/core_study.md`, and its sizes come from the optimiser (`doc/optimiser.md`).
+`fukrel_core` is a beta multiplier whose degenerated device is the diode. MN2 (74 units, with the res_xhigh_po resistor R of three segments in its source) is diode-connected on NG, MN1 (8 units) copies it into the node xd, and MA (4 units of its own unit, W/L = 2/8 um against 2/2 um for MN1 and MN2), with its gate on xd, loads the PMOS diode MP3 (14 units) on PG. MA holds xd at its own gate voltage, so that the drains of MN1 and MN2 stay put as the supply moves. In the chosen sizing that is about 0.2 V above NG (0.66 V against 0.47 V at tt, 27 C), so the two drains are not equal, and MP1 and MP2 see different drain voltages. MP1 (5 units) and MP2 (3 units) feed xd and NG through always-on series devices MS1 and MS2, which match the switches of the trim DAC. Thirty-three MOS capacitors on xd set the dominant pole of the loop. The start-up device MSU (nfet_03v3_nvt, L = 0.9 um) injects current into xd while the core is off, and the cut-off MNC, which carries a copy of the core current, turns it off once the core runs. The choice of this topology over the other variants is explained in `doc/core_study.md`, and its sizes come from the optimiser (`doc/optimiser.md`), which also records why the compensation is this large.
 
 | Port | Direction | Description |
 |---|---|---|
