@@ -229,6 +229,17 @@ class Finger:
     where: str
 
 
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (1.5k, 2meg, 3u), or None where the text is none."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", text, re.IGNORECASE)
+    if match is None:
+        return None
+    return float(match.group(1)) * SPICE_SCALES[match.group(2).lower()] if match.group(2) else float(match.group(1))
+
+
 def read_extracted(path):
     """Read every device line of an ext2spice netlist, failing on a line it cannot read."""
     path = Path(path)
@@ -263,9 +274,10 @@ def read_extracted(path):
             if "=" not in word:
                 continue
             key, _, value = word.partition("=")
-            if not re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?", value):
+            number = spice_number(value)
+            if number is None:
                 raise GeometryError(f"{where}: {key}='{value}' is not a number")
-            values[key.lower()] = float(value)
+            values[key.lower()] = number
         missing = [key for key in ("w", "l", "ad", "as", "pd", "ps") if key not in values]
         if missing:
             raise GeometryError(f"{where}: device line lacks {', '.join(key + '=' for key in missing)}")

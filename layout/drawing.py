@@ -256,6 +256,7 @@ class Unit:
         self.implants = {layer: boxes(layer) for layer in ("nsdm", "psdm", "lvtn", "nwell", "hvi")}
         self.poly = boxes("poly")
         self.li = boxes("li")
+        self.pitch, self.reaches = {}, {}
 
         # Find a generated li ring
         self.li_ring = None
@@ -353,9 +354,16 @@ class Row:
                        for k, kind in enumerate(kinds)]
 
 
+# Pitch of a unit, worked out once for each orientation
+def unit_pitch(unit, turned):
+    if turned not in unit.pitch:
+        unit.pitch[turned] = pitch_of(unit, turned)
+    return unit.pitch[turned]
+
+
 # Pitch of units side by side in a row
 # Each layer keeps its spacing, and the via pads reach 0.015 past a stripe.
-def unit_pitch(unit, turned):
+def pitch_of(unit, turned):
     probe = Placed(unit, 0, 0, 90 if turned else 0)
 
     def width(layer):
@@ -381,6 +389,10 @@ def merge_implants(d, rows):
             boxes = [b for p in row.placed for b in p.implants[layer]]
             if boxes:
                 d.box(layer, union_all(boxes))
+
+
+class Untracked(SystemExit):
+    """A turned row whose tracks do not fit between its bars."""
 
 
 # Track plan of one row
@@ -470,8 +482,8 @@ class Plan:
         for net in nets:
             choices = [y for y in free if fits(net, y)]
             if not choices:
-                raise SystemExit(f"{u.name}: a turned row of l = {gate.height + 0.04:.2f} um has {len(slots)} "
-                                 f"tracks and cannot place {net} among {', '.join(nets)}")
+                raise Untracked(f"{u.name}: a turned row of l = {gate.height + 0.04:.2f} um has {len(slots)} "
+                                f"tracks and cannot place {net} among {', '.join(nets)}")
             outer = [y for y in choices if zone(y) != "inner"]
             y = min(outer or choices, key=lambda y: (abs(y - middle), y))
             free.remove(y)

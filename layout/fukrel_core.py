@@ -2,9 +2,11 @@
 # fukrel_core placement and wiring
 
 import argparse
+import functools
 import math
 import pathlib
 import sys
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -12,10 +14,10 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
-from drawing import (LATCHUP, RING_CLEAR, ROW_GAP, TAP_W, TP, Box, Drawing, Placed, Plan, Row,  # noqa: E402
-                     Spines, Tracks, Unit, draw_units, merge_implants, snap, stack, union_all, unit_pitch,
-                     wire_row)
-from placement import Refused, common_centroid, read_sizing  # noqa: E402
+from drawing import (IMPLANT, LATCHUP, RING_CLEAR, ROW_GAP, TAP_W, TP, Box, Drawing, Placed, Plan, Row,  # noqa: E402
+                     Spines, Tracks, Unit, Untracked, draw_units, merge_implants, snap, stack, union_all,
+                     unit_pitch, wire_row)
+from placement import Refused, best_fill, common_centroid, fitting, read_sizing, smallest  # noqa: E402
 
 SIZING = ROOT / "sizing" / "fukrel_iref.toml"
 DEVICES = ROOT / "build" / "devices"
@@ -33,20 +35,31 @@ DUMMIES = {"DN", "DP", "DS"}
 NAMES = {"N1": "MN1", "N2": "MN2", "P1": "MP1", "P2": "MP2", "P3": "MP3", "S1": "MS1", "S2": "MS2"}
 
 # Spine columns
-# Tracks of the pair and MA rows reach the first group from the left and tracks
-# of the start-up devices and resistor reach the second from the right, so the
-# two groups must not interleave. The n-well and capacitor rows are alone in
-# their height and may reach any column.
+# Tracks of the pair and MA rows reach the pair group from the left. The
+# start-up devices reach the other group from the side that faces them, so the
+# two groups must not interleave. The su spine comes last, next to the n-well,
+# because the pull-up row reaches it from the other side.
 PAIR_SPINES = ("ns_p", "xd_p", "NG_p", "PG")
-OTHER_SPINES = ("ns_o", "xd_o", "NG_o", "su", "VDD")
+OTHER_SPINES = ("ns_o", "NG_o", "xd_o", "su")
 WELL_SPINES = ("ps1", "ps2", "VSS_n")
 SPINE_PITCH = 0.9
+CHANNEL_CLEAR = 0.6   # between a spine's half pitch and the parts beside the channel
 JOINED = ("ns", "xd", "NG")
 UNIT_CELLS = ("nunit", "maunit", "punit", "sunit", "mcunit", "mpu", "mnc", "msu", "res")
 SIZED = {"nunit": "nmos_unit", "maunit": "ma_unit", "punit": "pmos_unit", "sunit": "series_unit",
          "mcunit": "compensation", "mpu": "startup_pullup", "mnc": "startup_cutoff", "msu": "startup"}
 OTHER_GAP = 1.0     # around the start-up devices and resistor, for the thick-oxide MSU
-BAND_GAP = 2.4      # between the NMOS ring and the n-tap ring, room for the joining tracks
+BAND_GAP = 2.4      # between the NMOS ring and the blocks above, room for the joining tracks
+WELL_MARGIN = 0.2   # n-well past the n-tap ring
+WELL_SPACE = 1.0    # between a p-tap ring and the n-well
+FIT_SPARE = 0.01    # kept free when a fit is planned, for the snapping of the real placement
+WIDTH_STEP = 0.5    # step of the width search
+
+
+# Common-centroid grid, kept because the width search sets out the same arrays often
+@functools.cache
+def grid_of(groups, rows, scale=(1.0, 1.0)):
+    return common_centroid(list(groups), rows, scale)
 
 
 def turned(device):
@@ -55,17 +68,24 @@ def turned(device):
 
 # Matched or plain rows of one unit, stacked as one item
 # A tall array gets a tap strip between every two rows, so that its row pitch
-# stays even and its centroids stay where the grid puts them.
+# stays even and its centroids stay where the grid puts them. The reach of a
+# row is kept by its kinds, because the width search plans the same rows often.
 class Array:
     def __init__(self, title, unit, kinds, turn, rails, x_centre=None, x_left=None):
         self.title, self.unit, self.kinds, self.turn, self.rails = title, unit, kinds, turn, rails
         self.pitch = unit_pitch(unit, turn)
-        self.x_centre, self.x_left = x_centre, x_left
-        probes = [Row(unit, row, NETS, 0.0, 0.0, self.pitch, turn) for row in kinds]
-        self.plans = [Plan(row, DUMMIES, rails) for row in probes]
-        self.low = min(plan.low for plan in self.plans)
-        self.high = max(plan.high for plan in self.plans)
-        self.rows = []
+        self.x_centre, self.x_left, self.role = x_centre, x_left, None
+        reach = [self.reach_of(row) for row in kinds]
+        self.low = min(low for low, _ in reach)
+        self.high = max(high for _, high in reach)
+        self.rows, self.plans = [], []
+
+    def reach_of(self, kinds):
+        key = (self.turn, tuple(kinds), self.rails)
+        if key not in self.unit.reaches:
+            plan = Plan(Row(self.unit, kinds, NETS, 0.0, 0.0, self.pitch, self.turn), DUMMIES, self.rails)
+            self.unit.reaches[key] = (plan.low, plan.high)
+        return self.unit.reaches[key]
 
     @property
     def width(self):
@@ -85,7 +105,7 @@ class Array:
 
     def place_row(self, index, y):
         row = Row(self.unit, self.kinds[index], NETS, self.row_x0(len(self.kinds[index])), y, self.pitch, self.turn)
-        self.plans[index].row = row
+        self.plans.append(Plan(row, DUMMIES, self.rails))
         self.rows.append(row)
 
     def print_rows(self):
@@ -120,27 +140,93 @@ class OneRow:
         self.array.place_row(self.index, y)
 
 
-# Unit and row pitch of an array, taken from one row that holds every kind
-def pitches(unit, turn, kinds, rails):
-    probe = Array("probe", unit, [kinds], turn, rails)
-    return probe.pitch, probe.high - probe.low + ROW_GAP
-
-
-# Rows of capacitors filled up to width
-def capacitors(unit, count, turn, width, x_left):
-    per_row = max(1, int(width // unit_pitch(unit, turn)))
-    rows = math.ceil(count / per_row)
-    per_row = math.ceil(count / rows)
-    return [Array(f"MC {k}", unit, [["MC"] * min(per_row, count - k * per_row)], turn, ("VSS",), x_left=x_left)
-            for k in range(rows)]
-
-
 def items_of(arrays):
     return [item for array in arrays for item in array.items()]
 
 
 def place_item(item, y):
     item.place(y)
+
+
+def skip_item(item, y):
+    pass
+
+
+# Top of a stack that is only planned
+def planned_top(items, bottom):
+    for item in items:
+        low, high = item.reach()
+        if high - low + 2 * RING_CLEAR + TAP_W > 2 * LATCHUP:
+            return math.inf
+    return stack(items, bottom, skip_item)[1]
+
+
+# Unit and row pitch of an array, taken from one row that holds every kind
+def pitches(unit, turn, kinds, rails):
+    probe = Array("probe", unit, [kinds], turn, rails)
+    return probe.pitch, probe.high - probe.low + ROW_GAP
+
+
+# Capacitor rows of at most per_row, of lengths that differ by one at most
+def capacitor_rows(unit, count, turn, per_row, title, role):
+    rows = math.ceil(count / per_row)
+    lengths = [count // rows + (1 if k < count % rows else 0) for k in range(rows)]
+    arrays = [Array(f"{title} {k}", unit, [["MC"] * length], turn, ("VSS",)) for k, length in enumerate(lengths)]
+    for a in arrays:
+        a.role = role
+    return arrays
+
+
+# Capacitors that fit a free space
+# The space is width wide and runs from the tap edge bottom to the content top
+# limit, above the head items. Of the two orientations, the one that holds the
+# most capacitors wins, or the one that stacks lower with as many. A turned
+# capacitor whose tracks do not fit between its bars stays upright.
+def fill(unit, count, width, bottom, limit, title, role, head=()):
+    options = []
+    for turn in (True, False):
+        per_row = fitting(width, unit_pitch(unit, turn))
+        if count < 1 or per_row < 1:
+            continue
+        chosen, rows = None, 1
+        try:
+            while True:
+                option = capacitor_rows(unit, min(count, rows * per_row), turn, per_row, title, role)
+                top = planned_top(items_of(list(head) + option), bottom)
+                if top > limit - FIT_SPARE:
+                    break
+                chosen = (count_of(option), top, option)
+                if chosen[0] == count:
+                    break
+                rows += 1
+        except Untracked:
+            continue
+        if chosen:
+            options.append(chosen)
+    best = best_fill(options)
+    return best[2] if best else []
+
+
+# Capacitor rows across the full width, in the orientation that stacks lower
+def full_rows(unit, count, width, bottom):
+    options = []
+    for turn in (True, False):
+        per_row = fitting(width, unit_pitch(unit, turn))
+        if per_row < 1:
+            continue
+        try:
+            option = capacitor_rows(unit, count, turn, per_row, "MC", "full")
+        except Untracked:
+            continue
+        options.append((count, planned_top(items_of(option), bottom), option))
+    best = best_fill(options)
+    if best is None:
+        raise Unfit(f"no capacitor fits the width of {width:.2f} um")
+    return best[2]
+
+
+def count_of(arrays):
+    return sum(len(a.kinds[0]) for a in arrays)
 
 
 # Centroid of each group from the centre of its array
@@ -182,13 +268,15 @@ def wire_array(d, tracks, spines, array, spine_of, rail_to):
 
 
 # Start-up devices and resistor
-# They sit in a column right of the spines, each in the ring of its generator,
-# MNC at the bottom, MSU above it and the resistor on top.
+# They stand in one column, each in the ring of its generator, MNC at the
+# bottom, MSU above it and the resistor on top. Their spines lie on one side of
+# the column, and their VSS tracks end on a ring side.
 class Others:
     def __init__(self, units, sizing):
         self.mnc, self.msu, self.res = units["mnc"], units["msu"], units["res"]
         self.sizing = sizing
         self.width = max(u.bbox.width for u in (self.mnc, self.msu, self.res))
+        self.height = sum(u.bbox.height for u in (self.mnc, self.msu, self.res)) + 2 * OTHER_GAP
 
     def place(self, x_left, y_bottom):
         self.parts = {}
@@ -202,7 +290,7 @@ class Others:
         for p in self.parts.values():
             p.insert(cell)
 
-    def wire(self, d, tracks, spines, x_ring):
+    def wire(self, d, tracks, spines, spine_of, rail_to, spines_right):
         found = {}
 
         def via(net, x, y, pad="v"):
@@ -234,6 +322,8 @@ class Others:
             via("NG", pad.cx, y_ng, "h")
 
         # Wire MSU, drain left on VDD and source right on xd
+        # With the spines on the right, the xd track passes the right side of the
+        # ring, so the ring is tied one track higher.
         u = self.parts["MSU"]
         left, right = u.stripes[0], u.stripes[-1]
         y_vdd, y_xd = snap(left.cy - 0.25), snap(left.cy + 0.25)
@@ -241,7 +331,7 @@ class Others:
         via("xd", right.cx, y_xd)
         gate = u.pads_below[0]
         via("su", gate.cx, snap(gate.cy), "h")
-        tie(u.ring_x[1], y_xd)
+        tie(u.ring_x[1], snap(y_xd + TP) if spines_right else y_xd)
 
         # Chain the resistor segments
         # The live segments are joined at alternate ends from ns down to VSS, so the
@@ -274,9 +364,7 @@ class Others:
             for x in r.ring_x:
                 tie(x, y)
 
-        # Draw the tracks
-        spine_of = {"ns": "ns_o", "xd": "xd_o", "NG": "NG_o", "su": "su", "VDD": "VDD"}
-        draw_tracks(d, tracks, spines, found, spine_of, {"VSS": [x_ring]})
+        draw_tracks(d, tracks, spines, found, spine_of, rail_to)
 
 
 def load_units(devices, sizing):
@@ -305,134 +393,326 @@ def load_units(devices, sizing):
     return layout, units
 
 
-# The core cell, built bottom up
-class Core:
-    def __init__(self, sizing, devices):
-        self.sizing, self.counts = sizing, sizing.counts
-        self.layout, self.units = load_units(devices, sizing)
-        self.top = self.layout.create_cell("fukrel_core")
-        self.d = Drawing(self.layout, self.top)
-        self.tracks, self.spines = Tracks(), Spines()
-        self.x_inner = TAP_W
-        self.x_content = TAP_W + RING_CLEAR
+# Floorplan choices
+# The start-up column stands either in the NMOS block right of the spine
+# channel ("nmos") or in the side block left of the n-well ("side").
+@dataclass(frozen=True)
+class Form:
+    startup: str
+    ma_turned: bool
+    width: float
 
-    # Fill the matched arrays in common centroid
-    # MN1 and MN2 share one array. MA gets a row of its own, because [ma_unit]
-    # may differ from the pair's unit.
-    def plan(self):
-        units, counts, sizing = self.units, self.counts, self.sizing
+    def __str__(self):
+        where = "right of the spines" if self.startup == "nmos" else "left of the n-well"
+        return f"start-up column {where}, MA {'turned' if self.ma_turned else 'upright'}, width {self.width:.2f} um"
+
+
+class Unfit(Exception):
+    """A form whose parts do not fit its width."""
+
+
+# Arrays stacked in one column of a block
+# bottom and limit are the tap edge below and the highest content top, both
+# from the base of the block. The strips of the column run from left to right.
+@dataclass
+class Column:
+    arrays: list
+    bottom: float
+    limit: float
+    left: float
+    right: float
+    kind: str = "p"
+
+
+# The core cell
+# The NMOS block fills the bottom in one p-tap ring with full rows of
+# capacitors, then a section of the pair column, the spine channel and either
+# the start-up column or more capacitors. The n-well stands above it on the
+# right, and a p-tap side block on its left takes the start-up column or
+# capacitors. Capacitors go to the free spaces first and to full rows last.
+class Core:
+    def __init__(self, sizing, units, form):
+        self.sizing, self.units, self.form, self.counts = sizing, units, form, sizing.counts
+        counts = self.counts
         nunit, punit = units["nunit"], units["punit"]
         n_turn, p_turn = turned(sizing.units["nmos_unit"]), turned(sizing.units["pmos_unit"])
-        grid = common_centroid([("N1", counts["mn1"]), ("N2", counts["mn2"])], sizing.nmos_rows,
-                               pitches(nunit, n_turn, ["DN", "N1", "N2"], ("VSS",)))
+
+        # fill the matched arrays in common centroid
+        # MN1 and MN2 share one array. MA gets a row of its own, because [ma_unit]
+        # may differ from the pair's unit.
+        grid = grid_of((("N1", counts["mn1"]), ("N2", counts["mn2"])), sizing.nmos_rows,
+                       pitches(nunit, n_turn, ["DN", "N1", "N2"], ("VSS",)))
         self.pair = Array("NMOS pair", nunit, [["DN"] + row + ["DN"] for row in grid], n_turn, ("VSS",))
-        self.ma = Array("MA", units["maunit"], [["MA"] * counts["ma"]], turned(sizing.units["ma_unit"]), ("VSS",))
-        grid = common_centroid([("P1", counts["mp1"]), ("P2", counts["mp2"]), ("P3", counts["mp3"])],
-                               sizing.pmos_rows, pitches(punit, p_turn, ["DP", "P1", "P2", "P3"], ("VDD",)))
+        self.ma = Array("MA", units["maunit"], [["MA"] * counts["ma"]], form.ma_turned, ("VSS",))
+        grid = grid_of((("P1", counts["mp1"]), ("P2", counts["mp2"]), ("P3", counts["mp3"])), sizing.pmos_rows,
+                       pitches(punit, p_turn, ["DP", "P1", "P2", "P3"], ("VDD",)))
         self.pmos = Array("PMOS", punit, [["DP"] + row + ["DP"] for row in grid], p_turn, ("VDD",))
         ends = ["DS"] * sizing.series_ends
-        grid = common_centroid([("S1", counts["mp1"]), ("S2", counts["mp2"])], 1)
+        grid = grid_of((("S1", counts["mp1"]), ("S2", counts["mp2"])), 1)
         self.series = Array("series", units["sunit"], [ends + grid[0] + ends], False, ("VDD",))
         self.pullups = Array("pull-up", units["mpu"], [["U1", "U2"]], False, ("VDD",))
+        self.pair.role = self.ma.role = "pair"
+        self.pmos.role = self.series.role = self.pullups.role = "well"
         self.others = Others(units, sizing)
-
-        # set out the pair column, the spine channel and the start-up column
+        self.mcunit = units["mcunit"]
         self.left_width = max(self.pair.width, self.ma.width)
-        self.pair.x_centre = self.ma.x_centre = self.x_content + self.left_width / 2
-        x_channel = snap(self.x_content + self.left_width + 0.6 + SPINE_PITCH / 2)
-        columns = PAIR_SPINES + OTHER_SPINES
-        for k, net in enumerate(columns):
-            self.spines.column(net, x_channel + k * SPINE_PITCH)
-        for k, net in enumerate(WELL_SPINES):
-            self.spines.column(net, x_channel - (k + 1) * SPINE_PITCH)
-        self.x_last_spine = x_channel + (len(columns) - 1) * SPINE_PITCH
-        self.x_others = snap(self.x_last_spine + SPINE_PITCH / 2 + 0.6)
         self.well_width = max(self.pmos.width, self.series.width, self.pullups.width)
+        self.spines = Spines()
+        self.strips = []
 
-        # fill the capacitor rows to the widest part
-        # The capacitors are not matched, so they take the orientation that stacks lower.
-        width = max(self.x_others + self.others.width - self.x_content, self.well_width)
-        options = [capacitors(units["mcunit"], counts["compensation"], turn, width, self.x_content)
-                   for turn in (True, False)]
-        self.mcs = min(options, key=lambda option: stack(items_of(option), self.x_inner, lambda item, y: None)[1])
+    # Set out the spine channel and the width of every block
+    def plan_columns(self):
+        form, spines = self.form, self.spines
+        self.x_content = TAP_W + RING_CLEAR
+        self.pair.x_centre = self.ma.x_centre = self.x_content + self.left_width / 2
+        x_channel = snap(self.x_content + self.left_width + CHANNEL_CLEAR + SPINE_PITCH / 2)
+        channel = PAIR_SPINES + (OTHER_SPINES + ("VDD",) if form.startup == "nmos" else ())
+        for k, net in enumerate(channel):
+            spines.column(net, x_channel + k * SPINE_PITCH)
+        for k, net in enumerate(WELL_SPINES):
+            spines.column(net, x_channel - (k + 1) * SPINE_PITCH)
+        x_last = x_channel + (len(channel) - 1) * SPINE_PITCH
+        self.x_after = snap(x_last + SPINE_PITCH / 2 + CHANNEL_CLEAR)
+        self.n_in = (TAP_W, snap(form.width - TAP_W))
+        if form.startup == "nmos":
+            if self.x_after + self.others.width + OTHER_GAP > self.n_in[1]:
+                raise Unfit("the start-up column does not fit right of the spines")
+        elif x_last + 1.0 > self.n_in[1]:
+            raise Unfit("the spine channel does not fit the NMOS block")
 
-    # Stack the NMOS block in its p-tap ring
-    # The capacitor rows come first, then a strip across the block, then the
-    # pair column beside the start-up column.
-    def place_nmos(self):
-        d = self.d
-        strips_low, top_low = stack(items_of(self.mcs), self.x_inner, place_item)
-        strip_mid = snap(top_low + RING_CLEAR)
-        section = strip_mid + TAP_W
-        strips_left, top_left = stack(items_of([self.ma, self.pair]), section, place_item)
-        self.others.place(self.x_others, section + OTHER_GAP)
-        right = max(self.x_content + max(a.width for a in self.mcs), self.others.bbox.right + OTHER_GAP,
-                    self.x_last_spine + 1.0)
-        inner = Box(self.x_inner, self.x_inner, right + RING_CLEAR,
-                    max(top_left, self.others.bbox.top + OTHER_GAP - RING_CLEAR) + RING_CLEAR)
-        self.n_outer, self.n_centre = d.ring(inner, "p")
-        for y in strips_low + [strip_mid]:
-            d.tap_strip(Box(inner.left, y, inner.right, y + TAP_W), "p")
+        # set out the n-well on the right
+        # It reaches left over every spine that its rows use, so that no track of
+        # the n-well crosses the side block.
+        w_right = snap(form.width - WELL_MARGIN - TAP_W)
+        reached = [spines.x[net] for net in PAIR_SPINES + WELL_SPINES]
+        if form.startup == "nmos":
+            reached += [spines.x["su"], spines.x["VDD"]]
+        w_left = snap(min(w_right - self.well_width - 2 * RING_CLEAR, min(reached) - 1.0))
+        if w_left < TAP_W:
+            raise Unfit("the n-well does not fit the width")
+        self.w_in = (w_left, w_right)
+        self.pmos.x_centre = (w_left + w_right) / 2
+        self.series.x_left = self.pullups.x_left = w_left + RING_CLEAR
 
-        # close the pair column with a strip when the start-up column is the taller
-        if inner.top > top_left + 2 * RING_CLEAR + TAP_W:
-            strips_left.append(snap(top_left + RING_CLEAR))
-        for y in strips_left:
-            d.tap_strip(Box(inner.left, y, self.x_content + self.left_width + RING_CLEAR, y + TAP_W), "p")
+        # set out the side block left of the n-well
+        # With the start-up column in it, the other spines stand between the block
+        # and the n-well.
+        well_edge = w_left - TAP_W - WELL_MARGIN
+        self.side_in = None
+        if form.startup == "side":
+            x_side = snap(well_edge - 2 * CHANNEL_CLEAR - len(OTHER_SPINES) * SPINE_PITCH - TAP_W)
+            for k, net in enumerate(OTHER_SPINES):
+                spines.column(net, x_side + TAP_W + CHANNEL_CLEAR + (k + 0.5) * SPINE_PITCH)
+            if x_side - TAP_W < self.others.width + 2 * OTHER_GAP:
+                raise Unfit("the start-up column does not fit left of the n-well")
+            self.side_in = (TAP_W, x_side)
+        else:
+            x_side = snap(well_edge - WELL_SPACE - TAP_W)
+            if x_side - TAP_W >= 2 * RING_CLEAR + unit_pitch(self.mcunit, True):
+                self.side_in = (TAP_W, x_side)
 
-    # Stack the n-well block in its n-tap ring
-    # The ring reaches past the last spine, where VDD is tied to it.
-    def place_nwell(self):
-        d = self.d
-        bottom = snap(self.n_outer.top + BAND_GAP) + TAP_W
-        self.pmos.x_centre = self.x_content + self.well_width / 2
-        self.series.x_left = self.pullups.x_left = self.x_content
-        strips, top = stack(items_of([self.pmos, self.series, self.pullups]), bottom, place_item)
-        right = max(self.x_content + self.well_width, self.spines.x["VDD"] + 1.0) + RING_CLEAR
-        inner = Box(self.x_inner, bottom, right, top + RING_CLEAR)
-        self.w_outer, self.w_centre = d.ring(inner, "n")
-        for y in strips:
-            d.tap_strip(Box(inner.left, y, inner.right, y + TAP_W), "n")
-        d.box("nwell", self.w_outer.grown(0.2))
+    # Share the section of the NMOS block
+    # Columns are planned from a base of 0. The result is the content top and
+    # the columns.
+    def plan_section(self, count):
+        head = [self.ma, self.pair]
+        top = planned_top(items_of(head), 0.0)
+        left, right = self.n_in
+        column_right = self.x_content + self.left_width + RING_CLEAR
+        if self.form.startup == "nmos":
+            self.others_at = (self.x_after, OTHER_GAP)
+            limit = max(top, OTHER_GAP + self.others.height + OTHER_GAP - RING_CLEAR)
+            arrays = fill(self.mcunit, count, self.left_width, 0.0, limit, "MC pair column", "column", head)
+            for a in arrays:
+                a.x_left = self.x_content
+            return limit, [Column(head + arrays, 0.0, limit, left, column_right)]
+        columns = [Column(head, 0.0, top, left, column_right)]
+        arrays = fill(self.mcunit, count, right - RING_CLEAR - self.x_after, 0.0, top, "MC section", "section")
+        for a in arrays:
+            a.x_left = self.x_after
+        if arrays:
+            columns.append(Column(arrays, 0.0, top, self.x_after - RING_CLEAR, right))
+        return top, columns
+
+    # Share the blocks above the band
+    def plan_upper(self, count):
+        well = Column([self.pmos, self.series, self.pullups], 0.0, 0.0, *self.w_in, kind="n")
+        limit = planned_top(items_of(well.arrays), 0.0)
+        columns = [well]
+        if self.form.startup == "side":
+            left, right = self.side_in
+            x_others = snap(right - OTHER_GAP - self.others.width)
+            self.others_at = (x_others, OTHER_GAP)
+            limit = max(limit, OTHER_GAP + self.others.height + OTHER_GAP - RING_CLEAR)
+            x_left = left + RING_CLEAR
+            arrays = fill(self.mcunit, count, x_others - OTHER_GAP - x_left, 0.0, limit, "MC side", "side")
+            for a in arrays:
+                a.x_left = x_left
+            if arrays:
+                columns.append(Column(arrays, 0.0, limit, left, x_others - OTHER_GAP + RING_CLEAR))
+            above = snap(OTHER_GAP + self.others.height + OTHER_GAP - RING_CLEAR)
+            arrays = fill(self.mcunit, count - count_of(arrays), right - RING_CLEAR - x_others, above, limit,
+                          "MC above", "above")
+            for a in arrays:
+                a.x_left = x_others
+            if arrays:
+                columns.append(Column(arrays, above, limit, x_others - RING_CLEAR, right))
+        elif self.side_in:
+            left, right = self.side_in
+            arrays = fill(self.mcunit, count, right - left - 2 * RING_CLEAR, 0.0, limit, "MC side", "side")
+            for a in arrays:
+                a.x_left = left + RING_CLEAR
+            if arrays:
+                columns.append(Column(arrays, 0.0, limit, left, right))
+        well.limit = limit
+        return limit, columns
+
+    # Stack one column from a base
+    # stack() takes the ring above as the next tap, so a column that stops short
+    # of the ring gets a strip of its own on top.
+    def stack_column(self, column, base, place):
+        bottom, limit = base + column.bottom, base + column.limit
+        strips, top = stack(items_of(column.arrays), bottom, place)
+        if top > limit + 1e-6:
+            raise SystemExit(f"{column.arrays[-1].title}: placed up to y={top:.3f}, above the planned {limit:.3f}")
+        if limit > top + 2 * RING_CLEAR + TAP_W:
+            strips.append(snap(top + RING_CLEAR))
+        self.strips += [(Box(column.left, y, column.right, y + TAP_W), column.kind) for y in strips]
+
+    # Place every part of the form
+    # With place set to skip_item, only the outline is worked out.
+    def place(self, place=place_item):
+        count = self.counts["compensation"]
+        self.plan_columns()
+
+        # share the capacitors out, free spaces first
+        section_top, section = self.plan_section(count)
+        placed = count_of(self.capacitors(section))
+        upper_top, upper = self.plan_upper(count - placed)
+        placed += count_of(self.capacitors(upper))
+        self.columns = section + upper
+
+        # stack the full rows and the section of the NMOS block
+        base = self.n_in[0]
+        if placed < count:
+            full = full_rows(self.mcunit, count - placed, self.n_in[1] - self.n_in[0] - 2 * RING_CLEAR, base)
+            for a in full:
+                a.x_left = self.x_content
+            strips, top = stack(items_of(full), base, place)
+            strips.append(snap(top + RING_CLEAR))
+            self.strips += [(Box(self.n_in[0], y, self.n_in[1], y + TAP_W), "p") for y in strips]
+            self.columns.insert(0, Column(full, 0.0, 0.0, *self.n_in))
+            base = strips[-1] + TAP_W
+        for column in section:
+            self.stack_column(column, base, place)
+        if self.form.startup == "nmos" and place is place_item:
+            self.others.place(self.others_at[0], base + self.others_at[1])
+        self.n_box = Box(self.n_in[0], self.n_in[0], self.n_in[1], snap(base + section_top + RING_CLEAR))
+
+        # stack the blocks above the band
+        base = snap(self.n_box.top + TAP_W + BAND_GAP) + TAP_W
+        for column in upper:
+            self.stack_column(column, base, place)
+        if self.form.startup == "side" and place is place_item:
+            self.others.place(self.others_at[0], base + self.others_at[1])
+        top = snap(base + upper_top + RING_CLEAR)
+        self.w_box = Box(self.w_in[0], base, self.w_in[1], top)
+        self.side_box = Box(self.side_in[0], base, self.side_in[1], top) if self.side_in else None
+        outlines = [self.n_box.grown(TAP_W + IMPLANT), self.w_box.grown(TAP_W + WELL_MARGIN)]
+        if self.side_box:
+            outlines.append(self.side_box.grown(TAP_W + IMPLANT))
+        self.bbox = union_all(outlines)
+        return self.bbox
+
+    def arrays(self):
+        return [a for column in self.columns for a in column.arrays]
+
+    @staticmethod
+    def capacitors(columns, role=None):
+        return [a for column in columns for a in column.arrays
+                if a.role not in ("pair", "well") and (role is None or a.role == role)]
 
     def report(self):
+        print(f"form: {self.form}")
         for array in (self.pmos, self.series, self.pullups, self.pair, self.ma):
             array.print_rows()
-        print(f"MC rows: {' + '.join(str(len(a.kinds[0])) for a in self.mcs)}")
+        for role, title in (("full", "full rows"), ("column", "pair column"), ("section", "section"),
+                            ("side", "side block"), ("above", "above the start-up column")):
+            rows = self.capacitors(self.columns, role)
+            if rows:
+                print(f"MC {title}: {' + '.join(str(len(a.kinds[0])) for a in rows)}")
         report_centroids(self.pair, ("N1", "N2"))
         report_centroids(self.pmos, ("P1", "P2", "P3"))
         report_centroids(self.series, ("S1", "S2"))
 
-    def draw_units(self):
-        rows = [row for a in self.mcs + [self.ma, self.pair, self.pmos, self.series, self.pullups] for row in a.rows]
+    # Draw the rings, strips and units into a new top cell
+    def draw(self, layout):
+        self.top = layout.create_cell("fukrel_core")
+        d = self.d = Drawing(layout, self.top)
+        self.n_outer, self.n_centre = d.ring(self.n_box, "p")
+        self.w_outer, self.w_centre = d.ring(self.w_box, "n")
+        d.box("nwell", self.w_outer.grown(WELL_MARGIN))
+        if self.side_box:
+            self.s_outer, self.s_centre = d.ring(self.side_box, "p")
+
+            # tie the side ring to the NMOS ring across the band
+            for x in (self.s_outer.left, self.s_outer.right - TAP_W):
+                d.rect("met1", x, self.n_outer.top - TAP_W, x + TAP_W, self.s_outer.bottom + TAP_W)
+        for box, kind in self.strips:
+            d.tap_strip(box, kind)
+        rows = [row for a in self.arrays() for row in a.rows]
         draw_units(self.top, rows)
-        merge_implants(self.d, rows)
+        merge_implants(d, rows)
         self.others.insert(self.top)
 
+    # Wire the rows to their spines and rings
     def wire(self):
-        d, tracks, spines = self.d, self.tracks, self.spines
-
-        # wire the rows to their spines and rings
+        d, spines, tracks = self.d, self.spines, Tracks()
         n_left, n_right = self.n_centre["left"], self.n_centre["right"]
-        for a in self.mcs:
-            wire_array(d, tracks, spines, a, {"xd": "xd_p"}, {"VSS": [n_left, n_right]})
-        pair_spines = {"ns": "ns_p", "xd": "xd_p", "NG": "NG_p", "PG": "PG"}
-        for a in (self.ma, self.pair):
-            wire_array(d, tracks, spines, a, pair_spines, {"VSS": [n_left]})
-        well_spines = {"PG": "PG", "ps1": "ps1", "ps2": "ps2", "xd": "xd_p", "NG": "NG_p", "su": "su", "VSS": "VSS_n"}
-        for a in (self.pmos, self.series, self.pullups):
-            wire_array(d, tracks, spines, a, well_spines, {"VDD": [self.w_centre["left"], self.w_centre["right"]]})
-        self.others.wire(d, tracks, spines, n_right)
+        s_left, s_right = (self.s_centre["left"], self.s_centre["right"]) if self.side_box else (None, None)
 
-        # join the split spines above the NMOS ring
+        # add a spine over the capacitors that reach no other
+        # It joins the xd spines in the band above the NMOS ring.
+        local = []
+        for role in ("section", "side"):
+            rows = self.capacitors(self.columns, role)
+            if rows:
+                local.append(f"xd_{role}")
+                spines.column(local[-1], rows[0].x_left + rows[0].pitch / 2)
+        side_rails = [s_left] + ([s_right] if self.form.startup == "nmos" else [])
+        wiring = {
+            "full": ({"xd": "xd_p"}, {"VSS": [n_left, n_right]}),
+            "column": ({"xd": "xd_p"}, {"VSS": [n_left]}),
+            "section": ({"xd": "xd_section"}, {"VSS": [n_right]}),
+            "side": ({"xd": "xd_side"}, {"VSS": side_rails}),
+            "above": ({"xd": "xd_o"}, {"VSS": [s_right]}),
+            "pair": ({"ns": "ns_p", "xd": "xd_p", "NG": "NG_p", "PG": "PG"}, {"VSS": [n_left]}),
+            "well": ({"PG": "PG", "ps1": "ps1", "ps2": "ps2", "xd": "xd_p", "NG": "NG_p", "su": "su", "VSS": "VSS_n"},
+                     {"VDD": [self.w_centre["left"], self.w_centre["right"]]}),
+        }
+        for a in self.arrays():
+            wire_array(d, tracks, spines, a, *wiring[a.role])
+        other_spines = {"ns": "ns_o", "xd": "xd_o", "NG": "NG_o", "su": "su"}
+        if self.form.startup == "nmos":
+            self.others.wire(d, tracks, spines, dict(other_spines, VDD="VDD"), {"VSS": [n_right]}, False)
+        else:
+            self.others.wire(d, tracks, spines, other_spines, {"VSS": [s_right], "VDD": [self.w_centre["left"]]},
+                             True)
+
+        # join the split spines in the band above the NMOS ring
         for k, net in enumerate(JOINED):
+            names = [f"{net}_p", f"{net}_o"] + (local if net == "xd" else [])
+            xs = [spines.x[name] for name in names]
             y = snap(self.n_outer.top + 0.6 + k * TP)
-            tracks.add(d, net, y, spines.x[f"{net}_p"] - 0.2, spines.x[f"{net}_o"] + 0.2)
-            spines.reach(d, f"{net}_p", y)
-            spines.reach(d, f"{net}_o", y)
+            tracks.add(d, net, y, min(xs) - 0.2, max(xs) + 0.2)
+            for name in names:
+                spines.reach(d, name, y)
 
         # tie VSS_n to the NMOS ring and VDD to the n-tap ring
-        for spine, net, y in (("VSS_n", "VSS", self.n_centre["top"]), ("VDD", "VDD", self.w_centre["bottom"])):
+        ties = [("VSS_n", "VSS", self.n_centre["top"])]
+        if self.form.startup == "nmos":
+            ties.append(("VDD", "VDD", self.w_centre["bottom"]))
+        for spine, net, y in ties:
             x = spines.x[spine]
             tracks.add(d, net, y, x - 0.2, x + 0.2)
             d.stack(x, y)
@@ -447,16 +727,45 @@ class Core:
             d.label("met3", net, self.spines.x[spine], max(self.spines.ys[spine]))
 
 
+# Forms worth trying
+# MA is a plain row, so it may stand upright even when its l is the larger.
+# The width runs in steps from that of the pair column, far enough for the
+# side block to hold the start-up column and a few capacitors beside the n-well.
+def forms(sizing, units):
+    for turn in [False, True] if turned(sizing.units["ma_unit"]) else [False]:
+        probe = Core(sizing, units, Form("side", turn, 0.0))
+        narrowest = snap(2 * (TAP_W + RING_CLEAR) + probe.left_width)
+        widest = narrowest + probe.well_width + probe.others.width + 4 * unit_pitch(units["mcunit"], True)
+        for startup in ("nmos", "side"):
+            for k in range(int((widest - narrowest) / WIDTH_STEP) + 1):
+                yield Form(startup, turn, snap(narrowest + k * WIDTH_STEP))
+
+
+# The form of the least area
+def choose(sizing, units):
+    outlines = []
+    for form in forms(sizing, units):
+        try:
+            bbox = Core(sizing, units, form).place(skip_item)
+        except Unfit:
+            continue
+        outlines.append((bbox.width, bbox.height, form))
+    best = smallest(outlines)
+    if best is None:
+        raise SystemExit(f"{sizing.path}: no form of the core fits any width from the pair column's up")
+    print(f"forms that fit: {len(outlines)}, the least area {best[0]:.2f} x {best[1]:.2f} um")
+    return best[2]
+
+
 def build(sizing, devices):
-    core = Core(sizing, devices)
-    core.plan()
-    core.place_nmos()
-    core.place_nwell()
+    layout, units = load_units(devices, sizing)
+    core = Core(sizing, units, choose(sizing, units))
+    core.place()
     core.report()
-    core.draw_units()
+    core.draw(layout)
     core.wire()
     core.label()
-    return core.layout, core.top
+    return layout, core.top
 
 
 def main(argv=None):

@@ -235,3 +235,30 @@ def centroid_offset(grid, name, scale=(1.0, 1.0)):
     if not points:
         raise ValueError(f"no cell of {name}")
     return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+
+
+# Choices of the floorplan
+# The core script weighs its options with these, so that the rules can be
+# tested without drawing.
+def fitting(width, pitch):
+    """Units of a pitch that fit side by side in a width."""
+    return int((width + 1e-6) // pitch)
+
+
+def best_fill(options):
+    """The (count, top, rows) option with the most units, then the lowest top, or None if none holds a unit."""
+    best = None
+    for option in options:
+        if option[0] >= 1 and (best is None or (option[0], -option[1]) > (best[0], -best[1])):
+            best = option
+    return best
+
+
+def smallest(outlines):
+    """The (width, height, form) outline of the least area, then the least height, the first of equals."""
+    best = None
+    for outline in outlines:
+        key = (round(outline[0] * outline[1], 3), round(outline[1], 3))
+        if best is None or key < best[0]:
+            best = (key, outline)
+    return None if best is None else best[1]

@@ -14,10 +14,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "layout"
 sys.path.insert(0, str(ROOT / "layout"))
 
-from placement import Refused, centroid_offset, common_centroid, read_sizing, row_lengths  # noqa: E402
+from fukrel import block, budget, kit  # noqa: E402
+from placement import (Refused, best_fill, centroid_offset, common_centroid, fitting, read_sizing,  # noqa: E402
+                       row_lengths, smallest)
 
-# Two small sizings, one with mp1 above mp2 and one below
-SIZINGS = {"wide_copy": CASES / "wide_copy.toml", "narrow_copy": CASES / "narrow_copy.toml"}
+# Two small sizings, one with mp1 above mp2 and one below, and the core the compact floorplan was made for
+SIZINGS = {"wide_copy": CASES / "wide_copy.toml", "narrow_copy": CASES / "narrow_copy.toml",
+           "compact_core": CASES / "compact_core.toml"}
 
 
 def klayout_python():
@@ -113,6 +116,48 @@ def test_even_groups_are_exact_and_spread_in_either_order(groups):
 def test_a_negative_count_fails():
     with pytest.raises(ValueError, match="negative"):
         common_centroid([("A", 2), ("B", -1)], 1)
+
+
+# Floorplan choices
+
+
+def test_units_fit_a_width_up_to_its_last_pitch():
+    print("check 3 units of 10.8 um in 32.4 um and 2 in 32.39 um")
+    assert fitting(32.4, 10.8) == 3
+    assert fitting(32.39, 10.8) == 2
+    assert fitting(10.79, 10.8) == 0
+
+
+@pytest.mark.parametrize("options, chosen", [
+    ([(3, 12.0, "lower"), (4, 20.0, "more")], "more"),
+    ([(4, 20.0, "more"), (3, 12.0, "lower")], "more"),
+    ([(3, 12.0, "lower"), (3, 15.0, "higher")], "lower"),
+    ([(3, 15.0, "higher"), (3, 12.0, "lower")], "lower"),
+])
+def test_a_fill_takes_the_most_capacitors_then_the_lowest_in_either_order(options, chosen):
+    print(f"check {options}")
+    assert best_fill(options)[2] == chosen
+
+
+def test_a_fill_of_no_capacitor_is_none():
+    assert best_fill([]) is None
+    assert best_fill([(0, 1.0, "empty")]) is None
+
+
+@pytest.mark.parametrize("outlines, chosen", [
+    ([(100.0, 130.0, "wide"), (90.0, 140.0, "narrow")], "narrow"),
+    ([(90.0, 140.0, "narrow"), (100.0, 130.0, "wide")], "narrow"),
+    ([(100.0, 126.0, "low"), (90.0, 140.0, "tall")], "low"),
+    ([(90.0, 140.0, "tall"), (100.0, 126.0, "low")], "low"),
+])
+def test_the_least_area_wins_then_the_lower_outline_in_either_order(outlines, chosen):
+    # 12600 um2 either way in the last two cases
+    print(f"check {outlines}")
+    assert smallest(outlines)[2] == chosen
+
+
+def test_no_outline_gives_none():
+    assert smallest([]) is None
 
 
 # Sizing rules
@@ -296,6 +341,19 @@ def test_drc_and_lvs_pass(drawn, case):
     folder, gds, spice, _ = drawn[case]
     status, printed = signoff(folder, f"test_core_layout_{case}", gds, spice)
     assert status == {"drc": "pass", "lvs": "pass"}, printed
+
+
+def test_the_compact_core_is_within_the_tolerance_of_the_area_model(drawn):
+    folder, gds, _, printed = drawn["compact_core"]
+    width, height = budget.laid_out_size(gds, "fukrel_core")
+    model = budget.area(block.core_part(block.load(SIZINGS["compact_core"])), kit.load("sky130A"))
+    error = budget.area_error(model, width * height)
+    print(f"check model {model:.0f} um2, drawn {width:.2f} x {height:.2f} um = {width * height:.0f} um2, "
+          f"{error * 100:+.2f} % (tolerance {budget.AREA_TOLERANCE * 100:g} %)")
+    assert abs(error) <= budget.AREA_TOLERANCE
+
+    # the capacitors fill free spaces, not only full rows
+    assert re.search(r"^MC (section|side block|pair column|above the start-up column): ", printed, re.M)
 
 
 def test_lvs_tells_the_two_sizings_apart(drawn):

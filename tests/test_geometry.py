@@ -342,6 +342,20 @@ def test_unreadable_extraction_fails(name, message):
     print(f"check {name}: {error.value}")
 
 
+def test_scale_suffixes_are_read():
+    # Magic writes a merged diffusion's perimeter as 1.48494k and small values in milli
+    first, second = geometry.read_extracted(CASES / "scaled_values.spice")
+    assert first.ps == pytest.approx(1484.94) and first.as_ == pytest.approx(207.495)
+    assert second.ad == pytest.approx(0.58) and second.ps == pytest.approx(4.58)
+
+
+@pytest.mark.parametrize("text, value", [("1.5k", 1500.0), ("2meg", 2e6), ("2MEG", 2e6), ("3u", 3e-6), ("-2.5e+2", -250.0),
+                                         ("1.5x", None), ("k", None), ("1..2", None), ("", None)])
+def test_spice_numbers(text, value):
+    found = geometry.spice_number(text)
+    assert found == (None if value is None else pytest.approx(value))
+
+
 def test_candidate_outside_the_kit_is_refused(sky130):
     with pytest.raises(GeometryError, match="L 0.34 um is outside"):
         geometry.compute(Candidate("pfet_01v8_lvt", 0.34, 1.0, 1), sky130)

@@ -1,6 +1,6 @@
 # fukrel_core layout
 
-The layout of `fukrel_core` (sky130A) is drawn from a sizing file, and every form of the replica core that a sizing can hold is drawn by the same scripts. The NMOS block is placed at the bottom in one p-tap ring and the n-well block above it in one n-tap ring. The sizing that ships, `sizing/fukrel_iref.toml`, gives a cell of 60.4 x 135.4 um (8182 um2). You do not edit the GDS by hand. Instead, you change the sizing or the scripts and rebuild.
+The layout of `fukrel_core` (sky130A) is drawn from a sizing file, and every form of the replica core that a sizing can hold is drawn by the same scripts. The NMOS block is placed at the bottom in one p-tap ring. Above it, the n-well stands on the right in an n-tap ring, and a p-tap side block fills the width on its left. The sizing that ships, `sizing/fukrel_iref.toml`, gives a cell of 112.9 x 113.5 um (12808 um2), 5.2 % above the area model of 12170 um2. You do not edit the GDS by hand. Instead, you change the sizing or the scripts and rebuild.
 
 ## Matched arrays
 
@@ -18,45 +18,59 @@ The script prints the centroid offset of every group. For the sizing that ships 
 
 | Group | Units | Offset x (um) | Offset y (um) |
 |---|---|---|---|
-| MN1 | 7 | 0 | 0 |
-| MN2 | 30 | 0 | 0 |
-| MP1 | 6 | 0 | 0 |
+| MN1 | 8 | 0 | 0 |
+| MN2 | 74 | 0 | 0 |
+| MP1 | 5 | -0.585 | 0 |
 | MP2 | 3 | +0.975 | 0 |
-| MP3 | 15 | -0.195 | 0 |
-| MS1 | 6 | 0 | 0 |
-| MS2 | 3 | 0 | 0 |
+| MP3 | 14 | 0 | 0 |
+| MS1 | 5 | -0.137 | 0 |
+| MS2 | 3 | +0.228 | 0 |
 
-The 24 PMOS units fill three rows of eight, which have no centre cell, so MP2 and MP3 share the two cells next to it.
+The 22 PMOS units fill rows of 7, 8 and 7. MP3 takes the centre cell, so the other two odd groups share the cells next to it. The series row of 8 has no centre cell, and MS1 and MS2 share the two cells next to it.
 
 The scripts refuse a sizing that breaks these rules, with a message that names the file and the key. A dummy count must be even and at least 2, and an array may not have more rows than units. The resistor needs an even number of dummy segments, at least 2, and there must be exactly two pull-ups.
 
 ## Units and rows
 
-Each unit is a cell of its own, drawn by the kit's generator with one finger. A unit whose `l` is larger than its `w` is turned by 90 degrees, so that a row of long units stays short. In an upright row the source and drain tracks run over the diffusion and, when there is no room left, in a channel below the row, which the stripes reach by stretching down. The gate track runs over the gate pads. In a turned row the stripes become bars below (drain) and above (source) each unit, the gate pad lies on the left, and every track runs over the gates between the bars. The bars reach their tracks with met1 stubs. A track next to a bar only carries a net that no unit of the row has on the other bar.
+Each unit is a cell of its own, drawn by the kit's generator with one finger. A matched unit whose `l` is larger than its `w` is turned by 90 degrees, so that a row of long units stays short. In an upright row the source and drain tracks run over the diffusion and, when there is no room left, in a channel below the row, which the stripes reach by stretching down. The gate track runs over the gate pads. In a turned row the stripes become bars below (drain) and above (source) each unit, the gate pad lies on the left, and every track runs over the gates between the bars. The bars reach their tracks with met1 stubs. A track next to a bar only carries a net that no unit of the row has on the other bar.
 
-MA has a row of its own below the pair array, because `[ma_unit]` may differ from the pair's unit. It has no dummies. The compensation devices fill rows up to the width of the widest part of the cell, in whichever orientation stacks lower.
+MA has a row of its own below the pair array, because `[ma_unit]` may differ from the pair's unit. It has no dummies and is not matched, so it may stand upright even when its `l` is the larger. The compensation devices are not matched either, and each group of them takes the orientation that holds the most in its space.
 
-A tap strip is placed between two rows wherever a diffusion would otherwise lie more than 13.5 um from a tap. The kit allows 15 um (LU.2 and LU.3). A matched array that needs strips gets one between every two of its rows, so that its row pitch stays even and its centroids stay where the grid puts them.
+A tap strip is placed between two rows wherever a diffusion would otherwise lie more than 13.5 um from a tap. The kit allows 15 um (LU.2 and LU.3). A matched array that needs strips gets one between every two of its rows, so that its row pitch stays even and its centroids stay where the grid puts them. A column that stops short of its ring is closed by a strip of its own.
 
-## NMOS block
+## Floorplan
 
-The compensation rows are placed at the bottom, followed by a p-tap strip across the block. Above the strip, the MA row and the pair array form the left column, and the start-up column stands on the right. The start-up column holds MNC, MSU and the resistor, from the bottom up, each in the ring of its generator and 1 um from its neighbours, because MSU is a thick-oxide device. MNC is one device of `nf` fingers with its drains on the inner stripes.
+The NMOS block holds, from the bottom up, full rows of compensation devices across the cell, a p-tap strip, and a section with the pair column (MA below the pair array), the spine channel and the parts right of it. The n-well holds the PMOS array, the series row and the pull-up row (MPU1 and MPU2 side by side), from the bottom up. It is right-aligned and only as wide as its rows, except that it reaches left over every spine that its rows use. The side block fills the width left of the n-well at the same height, where there is room for a compensation device or the start-up column.
 
-The resistor is one generator cell of `segments + dummies` stripes. The live segments are chained from `ns` to VSS in a serpentine, joined alternately at their bottom and top pads, and half the dummy segments stand at each end with both pads on VSS.
+The start-up column holds MNC, MSU and the resistor, from the bottom up, each in the ring of its generator and 1 um from its neighbours, because MSU is a thick-oxide device. MNC is one device of `nf` fingers with its drains on the inner stripes. The resistor is one generator cell of `segments + dummies` stripes. The live segments are chained from `ns` to VSS in a serpentine, joined alternately at their bottom and top pads, and half the dummy segments stand at each end with both pads on VSS. The start-up column stands in one of two places:
 
-## n-well block
+| Form | Start-up column | Free spaces for compensation devices |
+|---|---|---|
+| `nmos` | in the section, right of the spine channel | the pair column above the pair array, the side block |
+| `side` | in the side block, on its right edge | the section right of the channel, the side block left of the column and above it |
 
-The PMOS array is placed at the bottom, with the series row and then the pull-up row (MPU1 and MPU2 side by side) above it. An n-tap strip is placed between the turned PMOS rows of the sizing that ships.
+The compensation devices go to the free spaces first, as many as each holds without raising the cell, and the rest go to the full rows. The script tries both forms, MA in both orientations and every width from that of the pair column upwards in steps of 0.5 um, and draws the one with the least area. For the sizing that ships it chooses the `side` form at a width of 112.6 um, with MA upright and the 33 devices shared as follows:
+
+| Place | Devices |
+|---|---|
+| Full rows (upright) | 7 + 7 + 7 |
+| Section, right of the channel (turned) | 1 |
+| Side block, left of the start-up column (upright) | 2 + 2 + 2 + 2 + 2 |
+| Side block, above the start-up column (turned) | 1 |
+
+The side ring is tied to the NMOS ring by two met1 straps across the band between them.
 
 ## Wiring
 
 | Layer | Direction | Use |
 |---|---|---|
-| met1 | vertical | stripes, gate pads, stubs from bars and gate pads to their tracks |
+| met1 | vertical | stripes, gate pads, stubs from bars and gate pads to their tracks, straps of the side ring |
 | met2 | horizontal | one track for each net of each row, tracks from the rows to the spines, joining tracks above the NMOS ring |
 | met3 | vertical | one spine for each net that leaves a row |
 
-A track ends in a via2 under the spine of its net, and a rail track ends on the ring sides. The spines stand in a channel between the pair column and the start-up column. The pair and MA rows reach their spines (`ns_p`, `xd_p`, `NG_p`, `PG`) from the left, and the start-up devices reach theirs (`ns_o`, `xd_o`, `NG_o`, `su`, `VDD`) from the right, so the two groups never interleave. The nets `ns`, `xd` and `NG` are joined by met2 tracks between the NMOS ring and the n-well. The rows of the n-well block and the compensation rows are alone in their height and reach any spine. `ps1`, `ps2` and the VSS spine of the series and pull-up gates run only in the n-well block. That VSS spine is tied to the top of the NMOS ring, and the VDD spine to the bottom of the n-tap ring, by stacked vias. The script refuses to draw two met2 tracks of different nets closer than the track pitch of 0.5 um.
+A track ends in a via2 under the spine of its net, and a rail track ends on a ring side. The pair spines (`ns_p`, `xd_p`, `NG_p`, `PG`) stand right of the pair column, and the pair and MA rows reach them from the left. The start-up devices reach the other spines (`ns_o`, `NG_o`, `xd_o`, `su`) from the side that faces them, so the two groups never interleave. In the `nmos` form the other spines follow the pair spines in the channel, with a `VDD` spine that is tied to the bottom of the n-tap ring by stacked vias. In the `side` form they stand between the side block and the n-well, and the VDD track of MSU runs on to the left side of the n-tap ring. The full rows, the pair column, the rows of the n-well and the devices above the start-up column are alone in their height and reach the spines of the channel or the side directly. The other groups of compensation devices have an `xd` spine of their own over their first column.
+
+The nets `ns`, `xd` and `NG` are joined by met2 tracks in the band between the NMOS ring and the blocks above it, and the `xd` track also takes the `xd` spines of the compensation devices. `ps1`, `ps2` and the VSS spine of the series and pull-up gates run only in the n-well. That VSS spine is tied to the top of the NMOS ring by stacked vias. The script refuses to draw two met2 tracks of different nets closer than the track pitch of 0.5 um.
 
 ## Ports
 
@@ -65,7 +79,7 @@ Each port is a label with a pin shape in the top cell.
 | Port | Placed on |
 |---|---|
 | `VDD` | n-tap ring, top side, met1 |
-| `VSS` | p-tap ring, bottom side, met1 |
+| `VSS` | p-tap ring of the NMOS block, bottom side, met1 |
 | `PG` | top end of the `PG` spine, met3 |
 | `NG` | top end of the `NG_p` spine, met3 |
 
@@ -91,7 +105,7 @@ The values shown are the defaults. Magic's batch mode passes no arguments to a s
 | `fukrel_msu` | `[startup]` | MSU (thick oxide), in the MV p-tap ring of the generator |
 | `fukrel_res` | `[resistor]` | `segments + dummies` stripes side by side, in the p-tap ring of the generator |
 
-The matched units and the capacitors have no ring of their own, gate contacts on top only and full source and drain contacts up to met1. `layout/fukrel_core.py` runs with the KLayout Python module. It reads the unit cells, places them, draws the rings, strips and wiring, labels the ports and writes the GDS, with the units kept as subcells. It prints the rows, the centroid offsets and the size of the bounding box. It stops when a unit cell was drawn with another `w` or `l` than the sizing asks for, because such a layout would pass DRC and fail only in LVS. The drawing classes are in `layout/drawing.py` and the sizing rules and the common-centroid grid in `layout/placement.py`.
+The matched units and the capacitors have no ring of their own, gate contacts on top only and full source and drain contacts up to met1. `layout/fukrel_core.py` runs with the KLayout Python module. It reads the unit cells, chooses the form, places the units, draws the rings, strips and wiring, labels the ports and writes the GDS, with the units kept as subcells. The search only works out outlines and takes about 1 s. The script prints the chosen form, the rows, where the compensation devices went, the centroid offsets and the size of the bounding box. It stops when a unit cell was drawn with another `w` or `l` than the sizing asks for, because such a layout would pass DRC and fail only in LVS. The drawing classes are in `layout/drawing.py`, and the sizing rules, the common-centroid grid and the rules by which the form is chosen are in `layout/placement.py`.
 
 ## Checking the layout
 
@@ -99,7 +113,7 @@ You run DRC and LVS with the sign-off tool:
 
     signoff run signoff/fukrel_iref.toml --only drc,lvs
 
-LVS compares the layout against `build/netlist/fukrel_core.spice`, the xschem netlist of the schematic that `fukrel emit` writes from the same sizing. `tests/test_core_layout.py` draws the two small sizings of `tests/cases/layout/`, one with mp1 above mp2 and one below, and runs DRC and LVS on each through a copy of the sign-off configuration that names the files of the test.
+LVS compares the layout against `build/netlist/fukrel_core.spice`, the xschem netlist of the schematic that `fukrel emit` writes from the same sizing. `tests/test_core_layout.py` draws three sizings of `tests/cases/layout/` and runs DRC and LVS on each through a copy of the sign-off configuration that names the files of the test. Two are small, one with mp1 above mp2 and one below. The third is the core of the sizing that ships, and the test also holds its cell within 10 % of the area model.
 
 # fukrel_geometry test cell
 
