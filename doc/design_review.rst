@@ -51,8 +51,8 @@ Limits, errors and mode changes
    * - L1
      - The drains of MN2 and MP1 follow VDD in the plain core, which gave 22 %/V at sf and -40 C.
      - high
-     - The core holds the drain of MN1 at the voltage of NG (the replica on the degenerated diode, chosen by the core study), the DAC is PMOS on PG, and the outputs sink through a degenerated mirror.
-     - The Core study over its whole grid (+0.09 %/V to +0.14 %/V), and the rows ``core_line`` and ``core_line_mc`` on the extracted core. The block row waits in ``fukrel_iref:spec:line_sensitivity``.
+     - The core holds the drain of MN1 fixed against the supply (the replica on the degenerated diode, chosen by the core study), the DAC is PMOS on PG, and the outputs sink through a degenerated mirror. The first core held it at the voltage of NG. The chosen sizing holds it at MA's gate voltage, 0.2 V above NG (P15).
+     - The rows ``core_line`` and ``core_line_mc`` on the extracted core of ``sizing/fukrel_iref.toml``: +0.38 %/V to +2.06 %/V over every corner and temperature, and +0.70 %/V to +0.83 %/V over 40 samples (``doc/core_report.md``, sign-off run of commit 95407ff). The first core read +0.09 %/V to +0.14 %/V in the Core study. The chosen sizing holds xd 0.2 V above NG (P15), and the bench's hand estimate puts most of its line in the drift of MP1 against MP2 that this causes. The block row waits in ``fukrel_iref:spec:line_sensitivity``.
    * - L2
      - An nfet_03v3_nvt at L = 0.5 um leaks 46 nA to 107 nA when cut off.
      - high
@@ -148,7 +148,7 @@ Second review of the plan
      - Uniqueness and phase margin are proven only on the core before the optimiser resizes it and the DAC loads PG.
      - not built yet
      - The optimiser constrains the phase margin, and the core study is repeated on the final extracted block over the same grid.
-     - ``fukrel size`` constrains the model's phase margin of the core loop with every DAC unit on PG, at every corner and temperature, less 5 degrees for the model's error against three core-study runs (``tests/test_optimise.py``). The core study of the chosen core is in ``doc/optimiser.md``. The crossings on the extracted block wait in ``block:study:crossings``.
+     - ``fukrel size`` constrains the model's phase margin of the core loop with every DAC unit on PG, at every corner and temperature, less 5 degrees for the model's error against three core-study runs (``tests/test_optimise.py``). The core study on the extracted core of the chosen sizing, with every DAC unit on PG, finds exactly one non-zero state at all 63 points, reached by all 252 transients, and 53.1 to 62.9 degrees of phase margin, below the study's own 60 degrees at 61 points (``doc/core_study.md``, run of 2026-12-25 at commit 95407ff). The first chosen sizing oscillated after extraction (P13). The crossings on the extracted block wait in ``block:study:crossings``.
    * - S4
      - A near-PTAT core with fixed copy ratios misses the 1500 ppm/C stretch row.
      - still open
@@ -228,15 +228,30 @@ Findings of the project's own runs
      - None in the model yet. The architecture's constraint for the optimiser holds the model's leg ratio sigma to 0.8 %, a fifth under the 1 % limit, which is more than this error.
      - ``doc/noise_budget.md`` (40 and 200 samples of every trial sizing).
    * - P13
-     - With every DAC unit on PG, the replica core's loop has three slow nodes (xd, PG and NG), and no run of ``fukrel size`` found a sizing inside 20000 um2 that keeps 45 degrees of phase margin together with the trim, the carry step and the noise. The chosen sizing keeps 24 degrees in the model (29 before the model's error) at fs, -40 C, and the core study reads 22 to 34 degrees over every corner, temperature and supply, where the transients do not all settle at 13 of 63 points. There the model reads 6.3 degrees above the study, more than the 5 degrees that the search allows for. A run with the compensation held to 24 to 48 devices reached 71 degrees but missed the trim, the carry step and the headroom.
+     - With every DAC unit on PG, the replica core's loop has three slow nodes (xd, PG and NG). The least-noise sizing inside 20000 um2 that the search first chose kept 24 degrees in the model after its error, and its extracted core oscillates: the core bench's restart spread reached 204.5 % at ff, -40 C, 1.2 V, at 7 of 21 points, and the core study of that extracted core read 19.7 to 35.3 degrees with limit cycles at 21 of 63 points (``study/results/extracted/`` at commit 69e31bd).
      - high
-     - None yet. The compensation sits on xd, where the topology puts it, and its area competes with the DAC and the pair inside the area limit.
-     - ``fukrel:optimise:least_area`` in ``signoff/pending``, and the core study of the chosen core in ``doc/optimiser.md``.
+     - The chosen sizing comes from a search that held the compensation to 28 to 48 devices and MA to 2 to 16 units inside 24000 um2. It keeps 49.8 degrees in the model after the 5-degree error, with 33 compensation devices, at 23600 um2 of block area. Its extracted core settles from every start at every corner (``core_restart`` at most 0.028 %). The area is over the 20000 um2 limit, and the search's scoring now takes the core's phase margin and headroom with the trim (commit 69e31bd), where its runs found no stable sizing inside the area either.
+     - ``core_restart`` on the extracted core in CI, the core study of the chosen extracted core (``doc/core_study.md``), ``doc/optimiser.md`` (Stability after extraction), and the rows ``fukrel_iref:spec:area`` and ``fukrel:optimise:least_area`` in ``signoff/pending``.
    * - P14
-     - The model reads the DAC unit's headroom at fs, 85 C with the card's resistance 42 mV below the chain's operating point (-52 against -10 mV for the chosen sizing), and MA and MNO0 about 20 mV above it. The chain's least headroom still misses 50 mV there.
+     - The model's headroom differs from the chain's operating point by up to 20 mV a group. For the first chosen sizing it read the DAC unit 42 mV low at fs, 85 C with the card's resistance (-52 against -10 mV). For the chosen sizing every group is within 20 mV there (the DAC at 14.1 against 33.8 mV), and MA at sf, -40 C, 1.1 V reads 31.7 mV in the model against 30.4 mV on the extracted core.
      - medium
-     - None in the model yet. The difference is on the safe side for the DAC, whose headroom the search holds.
+     - None in the model yet. The search held the DAC's headroom and, from commit 69e31bd, the core's apart from it.
+     - ``doc/optimiser.md`` (second simulations of the chosen sizing), and ``fukrel_iref:spec:core_headroom`` in ``signoff/pending``.
+   * - P15
+     - MA carries the current of MP3's units at its own unit's density, so the loop holds xd at MA's gate voltage and not at NG. In the chosen sizing xd sits at 0.66 V and NG at 0.47 V at tt, 27 C, so MP1 and MP2 see different drain voltages and their ratio drifts with the supply. The core bench's hand estimate of the line left that drift out and read a fifth of the swept figure.
+     - medium
+     - The hand estimate of ``benches/core_op.sp`` adds the difference of gds/ID of MP1 and MP2, which brings it to 0.88 %/V against 0.97 %/V swept at tt, 27 C on the schematic. The line still meets its limit at every corner.
+     - ``tests/test_core_op_bench.py`` (the hand estimate within a factor of 2 of the swept line), ``core_line`` on the extracted core.
+   * - P16
+     - The model's sigma of OUT0 reads 1.43 % against 1.76 % over 40 chain samples for the chosen sizing, a ratio of 1.23, just outside the chi-square bounds of 40 samples (0.78 to 1.22). The leg ratio and the worst carry step agree.
+     - low
+     - None in the model yet. OUT0's own sigma is trimmed out, and the leg ratio, which the trim does not correct, agrees within 0.3 %.
      - ``doc/optimiser.md`` (second simulations of the chosen sizing).
+   * - P17
+     - The core layout draws every form of the sizing, but fixed parts that the area model leaves out (the pull-up row, the spine channel and the start-up column) set the size of small cores: the first core draws 37 % and the two test sizings 93 % and 116 % above the model. The chosen core draws at 12808 um2, 5.2 % above the model's 12170 um2.
+     - low
+     - None in the model yet. The area test holds the chosen core within 10 % of the model.
+     - ``tests/test_area.py`` and ``tests/test_core_layout.py``.
 
 Third round of the review
 -------------------------

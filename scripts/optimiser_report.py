@@ -152,7 +152,7 @@ def stability_lines(stable):
              "(`study/results/extracted/` at commit 69e31bd) read 19.7 to 35.3 degrees of phase margin and a limit "
              "cycle in the transients at 21 of 63 points. The model had given 24 degrees after its error, which the "
              "search took as one miss among several.", "",
-             "The runs below searched again. The first four (at commit 88b13009f00a) held the compensation to at least "
+             "The runs below searched again. The five at commit 88b13009f00a held the compensation to at least "
              "24 or 28 devices and MA to at least 2 units, inside 20000, 24000 or 25000 um2. Commit 69e31bd then "
              "scored the core's headroom apart from the DAC's and put it and the phase margin in the trim's stage, "
              "and the runs at that commit searched inside 20000 to 24000 um2, the last ones with every variable held "

@@ -23,13 +23,13 @@ Everything that `make` writes goes under `build/`, which is never committed. `.c
 | `make layout` | generates the devices with Magic, then places, rings and wires them with KLayout into `build/gds/` |
 | `make signoff` | runs `signoff run signoff/fukrel_iref.toml` on what was just built |
 | `make test` | runs the pytest suite in `tests/` |
-| `make study` | runs the core study into `study/results/` (outside CI, 15 minutes with four ngspice runs at a time) |
+| `make study` | runs the core study of the core written from `sizing/fukrel_iref.toml` into `build/study/results/` (outside CI, about 11 minutes with four ngspice runs at a time); `doc/core_study.md` gives the command for the extracted core |
 | `make sasb`, `make characterise`, `make papers` | run the sizing tool's records into `doc/` (outside CI) |
 | `make benchmark` | times the batched device tables against one ngspice process a candidate (outside CI) |
 
 ## The core
 
-`fukrel_core` is a beta multiplier whose degenerated device is the diode. MN2 (74 units, with the res_xhigh_po resistor R of three segments in its source) is diode-connected on NG, MN1 (8 units) copies it into the node xd, and MA (4 units of its own unit, W/L = 2/8 um against 2/2 um for MN1 and MN2), with its gate on xd, loads the PMOS diode MP3 (14 units) on PG. MA holds xd at its own gate voltage, so that the drains of MN1 and MN2 stay put as the supply moves. In the chosen sizing that is about 0.2 V above NG (0.66 V against 0.47 V at tt, 27 C), so the two drains are not equal, and MP1 and MP2 see different drain voltages. MP1 (5 units) and MP2 (3 units) feed xd and NG through always-on series devices MS1 and MS2, which match the switches of the trim DAC. Thirty-three MOS capacitors on xd set the dominant pole of the loop. The start-up device MSU (nfet_03v3_nvt, L = 0.9 um) injects current into xd while the core is off, and the cut-off MNC, which carries a copy of the core current, turns it off once the core runs. The choice of this topology over the other variants is explained in `doc/core_study.md`, and its sizes come from the optimiser (`doc/optimiser.md`), which also records why the compensation is this large.
+`fukrel_core` is a beta multiplier whose degenerated device is the diode. MN2 (74 units, with the res_xhigh_po resistor R of three segments in its source) is diode-connected on NG, MN1 (8 units) copies it into the node xd, and MA (4 units of its own unit, W/L = 2/8 um against 2/2 um for MN1 and MN2), with its gate on xd, loads the PMOS diode MP3 (14 units) on PG. The loop through MA and MP3 holds xd at the gate voltage that MA needs to carry MP3's current, so the drains of MN1 and MN2 stay put as the supply moves. In the chosen sizing xd sits about 0.2 V above NG (0.66 V against 0.47 V at tt, 27 C), so the two drains are not equal, and MP1 and MP2 see different drain voltages. MP1 (5 units) and MP2 (3 units) feed xd and NG through always-on series devices MS1 and MS2, which match the switches of the trim DAC. Thirty-three MOS capacitors on xd set the dominant pole of the loop. The start-up device MSU (nfet_03v3_nvt, L = 0.9 um) injects current into xd while the core is off, and the cut-off MNC, which carries a copy of the core current, turns it off once the core runs. The choice of this topology over the other variants is explained in `doc/core_study.md`, and its sizes come from the optimiser (`doc/optimiser.md`), which also records why the compensation is this large.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -110,11 +110,12 @@ K is mn2 mp1 / (mn1 mp2), or mp2 mn1 / (mp1 mn2) for the PMOS pair. The two new 
 `fukrel size` (`fukrel/optimise.py`) searches the block model for the least area of `fukrel_iref` that meets every limit of the specification with its margin, at every corner, at -40, 27 and 85 C, and with the simulated and the card's resistance. With `--objective noise --area-cap A` it searches for the least noise of OUT0 inside an area instead. The core variant, its start-up branch and the compensation unit come from `--base` (`sizing/fukrel_iref.toml` by default, or `tests/cases/first_core.toml`, `sizing/trial_pmos_pair.toml` or `sizing/trial_amplifier.toml`). The search is SciPy's differential evolution from a fixed seed for a fixed number of generations, followed by a local search around the best point, and it prints a line a generation with the best area, its noise and its worst constraint. `--bound NAME=LOW:HIGH` narrows a variable, and a bound that is garbled, reversed or outside the variable's range is refused. The sizing that it writes says in its first lines which command and commit made it, and its `[tool]` table records the seed, generations, evaluations, run time and the points dropped for each cause.
 
 ```
-fukrel size --base tests/cases/first_core.toml --objective noise --area-cap 20000 --generations 120 --population 10 --seed 47 \
-    --bound dac_unit=6:9 --bound base=110:130 --bound code=16:30 --jobs 2 --out sizing/fukrel_iref.toml
+fukrel size --base sizing/fukrel_core.toml --objective noise --area-cap 24000 --generations 120 --population 10 --seed 47 \
+    --bound dac_unit=6:9 --bound base=110:130 --bound code=16:30 --bound compensation=28:48 --bound ma=2:16 \
+    --jobs 2 --out sizing/fukrel_iref.toml
 ```
 
-This run wrote the chosen sizing at commit 5dc11b43b0b2, where the first core was still `sizing/fukrel_core.toml`. It took 448 s for 26187 evaluations (120 generations and 9 local steps) with two processes on this 8-core machine, which the core study and the chain checks of `doc/optimiser.md` shared at the time. Its `[tool]` table holds these figures. The bounds keep the DAC unit, the base and the design code near the values that the trim coverage and the worst step allow, and are explained in `doc/optimiser.md`.
+This run wrote the chosen sizing at commit 88b13009f00a, where the first core was still `sizing/fukrel_core.toml` (it is `tests/cases/first_core.toml` now). It took 331 s for 26183 evaluations (120 generations and 9 local steps) with two processes on this 8-core machine, which other searches shared at the time. Its `[tool]` table holds these figures. The bounds on the DAC unit, the base and the design code keep them near the values that the trim coverage and the worst step allow. The bounds on the compensation and MA, and the area cap of 24000 um2, were set because the least-noise sizing inside 20000 um2 oscillates after extraction. `doc/optimiser.md` explains both.
 
 The constraints, the three recorded attempts (the replica core, the PMOS pair and the amplifier core), the chosen sizing and its second simulations are in `doc/optimiser.md`.
 
@@ -147,6 +148,8 @@ A run of `fukrel characterise` over the whole grid at commit a429890b72ac, with 
 | core_line_mc | core_op.line_pct_per_v | within ±2.5 %/V | 27 C, 40 samples |
 | core_tc (stretch) | core_op.tc_ppm_per_c | at most 1500 ppm/C | 27 C, box from -40 C to 85 C |
 | adas_match_core | geometry_core.adas_error_pct | at most 0.01 % | tt |
+
+On the extracted core of the chosen sizing every core row is met but `core_headroom`: MA keeps 30.4 mV at sf, -40 C, 1.1 V, against 50 mV, and the row stays in `signoff/pending`. The stretch row `core_tc` reads 2150 to 2205 ppm/C. `doc/core_report.md` gives every corner of the sign-off run of commit 95407ff, and CI prints the extracted device count of the core.
 
 The specification's row `adas_match` holds the geometry model's AD, AS, PD and PS to Magic's extraction of `fukrel_geometry`, a test cell of 42 devices (nfet_01v8_lvt and pfet_01v8_lvt, nf 1, 2, 4 and 7, shared and split drains, extensions of 0, 0.25 and 0.5 um), each with its own D, G and S ports. Its schematic is written by `fukrel testcell` and its layout by `layout/geometry_devices.tcl` and `layout/fukrel_geometry.py`. The project's row `adas_match_core` does the same for every device of `fukrel_core` whose drain and source are apart. The command bench `benches/geometry.py` sums the extracted fingers of every device and prints the largest relative difference. The fault `adas_ignores_extension` (`tests/faults/`) patches the model to leave the extension out of the diffusion areas and must fail `adas_match`.
 

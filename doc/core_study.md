@@ -1,10 +1,10 @@
 # Core study
 
-The shipped core of `fukrel_iref` is sized by `sizing/fukrel_iref.toml`. It is a beta multiplier in which the degenerated device is the diode. MN2 (30 units of nfet_01v8_lvt, W/L = 5/1 um) is diode-connected on NG with the resistor R in its source, seven res_xhigh_po_1p41 segments of 1.41 by 4.45 um in series. MN1 (7 units of the same NMOS) copies NG into the node xd. MA, one device of its own unit (W/L = 5/4 um), senses xd and loads the PMOS diode MP3 (15 units of pfet_01v8_lvt, W/L = 5/16 um) on PG. MP1 (6 units) feeds xd and MP2 (3 units) feeds NG through the always-on series devices MS1 and MS2 (one pfet_01v8_lvt of 2/0.5 um per unit), which stand for the trim switches. MN1 therefore runs at 8.57 times the current density of MN2. The loop holds xd at the voltage of NG, so MN1 and MN2, and MP1 and MP2, see equal drain voltages at every supply. Eleven MOS capacitors (nfet_01v8_lvt, 10/15 um) on xd set the dominant pole. The start-up device MSU (nfet_03v3_nvt, 1/0.9 um) pushes current into xd while the core is off, the pull-up MPU1 and MPU2 (pfet_01v8_lvt, 1/20 um) charges its gate, and MNC (10/1 um in four fingers), with its gate on NG, pulls that gate down once the core runs. Six NMOS, six PMOS and two series dummies and two resistor dummies complete the layout.
+The shipped core of `fukrel_iref` is sized by `sizing/fukrel_iref.toml`. It is a beta multiplier in which the degenerated device is the diode. MN2 (74 units of nfet_01v8_lvt, W/L = 2/2 um) is diode-connected on NG with the resistor R in its source, three res_xhigh_po_1p41 segments of 1.41 by 15.55 um in series. MN1 (8 units of the same NMOS) copies NG into the node xd. MA, four devices of its own unit (W/L = 2/8 um), senses xd and loads the PMOS diode MP3 (14 units of pfet_01v8_lvt, W/L = 5/16 um) on PG. MP1 (5 units) feeds xd and MP2 (3 units) feeds NG through the always-on series devices MS1 and MS2 (one pfet_01v8_lvt of 2/0.5 um per unit), which stand for the trim switches. MN1 therefore runs at 15.4 times the current density of MN2. The loop holds xd at the gate voltage that MA needs for MP3's current, about 0.2 V above NG, so the drains of MN1 and MN2 stay put as the supply moves but are not equal. Thirty-three MOS capacitors (nfet_01v8_lvt, 10/15 um) on xd set the dominant pole. The start-up device MSU (nfet_03v3_nvt, 1/0.9 um) pushes current into xd while the core is off, the pull-up MPU1 and MPU2 (pfet_01v8_lvt, 1/20 um) charges its gate, and MNC (10/1 um in four fingers), with its gate on NG, pulls that gate down once the core runs. Six NMOS, six PMOS and two series dummies and two resistor dummies complete the layout.
 
-In the block, the trim DAC loads PG with 113 base units and 63 binary-weighted leg units (pfet_01v8_lvt, 1/16 um), each with its series switch, at the design code 25. The study keeps that load on PG for the loop gain.
+In the block, the trim DAC loads PG with 111 base units and 63 binary-weighted leg units (pfet_01v8_lvt, 1/16 um), each with its series switch, at the design code 25. The study keeps that load on PG for the loop gain.
 
-The extracted core fails the study. The sweeps and nodesets find exactly one non-zero operating point at every point of the grid, but it is not reached from every initial state: at 21 of the 63 points, transients from some starts fall into a limit cycle instead. The phase margin is 19.7 to 35.3 degrees, below the 60 degrees of the rule at every point, and MA keeps only 40 mV of headroom at sf, -40 C, 1.1 V. The details are under Extracted core.
+The extracted core has exactly one non-zero operating point at every point of the grid, and every transient from every initial state reaches it. It still breaks two rules of the study. The phase margin is 53.1 to 62.9 degrees, below the study's 60 degrees at 61 of the 63 points, although above the 45 degrees that the optimiser asks of the model. MA keeps 30 mV of headroom at sf, -40 C, 1.1 V, below 50 mV. The details are under Extracted core.
 
 ## Rules
 
@@ -54,86 +54,85 @@ The supply sweep can converge to solutions in which the internal nodes of R sit 
 
 ## Extracted core
 
-The table below was made on 2026-12-25 in 10 minutes 52 seconds, four ngspice runs at a time, by the commands above, at commit 88b1300, with this change to the study script, the schematic and the layout not yet committed. `study/results/extracted/` holds the same run's points, states, devices and TC as CSV files. The extracted netlist is not kept. It held 112 devices and 59 parasitic capacitors of 885 fF in all, and its groups matched the sizing (76 devices with drain and source exchanged). The run read a copy of it in `build/study_extracted/`, so that a later extraction could not change it halfway.
+The table below was made on 2026-12-25 in 10 minutes 1 second, four ngspice runs at a time, by the commands above, with the study script, sizing and layout of commit 95407ff and the netlist that `signoff extract` wrote from that layout. `study/results/extracted/` holds the same run's points, states, devices and TC as CSV files. The extracted netlist is not kept. It held 175 devices and 44 parasitic capacitors of 1170.5 fF in all, and its groups matched the sizing (121 devices with drain and source exchanged). The run read a copy of it in `build/study_chosen/`.
 
-The core fails the study:
+- States and transients. Every point has exactly one non-zero operating point from the sweeps and the nodesets, and all 252 transients (four at each point) reach it.
+- Phase margin. It is 53.1 to 62.9 degrees, with the least at fs, -40 C, 1.3 V and the most at sf, -40 C, 1.1 V. Only sf, -40 C at 1.1 V and 1.2 V reach the study's 60 degrees. The DC loop gain is 46 to 88 and the unity-gain frequency 136 to 180 kHz. The block model gave 54.8 degrees at fs, -40 C with the card's resistance before its 5-degree error is taken off, 1.7 degrees above the study's least.
+- Headroom. At sf, -40 C, 1.1 V, MA keeps 30 mV of VDS - VDSAT, below 50 mV. The next least are 59 mV (MA, sf, 27 C, 1.1 V), 75 mV (MA, sf, 85 C, 1.1 V) and 79 mV (MA, ss, -40 C, 1.1 V), and the most is 414 mV. The sign-off row `core_headroom` reads the same 30.4 mV on the extracted core.
 
-- Phase margin. It is 19.7 to 35.3 degrees, below 60 at every point. The least is at ff, -40 C, 1.3 V, and the most at sf, -40 C, 1.1 V. The DC loop gain is 28 to 50 and the unity-gain frequency 340 to 450 kHz.
-- Transients. 188 of the 252 transients reach the intended state. The start with every node at VSS reaches it at 62 points. At 21 points, one or none of the four transients reaches it (see the table), and the others have not settled at 60 us. At ff, 27 C, 1.2 V, a run to 300 us shows the copy current of the starts with PG at VSS, NG at VDD and PG at VDD swinging between 0.12 uA and 1.13 uA with a period of 0.91 us, against 0.477 uA at the operating point. The core therefore has a stable limit cycle beside its operating point.
-- States. Every point has exactly one non-zero operating point from the sweeps and the nodesets. At ff, -40 C, 1.3 V and ff, 27 C, 1.2 V, a transient in the limit cycle happened to agree with itself at 50 us and 60 us, so it counts as a second state.
-- Headroom. At sf, -40 C, 1.1 V, MA keeps 40 mV of VDS - VDSAT, below 50 mV. The next least are 61 mV (MA, sf, 27 C, 1.1 V), 69 mV (MA, sf, 85 C, 1.1 V) and 89 mV (MA, ss, -40 C, 1.1 V), and the most is 414 mV.
-
-The other rules are met. The line sensitivity is +0.17 %/V to +2.49 %/V, with the most at fs, 85 C, just inside the limit of 2.5 %/V. The start-up current at 85 C and 1.3 V is at most 3.7e-6 % of the branch (sf). It is higher at -40 C and 1.3 V at ff (0.15 %) and fs (0.21 %). There MNC, in weak inversion, no longer holds the gate of MSU down against the pull-up, and that gate (su) sits at 0.58 V (ff) and 0.76 V (fs), where its median over the grid is 26 mV. The rule applies at 85 C only, so these points pass it, but the cut-off has little margin at a cold, high supply. The box TC at 1.2 V is 2543 to 2627 ppm/C.
-
-The sizing-file run of the same sizing, described in the Core study of the chosen core section of the Optimiser document, simulated the core written from the sizing with the lumped wiring. It found one state at every point, 213 transients of 252 at the intended state (13 failing points) and 22.2 to 33.8 degrees of phase margin. The extracted core has 2.5 degrees less at its worst point and eight more points at which transients fail.
+The other rules are met. The line sensitivity is -0.01 %/V to +2.08 %/V, with the most at tt_rlow, 85 C, inside the limit of 2.5 %/V. The start-up current at 85 C and 1.3 V is at most 1.9e-6 % of the branch (sf). The box TC at 1.2 V is in the last column.
 
 ### replica_degenerated_diode on the extracted core
 
 | Corner | Temp (C) | VDD (V) | States | Transients at intended | Copy (uA) | Line (%/V) | PM (deg) | Min VDS - VDSAT (mV) | Start-up share (%) | TC (ppm/C) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 1.1 | 1 | 4/4 | 0.399 | +0.44 | 29.1 | 166 (MA) | 5.5e-14 | 2590 |
-| tt | -40 | 1.2 | 1 | 1/4 | 0.399 | +0.44 | 28.3 | 266 (MA) | 1.3e-13 | 2590 |
-| tt | -40 | 1.3 | 1 | 1/4 | 0.399 | +0.44 | 24.7 | 367 (MA) | 3.7e-10 | 2590 |
-| tt | 27 | 1.1 | 1 | 4/4 | 0.477 | +0.86 | 29.3 | 183 (MA) | 6.7e-10 | 2590 |
-| tt | 27 | 1.2 | 1 | 4/4 | 0.477 | +0.86 | 28.7 | 284 (MA) | 1.1e-09 | 2590 |
-| tt | 27 | 1.3 | 1 | 1/4 | 0.478 | +0.86 | 27.9 | 314 (MN2) | 2.6e-09 | 2590 |
-| tt | 85 | 1.1 | 1 | 4/4 | 0.552 | +1.48 | 30.1 | 160 (MP1) | 1e-07 | 2590 |
-| tt | 85 | 1.2 | 1 | 4/4 | 0.554 | +1.48 | 29.3 | 258 (MN2) | 1.5e-07 | 2590 |
-| tt | 85 | 1.3 | 1 | 4/4 | 0.554 | +1.48 | 28.9 | 258 (MN2) | 2.4e-07 | 2590 |
-| ss | -40 | 1.1 | 1 (+1 outside) | 4/4 | 0.400 | +0.30 | 31.5 | 89 (MA) | 2.6e-15 | 2586 |
-| ss | -40 | 1.2 | 1 (+1 outside) | 4/4 | 0.400 | +0.30 | 30.2 | 190 (MA) | 4.7e-15 | 2586 |
-| ss | -40 | 1.3 | 1 (+2 outside) | 1/4 | 0.400 | +0.30 | 29.1 | 291 (MA) | 1.4e-14 | 2586 |
-| ss | 27 | 1.1 | 1 | 4/4 | 0.478 | +0.83 | 31.2 | 107 (MA) | 6.1e-11 | 2586 |
-| ss | 27 | 1.2 | 1 | 4/4 | 0.478 | +0.83 | 30.1 | 208 (MA) | 9.3e-11 | 2586 |
-| ss | 27 | 1.3 | 1 | 4/4 | 0.478 | +0.83 | 29.6 | 309 (MA) | 1.6e-10 | 2586 |
-| ss | 85 | 1.1 | 1 | 4/4 | 0.553 | +1.64 | 31.9 | 114 (MA) | 1.3e-08 | 2586 |
-| ss | 85 | 1.2 | 1 | 4/4 | 0.554 | +1.64 | 30.7 | 215 (MA) | 1.9e-08 | 2586 |
-| ss | 85 | 1.3 | 1 | 4/4 | 0.555 | +1.64 | 30.3 | 280 (MN2) | 2.8e-08 | 2586 |
-| ff | -40 | 1.1 | 1 | 4/4 | 0.398 | +0.77 | 27.3 | 240 (MA) | 1.3e-12 | 2595 |
-| ff | -40 | 1.2 | 1 (+1 outside) | 1/4 | 0.398 | +0.77 | 24.4 | 341 (MA) | 1.1e-11 | 2595 |
-| ff | -40 | 1.3 | 2 | 1/4 | 0.399 | +0.77 | 19.7 | 361 (MN2) | 0.15 | 2595 |
-| ff | 27 | 1.1 | 1 | 4/4 | 0.476 | +0.84 | 27.8 | 226 (MP1) | 7.4e-09 | 2595 |
-| ff | 27 | 1.2 | 2 | 1/4 | 0.477 | +0.84 | 27.1 | 292 (MN2) | 1.4e-08 | 2595 |
-| ff | 27 | 1.3 | 1 | 1/4 | 0.477 | +0.84 | 23.5 | 292 (MN2) | 3.2e-07 | 2595 |
-| ff | 85 | 1.1 | 1 | 4/4 | 0.552 | +1.33 | 28.5 | 172 (MP1) | 7.8e-07 | 2595 |
-| ff | 85 | 1.2 | 1 | 4/4 | 0.553 | +1.33 | 27.8 | 236 (MN2) | 1.2e-06 | 2595 |
-| ff | 85 | 1.3 | 1 | 1/4 | 0.553 | +1.33 | 27.1 | 236 (MN2) | 2.5e-06 | 2595 |
-| sf | -40 | 1.1 | 1 | 4/4 | 0.399 | +0.17 | 35.3 | 40 (MA) | 3.9e-12 | 2584 |
-| sf | -40 | 1.2 | 1 | 1/4 | 0.400 | +0.17 | 32.1 | 142 (MA) | 6.7e-12 | 2584 |
-| sf | -40 | 1.3 | 1 | 1/4 | 0.400 | +0.17 | 31.4 | 243 (MA) | 1.3e-11 | 2584 |
-| sf | 27 | 1.1 | 1 | 4/4 | 0.478 | +0.40 | 33.3 | 61 (MA) | 2e-08 | 2584 |
-| sf | 27 | 1.2 | 1 | 4/4 | 0.478 | +0.40 | 31.4 | 162 (MA) | 3e-08 | 2584 |
-| sf | 27 | 1.3 | 1 | 1/4 | 0.478 | +0.40 | 30.9 | 263 (MA) | 4.7e-08 | 2584 |
-| sf | 85 | 1.1 | 1 | 4/4 | 0.553 | +0.84 | 33.5 | 69 (MA) | 1.9e-06 | 2584 |
-| sf | 85 | 1.2 | 1 | 4/4 | 0.554 | +0.84 | 31.7 | 171 (MA) | 2.6e-06 | 2584 |
-| sf | 85 | 1.3 | 1 | 1/4 | 0.554 | +0.84 | 31.3 | 227 (MN2) | 3.7e-06 | 2584 |
-| fs | -40 | 1.1 | 1 (+2 outside) | 4/4 | 0.398 | +1.23 | 25.2 | 225 (MP1) | 1.1e-15 | 2602 |
-| fs | -40 | 1.2 | 1 (+2 outside) | 4/4 | 0.398 | +1.23 | 21.8 | 325 (MP1) | 5.7e-11 | 2602 |
-| fs | -40 | 1.3 | 1 (+2 outside) | 1/4 | 0.399 | +1.23 | 21.8 | 414 (MN2) | 0.21 | 2602 |
-| fs | 27 | 1.1 | 1 | 4/4 | 0.476 | +1.41 | 26.3 | 169 (MP1) | 2.4e-11 | 2602 |
-| fs | 27 | 1.2 | 1 | 4/4 | 0.477 | +1.41 | 25.0 | 270 (MP1) | 6.3e-11 | 2602 |
-| fs | 27 | 1.3 | 1 | 1/4 | 0.477 | +1.41 | 22.1 | 345 (MN2) | 3.4e-06 | 2602 |
-| fs | 85 | 1.1 | 1 | 4/4 | 0.551 | +2.49 | 27.7 | 112 (MP1) | 5.8e-09 | 2602 |
-| fs | 85 | 1.2 | 1 | 4/4 | 0.553 | +2.49 | 26.5 | 211 (MP1) | 9.6e-09 | 2602 |
-| fs | 85 | 1.3 | 1 | 4/4 | 0.554 | +2.49 | 24.9 | 255 (MP3) | 2.9e-08 | 2602 |
-| tt_rhigh | -40 | 1.1 | 1 | 4/4 | 0.343 | +0.38 | 28.4 | 190 (MA) | 1.5e-13 | 2627 |
-| tt_rhigh | -40 | 1.2 | 1 | 1/4 | 0.344 | +0.38 | 26.7 | 291 (MA) | 6e-13 | 2627 |
-| tt_rhigh | -40 | 1.3 | 1 | 0/4 | 0.344 | +0.38 | 23.6 | 379 (MN2) | 0.00027 | 2627 |
-| tt_rhigh | 27 | 1.1 | 1 | 4/4 | 0.412 | +0.68 | 28.3 | 215 (MA) | 1.7e-09 | 2627 |
-| tt_rhigh | 27 | 1.2 | 1 | 1/4 | 0.412 | +0.68 | 27.6 | 309 (MN2) | 3.2e-09 | 2627 |
-| tt_rhigh | 27 | 1.3 | 1 | 1/4 | 0.413 | +0.68 | 24.5 | 309 (MN2) | 2.7e-08 | 2627 |
-| tt_rhigh | 85 | 1.1 | 1 | 4/4 | 0.478 | +1.06 | 28.7 | 196 (MP1) | 2.6e-07 | 2627 |
-| tt_rhigh | 85 | 1.2 | 1 | 4/4 | 0.479 | +1.06 | 28.1 | 252 (MN2) | 4.1e-07 | 2627 |
-| tt_rhigh | 85 | 1.3 | 1 | 1/4 | 0.479 | +1.06 | 27.4 | 252 (MN2) | 8e-07 | 2627 |
-| tt_rlow | -40 | 1.1 | 1 | 4/4 | 0.475 | +0.55 | 30.2 | 135 (MA) | 1.7e-14 | 2543 |
-| tt_rlow | -40 | 1.2 | 1 | 4/4 | 0.475 | +0.55 | 29.4 | 236 (MA) | 3.2e-14 | 2543 |
-| tt_rlow | -40 | 1.3 | 1 | 1/4 | 0.475 | +0.55 | 27.7 | 336 (MA) | 1.4e-13 | 2543 |
-| tt_rlow | 27 | 1.1 | 1 | 4/4 | 0.565 | +1.21 | 30.8 | 144 (MA) | 2.1e-10 | 2543 |
-| tt_rlow | 27 | 1.2 | 1 | 4/4 | 0.566 | +1.21 | 30.0 | 245 (MA) | 3.2e-10 | 2543 |
-| tt_rlow | 27 | 1.3 | 1 | 4/4 | 0.566 | +1.21 | 29.5 | 321 (MN2) | 5.7e-10 | 2543 |
-| tt_rlow | 85 | 1.1 | 1 | 4/4 | 0.653 | +2.40 | 32.2 | 114 (MP1) | 3.3e-08 | 2543 |
-| tt_rlow | 85 | 1.2 | 1 | 4/4 | 0.655 | +2.40 | 30.9 | 214 (MP1) | 4.5e-08 | 2543 |
-| tt_rlow | 85 | 1.3 | 1 | 4/4 | 0.656 | +2.40 | 30.4 | 265 (MN2) | 6.7e-08 | 2543 |
+| tt | -40 | 1.1 | 1 | 4/4 | 0.381 | +0.37 | 57.0 | 157 (MA) | 1.6e-14 | 2158 |
+| tt | -40 | 1.2 | 1 | 4/4 | 0.381 | +0.37 | 56.7 | 258 (MA) | 2.3e-14 | 2158 |
+| tt | -40 | 1.3 | 1 | 4/4 | 0.381 | +0.37 | 56.5 | 358 (MA) | 3.3e-14 | 2158 |
+| tt | 27 | 1.1 | 1 | 4/4 | 0.439 | +0.76 | 57.1 | 183 (MA) | 3e-10 | 2158 |
+| tt | 27 | 1.2 | 1 | 4/4 | 0.439 | +0.76 | 56.7 | 283 (MA) | 3.9e-10 | 2158 |
+| tt | 27 | 1.3 | 1 | 4/4 | 0.439 | +0.76 | 56.5 | 327 (MN2) | 5.2e-10 | 2158 |
+| tt | 85 | 1.1 | 1 | 4/4 | 0.498 | +1.23 | 57.1 | 163 (MP1) | 5.8e-08 | 2158 |
+| tt | 85 | 1.2 | 1 | 4/4 | 0.499 | +1.23 | 56.6 | 263 (MP1) | 7.3e-08 | 2158 |
+| tt | 85 | 1.3 | 1 | 4/4 | 0.500 | +1.23 | 56.4 | 275 (MN2) | 9.2e-08 | 2158 |
+| ss | -40 | 1.1 | 1 | 4/4 | 0.382 | +0.21 | 59.8 | 79 (MA) | 7.9e-16 | 2153 |
+| ss | -40 | 1.2 | 1 | 4/4 | 0.382 | +0.21 | 58.7 | 180 (MA) | 1.1e-15 | 2153 |
+| ss | -40 | 1.3 | 1 | 4/4 | 0.382 | +0.21 | 58.4 | 281 (MA) | 1.6e-15 | 2153 |
+| ss | 27 | 1.1 | 1 | 4/4 | 0.440 | +0.75 | 59.2 | 105 (MA) | 2.7e-11 | 2153 |
+| ss | 27 | 1.2 | 1 | 4/4 | 0.441 | +0.75 | 58.4 | 206 (MA) | 3.6e-11 | 2153 |
+| ss | 27 | 1.3 | 1 | 4/4 | 0.441 | +0.75 | 58.2 | 307 (MA) | 4.7e-11 | 2153 |
+| ss | 85 | 1.1 | 1 | 4/4 | 0.500 | +1.43 | 59.2 | 118 (MA) | 7.5e-09 | 2153 |
+| ss | 85 | 1.2 | 1 | 4/4 | 0.501 | +1.43 | 58.3 | 219 (MA) | 9.4e-09 | 2153 |
+| ss | 85 | 1.3 | 1 | 4/4 | 0.501 | +1.43 | 58.0 | 297 (MN2) | 1.2e-08 | 2153 |
+| ff | -40 | 1.1 | 1 (+1 outside) | 4/4 | 0.379 | +0.47 | 54.8 | 233 (MA) | 3.1e-13 | 2164 |
+| ff | -40 | 1.2 | 1 (+1 outside) | 4/4 | 0.379 | +0.47 | 54.6 | 334 (MA) | 4.6e-13 | 2164 |
+| ff | -40 | 1.3 | 1 (+2 outside) | 4/4 | 0.380 | +0.47 | 54.5 | 371 (MN2) | 7.2e-13 | 2164 |
+| ff | 27 | 1.1 | 1 | 4/4 | 0.437 | +0.70 | 55.1 | 226 (MP1) | 3.2e-09 | 2164 |
+| ff | 27 | 1.2 | 1 | 4/4 | 0.438 | +0.70 | 54.9 | 305 (MN2) | 4.3e-09 | 2164 |
+| ff | 27 | 1.3 | 1 | 4/4 | 0.438 | +0.70 | 54.7 | 306 (MN2) | 5.8e-09 | 2164 |
+| ff | 85 | 1.1 | 1 | 4/4 | 0.497 | +1.05 | 55.2 | 177 (MP1) | 4.5e-07 | 2164 |
+| ff | 85 | 1.2 | 1 | 4/4 | 0.498 | +1.05 | 54.8 | 253 (MN2) | 5.6e-07 | 2164 |
+| ff | 85 | 1.3 | 1 | 4/4 | 0.498 | +1.05 | 54.7 | 253 (MN2) | 7.2e-07 | 2164 |
+| sf | -40 | 1.1 | 1 | 4/4 | 0.381 | -0.01 | 62.9 | 30 (MA) | 1.5e-12 | 2155 |
+| sf | -40 | 1.2 | 1 | 4/4 | 0.381 | -0.01 | 59.8 | 133 (MA) | 2.2e-12 | 2155 |
+| sf | -40 | 1.3 | 1 | 4/4 | 0.381 | -0.01 | 59.4 | 234 (MA) | 3e-12 | 2155 |
+| sf | 27 | 1.1 | 1 | 4/4 | 0.439 | +0.27 | 60.7 | 59 (MA) | 1.1e-08 | 2155 |
+| sf | 27 | 1.2 | 1 | 4/4 | 0.440 | +0.27 | 59.1 | 161 (MA) | 1.4e-08 | 2155 |
+| sf | 27 | 1.3 | 1 | 4/4 | 0.440 | +0.27 | 58.8 | 262 (MA) | 1.9e-08 | 2155 |
+| sf | 85 | 1.1 | 1 | 4/4 | 0.499 | +0.65 | 60.1 | 75 (MA) | 1.2e-06 | 2155 |
+| sf | 85 | 1.2 | 1 | 4/4 | 0.500 | +0.65 | 58.7 | 177 (MA) | 1.6e-06 | 2155 |
+| sf | 85 | 1.3 | 1 | 4/4 | 0.500 | +0.65 | 58.4 | 245 (MN2) | 1.9e-06 | 2155 |
+| fs | -40 | 1.1 | 1 | 4/4 | 0.380 | +0.81 | 53.6 | 214 (MP1) | 1.6e-16 | 2168 |
+| fs | -40 | 1.2 | 1 | 4/4 | 0.380 | +0.81 | 53.3 | 314 (MP1) | 2.5e-16 | 2168 |
+| fs | -40 | 1.3 | 1 | 4/4 | 0.380 | +0.81 | 53.1 | 414 (MP1) | 4.2e-16 | 2168 |
+| fs | 27 | 1.1 | 1 | 4/4 | 0.438 | +1.24 | 54.3 | 166 (MP1) | 8e-12 | 2168 |
+| fs | 27 | 1.2 | 1 | 4/4 | 0.439 | +1.24 | 53.9 | 266 (MP1) | 1.1e-11 | 2168 |
+| fs | 27 | 1.3 | 1 | 4/4 | 0.439 | +1.24 | 53.7 | 355 (MP3) | 1.5e-11 | 2168 |
+| fs | 85 | 1.1 | 1 | 4/4 | 0.497 | +2.08 | 54.9 | 114 (MP1) | 2.7e-09 | 2168 |
+| fs | 85 | 1.2 | 1 | 4/4 | 0.499 | +2.08 | 54.3 | 214 (MP1) | 3.4e-09 | 2168 |
+| fs | 85 | 1.3 | 1 | 4/4 | 0.500 | +2.08 | 54.0 | 250 (MP3) | 4.5e-09 | 2168 |
+| tt_rhigh | -40 | 1.1 | 1 (+1 outside) | 4/4 | 0.326 | +0.30 | 56.6 | 183 (MA) | 4.2e-14 | 2185 |
+| tt_rhigh | -40 | 1.2 | 1 (+2 outside) | 4/4 | 0.327 | +0.30 | 56.3 | 284 (MA) | 6.1e-14 | 2185 |
+| tt_rhigh | -40 | 1.3 | 1 (+2 outside) | 4/4 | 0.327 | +0.30 | 56.1 | 384 (MA) | 9.5e-14 | 2185 |
+| tt_rhigh | 27 | 1.1 | 1 | 4/4 | 0.377 | +0.58 | 56.1 | 216 (MA) | 7.7e-10 | 2185 |
+| tt_rhigh | 27 | 1.2 | 1 | 4/4 | 0.377 | +0.58 | 55.9 | 317 (MA) | 1e-09 | 2185 |
+| tt_rhigh | 27 | 1.3 | 1 | 4/4 | 0.377 | +0.58 | 55.7 | 322 (MN2) | 1.4e-09 | 2185 |
+| tt_rhigh | 85 | 1.1 | 1 | 4/4 | 0.429 | +0.86 | 55.7 | 200 (MP1) | 1.5e-07 | 2185 |
+| tt_rhigh | 85 | 1.2 | 1 | 4/4 | 0.430 | +0.86 | 55.4 | 269 (MN2) | 1.9e-07 | 2185 |
+| tt_rhigh | 85 | 1.3 | 1 | 4/4 | 0.430 | +0.86 | 55.3 | 269 (MN2) | 2.4e-07 | 2185 |
+| tt_rlow | -40 | 1.1 | 1 (+1 outside) | 4/4 | 0.455 | +0.49 | 57.8 | 124 (MA) | 4.9e-15 | 2130 |
+| tt_rlow | -40 | 1.2 | 1 (+1 outside) | 4/4 | 0.455 | +0.49 | 57.2 | 225 (MA) | 6.8e-15 | 2130 |
+| tt_rlow | -40 | 1.3 | 1 (+2 outside) | 4/4 | 0.455 | +0.49 | 57.1 | 326 (MA) | 9.7e-15 | 2130 |
+| tt_rlow | 27 | 1.1 | 1 | 4/4 | 0.523 | +1.11 | 58.4 | 141 (MA) | 9.3e-11 | 2130 |
+| tt_rlow | 27 | 1.2 | 1 | 4/4 | 0.524 | +1.11 | 57.8 | 242 (MA) | 1.2e-10 | 2130 |
+| tt_rlow | 27 | 1.3 | 1 | 4/4 | 0.524 | +1.11 | 57.6 | 334 (MN2) | 1.6e-10 | 2130 |
+| tt_rlow | 85 | 1.1 | 1 | 4/4 | 0.593 | +2.07 | 58.9 | 115 (MP1) | 1.8e-08 | 2130 |
+| tt_rlow | 85 | 1.2 | 1 | 4/4 | 0.595 | +2.07 | 58.0 | 215 (MP1) | 2.3e-08 | 2130 |
+| tt_rlow | 85 | 1.3 | 1 | 4/4 | 0.595 | +2.07 | 57.7 | 282 (MN2) | 2.8e-08 | 2130 |
+
+### The first chosen sizing
+
+The sizing that the optimiser chose first (`sizing/attempts/replica_noise_seed47.toml`, the least noise that it found inside 20000 um2) was laid out, extracted and studied the same way at commit 88b1300, with the study script, schematic and layout that became commit 69e31bd. Its tables are `study/results/extracted/` at commit 69e31bd. Its extracted core oscillated: the phase margin was 19.7 to 35.3 degrees, and at 21 of the 63 points one or none of the four transients reached the operating point, because the core has a stable limit cycle beside it. At ff, 27 C, 1.2 V, a run to 300 us showed the copy current swinging between 0.12 uA and 1.13 uA with a period of 0.91 us. That result is why the chosen sizing holds 33 compensation devices, as the Stability after extraction section of the Optimiser document explains.
 
 ## First core
 
@@ -206,7 +205,7 @@ The card's body coefficient is tc1 = -1.47e-3 - 5e-7 rs, where rs is the sheet r
 | tt_rhigh | 2333 | 4915 | 1279 | 3874 |
 | tt_rlow | 2539 | 4805 | 1491 | 3774 |
 
-The first core misses the 1500 ppm/C stretch row at every corner, in simulation and by hand, and so does the shipped core (2543 to 2627 ppm/C in simulation).
+The first core misses the 1500 ppm/C stretch row at every corner, in simulation and by hand, and so does the shipped core (2130 to 2185 ppm/C in simulation on its extracted netlist).
 
 ## Checks of the study's own figures
 
