@@ -223,8 +223,9 @@ def intro():
         "at the DAC's current. Without these bounds, runs of 60 generations did not get past the trim and carry "
         "stage.", "",
         "The area is the geometry model's footprint of every device with its dummies, every resistor segment and "
-        "dummy, and a ring round each block. It is within 2 % of both laid-out cells, fukrel_core and "
-        "fukrel_geometry (`tests/test_area.py`). The instance count takes every finger, dummy and resistor segment, "
+        "dummy, and a ring round each block. It came within 2 % of the first core's layout and of fukrel_geometry. "
+        "The layout of the chosen core draws 5.2 % above it, and `tests/test_area.py` holds the laid-out cells within "
+        "10 %. The instance count takes every finger, dummy and resistor segment, "
         f"the inverters of the trim, and the DAC base drawn as devices of up to {optimise.BASE_FINGER:g} um of "
         "width.", "",
         "The phase margin is the model's loop gain broken at the gates of PG (of NG in the PMOS pair), with the gate "
@@ -367,8 +368,9 @@ def main(argv=None):
     else:
         lines += [f"The second simulations are missing ({checks} was not found), so none is given here."]
     lines += ["", "## Core study of the chosen core", "",
-              "`study/core_study.py --netlist build/extracted/fukrel_core.spice --sizing sizing/fukrel_iref.toml "
-              "--results study/results/extracted --workers 4` ran the extracted core of the chosen sizing, with PG "
+              "`study/core_study.py --netlist NETLIST --sizing sizing/fukrel_iref.toml --results "
+              "study/results/extracted --workers 4`, with NETLIST a copy of the `build/extracted/fukrel_core.spice` "
+              "that `signoff extract` wrote, ran the extracted core of the chosen sizing, with PG "
               "loaded by every DAC unit and its series device for the loop gain, through the supply sweeps up and "
               "down, four initial-state transients and the double-injection loop gain at every corner, temperature "
               "and supply. Its tables are `study/results/extracted/`, and `doc/core_study.md` describes the run. The "
