@@ -238,9 +238,9 @@ Findings of the project's own runs
      - None in the model yet. The search held the DAC's headroom and, from commit 69e31bd, the core's apart from it.
      - ``doc/optimiser.md`` (second simulations of the chosen sizing), and ``fukrel_iref:spec:core_headroom`` in ``signoff/pending``.
    * - P15
-     - MA carries the current of MP3's units at its own unit's density, so the loop holds xd at MA's gate voltage and not at NG. In the chosen sizing xd sits at 0.66 V and NG at 0.47 V at tt, 27 C, so MP1 and MP2 see different drain voltages and their ratio drifts with the supply. The core bench's hand estimate of the line left that drift out and read a fifth of the swept figure.
+     - MA carries the current of MP3's units at its own unit's density, so the loop holds xd at MA's gate voltage and not at NG. In the chosen sizing xd sits at 0.66 V and NG at 0.47 V at tt, 27 C, so MP1 and MP2 see different drain voltages and their ratio drifts with the supply. The core bench's hand estimate of the line left that drift out and read a fifth of the swept figure. The block model's line leaves it out too: it reads 0.38 %/V at its worst point (ss, 85 C, card resistance), against 1.46 %/V for the extracted core at ss, 85 C and 2.06 %/V at tt_rlow, 85 C.
      - medium
-     - The hand estimate of ``benches/core_op.sp`` adds the difference of gds/ID of MP1 and MP2, which brings it to 0.88 %/V against 0.97 %/V swept at tt, 27 C on the schematic. The line still meets its limit at every corner.
+     - The hand estimate of ``benches/core_op.sp`` adds the difference of gds/ID of MP1 and MP2, which brings it to 0.88 %/V against 0.97 %/V swept at tt, 27 C on the schematic. The block model is not mended yet, and the search holds its line to the full 2.5 %/V, not to half of it, so neither catches this. The line still meets its limit at every corner of the extracted core.
      - ``tests/test_core_op_bench.py`` (the hand estimate within a factor of 2 of the swept line), ``core_line`` on the extracted core.
    * - P16
      - The model's sigma of OUT0 reads 1.43 % against 1.76 % over 40 chain samples for the chosen sizing, a ratio of 1.23, just outside the chi-square bounds of 40 samples (0.78 to 1.22). The leg ratio and the worst carry step agree.
