@@ -15,23 +15,27 @@ all: signoff
 
 # core schematic and bench, emitted from the sizing
 SIZING = sizing/fukrel_iref.toml
-EMITTER = fukrel/schematic.py fukrel/geometry.py fukrel/block.py fukrel/kit.py
+EMITTER = fukrel/schematic.py fukrel/geometry.py fukrel/block.py fukrel/kit.py fukrel/optimise.py
 
-xschem/fukrel_core.sch benches/core_op.sp &: $(SIZING) $(EMITTER) benches/core_op.sp.in
+xschem/fukrel_core.sch xschem/fukrel_iref.sch benches/core_op.sp &: $(SIZING) $(EMITTER) benches/core_op.sp.in
 	$(PYTHON) -m fukrel.cli emit $(SIZING)
 
 # schematic netlists
-netlist: build/netlist/fukrel_core.spice build/netlist/fukrel_geometry.spice
+netlist: build/netlist/fukrel_core.spice build/netlist/fukrel_iref.spice build/netlist/fukrel_geometry.spice
 
 # The core's ports fit on the subcircuit line, so their order is checked there.
 SUBCKT_fukrel_core = fukrel_core VDD VSS PG NG$$
 SUBCKT_fukrel_geometry = fukrel_geometry D_MN1SHE00 G_MN1SHE00 S_MN1SHE00
+SUBCKT_fukrel_iref = fukrel_iref VDD VSS TRIM\[5\] TRIM\[4\] TRIM\[3\] TRIM\[2\] TRIM\[1\] TRIM\[0\] OUT0 OUT1 OUT2 OUT3$$
+
+build/netlist/fukrel_iref.spice: xschem/fukrel_core.sch xschem/fukrel_core.sym xschem/fukrel_iref.sym
 
 build/netlist/%.spice: xschem/%.sch
 	rm -f $@
 	mkdir -p build/netlist build/xschem_home/.xschem
 	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist -N $*.spice $<
+	    --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	    -o build/netlist -N $*.spice $<
 	test -s $@
 	grep -q '^\.subckt $(SUBCKT_$*)' $@
 

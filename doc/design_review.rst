@@ -253,6 +253,12 @@ Findings of the project's own runs
      - None in the model yet. The area test holds the chosen core within 10 % of the model.
      - ``tests/test_area.py`` and ``tests/test_core_layout.py``.
 
+   * - P18
+     - The architecture lets the DAC base be drawn as fewer, wider devices because the trim absorbs its ratio, and the search's instance count assumes devices of up to 20 um. The kit's pfet_01v8_lvt carries less current per um at 20 um of width than at the 1 um of the DAC unit. The emitted block gives 7.95 uA at OUT0 at code 25, tt, 27 C, against 9.24 uA with the base drawn unit by unit and 9.55 uA in the block model, which takes unit devices. Unit by unit, the base would add about 220 extracted instances, past the 500 of the CI budget.
+     - high
+     - None yet. The block model must take the base's real width before the trim range and the step sizes can be trusted, or the base must be drawn at the unit width in a way that keeps the instance count.
+     - ``tests/test_emit.py`` (the operating point of the emitted block on its schematic netlist, wide base against unit base), and ``block:trim:dac`` in ``signoff/pending`` until the dc bench measures the trim range.
+
 Third round of the review
 -------------------------
 

@@ -311,22 +311,28 @@ def display(path):
         return str(path)
 
 
-def emit(sizing_path, schematic_path, bench_path, template_path):
-    """Write the core schematic and bench from a sizing; return the schematic's device count."""
+def emit(sizing_path, schematic_path, bench_path, template_path, block_path=None):
+    """Write the core schematic and bench, and the block schematic of a block sizing; return the device counts."""
     from fukrel import block, kit as kit_module
 
     sizing = block.load(sizing_path)
     source = f"fukrel emit {display(sizing_path)}"
-    text, count = render_core(core_sections(sizing, Kit(), kit_module.load("sky130A")), source)
+    symbols, kit = Kit(), kit_module.load("sky130A")
+    text, count = render_core(core_sections(sizing, symbols, kit), source)
     try:
         template = Path(template_path).read_text()
     except OSError as error:
         raise SchematicError(f"{display(template_path)}: cannot read ({error.strerror})") from None
     bench = render_bench(template, sizing, source)
-    for path, content in ((schematic_path, text), (bench_path, bench)):
+    outputs = [(schematic_path, text), (bench_path, bench)]
+    block_count = None
+    if block_path is not None and sizing.full:
+        block_text, block_count = render_block(block_sections(sizing, symbols, kit), source)
+        outputs.append((block_path, block_text))
+    for path, content in outputs:
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(content)
-    return count
+    return count, block_count
 
 
 def add_arguments(parser):
@@ -334,9 +340,129 @@ def add_arguments(parser):
     parser.add_argument("--schematic", default=str(ROOT / CORE_SCHEMATIC), help="core schematic to write")
     parser.add_argument("--bench", default=str(ROOT / CORE_BENCH), help="core bench deck to write")
     parser.add_argument("--template", default=str(ROOT / BENCH_TEMPLATE), help="template of the core bench")
+    parser.add_argument("--block", default=str(ROOT / BLOCK_SCHEMATIC),
+                        help="block schematic to write where the sizing holds the whole block")
 
 
 def command(args):
-    count = emit(args.sizing, args.schematic, args.bench, args.template)
+    count, block_count = emit(args.sizing, args.schematic, args.bench, args.template, args.block)
     print(f"emit: wrote {display(args.schematic)} ({count} devices) and {display(args.bench)}")
+    if block_count is not None:
+        print(f"emit: wrote {display(args.block)} ({block_count} instances, the core among them)")
     return 0
+
+
+# Block emission
+
+BLOCK_SCHEMATIC = "xschem/fukrel_iref.sch"
+BLOCK_PORTS = (("VDD", "iopin"), ("VSS", "iopin"), ("TRIM[5:0]", "ipin"), ("OUT0", "opin"), ("OUT1", "opin"),
+               ("OUT2", "opin"), ("OUT3", "opin"))
+INVERTER_P = ("sky130_fd_pr__pfet_01v8", 1.0, 0.15)
+INVERTER_N = ("sky130_fd_pr__nfet_01v8", 0.5, 0.15)
+DAC_DUMMIES = 4
+MIRROR_DUMMIES = 4
+RESISTOR_DUMMIES = 2
+
+
+def wide_units(unit, count, finger):
+    """count units drawn as devices of at most finger um of width, the last one narrower where it must be."""
+    from fukrel.block import Unit
+
+    total = round(unit.w * count, 4)
+    widths = [finger] * int(total // finger)
+    if total - sum(widths) > 1e-6:
+        widths.append(round(total - sum(widths), 4))
+    return [Unit(unit.device, width, unit.l) for width in widths]
+
+
+def block_sections(sizing, symbols, kit):
+    """The device groups of the block around the core instance, each a heading, its rows and its rotation."""
+    from fukrel import block, optimise
+
+    if not sizing.full:
+        raise SchematicError(f"{sizing.source}: a block schematic needs [dac], [dac_unit], [mirror_unit], [mirror] "
+                             "and [mirror_resistor]")
+    units, counts = sizing.units, sizing.counts
+    elements = {element.name: element for element in block.output_elements(sizing, switched=True,
+                                                                             outputs=optimise.OUTPUT_LEGS)}
+
+    def group(name):
+        element = elements[name]
+        return mos_units(symbols, kit, name, element.unit, element.count, element.nodes)
+
+    def chain(name, stem):
+        element = elements[name]
+        return resistor_chain(symbols, stem, element.unit, element.count, *element.nodes)
+
+    def wide(name, stem):
+        element = elements[name]
+        found = []
+        for index, unit in enumerate(wide_units(element.unit, element.count, optimise.BASE_FINGER)):
+            found += mos_units(symbols, kit, f"{stem}_{index}", unit, 1, element.nodes)
+        return found
+
+    def dummies(stem, unit, rail, count):
+        return mos_units(symbols, kit, stem, units[unit], count, (rail, rail, rail, rail))
+
+    # base and its series devices as wide devices, whose exact ratio the trim absorbs
+    base = wide("MD", "MD") + wide("MSD", "MSD")
+    legs = []
+    for bit in range(block.CODE_BITS):
+        legs += group(f"MD{bit}") + group(f"MSD{bit}")
+
+    # one inverter a bit, so that a high TRIM bit turns its leg's switches on
+    inverters = []
+    for bit in range(block.CODE_BITS):
+        inverters += [symbols.mos(f"MIP{bit}", INVERTER_P, f"sw{bit}", f"TRIM[{bit}]", "VDD", "VDD"),
+                      symbols.mos(f"MIN{bit}", INVERTER_N, f"sw{bit}", f"TRIM[{bit}]", "VSS", "VSS")]
+
+    mirror = group("MNX")
+    resistors = chain("RX", "RX")
+    for leg in range(optimise.OUTPUT_LEGS):
+        suffix = "" if leg == 0 else str(leg)
+        mirror += group(f"MNO{suffix}")
+        resistors += chain(f"RO{suffix}", f"RO{leg}")
+    model = KIT_PREFIX + units["mirror_resistor"].device
+    resistor_dummies = [symbols.resistor(name, model, units["mirror_resistor"].l, "VSS", "VSS")
+                        for name in unit_names("RDM", RESISTOR_DUMMIES * (1 + optimise.OUTPUT_LEGS))]
+    return [
+        ("Trim DAC base, as wide devices, with its series devices on", rows_of(base), 0),
+        ("Trim DAC legs of 1 to 32 units with their series switches", rows_of(legs), 0),
+        ("DAC dummies", rows_of(dummies("MDD", "dac_unit", "VDD", DAC_DUMMIES)), 0),
+        ("Switch drivers, TRIM[k] high turns leg k on", rows_of(inverters), 0),
+        ("Output mirror MNX, MNO0 to MNO3 and dummies",
+         rows_of(mirror) + rows_of(dummies("MDM", "mirror_unit", "VSS", MIRROR_DUMMIES)), 0),
+        ("Mirror degeneration RX, RO0 to RO3 and dummies", rows_of(resistors) + rows_of(resistor_dummies), 2),
+    ]
+
+
+def render_block(sections, source):
+    writer = Writer()
+    header(writer, source)
+    writer.text(f"fukrel_iref, generated by {source}", -400, -360, 0.6)
+
+    # place the ports in symbol order
+    writer.text("Ports", -400, -260, 0.5)
+    for index, (net, kind) in enumerate(BLOCK_PORTS):
+        writer.instance(f"{kind}.sym", -360, -200 + 40 * index, 0, 0,
+                        f"name=p{index + 1} lab={net} sim_pinnumber={index + 1}")
+
+    # the core as a subcell
+    writer.text("Core", 0, -300, 0.5)
+    writer.instance("fukrel_core.sym", 0, -180, 0, 0, "name=xcore")
+    for net, (x, y) in (("VDD", (0, -240)), ("VSS", (0, -120)), ("PG", (90, -200)), ("NG", (90, -160))):
+        end_x, end_y = (x, y - 20) if net == "VDD" else (x, y + 20) if net == "VSS" else (x + 20, y)
+        writer.wire(x, y, end_x, end_y, net)
+        writer.label(end_x, end_y, net, net not in ("VDD", "VSS"))
+    count = 1
+
+    # place the device groups top to bottom
+    top = 200
+    for heading, rows, rotation in sections:
+        writer.text(heading, 0, top - 100, 0.5)
+        for row_index, row in enumerate(rows):
+            for column, device in enumerate(row):
+                writer.device(device, DEVICE_PITCH * column, top + ROW_PITCH * row_index, rotation)
+                count += 1
+        top += ROW_PITCH * len(rows) + SECTION_GAP
+    return "\n".join(writer.lines) + "\n", count

@@ -1,6 +1,9 @@
 # Core emitter tests
 
+import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -16,7 +19,7 @@ CASES = ROOT / "tests" / "cases" / "emit"
 def emit(tmp_path, sizing, template=ROOT / "benches" / "core_op.sp.in"):
     schematic_path, bench_path = tmp_path / "fukrel_core.sch", tmp_path / "core_op.sp"
     code = cli.main(["emit", str(sizing), "--schematic", str(schematic_path), "--bench", str(bench_path),
-                     "--template", str(template)])
+                     "--template", str(template), "--block", str(tmp_path / "fukrel_iref.sch")])
     return code, schematic_path, bench_path
 
 
@@ -26,6 +29,84 @@ def test_committed_views_are_reproduced(tmp_path):
     assert code == 0
     assert schematic_path.read_bytes() == (ROOT / "xschem" / "fukrel_core.sch").read_bytes()
     assert bench_path.read_bytes() == (ROOT / "benches" / "core_op.sp").read_bytes()
+    assert (tmp_path / "fukrel_iref.sch").read_bytes() == (ROOT / "xschem" / "fukrel_iref.sch").read_bytes()
+
+
+def test_a_core_sizing_writes_no_block(tmp_path):
+    code, _, _ = emit(tmp_path, ROOT / "tests" / "cases" / "first_core.toml")
+    assert code == 0
+    assert not (tmp_path / "fukrel_iref.sch").exists()
+
+
+def block_devices(text):
+    """Every device instance of a block schematic as name, parameters and the nets of its pins."""
+    found = {}
+    for match in re.finditer(r"^C \{sky130_fd_pr/(\w+)\.sym\} \S+ \S+ \S+ \S+ \{name=(\w+) ([^}]*)\}$", text, re.M):
+        found[match.group(2)] = dict(item.split("=", 1) for item in match.group(3).split())
+    return found
+
+
+def test_block_devices_follow_the_sizing(tmp_path):
+    # the base as wide devices, the legs unit by unit, a driver a bit, the mirror and its degeneration
+    code, _, _ = emit(tmp_path, SIZING)
+    assert code == 0
+    sizing = block.load(SIZING)
+    counts, units = sizing.counts, sizing.units
+    devices = block_devices((tmp_path / "fukrel_iref.sch").read_text())
+    base = [values for name, values in devices.items() if re.fullmatch(r"MD_\d+", name)]
+    assert sum(float(values["W"]) for values in base) == pytest.approx(counts["base"] * units["dac_unit"].w)
+    assert max(float(values["W"]) for values in base) <= 20
+    series = [values for name, values in devices.items() if re.fullmatch(r"MSD_\d+", name)]
+    assert sum(float(values["W"]) for values in series) == pytest.approx(counts["base"] * units["series_unit"].w)
+    for bit in range(6):
+        assert sum(1 for name in devices if re.fullmatch(rf"MD{bit}(_\d+)?", name)) == 1 << bit
+        assert sum(1 for name in devices if re.fullmatch(rf"MSD{bit}(_\d+)?", name)) == 1 << bit
+        assert f"MIP{bit}" in devices and f"MIN{bit}" in devices
+    assert sum(1 for name in devices if re.fullmatch(r"MNX(_\d+)?", name)) == counts["mnx"]
+    for leg in ("MNO", "MNO1", "MNO2", "MNO3"):
+        assert sum(1 for name in devices if re.fullmatch(rf"{leg}(_\d+)?", name)) == counts["mno"]
+    assert sum(1 for name in devices if re.fullmatch(r"RX\d+", name)) == counts["mnx_segments"]
+    for leg in range(4):
+        assert sum(1 for name in devices if re.fullmatch(rf"RO{leg}\d+", name)) == counts["mno_segments"]
+
+
+def test_a_switch_is_driven_by_its_own_bit(tmp_path):
+    # TRIM[k] high pulls sw k low, which turns the PMOS switches of leg k on
+    emit(tmp_path, SIZING)
+    text = (tmp_path / "fukrel_iref.sch").read_text()
+    for bit in range(6):
+        block_lines = text[text.index(f"name=MIP{bit} "):].split("\nC {sky130_fd_pr", 1)[0]
+        assert f"lab=TRIM[{bit}]}}" in block_lines and f"lab=sw{bit}}}" in block_lines
+    leg = text[text.index("name=MSD5_0 "):].split("\nC {sky130_fd_pr", 1)[0]
+    assert "lab=sw5}" in leg and "lab=dx}" in leg and "lab=ds5}" in leg
+
+
+@pytest.mark.parametrize("count, width, expected", [
+    (111, 1.0, [20.0] * 5 + [11.0]),
+    (111, 2.0, [20.0] * 11 + [2.0]),
+    (40, 1.0, [20.0, 20.0]),
+    (3, 1.0, [3.0]),
+])
+def test_wide_units(count, width, expected):
+    found = schematic.wide_units(Unit("pfet_01v8_lvt", width, 16.0), count, 20.0)
+    assert [unit.w for unit in found] == expected
+    assert all(unit.l == 16.0 for unit in found)
+
+
+def test_block_netlist_ports_and_core():
+    # make netlists the block with the core's subcircuit, ports in the symbol's order
+    netlist = ROOT / "build" / "netlist" / "fukrel_iref.spice"
+    if not netlist.exists():
+        pytest.fail("build/netlist/fukrel_iref.spice is missing: make test builds it")
+    text = netlist.read_text()
+    assert re.search(r"^\.subckt fukrel_iref VDD VSS TRIM\[5\] TRIM\[4\] TRIM\[3\] TRIM\[2\] TRIM\[1\] TRIM\[0\] "
+                     r"OUT0 OUT1 OUT2 OUT3$", text, re.M)
+    assert re.search(r"^xcore VDD VSS PG NG fukrel_core$", text, re.M)
+    assert re.search(r"^\.subckt fukrel_core VDD VSS PG NG$", text, re.M)
+    symbol = (ROOT / "xschem" / "fukrel_iref.sym").read_text()
+    pins = re.findall(r"\{name=(\S+) dir=\w+ sim_pinnumber=(\d+)\}", symbol)
+    assert [name for name, _ in sorted(pins, key=lambda pin: int(pin[1]))] == [
+        "VDD", "VSS", "TRIM[5:0]", "OUT0", "OUT1", "OUT2", "OUT3"]
 
 
 def test_two_devices_by_hand():
@@ -91,3 +172,59 @@ def test_unknown_template_field(tmp_path, capsys):
     assert code == 1
     assert "unknown field(s) nmos_width" in capsys.readouterr().err
     assert not schematic_path.exists()
+
+
+# Block operating point on the schematic netlist
+
+CODE_25 = {5: 0, 4: 1, 3: 1, 2: 0, 1: 0, 0: 1}
+
+
+def block_operating_point(tmp_path, netlist_text):
+    """OUT0 to OUT3 (A) of the block at tt, 27 C, 1.2 V and code 25, outputs at 0.6 V."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or shutil.which("ngspice") is None:
+        pytest.fail("the block test needs ngspice and PDK_ROOT")
+    trims = "\n".join(f"Vt{bit} t{bit} 0 {1.2 * level}" for bit, level in CODE_25.items())
+    deck = tmp_path / "block_op.sp"
+    (tmp_path / "block.spice").write_text(netlist_text)
+    deck.write_text(
+        "* block operating point\n"
+        f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+        ".include block.spice\n.temp 27\nVdd vdd 0 1.2\n" + trims + "\n"
+        "xdut vdd 0 t5 t4 t3 t2 t1 t0 o0 o1 o2 o3 fukrel_iref\n"
+        + "".join(f"Vo{leg} o{leg} 0 0.6\n" for leg in range(4))
+        + ".nodeset v(xdut.pg)=0.6 v(xdut.ng)=0.5\n.control\nset num_threads=1\nop\n"
+        + "".join(f"echo \"out{leg} = $&i(vo{leg})\"\n" for leg in range(4)) + ".endc\n.end\n")
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    values = dict(re.findall(r"^out(\d) = (\S+)$", result.stdout, re.M))
+    if len(values) != 4:
+        pytest.fail(f"the block operating point did not print every output:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return [-float(values[str(leg)]) for leg in range(4)]
+
+
+def test_block_operating_point(tmp_path):
+    # every leg sinks the same current, and the base drawn wide carries less than unit by unit
+    netlist = ROOT / "build" / "netlist" / "fukrel_iref.spice"
+    if not netlist.exists():
+        pytest.fail("build/netlist/fukrel_iref.spice is missing: make test builds it")
+    text = netlist.read_text()
+    for folder in ("wide", "unit"):
+        (tmp_path / folder).mkdir()
+    wide = block_operating_point(tmp_path / "wide", text)
+    print(f"check block at code 25, tt, 27 C: OUT0 to OUT3 {', '.join(f'{value * 1e6:.3f}' for value in wide)} uA")
+    assert 2e-6 < wide[0] < 20e-6
+    assert max(wide) - min(wide) < 0.01 * wide[0]
+
+    # the same block with the base and its series devices unit by unit
+    sizing = block.load(SIZING)
+    units = [f"XMDU{index} ds PG VDD VDD sky130_fd_pr__pfet_01v8_lvt L={sizing.units['dac_unit'].l:g} "
+             f"W={sizing.units['dac_unit'].w:g} nf=1\n"
+             f"XMSDU{index} dx VSS ds VDD sky130_fd_pr__pfet_01v8_lvt L={sizing.units['series_unit'].l:g} "
+             f"W={sizing.units['series_unit'].w:g} nf=1" for index in range(sizing.counts["base"])]
+    lines = [line for line in text.splitlines() if not re.match(r"XM(S)?D_\d+ ", line)]
+    start = next(index for index, line in enumerate(lines) if line.startswith(".subckt fukrel_iref"))
+    unit_text = "\n".join(lines[:start + 1] + units + lines[start + 1:]) + "\n"
+    unit = block_operating_point(tmp_path / "unit", unit_text)
+    print(f"check base unit by unit: OUT0 {unit[0] * 1e6:.3f} uA, wide over unit {wide[0] / unit[0]:.3f}")
+    assert wide[0] < unit[0]

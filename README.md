@@ -2,7 +2,7 @@
 
 Fukrel sizes low-1/f, well-matched mirror devices on sky130A for a 1.2 V supply. It is proven on `fukrel_iref`, a trimmed bias current reference with four 10 uA outputs, which is shipped as IP. This repository holds the sizing tool, the schematics, the layout generators, the testbenches and the sign-off configuration of the block.
 
-The first cell that is built and signed off is `fukrel_core`, the beta-multiplier core of the reference with its start-up circuit. The rest of the block (trim DAC, output legs, views) is listed as open in `signoff/pending`.
+The first cell that is built and signed off is `fukrel_core`, the beta-multiplier core of the reference with its start-up circuit. The schematic of the whole block, `xschem/fukrel_iref.sch`, is emitted from the same sizing, and `xschem/fukrel_iref.sym` is its symbol. The block's benches, layout and other views are listed as open in `signoff/pending`.
 
 ## Getting started
 
@@ -19,7 +19,7 @@ Everything that `make` writes goes under `build/`, which is never committed. `.c
 
 | Target | What it does |
 |---|---|
-| `make netlist` | emits `xschem/fukrel_core.sch` from the sizing where it is out of date, then netlists the schematics with xschem into `build/netlist/` |
+| `make netlist` | emits `xschem/fukrel_core.sch` and `xschem/fukrel_iref.sch` from the sizing where they are out of date, then netlists the schematics with xschem into `build/netlist/` |
 | `make layout` | generates the devices with Magic, then places, rings and wires them with KLayout into `build/gds/` |
 | `make signoff` | runs `signoff run signoff/fukrel_iref.toml` on what was just built |
 | `make test` | runs the pytest suite in `tests/` |
@@ -38,7 +38,7 @@ Everything that `make` writes goes under `build/`, which is never committed. `.c
 | PG | output | common PMOS gate, shared with the trim DAC |
 | NG | output | gate of MN1 and MN2 |
 
-The sizes are in `sizing/fukrel_iref.toml`, the optimiser's chosen sizing of the whole block, and in no other file. `fukrel emit sizing/fukrel_iref.toml` writes the core's part into `xschem/fukrel_core.sch`, with the AD, AS, PD, PS, nrd, nrs, sa, sb and sd of the geometry model on every device, and fills the core bench `benches/core_op.sp` from its template `benches/core_op.sp.in`. `make` runs it again whenever the sizing or the emitter changes, and a test checks that both committed files are reproduced byte for byte. The layout generators in `layout/` read the same sizing. The first core, laid out before the optimiser, is kept as the test input `tests/cases/first_core.toml`, because the reference model's tests and the recorded searches of `doc/optimiser.md` start from it.
+The sizes are in `sizing/fukrel_iref.toml`, the optimiser's chosen sizing of the whole block, and in no other file. `fukrel emit sizing/fukrel_iref.toml` writes the core's part into `xschem/fukrel_core.sch`, with the AD, AS, PD, PS, nrd, nrs, sa, sb and sd of the geometry model on every device, and fills the core bench `benches/core_op.sp` from its template `benches/core_op.sp.in`. `make` runs it again whenever the sizing or the emitter changes, and a test checks that the committed files are reproduced byte for byte. The block schematic holds `fukrel_core` as a subcell, the trim DAC (its base of B units drawn as devices of at most 20 um of width, and legs of 1 to 32 units with their PMOS series switches), one inverter a bit that turns a leg on when its TRIM bit is high, MNX and MNO0 to MNO3 with their res_xhigh_po degeneration, and the dummies of the DAC, the mirror and the resistors. The symbol's pins are VDD, VSS, TRIM[5:0] and OUT0 to OUT3, in that order. The layout generators in `layout/` read the same sizing. The first core, laid out before the optimiser, is kept as the test input `tests/cases/first_core.toml`, because the reference model's tests and the recorded searches of `doc/optimiser.md` start from it.
 
 ## The sizing tool
 
@@ -48,7 +48,7 @@ The Python package `fukrel` holds the sizing tool. Its command line, `fukrel` or
 |---|---|---|
 | `fukrel geometry MODEL --l L --finger-width W --nf N --extension E [--split-drains]` | prints AD, AS, PD, PS, nrd, nrs, sa, sb and sd of one device, summed over its fingers, for extensions from 0 to 1 um | `name = number` lines |
 | `fukrel testcell` | writes the schematic of the geometry test cell `fukrel_geometry` from the geometry model | `xschem/fukrel_geometry.sch` |
-| `fukrel emit SIZING` | writes the core's schematic and bench from the core part of a replica sizing | `xschem/fukrel_core.sch`, `benches/core_op.sp` |
+| `fukrel emit SIZING` | writes the core's schematic and bench from the core part of a replica sizing, and the block's schematic where the sizing holds the whole block | `xschem/fukrel_core.sch`, `benches/core_op.sp`, `xschem/fukrel_iref.sch` |
 | `fukrel sasb` | simulates the drain current and threshold of nfet_01v8_lvt and pfet_01v8_lvt against sa = sb at tt and -40, 27 and 85 C | `doc/sa_sb_response.md` and `.csv` |
 | `fukrel characterise` | builds the device tables of every candidate of `sizing/candidates.toml` at every corner | `doc/device_tables.md`, `doc/device_tables.csv` (tt) and `build/characterise/` |
 | `fukrel papers` | recomputes the Table I ratios of the first reference paper and lists the gate resistance against gate-contact capacitance of every candidate | `doc/paper_checks.md` and `.csv` |
