@@ -1,0 +1,2 @@
+* 10 uA beyond the top code
+.param code_at_target=70 tau=1u drift=0 bump=0 threshold=1.1 slope=0 curve=0 hot_scale=1

@@ -1,0 +1,2 @@
+* Ends 1.9 % above its DC point
+.param code_at_target=40.3 tau=1u drift=0.019 bump=0 threshold=1.1 slope=0 curve=0 hot_scale=1

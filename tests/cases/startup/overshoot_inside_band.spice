@@ -1,0 +1,2 @@
+* Stays inside the 1 % band at 30 us
+.param code_at_target=40.3 tau=1u drift=0 bump=0.009 threshold=1.1 slope=0 curve=0 hot_scale=1

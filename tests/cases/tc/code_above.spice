@@ -1,0 +1,2 @@
+* 10 uA a third of a code below code 41
+.param code_at_target=40.7 tau=1u drift=0 bump=0 threshold=1.1 hot_scale=1 slope=0 curve=0 sw_sky130_fd_pr__res_xhigh_po_rs=2000

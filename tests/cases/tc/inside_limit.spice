@@ -1,0 +1,2 @@
+* Box TC of 1490 ppm/C
+.param code_at_target=40.3 tau=1u drift=0 bump=0 threshold=1.1 hot_scale=1 slope=1.49e-3 curve=0 sw_sky130_fd_pr__res_xhigh_po_rs=2000
