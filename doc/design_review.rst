@@ -29,7 +29,7 @@ Budgets
      - The step from code 31 to 32 switches 63 units, and units sized by noise alone fail the carry step.
      - high
      - The switched units are sized for the carry step, B = 112, and the worst step over every code is an optimiser constraint.
-     - ``fukrel budget`` gives the largest step over every code, nominal and at three sigma of the units that switch (``carry_step_pct``), and ``doc/block_budget.md`` compares the step from code 31 to 32 with a 40-sample Monte Carlo run of the chain. The block rows wait in ``block:trim:dac`` and ``fukrel_iref:spec:trim_lsb_mc``.
+     - ``fukrel budget`` gives the largest step over every code, nominal and at three sigma of the units that switch (``carry_step_pct``), and ``doc/block_budget.md`` compares the step from code 31 to 32 with a 40-sample Monte Carlo run of the chain. The dc bench takes the largest step over all 64 codes in the sign-off run of commit 4c09f4d on the schematic (``doc/block_report.md``): 1.075 % at tt_rhigh and over 1 % in every sample, always from code 0 to 1 (P18).
    * - B4
      - Run time grows with the extracted instance count, and a block of a few thousand instances misses 60 minutes on 2 cores.
      - medium
@@ -72,7 +72,7 @@ Limits, errors and mode changes
      - A core that never starts settles at zero at once and passed the first start-up rule.
      - medium
      - The start-up bench compares OUT0 at 60 us with the DC operating point of the intended state and reports 60 us when they differ by more than 2 %.
-     - On the core, ``core_restart`` takes the DC value of the intended state as one of the values it spreads over, so a core that stays at zero fails it. The block rows wait in ``fukrel_iref:spec:startup_time`` and ``block:fault:startup_removed``.
+     - On the core, ``core_restart`` takes the DC value of the intended state as one of the values it spreads over, so a core that stays at zero fails it. The startup bench reports 60 us when OUT0 ends more than 2 % from the DC operating point of the intended state, and the fault ``startup_removed`` fails ``startup_time`` in the sign-off run of commit 4c09f4d on the schematic (``doc/block_report.md``). The row on the extracted block waits in ``fukrel_iref:spec:startup_time``.
 
 Ordinary operation
 ------------------
@@ -90,7 +90,7 @@ Ordinary operation
      - The replica core of the plan has a second state at 30 uA to 45 uA, and a ramp into it passed the start-up row.
      - high
      - The core study looks for every operating point, and the chosen core has one non-zero state. The start-up bench checks the settled value against the intended state.
-     - The core study and ``core_restart`` on the extracted core, at every corner and temperature. The block rows wait in ``fukrel_iref:spec:startup_time``.
+     - The core study and ``core_restart`` on the extracted core, at every corner and temperature. The startup bench meets ``startup_time`` on the schematic, 12.4 to 16.8 us, in the sign-off run of commit 4c09f4d on the schematic (``doc/block_report.md``); the row on the extracted block waits in ``fukrel_iref:spec:startup_time``.
    * - O2
      - The core current falls to about 0.78 of its 27 C value at -40 C, where the noise row binds hardest.
      - medium
@@ -100,7 +100,7 @@ Ordinary operation
      - The largest nominal trim step is from code 0 to 1, not at the MSB carry.
      - medium
      - B = 112 and the worst step over every code is constrained and measured.
-     - ``fukrel budget`` takes the worst step over every code, which is code 0 to 1 when nominal. The block rows wait in ``fukrel_iref:spec:trim_lsb`` and ``fukrel_iref:spec:trim_lsb_mc``.
+     - ``fukrel budget`` takes the worst step over every code, which is code 0 to 1 when nominal. The dc bench finds the largest step at code 0 to 1 at every corner in the sign-off run of commit 4c09f4d on the schematic (``doc/block_report.md``), where it misses (P18).
    * - O4
      - The DAC drain sits below the PMOS switch threshold at sf and -40 C, so the DAC units keep far less source-drain voltage than MP1.
      - medium
@@ -110,7 +110,7 @@ Ordinary operation
      - A quarter-area output mirror adds only about 0.3 dB of noise at a least-area optimum.
      - medium
      - The block model predicts each faulted design, and a fault predicted to pass is listed as a miss.
-     - Not built yet: ``block:fault:output_mirror_quarter``.
+     - ``scripts/fault_predictions.py`` gives +0.56 dB for the faulted mirror at sf, -40 C. The clean schematic misses the noise row already, so the fault is not entered (``block:fault:output_mirror_quarter``).
    * - O6
      - The gains of MN1 and MP2 were swapped in the first noise estimate.
      - low
@@ -120,7 +120,7 @@ Ordinary operation
      - With MNX at the size of an MNO the DAC alone draws 10 uA and the quiescent-current stretch row fails.
      - low
      - MNX may carry a fraction of 10 uA, as an optimiser variable.
-     - ``fukrel budget`` prints the quiescent current, every branch but the legs, at its worst corner. The block rows wait in ``block:legs:four_outputs`` and the stretch row ``quiescent_current``.
+     - ``fukrel budget`` prints the quiescent current, every branch but the legs, at its worst corner. The dc bench reads the quiescent current in the sign-off run of commit 4c09f4d on the schematic (``doc/block_report.md``): 19.1 to 30.7 uA, over the 25 uA stretch row at 10 of 21 points.
 
 Second review of the plan
 -------------------------
@@ -138,12 +138,12 @@ Second review of the plan
      - A bench that searches the trim code at its own temperature tests a code that no part holds, and reads the noise, the quiescent current and the TC at the wrong code.
      - not built yet
      - Every bench finds the code at 27 C and 1.2 V for its corner and sample, then sets the run's temperature and supply with that code held.
-     - ``fukrel budget`` follows the rule: it finds each corner's code at 27 C and 1.2 V and holds it for the line, headroom, mismatch and quiescent figures. The bench waits in ``fukrel_iref:spec:trim_error``, whose reason holds the rule.
+     - ``fukrel budget`` follows the rule: it finds each corner's code at 27 C and 1.2 V and holds it for the line, headroom, mismatch and quiescent figures. The dc, noise, startup and tc benches find the code at 27 C and 1.2 V and hold it at every temperature and supply, in the sign-off run of commit 4c09f4d on the schematic (``doc/block_report.md``). The row misses at tt_rhigh (P18) and waits in ``fukrel_iref:spec:trim_error/schematic``.
    * - S2
      - The 0.4 V output compliance is never simulated, and an MNO keeps only about 0.12 V at the high-resistance corner at 85 C.
      - not built yet
      - Every MNO keeps 50 mV of VDS - VDSAT at a 0.4 V output at every corner and temperature, and the dc bench sweeps every leg from 0.4 V to VDD.
-     - ``fukrel budget`` and ``fukrel size`` hold MNO0 to 50 mV of VDS - VDSAT with its output at 0.4 V at every corner and temperature. The legs and the bench wait in ``block:legs:four_outputs``, whose reason holds the rule.
+     - ``fukrel budget`` and ``fukrel size`` hold MNO0 to 50 mV of VDS - VDSAT with its output at 0.4 V at every corner and temperature. The dc bench reads every MNO's VDS - VDSAT with its output at 0.4 V, 99.9 mV or more at every corner and temperature in the sign-off run of commit 4c09f4d on the schematic (``doc/block_report.md``). No row judges it yet, and no bench sweeps the legs to VDD, so ``block:legs:four_outputs`` stays open.
    * - S3
      - Uniqueness and phase margin are proven only on the core before the optimiser resizes it and the DAC loads PG.
      - not built yet
@@ -280,7 +280,7 @@ Third round of the review
      - .noise misses the thermal noise of every res_xhigh_po body.
      - high
      - Every chain deck adds it back as the copied noise current of a plain resistor of the body's value, and prints that part on its own (P8).
-     - ``tests/test_chain.py`` and ``tests/test_reference.py``. The noise bench waits in ``fukrel_iref:spec:noise_100hz``.
+     - ``tests/test_chain.py`` and ``tests/test_reference.py``. The noise bench adds the body noise back for every res_xhigh_po segment that it reads from the netlist it is given, and ``tests/test_noise_bench.py`` checks one segment against 4kT/R by hand and a renamed netlist like an extraction.
    * - T3
      - Headroom was constrained only at sf and ss, -40 C, while a DAC unit kept -108 mV at fs, 85 C with the card's resistance.
      - high
