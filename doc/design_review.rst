@@ -110,7 +110,7 @@ Ordinary operation
      - A quarter-area output mirror adds only about 0.3 dB of noise at a least-area optimum.
      - medium
      - The block model predicts each faulted design, and a fault predicted to pass is listed as a miss.
-     - ``scripts/fault_predictions.py`` gives +0.56 dB for the faulted mirror at sf, -40 C. The clean schematic misses the noise row already, so the fault is not entered (``block:fault:output_mirror_quarter``).
+     - ``scripts/fault_predictions.py`` gives +0.56 dB for the faulted mirror at sf, -40 C. The fault is entered against ``noise_100hz``, which the clean schematic misses already, so it catches nothing and stays in ``fukrel_iref:faults:output_mirror_quarter``.
    * - O6
      - The gains of MN1 and MP2 were swapped in the first noise estimate.
      - low
@@ -295,4 +295,4 @@ Third round of the review
      - Each fault reruns its whole row, which at 800 instances adds about 170 bench runs.
      - medium
      - The instance cap is 500, each fault fails a row of its own at the point of its largest predicted failure, and the CI log prints the run count with the faults' reruns.
-     - ``.ci/run`` prints the extracted device count and the bench runs of every sign-off run. ``fukrel size`` holds the instance count of every finger, dummy and resistor segment to 500 (``tests/test_optimise.py`` counts one sizing by hand), and the faults of the block in ``block:fault:msb_half_width``, ``block:fault:startup_removed`` and ``block:fault:output_mirror_quarter``.
+     - ``.ci/run`` prints the extracted device count and the bench runs of every sign-off run. ``fukrel size`` holds the instance count of every finger, dummy and resistor segment to 500 (``tests/test_optimise.py`` counts one sizing by hand), and the CI log prints the schematic's instance count, the bench runs with the faults' reruns and the wall time a run. The three faults of the block are entered; ``startup_removed`` is caught, and the other two wait in ``fukrel_iref:faults:msb_half_width`` and ``fukrel_iref:faults:output_mirror_quarter`` (``doc/block_report.md``).

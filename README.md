@@ -155,7 +155,7 @@ The specification's row `adas_match` holds the geometry model's AD, AS, PD and P
 
 The testbench loads PG with a copy of one PMOS unit and its series unit into one NMOS unit diode, as the trim DAC will. It reads the headroom and the start-up device current from replicas of the core devices that are biased from the core's own nets, because the extracted devices cannot be probed by name. The restart figure spreads over the DC value of the intended state and the value at 60 us after five starts: a 10 us supply ramp from zero, every node at VSS, PG at VSS, NG pulled to VDD, and the node voltages of the second state of the plain replica core. The forced nodes are held through 1 kohm until 1 us and released by 1.5 us.
 
-The block's rows run on its schematic until it is laid out, through the benches `dc` (`benches/dc.sp`), `noise` (`benches/noise.py`), `startup` (`benches/startup.sp`) and `tc` (`benches/tc.sp`). Each finds the trim code at 27 C and 1.2 V as a tester would and holds it at every temperature and supply. The fault `startup_removed` takes MSU out of the core schematic and must fail `startup_time`. `doc/block_report.md` gives every row's worst figure on the schematic.
+The block's rows run on its schematic until it is laid out, through the benches `dc` (`benches/dc.sp`), `noise` (`benches/noise.py`), `startup` (`benches/startup.sp`) and `tc` (`benches/tc.sp`). Each finds the trim code at 27 C and 1.2 V as a tester would and holds it at every temperature and supply. The fault `startup_removed` takes MSU out of the core schematic and must fail `startup_time`; `msb_half_width` and `output_mirror_quarter` patch the block schematic and must fail `trim_error` and `noise_100hz`, which the clean schematic misses already, so they stay pending. `doc/block_report.md` gives every row's worst figure on the schematic.
 
 Every open item of the block and of the tool is a row of `signoff/pending`, which CI prints. The rows are drawn from the locked list in the shared lock folder. A row is removed once its item is built and met. When the locked limits change, copy them with `rsync -rl --exclude pending ../shared/lock/ .`.
 

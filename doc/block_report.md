@@ -54,8 +54,10 @@ The trim misses come from one cause. The DAC base is drawn as devices of 20 um o
 | Fault | Planted as | Row | Result |
 |---|---|---|---|
 | startup_removed | `tests/faults/startup_removed.patch` takes MSU out of the core schematic | startup_time | caught: the bench gives 60 us where the clean schematic starts in 12.4 to 16.8 us |
-| msb_half_width | not entered | trim_error at tt_rhigh, 27 C | the model predicts -3.88 % faulted against -0.25 % clean, but the clean schematic already misses the row there (-9.89 %) |
-| output_mirror_quarter | not entered | noise_100hz | the model predicts +0.56 dB at sf, -40 C (4.50e-12 against 3.96e-12 /Hz), and the clean schematic already misses the row at every point |
+| msb_half_width | `tests/faults/msb_half_width.patch` draws the 32 units of the MSB leg at half their width | trim_error | not caught: the clean schematic already misses the row at tt_rhigh (-9.89 %), so signoff reports that the fault can catch nothing; the model predicts -3.88 % faulted against -0.25 % clean there |
+| output_mirror_quarter | `tests/faults/output_mirror_quarter.patch` draws MNX and MNO0 to MNO3 at half their W and half their L | noise_100hz | not caught: the clean schematic already misses the row at every point; the model predicts +0.56 dB at sf, -40 C (4.50e-12 against 3.96e-12 /Hz) |
+
+The two block patches are written by `tests/faults/make_block_patches.sh` from the emitted schematic, and `tests/test_block_faults.py` checks that every patch still applies and that the generator reproduces them. The architecture wants each fault to fail a row of its own at the point of its largest predicted failure, which the clean design meets too. No such row exists while the clean schematic misses trim_error and noise_100hz, so the two faults run against the specification's rows and stay in `signoff/pending` as `fukrel_iref:faults:msb_half_width` and `fukrel_iref:faults:output_mirror_quarter`.
 
 The model's predictions come from `python scripts/fault_predictions.py` at commit 4c09f4d, which prints the table of every corner. The half-width MSB leaves 16 units fewer from code 32 up, so only tt_rhigh, whose code is above 47, cannot reach 10 uA. With MSU taken out of a copy of the netlist, the core did not start within 60 us at tt, ff or fs at -40, 27 or 85 C. In a 2 ms run, fs at 85 C started by leakage after about 1.82 ms, and ff at 85 C had not started at 2 ms, so leakage does not start the core within 20 us at these corners.
 
