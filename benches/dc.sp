@@ -50,6 +50,10 @@ set target = 10e-6
 * tighten the solution, because the default reltol leaves steps between codes off by a tenth
 option reltol=1e-5
 
+* start every operating point with gmin stepping: a plain first Newton step can throw a node far enough
+* that the voltage term of a res_xhigh_po body overflows, which prints an error even where the solve recovers
+option noopiter
+
 * read the run temperature before the search moves it
 * Each analysis is checked by counting its points in its own plot, because a failed one leaves the script running.
 op

@@ -227,7 +227,9 @@ def write_deck(header, netlist, text, temp, vdd):
     starts = [f"v(xdut.{net.lower()})={value:g}" for net, value in NODESET.items() if net in present]
     if starts:
         lines += ["", ".nodeset " + " ".join(starts)]
-    lines += ["", ".control", "set num_threads=1", f"echo {spice.STEP_MARKER} code search"] + search_lines()
+    # gmin stepping first, as in benches/dc.sp, so that no first Newton step overflows a res_xhigh_po body
+    lines += ["", ".control", "set num_threads=1", "option noopiter", f"echo {spice.STEP_MARKER} code search"]
+    lines += search_lines()
 
     # hold the code at the run's temperature and supply
     lines += [f"echo {spice.STEP_MARKER} noise", f"option temp={temp:g}", f"alter vdd dc = {vdd:g}"]

@@ -36,6 +36,10 @@ Btemp tsense 0 v=temper
 set num_threads=1
 save i(vout0) v(tsense)
 
+* start every operating point with gmin stepping: a plain first Newton step can throw a node far enough
+* that the voltage term of a res_xhigh_po body overflows, which prints an error even where the solve recovers
+option noopiter
+
 * note the run's temperature and supply
 op
 let run_temp = v(tsense)

@@ -35,6 +35,10 @@ Vsheet sheet 0 {sw_sky130_fd_pr__res_xhigh_po_rs}
 set num_threads=1
 save i(vout0)
 
+* start every operating point with gmin stepping: a plain first Newton step can throw a node far enough
+* that the voltage term of a res_xhigh_po body overflows, which prints an error even where the solve recovers
+option noopiter
+
 * note the run's supply and sheet resistance
 let run_vdd = @vdd[dc]
 set run_vdd = "$&run_vdd"

@@ -359,6 +359,114 @@ def output_elements(sizing, code=None, switched=False, outputs=1):
     return found
 
 
+# The DAC base, drawn as wide devices
+#
+# A pfet_01v8_lvt 20 um wide carries about a fifth less current per um than the 1 um DAC unit at the same gate
+# voltage (design review table, P18). The base is drawn wide to keep the instance count down, so it is drawn wider
+# than base times the unit, by the ratio of the two current densities at the design point: tt, 27 C, 1.2 V, with the
+# unit at its share of the output current at the design code and every drain, behind its series device, at
+# BASE_DRAIN. The trim absorbs what the ratio does away from that point.
+
+BASE_DRAIN = 0.6
+BASE_RATIO_STEPS = 3
+BASE_WIDTH_GRID = 0.01
+
+
+@dataclass(frozen=True)
+class BaseDrawing:
+    ratio: float
+    base: tuple
+    series: tuple
+
+
+def base_unit_current(sizing):
+    """The current of one DAC unit at the design code when OUT0 carries 10 uA, from the mirror's unit counts (A)."""
+    from fukrel import optimise
+
+    counts = sizing.counts
+    return optimise.OUTPUT_CURRENT * counts["mnx"] / counts["mno"] / (counts["base"] + counts["code"])
+
+
+def base_ratio_netlist(sizing, kit, width):
+    """A deck that prints the current per um of a DAC unit over that of a DAC device width um wide."""
+    from fukrel import geometry, spice
+
+    units = sizing.units
+    unit, series = units["dac_unit"], units["series_unit"]
+    scale = width / unit.w
+    wide = Unit(unit.device, width, unit.l)
+    wide_series = Unit(series.device, round(series.w * scale, 4), series.l)
+
+    def lines(name, this, nodes):
+        model = kit.device(this.device).model
+        return [spice.instance(f"{name}_{finger}", nodes, model, params)
+                for finger, params in enumerate(geometry.instances(this.candidate(), kit))]
+
+    deck = [f"* current per um of the DAC unit against a DAC device {width:g} um wide, tt, 27 C, 1.2 V",
+            f".lib {kit.model_lib} tt", "",
+            "Vdd VDD 0 1.2", f"Vdx dx 0 {BASE_DRAIN:g}", f"Iu PG 0 {base_unit_current(sizing):.6g}", ""]
+    deck += lines("diode", unit, ("PG", "PG", "VDD", "VDD"))
+    deck += lines("unit", unit, ("du", "PG", "VDD", "VDD"))
+    deck += lines("unit_series", series, ("xu", "VSS", "du", "VDD"))
+    deck += lines("wide", wide, ("dw", "PG", "VDD", "VDD"))
+    deck += lines("wide_series", wide_series, ("xw", "VSS", "dw", "VDD"))
+    deck += ["Vss VSS 0 0", "Vmu dx xu 0", "Vmw dx xw 0", "",
+             ".control", "option temp=27", "op",
+             f"let ratio = (i(vmu) / {unit.w:g}) / (i(vmw) / {width:g})",
+             "echo FUKREL ratio $&ratio", f"echo {spice.END_MARKER}", "quit", ".endc", ".end", ""]
+    return "\n".join(deck)
+
+
+def base_ratio(sizing, kit, width, folder):
+    """Current per um of the DAC unit over that of a DAC device width um wide, at the design point."""
+    from fukrel import spice
+
+    run = spice.Run("base_ratio", base_ratio_netlist(sizing, kit, width), Path(folder))
+    text = spice.execute(run)
+    found = [(fields, line) for key, fields, line in spice.results(run, text) if key == "ratio"]
+    if len(found) != 1 or len(found[0][0]) != 1:
+        raise spice.SpiceError(f"{run.log}: expected one ratio line, found {len(found)}")
+    fields, line = found[0]
+    ratio = spice.number(run, line, fields[0])
+    if not 0.5 < ratio < 2.0:
+        raise spice.SpiceError(f"{run.log}: line {line}: current density ratio {ratio:g} is not a plausible one")
+    return ratio
+
+
+def split_width(total, finger):
+    """A total width as the fewest equal devices of at most finger um, each on the width grid."""
+    import math
+
+    if total <= 0:
+        raise SizingError(f"a DAC base of {total:g} um of width cannot be drawn")
+    count = math.ceil(total / finger - 1e-9)
+    width = round(round(total / count / BASE_WIDTH_GRID) * BASE_WIDTH_GRID, 4)
+    return count, width
+
+
+def base_drawing(sizing, kit, folder):
+    """The base and its series devices as wide devices that carry the current of base units at the design point.
+
+    The ratio is found at the width the devices end up with, which takes a few steps because the devices'
+    width follows the ratio.
+    """
+    from fukrel import optimise
+
+    units, base = sizing.units, sizing.counts["base"]
+    unit, series = units["dac_unit"], units["series_unit"]
+    count, width = split_width(base * unit.w, optimise.BASE_FINGER)
+    ratio = None
+    for _ in range(BASE_RATIO_STEPS):
+        ratio = base_ratio(sizing, kit, width, folder)
+        count, next_width = split_width(base * unit.w * ratio, optimise.BASE_FINGER)
+        if next_width == width:
+            break
+        width = next_width
+    series_count, series_width = split_width(base * series.w * ratio, optimise.BASE_FINGER)
+    return BaseDrawing(ratio, (Unit(unit.device, width, unit.l),) * count,
+                       (Unit(series.device, series_width, series.l),) * series_count)
+
+
 # Chain netlist
 
 NODESET = ".nodeset v(PG)=0.6 v(NG)=0.5 v(xd)=0.5 v(su)=0"

@@ -2,6 +2,7 @@
 
 import os
 import re
+import tempfile
 from pathlib import Path
 
 from fukrel import FukrelError
@@ -364,17 +365,6 @@ MIRROR_DUMMIES = 4
 RESISTOR_DUMMIES = 2
 
 
-def wide_units(unit, count, finger):
-    """count units drawn as devices of at most finger um of width, the last one narrower where it must be."""
-    from fukrel.block import Unit
-
-    total = round(unit.w * count, 4)
-    widths = [finger] * int(total // finger)
-    if total - sum(widths) > 1e-6:
-        widths.append(round(total - sum(widths), 4))
-    return [Unit(unit.device, width, unit.l) for width in widths]
-
-
 def block_sections(sizing, symbols, kit):
     """The device groups of the block around the core instance, each a heading, its rows and its rotation."""
     from fukrel import block, optimise
@@ -394,18 +384,20 @@ def block_sections(sizing, symbols, kit):
         element = elements[name]
         return resistor_chain(symbols, stem, element.unit, element.count, *element.nodes)
 
-    def wide(name, stem):
+    def wide(name, stem, drawn):
         element = elements[name]
         found = []
-        for index, unit in enumerate(wide_units(element.unit, element.count, optimise.BASE_FINGER)):
+        for index, unit in enumerate(drawn):
             found += mos_units(symbols, kit, f"{stem}_{index}", unit, 1, element.nodes)
         return found
 
     def dummies(stem, unit, rail, count):
         return mos_units(symbols, kit, stem, units[unit], count, (rail, rail, rail, rail))
 
-    # base and its series devices as wide devices, whose exact ratio the trim absorbs
-    base = wide("MD", "MD") + wide("MSD", "MSD")
+    # base and its series devices as wide devices that carry the current of the base's units at the design point
+    with tempfile.TemporaryDirectory(prefix="fukrel_base_") as folder:
+        drawing = block.base_drawing(sizing, kit, folder)
+    base = wide("MD", "MD", drawing.base) + wide("MSD", "MSD", drawing.series)
     legs = []
     for bit in range(block.CODE_BITS):
         legs += group(f"MD{bit}") + group(f"MSD{bit}")
@@ -426,7 +418,8 @@ def block_sections(sizing, symbols, kit):
     resistor_dummies = [symbols.resistor(name, model, units["mirror_resistor"].l, "VSS", "VSS")
                         for name in unit_names("RDM", RESISTOR_DUMMIES * (1 + optimise.OUTPUT_LEGS))]
     return [
-        ("Trim DAC base, as wide devices, with its series devices on", rows_of(base), 0),
+        (f"Trim DAC base of {counts['base']} units, as {len(drawing.base)} devices {drawing.base[0].w:g} um wide "
+         f"({drawing.ratio:.4f} times the units' width at tt, 27 C), with its series devices on", rows_of(base), 0),
         ("Trim DAC legs of 1 to 32 units with their series switches", rows_of(legs), 0),
         ("DAC dummies", rows_of(dummies("MDD", "dac_unit", "VDD", DAC_DUMMIES)), 0),
         ("Switch drivers, TRIM[k] high turns leg k on", rows_of(inverters), 0),

@@ -159,7 +159,8 @@ def test_search_and_steps_against_the_sweep(tmp_path):
           f"bench {values['trim_code']:g}")
     assert values["search_code"] == found
     assert values["trim_code"] == best == nearest
-    assert values["trim_error_pct"] == pytest.approx((sweep[best] - TARGET) / TARGET * 100, abs=2e-4)
+    # echo prints the sweep's currents to six digits, which leaves up to 5e-4 % of rounding at 10 uA
+    assert values["trim_error_pct"] == pytest.approx((sweep[best] - TARGET) / TARGET * 100, abs=6e-4)
     assert values["trim_lsb_pct"] == pytest.approx(largest_step_pct(sweep), rel=2e-3)
 
     # compare the sweep with codes driven bit by bit, which catches a swapped bit order

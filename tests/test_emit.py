@@ -52,12 +52,20 @@ def test_block_devices_follow_the_sizing(tmp_path):
     assert code == 0
     sizing = block.load(SIZING)
     counts, units = sizing.counts, sizing.units
-    devices = block_devices((tmp_path / "fukrel_iref.sch").read_text())
+    text = (tmp_path / "fukrel_iref.sch").read_text()
+    devices = block_devices(text)
+    # the base and its series devices are wider than the units by the ratio that the heading gives,
+    # within the 0.01 um grid of each device
+    ratio = float(re.search(r"\(([0-9.]+) times the units' width at tt, 27 C\)", text).group(1))
+    assert 1.0 < ratio < 1.5
     base = [values for name, values in devices.items() if re.fullmatch(r"MD_\d+", name)]
-    assert sum(float(values["W"]) for values in base) == pytest.approx(counts["base"] * units["dac_unit"].w)
+    total = sum(float(values["W"]) for values in base)
+    assert abs(total - counts["base"] * units["dac_unit"].w * ratio) <= 0.005 * len(base) + 1e-3
     assert max(float(values["W"]) for values in base) <= 20
+    assert len({values["W"] for values in base}) == 1
     series = [values for name, values in devices.items() if re.fullmatch(r"MSD_\d+", name)]
-    assert sum(float(values["W"]) for values in series) == pytest.approx(counts["base"] * units["series_unit"].w)
+    total = sum(float(values["W"]) for values in series)
+    assert abs(total - counts["base"] * units["series_unit"].w * ratio) <= 0.005 * len(series) + 1e-3
     for bit in range(6):
         assert sum(1 for name in devices if re.fullmatch(rf"MD{bit}(_\d+)?", name)) == 1 << bit
         assert sum(1 for name in devices if re.fullmatch(rf"MSD{bit}(_\d+)?", name)) == 1 << bit
@@ -81,16 +89,49 @@ def test_a_switch_is_driven_by_its_own_bit(tmp_path):
     assert "lab=sw5}" in leg and "lab=dx}" in leg and "lab=ds5}" in leg
 
 
-@pytest.mark.parametrize("count, width, expected", [
-    (111, 1.0, [20.0] * 5 + [11.0]),
-    (111, 2.0, [20.0] * 11 + [2.0]),
-    (40, 1.0, [20.0, 20.0]),
-    (3, 1.0, [3.0]),
+@pytest.mark.parametrize("total, expected", [
+    (134.13, (7, 19.16)),
+    (140.0, (7, 20.0)),
+    (140.01, (8, 17.5)),
+    (3.0, (1, 3.0)),
 ])
-def test_wide_units(count, width, expected):
-    found = schematic.wide_units(Unit("pfet_01v8_lvt", width, 16.0), count, 20.0)
-    assert [unit.w for unit in found] == expected
-    assert all(unit.l == 16.0 for unit in found)
+def test_split_width(total, expected):
+    # the fewest equal devices of at most 20 um, on the 0.01 um grid; just past 7 x 20 takes an eighth
+    assert block.split_width(total, 20.0) == expected
+
+
+@pytest.mark.parametrize("total", [0.0, -1.0])
+def test_split_width_refuses_no_width(total):
+    with pytest.raises(block.SizingError, match="cannot be drawn"):
+        block.split_width(total, 20.0)
+
+
+def test_base_ratio_against_narrow_and_wide(tmp_path):
+    # The 1 um unit carries more current per um than a wide device, so the ratio is above 1 and grows with the
+    # wide device's width; a device as wide as the unit gives 1 within the solver's tolerance.
+    sizing = block.load(SIZING)
+    kit = kit_module.load("sky130A")
+    same = block.base_ratio(sizing, kit, sizing.units["dac_unit"].w, tmp_path / "same")
+    five = block.base_ratio(sizing, kit, 5.0, tmp_path / "five")
+    twenty = block.base_ratio(sizing, kit, 20.0, tmp_path / "twenty")
+    print(f"check base ratio: 1 um {same:.5f}, 5 um {five:.4f}, 20 um {twenty:.4f}")
+    assert abs(same - 1.0) < 1e-3
+    assert 1.0 < five < twenty < 1.5
+
+
+def test_base_ratio_refuses_a_garbled_log(tmp_path, monkeypatch):
+    # a log whose ratio line is not a number fails
+    from fukrel import spice
+
+    def garbled(run):
+        return "FUKREL ratio nan\nFUKREL_END\n"
+
+    monkeypatch.setattr(spice, "execute", garbled)
+    with pytest.raises(spice.SpiceError):
+        block.base_ratio(block.load(SIZING), kit_module.load("sky130A"), 20.0, tmp_path)
+    monkeypatch.setattr(spice, "execute", lambda run: "FUKREL other 1\nFUKREL_END\n")
+    with pytest.raises(spice.SpiceError, match="one ratio line"):
+        block.base_ratio(block.load(SIZING), kit_module.load("sky130A"), 20.0, tmp_path)
 
 
 def test_block_netlist_ports_and_core():
@@ -204,7 +245,7 @@ def block_operating_point(tmp_path, netlist_text):
 
 
 def test_block_operating_point(tmp_path):
-    # every leg sinks the same current, and the base drawn wide carries less than unit by unit
+    # every leg sinks the same current, and the base drawn wide carries what it carries unit by unit
     netlist = ROOT / "build" / "netlist" / "fukrel_iref.spice"
     if not netlist.exists():
         pytest.fail("build/netlist/fukrel_iref.spice is missing: make test builds it")
@@ -222,9 +263,14 @@ def test_block_operating_point(tmp_path):
              f"W={sizing.units['dac_unit'].w:g} nf=1\n"
              f"XMSDU{index} dx VSS ds VDD sky130_fd_pr__pfet_01v8_lvt L={sizing.units['series_unit'].l:g} "
              f"W={sizing.units['series_unit'].w:g} nf=1" for index in range(sizing.counts["base"])]
-    lines = [line for line in text.splitlines() if not re.match(r"XM(S)?D_\d+ ", line)]
+    # join the continuation lines first, so that a removed instance takes its parameters with it
+    joined = re.sub(r"\n\+", " ", text)
+    lines = [line for line in joined.splitlines() if not re.match(r"XM(S)?D_\d+ ", line)]
+    assert len(lines) < len(joined.splitlines())
     start = next(index for index, line in enumerate(lines) if line.startswith(".subckt fukrel_iref"))
     unit_text = "\n".join(lines[:start + 1] + units + lines[start + 1:]) + "\n"
     unit = block_operating_point(tmp_path / "unit", unit_text)
     print(f"check base unit by unit: OUT0 {unit[0] * 1e6:.3f} uA, wide over unit {wide[0] / unit[0]:.3f}")
-    assert wide[0] < unit[0]
+    # The ratio is found at an estimated unit current and drain voltage, which moves it by well under 1 %;
+    # the base drawn at the units' width would read about 14 % low (design review table, P18).
+    assert abs(wide[0] / unit[0] - 1.0) < 0.01
