@@ -29,7 +29,7 @@ Budgets
      - The step from code 31 to 32 switches 63 units, and units sized by noise alone fail the carry step.
      - high
      - The switched units are sized for the carry step, B = 112, and the worst step over every code is an optimiser constraint.
-     - ``fukrel budget`` gives the largest step over every code, nominal and at three sigma of the units that switch (``carry_step_pct``), and ``doc/block_budget.md`` compares the step from code 31 to 32 with a 40-sample Monte Carlo run of the chain. The dc bench takes the largest step over all 64 codes in the sign-off run of commit 4c09f4d on the schematic (``doc/block_report.md``): 1.075 % at tt_rhigh and over 1 % in every sample, always from code 0 to 1 (P18).
+     - ``fukrel budget`` gives the largest step over every code, nominal and at three sigma of the units that switch (``carry_step_pct``), and ``doc/block_budget.md`` compares the step from code 31 to 32 with a 40-sample Monte Carlo run of the chain. The dc bench takes the largest step over all 64 codes in the sign-off run of commit 0d79f10 on the schematic (``doc/block_report.md``): 0.89 % at tt_rhigh, and at most 0.99992 % over 40 samples, always from code 0 to 1. With the DAC base drawn at the units' width (commit 4c09f4d) the step was 1.075 % and over 1 % in every sample (P18).
    * - B4
      - Run time grows with the extracted instance count, and a block of a few thousand instances misses 60 minutes on 2 cores.
      - medium
@@ -67,12 +67,12 @@ Limits, errors and mode changes
      - The high-resistance corner needs codes near the top of the range, where the large legs also mismatch.
      - medium
      - B = 112 and a range that covers every corner by hand calculation. The bench prints ``trim_code``.
-     - ``fukrel budget`` finds the code of every corner at 27 C and 1.2 V, also at three sigma of mismatch either way (``trim_code``). ``fukrel size`` keeps at least two codes at each end, nominal and at three sigma of OUT0 either way, at every corner and both resistance modes, and counts the codes by which 10 uA lies outside the range where it does (``tests/test_optimise.py``). The block rows wait in ``block:trim:dac``, ``fukrel_iref:spec:trim_error`` and ``fukrel_iref:spec:trim_error_mc``.
+     - ``fukrel budget`` finds the code of every corner at 27 C and 1.2 V, also at three sigma of mismatch either way (``trim_code``). ``fukrel size`` keeps at least two codes at each end, nominal and at three sigma of OUT0 either way, at every corner and both resistance modes, and counts the codes by which 10 uA lies outside the range where it does (``tests/test_optimise.py``). The dc bench prints ``trim_code`` at every corner and sample: in the sign-off run of commit 0d79f10 on the schematic (``doc/block_report.md``) the codes are 12 at tt_rlow, 33 to 38 at the process corners and 61 at tt_rhigh, two codes from the top, where ``trim_error`` is -0.22 %; the 40 samples at tt take codes 32 to 44 and meet ``trim_error_mc``. The model's design code is 25, and the schematic's codes lie about 12 higher because OUT0 at a code is 3.5 % lower than in the model, so the room at tt_rhigh is less than the search kept. The block rows wait for the layout in ``fukrel_iref:spec:trim_error`` and ``fukrel_iref:spec:trim_error_mc``.
    * - L5
      - A core that never starts settles at zero at once and passed the first start-up rule.
      - medium
      - The start-up bench compares OUT0 at 60 us with the DC operating point of the intended state and reports 60 us when they differ by more than 2 %.
-     - On the core, ``core_restart`` takes the DC value of the intended state as one of the values it spreads over, so a core that stays at zero fails it. The startup bench reports 60 us when OUT0 ends more than 2 % from the DC operating point of the intended state, and the fault ``startup_removed`` fails ``startup_time`` in the sign-off run of commit 4c09f4d on the schematic (``doc/block_report.md``). The row on the extracted block waits in ``fukrel_iref:spec:startup_time``.
+     - On the core, ``core_restart`` takes the DC value of the intended state as one of the values it spreads over, so a core that stays at zero fails it. The startup bench reports 60 us when OUT0 ends more than 2 % from the DC operating point of the intended state, and the fault ``startup_removed`` fails ``startup_time`` at all 21 points in the sign-off run of commit 0d79f10 on the schematic (``doc/block_report.md``). The row on the extracted block waits in ``fukrel_iref:spec:startup_time``.
 
 Ordinary operation
 ------------------
@@ -90,7 +90,7 @@ Ordinary operation
      - The replica core of the plan has a second state at 30 uA to 45 uA, and a ramp into it passed the start-up row.
      - high
      - The core study looks for every operating point, and the chosen core has one non-zero state. The start-up bench checks the settled value against the intended state.
-     - The core study and ``core_restart`` on the extracted core, at every corner and temperature. The startup bench meets ``startup_time`` on the schematic, 12.4 to 16.8 us, in the sign-off run of commit 4c09f4d on the schematic (``doc/block_report.md``); the row on the extracted block waits in ``fukrel_iref:spec:startup_time``.
+     - The core study and ``core_restart`` on the extracted core, at every corner and temperature. The startup bench meets ``startup_time`` on the schematic, 12.7 to 17.3 us, in the sign-off run of commit 0d79f10 (``doc/block_report.md``); the row on the extracted block waits in ``fukrel_iref:spec:startup_time``.
    * - O2
      - The core current falls to about 0.78 of its 27 C value at -40 C, where the noise row binds hardest.
      - medium
@@ -100,17 +100,17 @@ Ordinary operation
      - The largest nominal trim step is from code 0 to 1, not at the MSB carry.
      - medium
      - B = 112 and the worst step over every code is constrained and measured.
-     - ``fukrel budget`` takes the worst step over every code, which is code 0 to 1 when nominal. The dc bench finds the largest step at code 0 to 1 at every corner in the sign-off run of commit 4c09f4d on the schematic (``doc/block_report.md``), where it misses (P18).
+     - ``fukrel budget`` takes the worst step over every code, which is code 0 to 1 when nominal. The dc bench finds the largest step at code 0 to 1 at every corner in the sign-off run of commit 0d79f10 on the schematic (``doc/block_report.md``), 0.75 to 0.89 %, which meets the row; it missed before the DAC base was widened (P18).
    * - O4
      - The DAC drain sits below the PMOS switch threshold at sf and -40 C, so the DAC units keep far less source-drain voltage than MP1.
      - medium
      - Every PMOS on PG that the output is compared with has an identical series device. In ``fukrel_core`` these are MS1 and MS2, always on.
-     - ``core_line`` and ``core_headroom`` on the extracted core. The block model takes the drop of every series device with its body bias into the headroom of the PMOS units and the DAC (``fukrel budget``), and ``doc/block_budget.md`` compares it with the core study at sf, -40 C and 1.1 V. The DAC part waits in ``block:trim:dac``.
+     - ``core_line`` and ``core_headroom`` on the extracted core. The block model takes the drop of every series device with its body bias into the headroom of the PMOS units and the DAC (``fukrel budget``), and ``doc/block_budget.md`` compares it with the core study at sf, -40 C and 1.1 V. In the block every DAC unit, the base and the legs, has its series device, the legs' as switches and the base's always on, and the base's series devices are widened with the base (P18). The dc bench takes ``line_sensitivity`` at every corner and temperature in the sign-off run of commit 0d79f10 on the schematic (``doc/block_report.md``): +0.90 %/V at ss and -0.04 %/V at sf at -40 C, but +9.69 %/V at fs, 85 C, where the DAC keeps 0.35 V of source-drain voltage at 1.1 V and its units' current rises faster with it than MP1's (``study/checks/dac_line.sp``). The dc bench does not print each DAC unit's headroom. The row waits in ``fukrel_iref:spec:line_sensitivity/schematic``.
    * - O5
      - A quarter-area output mirror adds only about 0.3 dB of noise at a least-area optimum.
      - medium
      - The block model predicts each faulted design, and a fault predicted to pass is listed as a miss.
-     - ``scripts/fault_predictions.py`` gives +0.56 dB for the faulted mirror at sf, -40 C. The fault is entered against ``noise_100hz``, which the clean schematic misses already, so it catches nothing and stays in ``fukrel_iref:faults:output_mirror_quarter``.
+     - ``scripts/fault_predictions.py`` gives +0.56 dB for the faulted mirror at sf, -40 C. The fault is entered against ``noise_100hz``, which the clean schematic misses already (4.66e-12 /Hz at ss, -40 C in the sign-off run of commit 0d79f10), so it catches nothing and stays in ``fukrel_iref:faults:output_mirror_quarter``.
    * - O6
      - The gains of MN1 and MP2 were swapped in the first noise estimate.
      - low
@@ -120,7 +120,7 @@ Ordinary operation
      - With MNX at the size of an MNO the DAC alone draws 10 uA and the quiescent-current stretch row fails.
      - low
      - MNX may carry a fraction of 10 uA, as an optimiser variable.
-     - ``fukrel budget`` prints the quiescent current, every branch but the legs, at its worst corner. The dc bench reads the quiescent current in the sign-off run of commit 4c09f4d on the schematic (``doc/block_report.md``): 19.1 to 30.7 uA, over the 25 uA stretch row at 10 of 21 points.
+     - ``fukrel budget`` prints the quiescent current, every branch but the legs, at its worst corner. The dc bench reads the quiescent current in the sign-off run of commit 0d79f10 on the schematic (``doc/block_report.md``): 20.3 to 30.9 uA, over the 25 uA stretch row at 11 of 21 points.
 
 Second review of the plan
 -------------------------
@@ -138,12 +138,12 @@ Second review of the plan
      - A bench that searches the trim code at its own temperature tests a code that no part holds, and reads the noise, the quiescent current and the TC at the wrong code.
      - not built yet
      - Every bench finds the code at 27 C and 1.2 V for its corner and sample, then sets the run's temperature and supply with that code held.
-     - ``fukrel budget`` follows the rule: it finds each corner's code at 27 C and 1.2 V and holds it for the line, headroom, mismatch and quiescent figures. The dc, noise, startup and tc benches find the code at 27 C and 1.2 V and hold it at every temperature and supply, in the sign-off run of commit 4c09f4d on the schematic (``doc/block_report.md``). The row misses at tt_rhigh (P18) and waits in ``fukrel_iref:spec:trim_error/schematic``.
+     - ``fukrel budget`` follows the rule: it finds each corner's code at 27 C and 1.2 V and holds it for the line, headroom, mismatch and quiescent figures. The dc, noise, startup and tc benches find the code at 27 C and 1.2 V and hold it at every temperature and supply, in the sign-off run of commit 0d79f10 on the schematic (``doc/block_report.md``), where ``trim_error`` is met at every corner (-0.22 to +0.31 %). The row waits for the layout in ``fukrel_iref:spec:trim_error``.
    * - S2
      - The 0.4 V output compliance is never simulated, and an MNO keeps only about 0.12 V at the high-resistance corner at 85 C.
      - not built yet
      - Every MNO keeps 50 mV of VDS - VDSAT at a 0.4 V output at every corner and temperature, and the dc bench sweeps every leg from 0.4 V to VDD.
-     - ``fukrel budget`` and ``fukrel size`` hold MNO0 to 50 mV of VDS - VDSAT with its output at 0.4 V at every corner and temperature. The dc bench reads every MNO's VDS - VDSAT with its output at 0.4 V, 99.9 mV or more at every corner and temperature in the sign-off run of commit 4c09f4d on the schematic (``doc/block_report.md``). No row judges it yet, and no bench sweeps the legs to VDD, so ``block:legs:four_outputs`` stays open.
+     - ``fukrel budget`` and ``fukrel size`` hold MNO0 to 50 mV of VDS - VDSAT with its output at 0.4 V at every corner and temperature. The dc bench reads every MNO's VDS - VDSAT with its output at 0.4 V, 72.6 mV or more at every corner and temperature (the least at tt_rhigh, 85 C) in the sign-off run of commit 0d79f10 on the schematic (``doc/block_report.md``). No row judges it yet, and no bench sweeps the legs to VDD, so ``block:legs:four_outputs`` stays open.
    * - S3
      - Uniqueness and phase margin are proven only on the core before the optimiser resizes it and the DAC loads PG.
      - not built yet
@@ -254,10 +254,10 @@ Findings of the project's own runs
      - ``tests/test_area.py`` and ``tests/test_core_layout.py``.
 
    * - P18
-     - The architecture lets the DAC base be drawn as fewer, wider devices because the trim absorbs its ratio, and the search's instance count assumes devices of up to 20 um. The kit's pfet_01v8_lvt carries less current per um at 20 um of width than at the 1 um of the DAC unit. The emitted block gives 7.95 uA at OUT0 at code 25, tt, 27 C, against 9.24 uA with the base drawn unit by unit and 9.55 uA in the block model, which takes unit devices. Unit by unit, the base would add about 220 extracted instances, past the 500 of the CI budget.
+     - The architecture lets the DAC base be drawn as fewer, wider devices because the trim absorbs its ratio, and the search's instance count assumes devices of up to 20 um. The kit's pfet_01v8_lvt carries less current per um at 20 um of width than at the 1 um of the DAC unit. With the base drawn at 111 um (commit 4c09f4d) the emitted block gave 7.95 uA at OUT0 at code 25, tt, 27 C, against 9.24 uA with the base drawn unit by unit and 9.55 uA in the block model, which takes unit devices; the search ended at code 63 at tt_rhigh (-9.89 %) and the first step was over 1 %. Unit by unit, the base would add about 220 extracted instances, past the 500 of the CI budget.
      - high
-     - None yet. The block model must take the base's real width before the trim range and the step sizes can be trusted, or the base must be drawn at the unit width in a way that keeps the instance count.
-     - ``tests/test_emit.py`` (the operating point of the emitted block on its schematic netlist, wide base against unit base), and ``block:trim:dac`` in ``signoff/pending`` until the dc bench measures the trim range.
+     - ``fukrel emit`` draws the base and its series devices wider by the ratio of the two current densities, which one ngspice operating point gives at tt, 27 C, 1.2 V with the unit at its share of 10 uA at the design code (``block.base_drawing``): 1.2084 for the chosen sizing, so 7 devices 19.16 um wide and 14 series devices of the same width. The search's instance count still takes the base at the units' width, 3 devices fewer than drawn.
+     - ``tests/test_emit.py``: the ratio is 1 for a device of the unit's width and grows with width, a garbled ratio line fails, and the emitted block gives 9.222 uA at code 25, tt, 27 C against 9.238 uA with the base unit by unit, within 1 %. In the sign-off run of commit 0d79f10 on the schematic (``doc/block_report.md``) ``trim_error``, ``trim_lsb`` and their 40-sample rows are met, the last by 0.99992 % against 1 %.
 
 Third round of the review
 -------------------------

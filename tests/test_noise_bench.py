@@ -292,7 +292,8 @@ def test_renamed_netlist_gives_the_same_figures(tmp_path, block_run):
 
 
 def test_the_block_against_the_model(block_run):
-    # the model holds the DAC base unit by unit, the schematic draws it wide, which carries less current
+    # the model holds the DAC base unit by unit; the schematic draws it wide, widened to carry the units' current
+    # at tt, 27 C (design review table, P18)
     from fukrel import reference
 
     corner = reference.corner_by_name("tt")

@@ -38,7 +38,7 @@ Everything that `make` writes goes under `build/`, which is never committed. `.c
 | PG | output | common PMOS gate, shared with the trim DAC |
 | NG | output | gate of MN1 and MN2 |
 
-The sizes are in `sizing/fukrel_iref.toml`, the optimiser's chosen sizing of the whole block, and in no other file. `fukrel emit sizing/fukrel_iref.toml` writes the core's part into `xschem/fukrel_core.sch`, with the AD, AS, PD, PS, nrd, nrs, sa, sb and sd of the geometry model on every device, and fills the core bench `benches/core_op.sp` from its template `benches/core_op.sp.in`. `make` runs it again whenever the sizing or the emitter changes, and a test checks that the committed files are reproduced byte for byte. The block schematic holds `fukrel_core` as a subcell, the trim DAC (its base of B units drawn as devices of at most 20 um of width, and legs of 1 to 32 units with their PMOS series switches), one inverter a bit that turns a leg on when its TRIM bit is high, MNX and MNO0 to MNO3 with their res_xhigh_po degeneration, and the dummies of the DAC, the mirror and the resistors. The symbol's pins are VDD, VSS, TRIM[5:0] and OUT0 to OUT3, in that order. The layout generators in `layout/` read the same sizing. The first core, laid out before the optimiser, is kept as the test input `tests/cases/first_core.toml`, because the reference model's tests and the recorded searches of `doc/optimiser.md` start from it.
+The sizes are in `sizing/fukrel_iref.toml`, the optimiser's chosen sizing of the whole block, and in no other file. `fukrel emit sizing/fukrel_iref.toml` writes the core's part into `xschem/fukrel_core.sch`, with the AD, AS, PD, PS, nrd, nrs, sa, sb and sd of the geometry model on every device, and fills the core bench `benches/core_op.sp` from its template `benches/core_op.sp.in`. `make` runs it again whenever the sizing or the emitter changes, and a test checks that the committed files are reproduced byte for byte. The block schematic holds `fukrel_core` as a subcell, the trim DAC (its base of B units drawn as equal devices of at most 20 um of width, widened by the ratio of the unit's current density to theirs, which `fukrel emit` finds with one ngspice operating point at tt, 27 C, and legs of 1 to 32 units with their PMOS series switches), one inverter a bit that turns a leg on when its TRIM bit is high, MNX and MNO0 to MNO3 with their res_xhigh_po degeneration, and the dummies of the DAC, the mirror and the resistors. The symbol's pins are VDD, VSS, TRIM[5:0] and OUT0 to OUT3, in that order. The layout generators in `layout/` read the same sizing. The first core, laid out before the optimiser, is kept as the test input `tests/cases/first_core.toml`, because the reference model's tests and the recorded searches of `doc/optimiser.md` start from it.
 
 ## The sizing tool
 
@@ -155,7 +155,7 @@ The specification's row `adas_match` holds the geometry model's AD, AS, PD and P
 
 The testbench loads PG with a copy of one PMOS unit and its series unit into one NMOS unit diode, as the trim DAC will. It reads the headroom and the start-up device current from replicas of the core devices that are biased from the core's own nets, because the extracted devices cannot be probed by name. The restart figure spreads over the DC value of the intended state and the value at 60 us after five starts: a 10 us supply ramp from zero, every node at VSS, PG at VSS, NG pulled to VDD, and the node voltages of the second state of the plain replica core. The forced nodes are held through 1 kohm until 1 us and released by 1.5 us.
 
-The block's rows run on its schematic until it is laid out, through the benches `dc` (`benches/dc.sp`), `noise` (`benches/noise.py`), `startup` (`benches/startup.sp`) and `tc` (`benches/tc.sp`). Each finds the trim code at 27 C and 1.2 V as a tester would and holds it at every temperature and supply. The fault `startup_removed` takes MSU out of the core schematic and must fail `startup_time`; `msb_half_width` and `output_mirror_quarter` patch the block schematic and must fail `trim_error` and `noise_100hz`, which the clean schematic misses already, so they stay pending. `doc/block_report.md` gives every row's worst figure on the schematic.
+The block's rows run on its schematic until it is laid out, through the benches `dc` (`benches/dc.sp`), `noise` (`benches/noise.py`), `startup` (`benches/startup.sp`) and `tc` (`benches/tc.sp`). Each finds the trim code at 27 C and 1.2 V as a tester would and holds it at every temperature and supply. The fault `startup_removed` takes MSU out of the core schematic and must fail `startup_time`; `msb_half_width` and `output_mirror_quarter` patch the block schematic and must fail `trim_error` and `noise_100hz`. The first is caught; the clean schematic misses `noise_100hz` already, so the second stays pending. `doc/block_report.md` gives every row's worst figure on the schematic.
 
 Every open item of the block and of the tool is a row of `signoff/pending`, which CI prints. The rows are drawn from the locked list in the shared lock folder. A row is removed once its item is built and met. When the locked limits change, copy them with `rsync -rl --exclude pending ../shared/lock/ .`.
 
