@@ -1,19 +1,17 @@
 # Core operating-point testbench
 
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
+import benchrun
+
 REPOSITORY = Path(__file__).resolve().parent.parent
 BENCH = REPOSITORY / "benches" / "core_op.sp"
 NETLIST = REPOSITORY / "build" / "netlist" / "fukrel_core.spice"
 SIZING = REPOSITORY / "sizing" / "fukrel_iref.toml"
-VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 def bench_devices():
@@ -29,27 +27,8 @@ def bench_devices():
 def run_bench(tmp_path, netlist_text):
     if not NETLIST.exists():
         pytest.fail("build/netlist/fukrel_core.spice is missing: make test builds it")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or shutil.which("ngspice") is None:
-        pytest.fail("the bench test needs ngspice and PDK_ROOT")
-    deck = tmp_path / "run.sp"
     body = BENCH.read_text().split("\n", 1)[1]
-    deck.write_text(
-        "* core_op at tt, 1.2 V, 27 C\n"
-        f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-        ".param vdd=1.2\n.temp 27\n" + netlist_text + body)
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    values = {}
-    for line in (result.stdout + result.stderr).splitlines():
-        match = VALUE.match(line.strip())
-        if match:
-            try:
-                values[match[1]] = float(match[2])
-            except ValueError:
-                pass
-    return result.stdout + result.stderr, values
+    return benchrun.run_deck(tmp_path, "core_op at tt, 1.2 V, 27 C", body, netlist_text, corner="tt")
 
 
 def test_bench_devices_match_the_sizing():

@@ -1,13 +1,12 @@
 # Block dc testbench
 
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+
+import benchrun
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 BENCH = REPOSITORY / "benches" / "dc.sp"
@@ -15,47 +14,22 @@ NETLIST = REPOSITORY / "build" / "netlist" / "fukrel_iref.spice"
 SIZING = REPOSITORY / "sizing" / "fukrel_iref.toml"
 LIMITS = REPOSITORY / "signoff" / "fukrel_iref.limits.toml"
 CASES = REPOSITORY / "tests" / "cases" / "dc"
-VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 SWEEP = re.compile(r"^sweep (\d+) (\S+)\s*$")
 TARGET = 10e-6
 FIGURES = ("trim_code", "trim_error_pct", "trim_lsb_pct", "line_pct_per_v", "leg_ratio_1", "leg_ratio_2",
            "leg_ratio_3", "iq_ua", "mno_margin_mv")
 
 
-def need_tools():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or shutil.which("ngspice") is None:
-        pytest.fail("the dc bench test needs ngspice and PDK_ROOT")
-    return pdk_root
-
-
-def ngspice(folder, deck_text):
-    deck = folder / "run.sp"
-    deck.write_text(deck_text)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                            timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    return result.returncode, result.stdout + result.stderr
-
-
 def header(title, temp, params=""):
-    pdk_root = need_tools()
-    return (f"* {title}\n.lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-            f".param vdd=1.2\n.temp {temp}\n{params}")
+    return f"* {title}\n{benchrun.kit_lib('tt')}\n.param vdd=1.2\n.temp {temp}\n{params}"
 
 
 def run_bench(folder, cell_text, temp=27, params="", bench_text=None):
     """Run the bench on a cell at tt; return the exit code, the log, the figures and the code sweep."""
     body = (bench_text if bench_text is not None else BENCH.read_text()).split("\n", 1)[1]
-    code, log = ngspice(folder, header(f"dc at tt, {temp} C", temp, params) + cell_text + body)
-    values, sweep = {}, {}
+    code, log = benchrun.ngspice(folder, header(f"dc at tt, {temp} C", temp, params) + cell_text + body)
+    values, sweep = benchrun.printed(log), {}
     for line in log.splitlines():
-        match = VALUE.match(line.strip())
-        if match:
-            try:
-                values[match[1]] = float(match[2])
-            except ValueError:
-                pass
         match = SWEEP.match(line.strip())
         if match:
             sweep[int(match[1])] = float(match[2])
@@ -112,7 +86,7 @@ def check_deck(codes, temp, supplies):
 
 
 def check_points(folder, codes, temp, supplies):
-    exit_code, log = ngspice(folder, check_deck(codes, temp, supplies))
+    exit_code, log = benchrun.ngspice(folder, check_deck(codes, temp, supplies))
     points = {}
     for match in re.finditer(r"^point (\d+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$", log, re.M):
         currents = [-float(value) for value in match.groups()[2:]]

@@ -1,19 +1,17 @@
 # Start-up testbench
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import benchrun
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 BENCH = REPOSITORY / "benches" / "startup.sp"
 NETLIST = REPOSITORY / "build" / "netlist" / "fukrel_iref.spice"
 CASES = REPOSITORY / "tests" / "cases" / "startup"
-VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 TRAN = re.compile(r"^\s*tran .*$", re.MULTILINE)
 
 # the supply passes the stand-in cell's 1.1 V threshold at 1.1/1.2 of the 10 us ramp
@@ -21,31 +19,8 @@ THRESHOLD_TIME = 1.1 / 1.2 * 10e-6
 
 
 def run_deck(folder, body, cells, temperature=27, corner=None):
-    """Run a bench body on the given cells and return the log and every printed figure."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("the bench test needs ngspice")
-    header = ["* startup bench test", ".param vdd=1.2", f".temp {temperature}"]
-    if corner:
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            pytest.fail("the bench test needs PDK_ROOT")
-        header.insert(1, f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {corner}")
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "run.sp"
-    deck.write_text("\n".join(header) + "\n" + cells + body)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    log = result.stdout + result.stderr
-    values = {}
-    for line in log.splitlines():
-        match = VALUE.match(line.strip())
-        if match:
-            try:
-                values[match[1]] = float(match[2])
-            except ValueError:
-                pass
-    return log, values
+    """Run the bench body on the given cells and return the log and every printed figure."""
+    return benchrun.run_deck(folder, "startup bench test", body, cells, temperature, corner)
 
 
 def bench_body(waveform=None):
