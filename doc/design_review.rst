@@ -280,7 +280,7 @@ Third round of the review
      - .noise misses the thermal noise of every res_xhigh_po body.
      - high
      - Every chain deck adds it back as the copied noise current of a plain resistor of the body's value, and prints that part on its own (P8).
-     - ``tests/test_chain.py`` and ``tests/test_reference.py``. The noise bench adds the body noise back for every res_xhigh_po segment that it reads from the netlist it is given, and ``tests/test_noise_bench.py`` checks one segment against 4kT/R by hand and a renamed netlist like an extraction.
+     - ``tests/test_chain.py`` and ``tests/test_reference.py``. The noise bench adds the body noise back for every res_xhigh_po segment that it reads from the netlist it is given, and ``tests/test_noise_bench.py`` checks one segment against 4kT/R by hand and a renamed netlist like an extraction. In the sign-off run of commit 0d79f10 on the schematic the resistors' part of ``noise_100hz`` is 1.72e-13 of 3.83e-12 /Hz at tt, 27 C, 1.71e-13 of it from the bodies, as the bench printed it.
    * - T3
      - Headroom was constrained only at sf and ss, -40 C, while a DAC unit kept -108 mV at fs, 85 C with the card's resistance.
      - high
@@ -295,4 +295,4 @@ Third round of the review
      - Each fault reruns its whole row, which at 800 instances adds about 170 bench runs.
      - medium
      - The instance cap is 500, each fault fails a row of its own at the point of its largest predicted failure, and the CI log prints the run count with the faults' reruns.
-     - ``.ci/run`` prints the extracted device count and the bench runs of every sign-off run. ``fukrel size`` holds the instance count of every finger, dummy and resistor segment to 500 (``tests/test_optimise.py`` counts one sizing by hand), and the CI log prints the schematic's instance count, the bench runs with the faults' reruns and the wall time a run. The three faults of the block are entered; ``startup_removed`` is caught, and the other two wait in ``fukrel_iref:faults:msb_half_width`` and ``fukrel_iref:faults:output_mirror_quarter`` (``doc/block_report.md``).
+     - ``.ci/run`` prints the extracted device count and the bench runs of every sign-off run. ``fukrel size`` holds the instance count of every finger, dummy and resistor segment to 500 (``tests/test_optimise.py`` counts one sizing by hand), and the CI log prints the schematic's instance count, the bench runs with the faults' reruns and the wall time a run. The three faults of the block are entered; ``startup_removed`` and ``msb_half_width`` are caught, and ``output_mirror_quarter`` waits in ``fukrel_iref:faults:output_mirror_quarter`` (``doc/block_report.md``). No fault has a row of its own yet: such a row would fail for want of a layout, and ``signoff/pending`` takes no row outside the locked list, so ``msb_half_width`` reruns all 7 corners of ``trim_error``. The clean-clone CI run of commit 2eaf6e2 on 2 cores printed 434 instances, 281 bench runs and 54 in the faults' reruns, 5 s of wall time a run, and 44 minutes in all.
