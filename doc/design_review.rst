@@ -67,7 +67,7 @@ Limits, errors and mode changes
      - The high-resistance corner needs codes near the top of the range, where the large legs also mismatch.
      - medium
      - B = 112 and a range that covers every corner by hand calculation. The bench prints ``trim_code``.
-     - ``fukrel budget`` finds the code of every corner at 27 C and 1.2 V, also at three sigma of mismatch either way (``trim_code``). ``fukrel size`` keeps at least two codes at each end, nominal and at three sigma of OUT0 either way, at every corner and both resistance modes, and counts the codes by which 10 uA lies outside the range where it does (``tests/test_optimise.py``). The dc bench prints ``trim_code`` at every corner and sample: in the sign-off run of commit 0d79f10 on the schematic (``doc/block_report.md``) the codes are 12 at tt_rlow, 33 to 38 at the process corners and 61 at tt_rhigh, two codes from the top, where ``trim_error`` is -0.22 %; the 40 samples at tt take codes 32 to 44 and meet ``trim_error_mc``. The model's design code is 25, and the schematic's codes lie about 12 higher because OUT0 at a code is 3.5 % lower than in the model, so the room at tt_rhigh is less than the search kept. The block rows wait for the layout in ``fukrel_iref:spec:trim_error`` and ``fukrel_iref:spec:trim_error_mc``.
+     - ``fukrel budget`` finds the code of every corner at 27 C and 1.2 V, also at three sigma of mismatch either way (``trim_code``). ``fukrel size`` keeps at least two codes at each end, nominal and at three sigma of OUT0 either way, at every corner and both resistance modes, and counts the codes by which 10 uA lies outside the range where it does (``tests/test_optimise.py``). The dc bench prints ``trim_code`` at every corner and sample: in the sign-off run of commit 0d79f10 on the schematic (``doc/block_report.md``) the codes are 12 at tt_rlow, 33 to 38 at the process corners and 61 at tt_rhigh, two codes from the top, where ``trim_error`` is -0.22 %; the 40 samples at tt take codes 32 to 44 and meet ``trim_error_mc``. The sizing's design code is 25, but ``fukrel budget`` at commit 3061906 puts tt at code 31 and tt_rhigh at 53, and the schematic's codes lie about 6 higher again because OUT0 at a code is 3.5 % lower than in the model, so the room at tt_rhigh is less than the search kept. The block rows wait for the layout in ``fukrel_iref:spec:trim_error`` and ``fukrel_iref:spec:trim_error_mc``.
    * - L5
      - A core that never starts settles at zero at once and passed the first start-up rule.
      - medium
@@ -240,7 +240,7 @@ Findings of the project's own runs
    * - P15
      - MA carries the current of MP3's units at its own unit's density, so the loop holds xd at MA's gate voltage and not at NG. In the chosen sizing xd sits at 0.66 V and NG at 0.47 V at tt, 27 C, so MP1 and MP2 see different drain voltages and their ratio drifts with the supply. The core bench's hand estimate of the line left that drift out and read a fifth of the swept figure. The block model's line leaves it out too: it reads 0.38 %/V at its worst point (ss, 85 C, card resistance), against 1.46 %/V for the extracted core at ss, 85 C and 2.06 %/V at tt_rlow, 85 C.
      - medium
-     - The hand estimate of ``benches/core_op.sp`` adds the difference of gds/ID of MP1 and MP2, which brings it to 0.88 %/V against 0.97 %/V swept at tt, 27 C on the schematic. The block model is not mended yet, and the search holds its line to the full 2.5 %/V, not to half of it, so neither catches this. The line still meets its limit at every corner of the extracted core.
+     - The hand estimate of ``benches/core_op.sp`` adds the difference of gds/ID of MP1 and MP2, which brings it to 0.88 %/V against 0.97 %/V swept at tt, 27 C on the schematic. The block model is not mended yet, and the search holds its line to the full 2.5 %/V, not to half of it, so neither catches this. The line still meets its limit at every corner of the extracted core. On the block the gap is larger: ``fukrel budget sizing/fukrel_iref.toml`` at commit 3061906 puts the block's worst line at -0.38 %/V (ss, 85 C), while the dc bench reads -0.04 to +9.69 %/V on the schematic in the sign-off run of commit 0d79f10, over 5 %/V at four points, the worst at fs, 85 C. There the DAC's devices rise by 6.9 to 10.5 %/V against 6.0 %/V for MP1 (``study/checks/dac_line.sp``); which term the model leaves out to miss that by so much is not found yet.
      - ``tests/test_core_op_bench.py`` (the hand estimate within a factor of 2 of the swept line), ``core_line`` on the extracted core.
    * - P16
      - The model's sigma of OUT0 reads 1.43 % against 1.76 % over 40 chain samples for the chosen sizing, a ratio of 1.23, just outside the chi-square bounds of 40 samples (0.78 to 1.22). The leg ratio and the worst carry step agree.

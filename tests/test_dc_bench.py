@@ -76,6 +76,8 @@ def check_deck(codes, temp, supplies):
             lines.append(f"alter vdd dc={supply}")
             lines += [f"alter vt{bit} dc={supply * ((level_code >> bit) & 1)}" for bit in range(6)]
             lines += ["op", f"echo \"point {level_code} {supply} $&i(vo0) $&i(vo1) $&i(vo2) $&i(vo3) $&i(vdd)\""]
+            # the error against 10 uA in %, which echo prints to six digits of its own
+            lines += [f"let error = (-i(vo0) - {TARGET:g})/{TARGET:g}*100", f"echo \"error {level_code} {supply} $&error\""]
     lines += [f"alter vo{leg} dc=0.4" for leg in range(4)]
     lines.append("op")
     for leg, name in enumerate(("xmno_0", "xmno1_0", "xmno2_0", "xmno3_0")):
@@ -92,9 +94,11 @@ def check_points(folder, codes, temp, supplies):
         currents = [-float(value) for value in match.groups()[2:]]
         points[(int(match[1]), float(match[2]))] = currents
     devices = {int(leg): float(value) for leg, value in re.findall(r"^device (\d) (\S+)$", log, re.M)}
-    if exit_code or len(points) != len(codes) * len(supplies) or len(devices) != 4:
+    errors = {(int(level_code), float(supply)): float(value)
+              for level_code, supply, value in re.findall(r"^error (\d+) (\S+) (\S+)$", log, re.M)}
+    if exit_code or len(points) != len(codes) * len(supplies) or len(devices) != 4 or len(errors) != len(points):
         pytest.fail(f"the check deck did not print every point:\n{log[-3000:]}")
-    return points, devices
+    return points, devices, errors
 
 
 # bench devices
@@ -133,14 +137,16 @@ def test_search_and_steps_against_the_sweep(tmp_path):
           f"bench {values['trim_code']:g}")
     assert values["search_code"] == found
     assert values["trim_code"] == best == nearest
-    # echo prints the sweep's currents to six digits, which leaves up to 5e-4 % of rounding at 10 uA
-    assert values["trim_error_pct"] == pytest.approx((sweep[best] - TARGET) / TARGET * 100, abs=6e-4)
     assert values["trim_lsb_pct"] == pytest.approx(largest_step_pct(sweep), rel=2e-3)
 
     # compare the sweep with codes driven bit by bit, which catches a swapped bit order
     codes = sorted({0, 1, 31, 32, 63, best - 1, best, best + 1} & set(range(64)))
     (tmp_path / "check").mkdir()
-    points, _ = check_points(tmp_path / "check", codes, 27, [1.2])
+    points, _, errors = check_points(tmp_path / "check", codes, 27, [1.2])
+    # echo prints the sweep's currents to six digits, up to 5e-4 % of 10 uA, so the kept code's error is taken
+    # from its own operating point, printed as a percentage
+    print(f"check error at code {best}: bench {values['trim_error_pct']:.6g} %, own point {errors[(best, 1.2)]:.6g} %")
+    assert values["trim_error_pct"] == pytest.approx(errors[(best, 1.2)], abs=2e-4)
     for code in codes:
         print(f"check code {code}: sweep {sweep[code] * 1e6:.5f} uA, own point {points[(code, 1.2)][0] * 1e6:.5f} uA")
         assert sweep[code] == pytest.approx(points[(code, 1.2)][0], rel=2e-4)
@@ -158,7 +164,7 @@ def test_hot_run_against_hand_points(tmp_path):
 
     # redo line, ratios, quiescent current and headroom from operating points of their own
     (tmp_path / "check").mkdir()
-    points, devices = check_points(tmp_path / "check", [held], 85, [1.1, 1.2, 1.3])
+    points, devices, _ = check_points(tmp_path / "check", [held], 85, [1.1, 1.2, 1.3])
     low, middle, high = (points[(held, supply)] for supply in (1.1, 1.2, 1.3))
     line = (high[0] - low[0]) / middle[0] / 0.2 * 100
     quiescent = middle[4] * 1e6

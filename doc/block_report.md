@@ -36,7 +36,7 @@ Every bench finds the code the same way, as a production tester would: a success
 
 The area and the noise prediction need the layout, and the rows of the core (`doc/core_report.md`) run on the extracted core. The dc bench keeps every MNO at 72.6 mV or more of VDS - VDSAT with its output at 0.4 V (tt_rhigh, 85 C), but no row of the specification judges that figure yet.
 
-The codes that the search holds at 27 C are 37 at tt, 38 at ss and sf, 35 at ff, 33 at fs, 61 at tt_rhigh and 12 at tt_rlow. The model's design code is 25, but OUT0 at code 25 is 9.22 uA at tt, 27 C on the schematic against 9.55 uA in the block model, so every code lands about 12 higher, and tt_rhigh keeps only two codes above its own. Over the 40 samples the first step has a mean of 0.907 % and a sigma of 0.025 %, so a normal fit puts about one part in 11000 over 1 %.
+The codes that the search holds at 27 C are 37 at tt, 38 at ss and sf, 35 at ff, 33 at fs, 61 at tt_rhigh and 12 at tt_rlow. The sizing's design code is 25, but the block model itself, whose OUT0 at code 25 is 9.55 uA, puts tt at code 31 and tt_rhigh at 53 (`fukrel budget sizing/fukrel_iref.toml` at commit 3061906). The schematic carries 3.5 % less at a code (9.222 uA at code 25, tt, 27 C), so its codes lie about 6 higher again, and tt_rhigh keeps only two codes above its own. Over the 40 samples the first step has a mean of 0.907 % and a sigma of 0.025 %, so a normal fit puts about one part in 11000 over 1 %.
 
 ### The DAC base (design review table, P18)
 
@@ -52,7 +52,7 @@ The second looks are the tests named in the last column, run at commit 0d79f10; 
 
 | Figure | Second look | Result | Where |
 |---|---|---|---|
-| trim code | the 64-code sweep, and a second simulation driving codes 0, 1, 31, 32, 36, 37, 38 and 63 bit by bit | the search's code is the sweep's code nearest 10 uA (37 at tt, 27 C), and the bit-by-bit currents match the sweep within 2e-4 | `tests/test_dc_bench.py` |
+| trim code | the 64-code sweep, and a second simulation driving codes 0, 1, 31, 32, 36, 37, 38 and 63 bit by bit | the search's code is the sweep's code nearest 10 uA (37 at tt, 27 C), the bit-by-bit currents match the sweep within 2e-4, and the error at code 37 from its own operating point is the bench's, 0.174295 % | `tests/test_dc_bench.py` |
 | line | separate operating points at 1.1, 1.2 and 1.3 V at 85 C with the code held from 27 C | line 4.2660 %/V by hand against 4.2652 %/V from the bench, quiescent current 28.681 uA in both; the MNO replicas read 103.28 mV against 102.65 mV for the real devices | `tests/test_dc_bench.py` |
 | start-up time | OUT0 written with `wrdata` at tt, 27 C, and its last crossing of the ±1 % band found again in Python | 14.924 us in both | `tests/test_startup_bench.py` |
 | noise | the block model at tt, 27 C, code 37 | bench 3.826e-12 /Hz at 10.017 uA against 3.054e-12 /Hz at 10.389 uA in the model, +0.98 dB, inside the test's 1 dB with little to spare | `tests/test_noise_bench.py` |
