@@ -361,13 +361,14 @@ def output_elements(sizing, code=None, switched=False, outputs=1):
 
 # The DAC base, drawn as wide devices
 #
-# A pfet_01v8_lvt 20 um wide carries about a fifth less current per um than the 1 um DAC unit at the same gate
+# A pfet_01v8_lvt 20 um wide carries about 17 % less current per um than the 1 um DAC unit at the same gate
 # voltage (design review table, P18). The base is drawn wide to keep the instance count down, so it is drawn wider
 # than base times the unit, by the ratio of the two current densities at the design point: tt, 27 C, 1.2 V, with the
 # unit at its share of the output current at the design code and every drain, behind its series device, at
 # BASE_DRAIN. The trim absorbs what the ratio does away from that point.
 
 BASE_DRAIN = 0.6
+BASE_RATIO_RANGE = (0.5, 2.0)
 BASE_RATIO_STEPS = 3
 BASE_WIDTH_GRID = 0.01
 
@@ -428,7 +429,7 @@ def base_ratio(sizing, kit, width, folder):
         raise spice.SpiceError(f"{run.log}: expected one ratio line, found {len(found)}")
     fields, line = found[0]
     ratio = spice.number(run, line, fields[0])
-    if not 0.5 < ratio < 2.0:
+    if not BASE_RATIO_RANGE[0] < ratio < BASE_RATIO_RANGE[1]:
         raise spice.SpiceError(f"{run.log}: line {line}: current density ratio {ratio:g} is not a plausible one")
     return ratio
 

@@ -119,6 +119,20 @@ def test_base_ratio_against_narrow_and_wide(tmp_path):
     assert 1.0 < five < twenty < 1.5
 
 
+@pytest.mark.parametrize("printed, plausible", [(0.49, False), (0.51, True), (1.99, True), (2.01, False)])
+def test_base_ratio_bounds(tmp_path, monkeypatch, printed, plausible):
+    # a ratio just past either bound of a plausible one fails, just inside passes
+    from fukrel import spice
+
+    monkeypatch.setattr(spice, "execute", lambda run: f"FUKREL ratio {printed}\nFUKREL_END\n")
+    sizing, kit = block.load(SIZING), kit_module.load("sky130A")
+    if plausible:
+        assert block.base_ratio(sizing, kit, 20.0, tmp_path) == printed
+    else:
+        with pytest.raises(spice.SpiceError, match="not a plausible one"):
+            block.base_ratio(sizing, kit, 20.0, tmp_path)
+
+
 def test_base_ratio_refuses_a_garbled_log(tmp_path, monkeypatch):
     # a log whose ratio line is not a number fails
     from fukrel import spice
