@@ -184,31 +184,11 @@ def search_lines():
     return lines
 
 
-def voltage(net):
-    return "0" if net == "0" else f"v({net})"
-
-
 def body_lines(segments):
-    """Netlist and control lines that add back the thermal noise of every res_xhigh_po body.
-
-    ngspice gives the body no noise, because its value is an expression of its
-    own voltage. As in the block model's chain, each segment gets a plain
-    resistor of the body's value at the operating point, shorted by a sense
-    source, and a CCCS of gain R_body / R_segment puts its noise current back
-    across the segment's terminals.
-    """
-    netlist, control = ["* body noise copies"], []
-    for index, segment in enumerate(segments):
-        netlist += [f"Rnb_{index} nb_{index} 0 1k", f"Vnb_{index} nb_{index} 0 0",
-                    f"Fnb_{index} {segment.first} {segment.second} Vnb_{index} 1"]
-        body = segment.body
-        control += [f"let i_{index} = @r.{body}.rend1[i]",
-                    f"let body_{index} = abs((v({body}.t1) - v({body}.t2)) / i_{index})",
-                    f"let whole_{index} = abs(({voltage(segment.first)} - {voltage(segment.second)}) / i_{index})",
-                    f"let ratio_{index} = body_{index} / whole_{index}",
-                    f"alter rnb_{index} = $&body_{index}", f"alter fnb_{index} gain = $&ratio_{index}",
-                    f"echo FUKREL body {index} $&body_{index} $&whole_{index}"]
-    return netlist, control
+    """Netlist and control lines that add back the thermal noise of every res_xhigh_po body, as the block model's
+    chain does it (design review table, P8), tagged by the segment's index."""
+    return block.body_copy_lines([(index, segment.body, segment.first, segment.second)
+                                  for index, segment in enumerate(segments)])
 
 
 def write_deck(header, netlist, text, temp, vdd):

@@ -511,9 +511,10 @@ def segments(sizing, code=None, outputs=1):
     return found
 
 
-def body_noise_lines(found):
-    """Netlist and control lines that add back the thermal noise of the res_xhigh_po bodies of segments().
+def body_copy_lines(copies):
+    """Netlist and control lines that add back the thermal noise of res_xhigh_po bodies.
 
+    copies holds (tag, path of the body's subcircuit, first net, second net) for each segment, the net 0 as ground.
     ngspice gives the body no noise, because its value is an expression of its
     own voltage. Each segment gets a plain resistor of the body's value at the
     operating point, shorted by a sense source, whose noise current a CCCS puts
@@ -521,17 +522,24 @@ def body_noise_lines(found):
     can reach the nodes inside the kit's subcircuit, so its gain is R_body /
     R_segment, which is the same source seen from the terminals.
     """
+    def voltage(net):
+        return "0" if net == "0" else f"v({net})"
+
     netlist, control = ["* body noise copies"], []
-    for _, name, first, second in found:
-        netlist += [f"Rnb_{name} nb_{name} 0 1k", f"Vnb_{name} nb_{name} 0 0", f"Fnb_{name} {first} {second} Vnb_{name} 1"]
-        path = f"x{name}.x0"
-        control += [f"let i_{name} = @r.{path}.rend1[i]",
-                    f"let body_{name} = abs((v({path}.t1) - v({path}.t2)) / i_{name})",
-                    f"let whole_{name} = abs((v({first}) - v({second})) / i_{name})",
-                    f"let ratio_{name} = body_{name} / whole_{name}",
-                    f"alter rnb_{name} = $&body_{name}", f"alter fnb_{name} gain = $&ratio_{name}",
-                    f"echo FUKREL body {name} $&body_{name} $&whole_{name}"]
+    for tag, path, first, second in copies:
+        netlist += [f"Rnb_{tag} nb_{tag} 0 1k", f"Vnb_{tag} nb_{tag} 0 0", f"Fnb_{tag} {first} {second} Vnb_{tag} 1"]
+        control += [f"let i_{tag} = @r.{path}.rend1[i]",
+                    f"let body_{tag} = abs((v({path}.t1) - v({path}.t2)) / i_{tag})",
+                    f"let whole_{tag} = abs(({voltage(first)} - {voltage(second)}) / i_{tag})",
+                    f"let ratio_{tag} = body_{tag} / whole_{tag}",
+                    f"alter rnb_{tag} = $&body_{tag}", f"alter fnb_{tag} gain = $&ratio_{tag}",
+                    f"echo FUKREL body {tag} $&body_{tag} $&whole_{tag}"]
     return netlist, control
+
+
+def body_noise_lines(found):
+    """The body noise lines of the chain's segments(), whose subcircuits are x<name>.x0."""
+    return body_copy_lines([(name, f"x{name}.x0", first, second) for _, name, first, second in found])
 
 
 def body_check(kit, library, temp, unit, folder, drop=0.1):

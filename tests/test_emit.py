@@ -23,13 +23,21 @@ def emit(tmp_path, sizing, template=ROOT / "benches" / "core_op.sp.in"):
     return code, schematic_path, bench_path
 
 
-def test_committed_views_are_reproduced(tmp_path):
+@pytest.fixture(scope="module")
+def chosen(tmp_path_factory):
+    """The chosen sizing emitted once for the tests that read its views, since each emission simulates the base."""
+    folder = tmp_path_factory.mktemp("chosen")
+    code, schematic_path, bench_path = emit(folder, SIZING)
+    return code, schematic_path, bench_path, folder / "fukrel_iref.sch"
+
+
+def test_committed_views_are_reproduced(chosen):
     # emit the chosen sizing again and compare byte for byte
-    code, schematic_path, bench_path = emit(tmp_path, SIZING)
+    code, schematic_path, bench_path, block_path = chosen
     assert code == 0
     assert schematic_path.read_bytes() == (ROOT / "xschem" / "fukrel_core.sch").read_bytes()
     assert bench_path.read_bytes() == (ROOT / "benches" / "core_op.sp").read_bytes()
-    assert (tmp_path / "fukrel_iref.sch").read_bytes() == (ROOT / "xschem" / "fukrel_iref.sch").read_bytes()
+    assert block_path.read_bytes() == (ROOT / "xschem" / "fukrel_iref.sch").read_bytes()
 
 
 def test_a_core_sizing_writes_no_block(tmp_path):
@@ -46,13 +54,13 @@ def block_devices(text):
     return found
 
 
-def test_block_devices_follow_the_sizing(tmp_path):
+def test_block_devices_follow_the_sizing(chosen):
     # the base as wide devices, the legs unit by unit, a driver a bit, the mirror and its degeneration
-    code, _, _ = emit(tmp_path, SIZING)
+    code, _, _, block_path = chosen
     assert code == 0
     sizing = block.load(SIZING)
     counts, units = sizing.counts, sizing.units
-    text = (tmp_path / "fukrel_iref.sch").read_text()
+    text = block_path.read_text()
     devices = block_devices(text)
     # the base and its series devices are wider than the units by the ratio that the heading gives,
     # within the 0.01 um grid of each device
@@ -78,10 +86,9 @@ def test_block_devices_follow_the_sizing(tmp_path):
         assert sum(1 for name in devices if re.fullmatch(rf"RO{leg}\d+", name)) == counts["mno_segments"]
 
 
-def test_a_switch_is_driven_by_its_own_bit(tmp_path):
+def test_a_switch_is_driven_by_its_own_bit(chosen):
     # TRIM[k] high pulls sw k low, which turns the PMOS switches of leg k on
-    emit(tmp_path, SIZING)
-    text = (tmp_path / "fukrel_iref.sch").read_text()
+    text = chosen[3].read_text()
     for bit in range(6):
         block_lines = text[text.index(f"name=MIP{bit} "):].split("\nC {sky130_fd_pr", 1)[0]
         assert f"lab=TRIM[{bit}]}}" in block_lines and f"lab=sw{bit}}}" in block_lines
@@ -188,9 +195,9 @@ def test_resistor_chain_nodes():
         ("R0", "ns", "r_1"), ("R1", "r_1", "r_2"), ("R2", "r_2", "VSS")]
 
 
-def test_chosen_sizing_counts(tmp_path):
+def test_chosen_sizing_counts(chosen):
     # every unit, dummy and segment of the sizing is written once
-    code, schematic_path, _ = emit(tmp_path, SIZING)
+    code, schematic_path, _, _ = chosen
     assert code == 0
     counts = block.load(SIZING).counts
     names = re.findall(r"\{name=(\w+) ", schematic_path.read_text())
