@@ -11,7 +11,7 @@ The block is emitted from `sizing/fukrel_iref.toml` as `xschem/fukrel_iref.sch`:
 | startup | `benches/startup.sp` | the time at which OUT0 last enters ±1 % of its value at 60 us after a 10 us supply ramp, or 60 us where OUT0 ends more than 2 % from the DC operating point |
 | tc | `benches/tc.sp` | the box TC of OUT0 from -40 C to 85 C at the held code, simulated and with the card's resistor coefficients applied by hand |
 
-Every bench finds the code the same way, as a production tester would: a successive approximation from TRIM[5] down with every output at 0.6 V, keeping a bit while OUT0 stays at or below 10 uA, then the nearer to 10 uA of that code and its two neighbours. The search runs at 27 C and 1.2 V, and the code is then held at the run's temperature and supply (design review row S1).
+Every bench finds the code the same way, as a production tester would: a successive approximation from TRIM[5] down with every output at 0.6 V, keeping a bit while OUT0 stays at or below 10 uA, then the nearer to 10 uA of that code and its two neighbours. The search runs at 27 C and 1.2 V, and the code is then held at the run's temperature and supply (design review row S1). Every row holds with each output at 0.6 V. The output current rises with its own voltage, and with an output near VDD the post-trim error is outside ±1.5 %.
 
 ## Rows on the schematic
 
@@ -21,7 +21,7 @@ Every bench finds the code the same way, as a production tester would: a success
 | trim_error_mc | -0.34 % | tt, 27 C, sample 38 | ±1.5 % | yes |
 | trim_lsb | 0.89 % | tt_rhigh, 27 C (code 0 to 1) | 1 % | yes |
 | trim_lsb_mc | 0.99992 % | tt, 27 C, sample 13 | 1 % | yes, with almost nothing to spare |
-| line_sensitivity | +9.69 %/V | fs, 85 C | ±5 %/V | no, at 4 of 21 points |
+| line_sensitivity | +9.69 %/V | fs, 85 C | ±5 %/V | no, at 4 of 21 points with the resistor flat over temperature, and also at tt, ss and tt_rhigh, 85 C with the card's coefficient |
 | line_sensitivity_mc | +2.17 %/V | tt, 27 C, sample 24 | ±5 %/V | yes |
 | noise_100hz | 4.66e-12 /Hz | ss, -40 C | 1e-12 /Hz | no, at every point |
 | noise_100hz_mc | 4.01e-12 /Hz | tt, 27 C, sample 34 | 1e-12 /Hz | no, in every sample |
@@ -34,7 +34,9 @@ Every bench finds the code the same way, as a production tester would: a success
 | quiescent_current (stretch) | 30.9 uA | tt_rlow, 85 C | 25 uA | no, at 11 of 21 points |
 | leg ratio sigmas (stretch) | 0.0076 | tt, 27 C | 0.003 | no |
 
-The area and the noise prediction need the layout, and the rows of the core (`doc/core_report.md`) run on the extracted core. The dc bench keeps every MNO at 72.6 mV or more of VDS - VDSAT with its output at 0.4 V (tt_rhigh, 85 C), but no row of the specification judges that figure yet.
+Every figure is taken with the res_xhigh_po body flat over temperature, as ngspice simulates it (design review P1). With the card's coefficient OUT0 rises more with temperature, the line also fails at tt, ss and tt_rhigh, 85 C, and start-up at -40 C is slower.
+
+The area and the noise prediction need the layout, and the rows of the core (Extracted fukrel_core report) run on the extracted core. The dc bench keeps every MNO at 72.6 mV or more of VDS - VDSAT with its output at 0.4 V (tt_rhigh, 85 C), but no row of the specification judges that figure yet.
 
 The codes that the search holds at 27 C are 37 at tt, 38 at ss and sf, 35 at ff, 33 at fs, 61 at tt_rhigh and 12 at tt_rlow. The sizing's design code is 25, but the block model itself, whose OUT0 at code 25 is 9.55 uA, puts tt at code 31 and tt_rhigh at 53 (`fukrel budget sizing/fukrel_iref.toml` at commit 3061906). The schematic carries 3.5 % less at a code (9.222 uA at code 25, tt, 27 C), so its codes lie about 6 higher again, and tt_rhigh keeps only two codes above its own. Over the 40 samples the first step has a mean of 0.907 % and a sigma of 0.025 %, so a normal fit puts about one part in 11000 over 1 %.
 
@@ -73,4 +75,4 @@ The model's predictions come from `python scripts/fault_predictions.py` at commi
 
 ## What is not run
 
-Nothing runs on an extracted netlist of the block, because it has no layout. The output legs are not swept from 0.4 V to VDD (design review row S2). The start-up bench overshoots to 15.22 uA, 1.52 times the final OUT0, before it settles at tt, 27 C (the bench's deck of that point with the maximum of OUT0 printed, run outside CI at commit 0d79f10), and no row judges the overshoot.
+Nothing runs on an extracted netlist of the block, because it has no layout. The output legs are not swept from 0.4 V to VDD (design review row S2). Near VDD the post-trim error fails ±1.5 %. The start-up bench overshoots to 15.22 uA, 1.52 times the final OUT0, before it settles at tt, 27 C (the bench's deck of that point with the maximum of OUT0 printed, run outside CI at commit 0d79f10), and no row judges the overshoot.
