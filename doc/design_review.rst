@@ -295,4 +295,4 @@ Third round of the review
      - Each fault reruns its whole row, which at 800 instances adds about 170 bench runs.
      - medium
      - The instance cap is 500, each fault fails a row of its own at the point of its largest predicted failure, and the CI log prints the run count with the faults' reruns.
-     - ``.ci/run`` prints the extracted device count and the bench runs of every sign-off run. ``fukrel size`` holds the instance count of every finger, dummy and resistor segment to 500 (``tests/test_optimise.py`` counts one sizing by hand), and the CI log prints the schematic's instance count, the bench runs with the faults' reruns and the wall time a run. The three faults of the block are entered; ``startup_removed`` and ``msb_half_width`` are caught, and ``output_mirror_quarter`` waits in ``fukrel_iref:faults:output_mirror_quarter`` (fukrel_iref block report, section Faults). No fault has a row of its own yet: such a row would fail for want of a layout, and ``signoff/pending`` takes no row outside the locked list, so ``msb_half_width`` reruns all 7 corners of ``trim_error``. The clean-clone CI run of commit 2eaf6e2 on 2 cores printed 434 instances, 281 bench runs and 54 in the faults' reruns, 5 s of wall time a run, and 44 minutes in all.
+     - ``.ci/run`` prints the extracted device count and the bench runs of every sign-off run. ``fukrel size`` holds the instance count of every finger, dummy and resistor segment to 500 (``tests/test_optimise.py`` counts one sizing by hand), and the CI log prints the schematic's instance count, the bench runs with the faults' reruns and the wall time a run. The three faults of the block are entered; ``startup_removed`` and ``msb_half_width`` are caught, and ``output_mirror_quarter`` waits in ``fukrel_iref:faults:output_mirror_quarter`` (fukrel_iref block report, section Faults). The specification holds a row for each fault at its point (``trim_error_fault_point``, ``startup_time_fault_point`` and ``noise_100hz_fault_point``), which waits for the layout in ``fukrel_iref:spec:*_fault_point``, but the faults are still entered against their whole rows, so ``msb_half_width`` reruns all 7 corners of ``trim_error``. The clean-clone CI run of commit 2eaf6e2 on 2 cores printed 434 instances, 281 bench runs and 54 in the faults' reruns, 5 s of wall time a run, and 44 minutes in all.

@@ -30,6 +30,9 @@ Every bench finds the code the same way, as a production tester would: a success
 | leg_ratio_3_sigma | 0.0076 | tt, 27 C, 40 samples | 0.01 | yes |
 | startup_time | 17.31 us | fs, -40 C | 20 us | yes |
 | startup_time_mc | 15.13 us | tt, 27 C, sample 19 | 20 us | yes |
+| trim_error_fault_point | -0.22 % | tt_rhigh, 27 C (code 61) | ±1.5 % | yes, in the sign-off run of commit 2079945 |
+| startup_time_fault_point | 14.92 us | tt, 27 C | 20 us | yes, in the sign-off run of commit 2079945 |
+| noise_100hz_fault_point | 4.63e-12 /Hz | sf, -40 C | 1e-12 /Hz | no, in the sign-off run of commit 2079945 |
 | tc (stretch) | 2835 ppm/C | fs | 1500 ppm/C | no, at every corner |
 | quiescent_current (stretch) | 30.9 uA | tt_rlow, 85 C | 25 uA | no, at 11 of 21 points |
 | leg ratio sigmas (stretch) | 0.0076 | tt, 27 C | 0.003 | no |
@@ -69,7 +72,7 @@ The second looks are the tests named in the last column, run at commit 0d79f10; 
 | msb_half_width | `tests/faults/msb_half_width.patch` draws the 32 units of the MSB leg at half their width | trim_error | caught: -8.52 % at tt_rhigh, 27 C, where the clean schematic reads -0.22 %; the other six corners stay within +0.16 % |
 | output_mirror_quarter | `tests/faults/output_mirror_quarter.patch` draws MNX and MNO0 to MNO3 at half their W and half their L | noise_100hz | not caught: the clean schematic already misses the row at every point; the model predicts +0.56 dB at sf, -40 C (4.50e-12 against 3.96e-12 /Hz) |
 
-The two block patches are written by `tests/faults/make_block_patches.sh` from the emitted schematic, and `tests/test_block_faults.py` checks that every patch still applies and that the generator reproduces them. The architecture wants each fault to fail a row of its own at the point of its largest predicted failure, which the clean design meets too, so that a fault reruns one point and not a whole row. Such a row would be a new row of the configuration, which fails for want of a layout like every block row, and `signoff/pending` may hold no row for it, because its rows come from the locked list. So msb_half_width runs against trim_error, whose 7 corners it reruns, and output_mirror_quarter against noise_100hz, which the clean schematic misses, so it stays in `signoff/pending` as `fukrel_iref:faults:output_mirror_quarter`.
+The two block patches are written by `tests/faults/make_block_patches.sh` from the emitted schematic, and `tests/test_block_faults.py` checks that every patch still applies and that the generator reproduces them. The architecture wants each fault to fail a row of its own at the point of its largest predicted failure, which the clean design meets too, so that a fault reruns one point and not a whole row. The specification holds these rows (trim_error_fault_point, startup_time_fault_point and noise_100hz_fault_point), and like every block row they wait for the layout in `signoff/pending`. The faults are still entered against the whole rows, so msb_half_width reruns the 7 corners of trim_error and startup_removed the 21 points of startup_time. output_mirror_quarter runs against noise_100hz, which the clean schematic misses, so it stays in `signoff/pending` as `fukrel_iref:faults:output_mirror_quarter`.
 
 The model's predictions come from `python scripts/fault_predictions.py` at commit 4c09f4d, which prints the table of every corner; the model has not changed since. The half-width MSB leaves 16 units fewer from code 32 up, so only tt_rhigh, whose code in the model is above 47, cannot reach 10 uA: the model predicts -3.88 % there against -0.25 % clean. The schematic fails at the same corner and in the same sense, by -8.52 %, because its code there is 61: OUT0 at a code is about 3.5 % lower on the schematic than in the model (9.222 against 9.55 uA at code 25, tt, 27 C), and a unit drawn 0.5 um wide carries 0.49 of a 1 um unit (tt, 27 C, 0.7 V from source to gate, run outside CI). At code 61, 172 units are needed; the faulted DAC holds at most 111 + 31 + 32 x 0.49 = 157.7, 8.3 % short. With MSU taken out of a copy of the netlist, the core did not start within 60 us at tt, ff or fs at -40, 27 or 85 C. In a 2 ms run, fs at 85 C started by leakage after about 1.82 ms, and ff at 85 C had not started at 2 ms, so leakage does not start the core within 20 us at these corners; these runs were made at commit 4c09f4d, whose core is the same.
 
